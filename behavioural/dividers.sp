@@ -1,0 +1,21 @@
+* Spremo behavioural divider chain
+
+* count0 sets the start phase: the first rising output follows oscillator rising
+* crossing number ((ratio - count0) mod ratio) + 1, so count0=0 fires on the first.
+.subckt spremo_div_behav inp inn out ratio=24 delay=150p vhigh=1.0 trise=20p count0=0
+
+* sample the differential zero crossing
+aslice [%vd(inp inn)] [edge] slice
+.model slice adc_bridge(in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
+
+* divide by the ratio at 50% duty
+* The count carries the whole delay because the slicer adds only 1 fs and the output ramp's midpoint lands half an edge after the event.
+acount edge divided count
+.model count d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count={count0}
++ rise_delay={delay-trise/2-1e-15} fall_delay={delay-trise/2-1e-15})
+
+* drive the analog output
+adrive [divided] [out] drive
+.model drive dac_bridge(out_low=0 out_high={vhigh} out_undef={vhigh/2} t_rise={trise} t_fall={trise})
+
+.ends spremo_div_behav

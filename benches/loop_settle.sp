@@ -1,0 +1,59 @@
+Spremo settling run
+* Behavioural oscillator and dividers around the transistor PFD, pump, filter, bias and regulator.
+
+.include behavioural/dividers.sp
+
+.param mode_even=0 icp_even=0 ratio=24
+.param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8
+.param div_delay=400p count0=1 v_start=0.55 ref_delay=2n
+.param vdd10_load=60 enable_time=1 tstop=1u tstep=3.4p
+
+* supplies and settings
+vdd12 vdd12 0 {vdd}
+ven en 0 {vdd}
+vicp icp_even 0 {icp_even*vdd}
+
+* pump enabled once the phase detector has seen a whole cycle
+vcpen cp_en 0 pwl(0 0 {enable_time} 0 {enable_time+50p} {vdd})
+
+* reference through its driver's impedance
+vref refsource 0 pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6})
+rref refsource ref 200
+
+* bias and regulator
+xbias vdd12 0 en vref isnk_ldo isnk_cp isnk_vco_a isnk_vco_b isrc_div1 isrc_div2 isrc_divd isrc_c2c spremo_bias
+xldo vdd12 0 en vref isnk_ldo vdd10 spremo_ldo
+
+* the oscillator and divider currents that the behavioural models leave out
+rload vdd10 0 {vdd10_load}
+rsink_a vdd10 isnk_vco_a 8k
+rsink_b vdd10 isnk_vco_b 8k
+rsource_1 isrc_div1 0 10k
+rsource_2 isrc_div2 0 10k
+rsource_d isrc_divd 0 10k
+rsource_c isrc_c2c 0 25k
+
+* phase detector, pump and filter
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
+xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout spremo_cp
+xlf cpout vctrl 0 spremo_lf
+
+* behavioural oscillator and dividers
+nvco vctrl oscp oscn vcofit
+.model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp}
+xdiv oscp oscn fb spremo_div_behav ratio={ratio} delay={div_delay} vhigh=1.0 trise=40p count0={count0}
+cw_fb fb 0 5f
+
+.ic v(cpout)={v_start} v(vctrl)={v_start} v(xlf.mid)={v_start}
+.options method=trap
+.tran {tstep} {tstop}
+.save v(ref) v(fb) v(vctrl) v(cpout) v(oscp) v(oscn) i(vdd12)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle.dat v(ref) v(fb) v(vctrl) v(oscp) v(oscn)
+.endc
+
+.end

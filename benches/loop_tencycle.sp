@@ -1,0 +1,48 @@
+Spremo ten-cycle run
+* The whole PLL on transistors, started in lock from the settling run's control voltage.
+
+.include circuits/levels/vco.sp
+.include circuits/levels/pll.sp
+
+.param mode_even=0 icp_even=0 div_sel_8=0 band=3
+.param v_start=0.55 ref_delay=2n enable_time=8n tstop=52n tstep=3.4p kick=1m
+
+* supplies and settings
+vdd12 vdd12 0 {vdd}
+ven en 0 {vdd}
+vmode mode_even 0 {mode_even*vdd}
+vicp icp_even 0 {icp_even*vdd}
+vdiv div_sel_8 0 {div_sel_8*vdd}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
+
+* pump enabled once the oscillator and dividers run
+vcpen cp_en 0 pwl(0 0 {enable_time} 0 {enable_time+50p} {vdd})
+
+* reference through its driver's impedance
+vref refsource 0 pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6})
+rref refsource ref 200
+
+* the PLL and the loads on its clock outputs
+xpll vdd12 0 ref en en en cp_en mode_even band0 band1 band2 icp_even div_sel_8 en en clk_a clk_b fb_cal spremo_pll
+cload_a clk_a 0 100f
+cload_b clk_b 0 100f
+
+* Kick both tanks in the selected mode's pattern, since a noiseless oscillator never starts by itself.
+ikick_a xpll.an xpll.ap pulse(0 {kick} 10p 10p 10p 30p)
+ikick_b xpll.bn xpll.bp pulse(0 {kick*(2*mode_even-1)} 10p 10p 10p 30p)
+
+.ic v(xpll.cpout)={v_start} v(xpll.vctrl)={v_start} v(xpll.xlf.mid)={v_start}
+.options method=trap
+.tran {tstep} {tstop}
+.save v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.cpout) v(xpll.xlf.mid) v(xpll.ap) v(xpll.an) i(vdd12)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata tencycle.dat v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.cpout) v(xpll.xlf.mid) v(xpll.ap) v(xpll.an) i(vdd12)
+.endc
+
+.end

@@ -1,0 +1,232 @@
+Oscillator tuning over mode, bank code and control voltage
+.include circuits/levels/vco.sp
+
+.param mode=0 code=3 vtune=0.55 kick=1m
+
+* Supplies, bias and controls
+vsupply vdd10 0 1.0
+ven en 0 {vdd}
+vmode mode_even 0 {vdd*mode}
+vband0 band0 0 {vdd*(code-2*floor(code/2))}
+vband1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vband2 band2 0 {vdd*floor(code/4)}
+vtune vctrl 0 {vtune}
+isink_a isnk_a 0 50u
+isink_b isnk_b 0 50u
+
+* Oscillator with its divider load and the dummy
+xvco vdd10 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xdivider vdd10 0 divbias_a ap an divp_a divn_a spremo_cml_div2
+xdummy vdd10 0 divbias_b bp bn divp_b divn_b spremo_cml_div2
+idivbias_a vdd10 divbias_a 50u
+idivbias_b vdd10 divbias_b 50u
+
+* Kick both tanks in the selected mode's pattern, 40 fC each
+ikick_a an ap pulse(0 {kick} 10p 10p 10p 30p)
+ikick_b bn bp pulse(0 {kick*(2*mode-1)} 10p 10p 10p 30p)
+.option method=trap
+
+.control
+setplot const
+let fgrid = vector(9)
+let fwindow = vector(11)
+let pair_vterm = 0
+let pair_fwd = -1
+let varactor_vterm = 0
+let varactor_fwd = -1
+let bank_vterm = 0
+let bank_fwd = -1
+let damp_vterm = 0
+let damp_fwd = -1
+let node_peak = 0
+let amp_min = 10
+let amp_max = 0
+let tstop = 7.5e-9
+let tstart = 3.5e-9
+let twindow = 5.5e-9
+
+foreach mode 0 1
+  setplot const
+  let m = $mode
+  if m = 0
+    set prefix = odd
+    let ftarget = 5.76e9
+  else
+    set prefix = even
+    let ftarget = 7.68e9
+  end
+  let tstep = 1/(50*ftarget)
+
+  * Sweep the coarse grid
+  let index = 0
+  foreach code 0 3 7
+    foreach vlabel 030 055 080
+      let vt = $vlabel/100
+      alterparam mode=$mode
+      alterparam code=$code
+      alterparam vtune=$&vt
+      reset
+      tran $&tstep $&tstop 0 $&tstep
+      let vd = v(ap)-v(an)
+      let ta = -1
+      let tb = -1
+      meas tran ta when vd=0 rise=1 td=$&tstart > /dev/null
+      meas tran tb when vd=0 rise=21 td=$&tstart > /dev/null
+      let fr = 0
+      if tb > ta
+        let fr = 20/(tb-ta)/1e9
+      end
+      let amp = -1
+      meas tran amp max vd from=$&twindow to=$&tstop > /dev/null
+      let const.fgrid[index] = fr
+      let const.index = index + 1
+      echo "{$prefix}_c{$code}_v{$vlabel}_freq_ghz = $&fr"
+      echo "{$prefix}_c{$code}_v{$vlabel}_amp_v = $&amp"
+      let const.amp_min = (amp_min + amp - abs(amp_min - amp))/2
+      let const.amp_max = (amp_max + amp + abs(amp_max - amp))/2
+
+      * Track the largest terminal voltage and forward bias of each device class
+      let absap = abs(v(ap))
+      let peak = -1
+      meas tran peak max absap from=$&twindow to=$&tstop > /dev/null
+      let const.node_peak = (node_peak + peak + abs(node_peak - peak))/2
+      let tailnode = v(xvco.xcore_a.tail)
+      let x = vecmax(abs(v(ap)-v(an)))
+      let const.pair_vterm = (pair_vterm + x + abs(pair_vterm - x))/2
+      let x = vecmax(abs(v(ap)-tailnode))
+      let const.pair_vterm = (pair_vterm + x + abs(pair_vterm - x))/2
+      let x = vecmax(abs(v(an)-tailnode))
+      let const.pair_vterm = (pair_vterm + x + abs(pair_vterm - x))/2
+      let x = vecmax(v(ap)-tailnode)
+      let const.pair_fwd = (pair_fwd + x + abs(pair_fwd - x))/2
+      let x = vecmax(v(an)-tailnode)
+      let const.pair_fwd = (pair_fwd + x + abs(pair_fwd - x))/2
+      foreach slice p1 p2 p3 n1 n2 n3
+        let well = v(xvco.xcore_a.var$slice)
+        let x = vecmax(abs(well-v(vctrl)))
+        let const.varactor_vterm = (varactor_vterm + x + abs(varactor_vterm - x))/2
+        let x = vecmax(-well)
+        let const.varactor_fwd = (varactor_fwd + x + abs(varactor_fwd - x))/2
+      end
+      foreach bit 0 1 2
+        let np = v(xvco.xswitch.bankp_a$bit)
+        let nn = v(xvco.xswitch.bankn_a$bit)
+        let gate = v(xvco.xswitch.gate_band$bit)
+        let x = vecmax(abs(np-nn))
+        let const.bank_vterm = (bank_vterm + x + abs(bank_vterm - x))/2
+        let x = vecmax(abs(np-gate))
+        let const.bank_vterm = (bank_vterm + x + abs(bank_vterm - x))/2
+        let x = vecmax(abs(nn-gate))
+        let const.bank_vterm = (bank_vterm + x + abs(bank_vterm - x))/2
+        let x = vecmax(abs(np))
+        let const.bank_vterm = (bank_vterm + x + abs(bank_vterm - x))/2
+        let x = vecmax(abs(nn))
+        let const.bank_vterm = (bank_vterm + x + abs(bank_vterm - x))/2
+        let x = vecmax(-np)
+        let const.bank_fwd = (bank_fwd + x + abs(bank_fwd - x))/2
+        let x = vecmax(-nn)
+        let const.bank_fwd = (bank_fwd + x + abs(bank_fwd - x))/2
+      end
+      foreach branch 0 1 2 3
+        let nx = v(xvco.xswitch.dampx$branch)
+        let ny = v(xvco.xswitch.dampy$branch)
+        if $branch < 2
+          let gate = v(xvco.xswitch.gate_damp_odd)
+        else
+          let gate = v(xvco.xswitch.gate_damp_even)
+        end
+        let x = vecmax(abs(nx-ny))
+        let const.damp_vterm = (damp_vterm + x + abs(damp_vterm - x))/2
+        let x = vecmax(abs(nx-gate))
+        let const.damp_vterm = (damp_vterm + x + abs(damp_vterm - x))/2
+        let x = vecmax(abs(ny-gate))
+        let const.damp_vterm = (damp_vterm + x + abs(damp_vterm - x))/2
+        let x = vecmax(abs(nx))
+        let const.damp_vterm = (damp_vterm + x + abs(damp_vterm - x))/2
+        let x = vecmax(abs(ny))
+        let const.damp_vterm = (damp_vterm + x + abs(damp_vterm - x))/2
+        let x = vecmax(-nx)
+        let const.damp_fwd = (damp_fwd + x + abs(damp_fwd - x))/2
+        let x = vecmax(-ny)
+        let const.damp_fwd = (damp_fwd + x + abs(damp_fwd - x))/2
+      end
+    end
+  end
+
+  * Pick the code nearest the target, taking 1/f^2 as linear in code at mid window
+  setplot const
+  let base = 1/(fgrid[1]^2)
+  let slope = (1/(fgrid[7]^2) - base)/7
+  let ideal = (1/(ftarget/1e9)^2 - base)/slope
+  let best = floor(ideal + 0.5)
+  if best < 0
+    let best = 0
+  end
+  if best > 7
+    let best = 7
+  end
+  echo "{$prefix}_target_code = $&best"
+
+  * Sweep the window at that code
+  setplot const
+  let index = 0
+  foreach vlabel 030 035 040 045 050 055 060 065 070 075 080
+    let vt = $vlabel/100
+    alterparam mode=$mode
+    alterparam code=$&best
+    alterparam vtune=$&vt
+    reset
+    tran $&tstep $&tstop 0 $&tstep
+    let vd = v(ap)-v(an)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=1 td=$&tstart > /dev/null
+    meas tran tb when vd=0 rise=21 td=$&tstart > /dev/null
+    let fr = 0
+    if tb > ta
+      let fr = 20/(tb-ta)/1e9
+    end
+    let const.fwindow[index] = fr
+    let const.index = index + 1
+    echo "{$prefix}_window_v{$vlabel}_freq_ghz = $&fr"
+  end
+
+  * Report the gain over the window
+  setplot const
+  let kvco = (const.fwindow[10] - const.fwindow[0])/0.5*1000
+  let local = (const.fwindow[1,10] - const.fwindow[0,9])/0.05*1000
+  let kmin = vecmin(local)/kvco
+  let kmax = vecmax(local)/kvco
+  let offset = (const.fwindow[5] - ftarget/1e9)/(ftarget/1e9)*100
+  echo "{$prefix}_kvco_mhz_per_v = $&kvco"
+  echo "{$prefix}_kvco_min_ratio = $&kmin"
+  echo "{$prefix}_kvco_max_ratio = $&kmax"
+  echo "{$prefix}_target_offset_pct = $&offset"
+end
+
+* Report the grid extremes and device limits
+setplot const
+let max_vterm = pair_vterm
+let max_vterm = (max_vterm + varactor_vterm + abs(max_vterm - varactor_vterm))/2
+let max_vterm = (max_vterm + bank_vterm + abs(max_vterm - bank_vterm))/2
+let max_vterm = (max_vterm + damp_vterm + abs(max_vterm - damp_vterm))/2
+let max_fwd = pair_fwd
+let max_fwd = (max_fwd + varactor_fwd + abs(max_fwd - varactor_fwd))/2
+let max_fwd = (max_fwd + bank_fwd + abs(max_fwd - bank_fwd))/2
+let max_fwd = (max_fwd + damp_fwd + abs(max_fwd - damp_fwd))/2
+echo "amp_min_v = $&amp_min"
+echo "amp_max_v = $&amp_max"
+echo "node_peak_v = $&node_peak"
+echo "pair_vterm_v = $&pair_vterm"
+echo "varactor_vterm_v = $&varactor_vterm"
+echo "bank_vterm_v = $&bank_vterm"
+echo "damp_vterm_v = $&damp_vterm"
+echo "max_vterm_v = $&max_vterm"
+echo "pair_fwd_v = $&pair_fwd"
+echo "varactor_fwd_v = $&varactor_fwd"
+echo "bank_fwd_v = $&bank_fwd"
+echo "damp_fwd_v = $&damp_fwd"
+echo "max_fwd_v = $&max_fwd"
+.endc
+
+.end

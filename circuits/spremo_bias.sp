@@ -1,0 +1,89 @@
+* Spremo bias and reference
+
+.subckt spremo_bias vdd12 vss en vref isnk_ldo isnk_cp isnk_vco_a isnk_vco_b isrc_div1 isrc_div2 isrc_divd isrc_c2c
+
+* enable inverter
+xmeninvp en_b en vdd12 vdd12 sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmeninvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* constant-gm core, PMOS beta multiplier with K = 4
+* The loop sets gm = 1/R in xmp1, so an oscillator PMOS fed from these currents keeps its gm over corners
+* to the spread of rppd (plus and minus 10%).
+xmp1 pg pg vdd12 vdd12 sg13_lv_pmos w=24u l=1u ng=12      ; 11 uA near weak inversion, which holds core gm at fast within 1.25 times slow
+xmp2 nd pg ps vdd12 sg13_lv_pmos w=96u l=1u ng=48         ; K = 4 times xmp1
+xrgm vdd12 ps vss rppd w=0.5u l=14.5u                     ; 7.5 kohm sets 10 uA at tt
+xmn1 nd nd vss vss sg13_lv_nmos w=4u l=1u ng=2            ; 10 uA diode, gm/ID about 14, nmos table L=1.0
+xmn2 pg nd vss vss sg13_lv_nmos w=4u l=1u ng=2            ; matches xmn1
+xcpg vdd12 pg cap_cmim w=18u l=18u                        ; 0.5 pF keeps pg on vdd12 at high frequency
+xcnd nd vss cap_cmim w=18u l=18u                          ; 0.5 pF decouples the sink gates
+
+* start the constant-gm core
+xmsu1p su1 en_b vdd12 vdd12 sg13_lv_pmos w=0.15u l=10u ng=1   ; weak pull-up, under 0.5 uA
+xmsu1n su1 nd vss vss sg13_lv_nmos w=1u l=0.5u ng=1           ; releases once nd passes 0.3 V
+xmsu1 pg su1 nd vss sg13_lv_nmos w=1u l=0.13u ng=1            ; draws current from the pg diode into the nd diode
+xmsu1off su1 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* disable the constant-gm core
+xmoffpg pg en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xmoffps ps en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xmoffnd nd en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* bandgap core, 5 uA a branch
+* vref = R3 (VBE/R1 + VT ln 8/R0), a ratio of rppd resistors, so the resistor corners cancel.
+xmb1 vc1 bg vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=4       ; 5 uA, matched to xmb2 and to an eighth of xmb3
+xmb2 vc2 bg vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=4
+xmb3 vc3 bg vdd12 vdd12 sg13_lv_pmos w=64u l=1u ng=32     ; 40 uA, so R3 and the vref node impedance are 8 times lower
+xq1 va va vss vss npn13G2 Nx=1                            ; unit emitter, about 2 uA
+xq2 vq2 vq2 vss vss npn13G2 Nx=8                          ; 8 units set VT ln 8
+xr0 vb vq2 vss rppd w=0.5u l=65u                          ; PTAT weight, trimmed for flat vref over -40 to 125 C
+xr1a va vss vss rppd w=0.5u l=431u                        ; CTAT weight, R1/R0 about 6.6
+xr1b vb vss vss rppd w=0.5u l=431u
+xr3 vref vss vss rppd w=0.5u l=25.58u                     ; sets 0.5 V at tt, and pulls vref low when disabled
+xcref vref vss cap_cmim w=82u l=82u                       ; 10 pF holds vref against the regulator input kick at 1 MHz, 0.13 us with R3
+
+* cascodes on the bandgap sources
+* The output resistance of xmb3 against R3 otherwise puts 1% of the vdd12 ripple on vref.
+xmc1 va bgc vc1 vdd12 sg13_lv_pmos w=8u l=0.5u ng=4
+xmc2 vb bgc vc2 vdd12 sg13_lv_pmos w=8u l=0.5u ng=4
+xmc3 vref bgc vc3 vdd12 sg13_lv_pmos w=64u l=0.5u ng=32
+xmcb bgc bgc vdd12 vdd12 sg13_lv_pmos w=1u l=2u ng=1      ; leaves about 0.25 V across xmb1 to xmb3
+xmcbn bgc tb vss vss sg13_lv_nmos w=1u l=1u ng=1          ; 2.5 uA, a clean copy of the bandgap current
+xcbgc vdd12 bgc cap_cmim w=36u l=36u                      ; 2 pF keeps the cascode gates on vdd12 at 1 MHz
+
+* error amplifier, NMOS input at VBE
+* Take the tail from the bandgap itself, because the constant-gm core carries 3% of the supply
+* ripple and any tail ripple becomes an offset ripple at the amplifier's low gain.
+* The plus input (diode side) is vb, because the R0 branch has the higher incremental resistance.
+xma1 oa1 vb ta vss sg13_lv_nmos w=8u l=2u ng=2            ; 2.5 uA, gm/ID about 18 as nmos table L=1.0, long for gain
+xma2 bg va ta vss sg13_lv_nmos w=8u l=2u ng=2
+xma3 oa1 oa1 vdd12 vdd12 sg13_lv_pmos w=8u l=2u ng=2      ; density of xmb1, so oa1 sits at bg and the offset is small
+xma4 bg oa1 vdd12 vdd12 sg13_lv_pmos w=8u l=2u ng=2
+xmat ta tb vss vss sg13_lv_nmos w=2u l=1u ng=1            ; 5 uA tail, a copy of the bandgap current
+xmtb tb tb vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmb4 vc4 bg vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=4
+xmc4 tb bgc vc4 vdd12 sg13_lv_pmos w=8u l=0.5u ng=4
+xcbg vdd12 bg cap_cmim w=58u l=58u                        ; 5 pF dominant pole, and keeps bg on vdd12 at 1 MHz
+
+* start the bandgap
+xmsu2p su2 en_b vdd12 vdd12 sg13_lv_pmos w=0.15u l=10u ng=1
+xmsu2n su2 va vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; short, so it releases only once the bipolars conduct
+xmsu2 bg su2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1     ; weak, so bg is not driven past its working point
+xmsu2c bgc su2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; opens the cascodes, whose bias comes from the bandgap itself
+xmsu2off su2 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* disable the bandgap
+xmoffbg bg en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+
+* sink outputs, copies of xmn1 (10 uA in 4 um)
+xmkldo isnk_ldo nd vss vss sg13_lv_nmos w=3.9u l=1u ng=2  ; 10 uA into the regulator diode at vdd12 - 0.6 V
+xmkcp isnk_cp nd vss vss sg13_lv_nmos w=10u l=1u ng=5     ; 25 uA
+xmkva isnk_vco_a nd vss vss sg13_lv_nmos w=21.4u l=1u ng=10  ; 50 uA
+xmkvb isnk_vco_b nd vss vss sg13_lv_nmos w=21.4u l=1u ng=10  ; 50 uA
+
+* source outputs, copies of xmp1 (11 uA in 12 fingers)
+xmsd1 isrc_div1 pg vdd12 vdd12 sg13_lv_pmos w=108u l=1u ng=54  ; 50 uA
+xmsd2 isrc_div2 pg vdd12 vdd12 sg13_lv_pmos w=108u l=1u ng=54  ; 50 uA
+xmsdd isrc_divd pg vdd12 vdd12 sg13_lv_pmos w=108u l=1u ng=54  ; 50 uA
+xmsc2c isrc_c2c pg vdd12 vdd12 sg13_lv_pmos w=42u l=1u ng=21  ; 20 uA
+
+.ends spremo_bias

@@ -1,0 +1,121 @@
+* Tank switch and bank
+
+.subckt spremo_tank_switch vdd10 vss mode_even band0 band1 band2 ap an bp bn
+
+* Gate drivers on vdd10
+xinv_mode1_p gate_damp_even mode_even vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_mode1_n gate_damp_even mode_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_mode2_p modebuf mode_even vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_mode2_n modebuf mode_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_mode3_p gate_damp_odd modebuf vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_mode3_n gate_damp_odd modebuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_band0a_p bandoff0 band0 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_band0a_n bandoff0 band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_band0b_p gate_band0 bandoff0 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_band0b_n gate_band0 bandoff0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_band1a_p bandoff1 band1 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_band1a_n bandoff1 band1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_band1b_p gate_band1 bandoff1 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_band1b_n gate_band1 bandoff1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_band2a_p bandoff2 band2 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_band2a_n bandoff2 band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_band2b_p gate_band2 bandoff2 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_band2b_n gate_band2 bandoff2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Odd-mode coupling, 418 fF from A to B on each side
+xcouple_p ap bp cap_cmim w=16.7u l=16.7u
+xcouple_n an bn cap_cmim w=16.7u l=16.7u
+
+* Damping switch bias at 0.45 V
+* The switch nodes follow about 0.95 of the tank swing, so 0.45 V keeps every junction within 0.1 V of ground at 0.5 V swing.
+xdamp_ladder_top vdd10 dampbias vss rppd w=0.5u l=21u
+xdamp_ladder_bottom dampbias vss vss rppd w=0.5u l=17u
+xdamp_decouple dampbias vss cap_cmim w=25u l=25u
+
+* Damping branch A+ to B+, on in even mode
+xdamp0_ca ap dampx0 cap_cmim w=36.5u l=36.5u
+xdamp0_rx dampx0 dampbias vss rppd w=0.5u l=38u
+xdamp0_sw dampx0 gate_damp_odd dampy0 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp0_ry dampy0 dampbias vss rppd w=0.5u l=38u
+xdamp0_cb dampy0 bp cap_cmim w=36.5u l=36.5u
+
+* Damping branch A- to B-, on in even mode
+xdamp1_ca an dampx1 cap_cmim w=36.5u l=36.5u
+xdamp1_rx dampx1 dampbias vss rppd w=0.5u l=38u
+xdamp1_sw dampx1 gate_damp_odd dampy1 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp1_ry dampy1 dampbias vss rppd w=0.5u l=38u
+xdamp1_cb dampy1 bn cap_cmim w=36.5u l=36.5u
+
+* Damping branch A+ to B-, on in odd mode
+xdamp2_ca ap dampx2 cap_cmim w=36.5u l=36.5u
+xdamp2_rx dampx2 dampbias vss rppd w=0.5u l=38u
+xdamp2_sw dampx2 gate_damp_even dampy2 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp2_ry dampy2 dampbias vss rppd w=0.5u l=38u
+xdamp2_cb dampy2 bn cap_cmim w=36.5u l=36.5u
+
+* Damping branch A- to B+, on in odd mode
+xdamp3_ca an dampx3 cap_cmim w=36.5u l=36.5u
+xdamp3_rx dampx3 dampbias vss rppd w=0.5u l=38u
+xdamp3_sw dampx3 gate_damp_even dampy3 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp3_ry dampy3 dampbias vss rppd w=0.5u l=38u
+xdamp3_cb dampy3 bp cap_cmim w=36.5u l=36.5u
+
+* Bank switch nodes sit at 0 V when on and 0.5 V when off, half of bandoff through two equal resistors.
+* The bank switches are wide for their capacitors, because at slow and code 7 their loss
+* sets the smallest odd-mode swing.
+
+* Bank bit 0, tank A
+xbanka0_cp ap bankp_a0 cap_cmim w=6.73u l=6.73u
+xbanka0_cn an bankn_a0 cap_cmim w=6.73u l=6.73u
+xbanka0_sw bankp_a0 gate_band0 bankn_a0 vss sg13_lv_nmos w=24u l=0.13u ng=12     $ 70 ohm at slow, see nmos table L=0.13, VGS 1.0, |VDS| 0.2
+xbanka0_rpu bankp_a0 bandoff0 vss rppd w=0.5u l=38u
+xbanka0_rpd bankp_a0 vss vss rppd w=0.5u l=38u
+xbanka0_rnu bankn_a0 bandoff0 vss rppd w=0.5u l=38u
+xbanka0_rnd bankn_a0 vss vss rppd w=0.5u l=38u
+
+* Bank bit 1, tank A
+xbanka1_cp ap bankp_a1 cap_cmim w=9.52u l=9.52u
+xbanka1_cn an bankn_a1 cap_cmim w=9.52u l=9.52u
+xbanka1_sw bankp_a1 gate_band1 bankn_a1 vss sg13_lv_nmos w=48u l=0.13u ng=24     $ 35 ohm at slow
+xbanka1_rpu bankp_a1 bandoff1 vss rppd w=0.5u l=38u
+xbanka1_rpd bankp_a1 vss vss rppd w=0.5u l=38u
+xbanka1_rnu bankn_a1 bandoff1 vss rppd w=0.5u l=38u
+xbanka1_rnd bankn_a1 vss vss rppd w=0.5u l=38u
+
+* Bank bit 2, tank A
+xbanka2_cp ap bankp_a2 cap_cmim w=13.47u l=13.47u
+xbanka2_cn an bankn_a2 cap_cmim w=13.47u l=13.47u
+xbanka2_sw bankp_a2 gate_band2 bankn_a2 vss sg13_lv_nmos w=96u l=0.13u ng=48     $ 18 ohm at slow
+xbanka2_rpu bankp_a2 bandoff2 vss rppd w=0.5u l=38u
+xbanka2_rpd bankp_a2 vss vss rppd w=0.5u l=38u
+xbanka2_rnu bankn_a2 bandoff2 vss rppd w=0.5u l=38u
+xbanka2_rnd bankn_a2 vss vss rppd w=0.5u l=38u
+
+* Bank bit 0, tank B
+xbankb0_cp bp bankp_b0 cap_cmim w=6.73u l=6.73u
+xbankb0_cn bn bankn_b0 cap_cmim w=6.73u l=6.73u
+xbankb0_sw bankp_b0 gate_band0 bankn_b0 vss sg13_lv_nmos w=24u l=0.13u ng=12     $ 70 ohm at slow, see nmos table L=0.13, VGS 1.0, |VDS| 0.2
+xbankb0_rpu bankp_b0 bandoff0 vss rppd w=0.5u l=38u
+xbankb0_rpd bankp_b0 vss vss rppd w=0.5u l=38u
+xbankb0_rnu bankn_b0 bandoff0 vss rppd w=0.5u l=38u
+xbankb0_rnd bankn_b0 vss vss rppd w=0.5u l=38u
+
+* Bank bit 1, tank B
+xbankb1_cp bp bankp_b1 cap_cmim w=9.52u l=9.52u
+xbankb1_cn bn bankn_b1 cap_cmim w=9.52u l=9.52u
+xbankb1_sw bankp_b1 gate_band1 bankn_b1 vss sg13_lv_nmos w=48u l=0.13u ng=24     $ 35 ohm at slow
+xbankb1_rpu bankp_b1 bandoff1 vss rppd w=0.5u l=38u
+xbankb1_rpd bankp_b1 vss vss rppd w=0.5u l=38u
+xbankb1_rnu bankn_b1 bandoff1 vss rppd w=0.5u l=38u
+xbankb1_rnd bankn_b1 vss vss rppd w=0.5u l=38u
+
+* Bank bit 2, tank B
+xbankb2_cp bp bankp_b2 cap_cmim w=13.47u l=13.47u
+xbankb2_cn bn bankn_b2 cap_cmim w=13.47u l=13.47u
+xbankb2_sw bankp_b2 gate_band2 bankn_b2 vss sg13_lv_nmos w=96u l=0.13u ng=48     $ 18 ohm at slow
+xbankb2_rpu bankp_b2 bandoff2 vss rppd w=0.5u l=38u
+xbankb2_rpd bankp_b2 vss vss rppd w=0.5u l=38u
+xbankb2_rnu bankn_b2 bandoff2 vss rppd w=0.5u l=38u
+xbankb2_rnd bankn_b2 vss vss rppd w=0.5u l=38u
+
+.ends

@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""Spremo block characterisation and lock runs"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop as loopmodel  # noqa: E402
+from scripts import measure  # noqa: E402
+
+WORKERS = 3
+REFERENCE_HZ = 240e6
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"unable to open|could not find|undefined parameter|no such vector|"
+                     r"too (few|many) parameters|is not a valid|unknown subckt|unknown model", re.I)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed)", re.I)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Everything a run needs to know about the corner it simulates."""
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Mode:
+    name: str
+    even: int
+    ratio: int
+    icp_even: int
+    div_sel_8: int
+
+
+MODES = (Mode("odd", 0, 24, 0, 0), Mode("even", 1, 32, 1, 1))
+
+
+def say(text):
+    print(f"characterise: {text}", flush=True)
+
+
+# Deck composition and ngspice
+
+def compose(setting, deck, overrides=None):
+    """The bench deck behind the corner's models and cells, with parameter overrides last."""
+    lines = deck.splitlines()
+    title, body = lines[0], lines[1:]
+    text = [title, f".include {setting.header}", f".include {setting.netlist}", *body]
+    if overrides:
+        end = next((index for index, line in enumerate(text) if line.strip().lower() == ".end"), len(text))
+        text[end:end] = [f".param {name}={value}" for name, value in overrides.items()]
+    return "\n".join(text) + "\n"
+
+
+def run_deck(setting, name, deck, overrides=None, required=()):
+    """Run one deck in its own folder and return its printed figures."""
+    folder = setting.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(compose(setting, deck, overrides))
+    say(f"{name} started at {setting.corner}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+
+    # reject a run that ngspice did not finish cleanly
+    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line) and not FAILED_MEASURE.match(line)]
+    if done.returncode != 0 or problems:
+        reason = problems[0] if problems else f"exit status {done.returncode}"
+        raise SimulationFailed(f"{name} at {setting.corner}: {reason} (log {folder / 'run.log'})")
+
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    failed = {(match[1] or match[2]).lower() for line in log.splitlines() if (match := FAILED_MEASURE.match(line))}
+    missing = [figure for figure in required if figure not in figures or figure in failed]
+    if missing:
+        raise SimulationFailed(f"{name} at {setting.corner}: no value for {', '.join(missing)} (log {folder / 'run.log'})")
+    say(f"{name} finished at {setting.corner}")
+    return figures, folder
+
+
+def bench_text(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def run_parallel(jobs):
+    """Run (key, function, arguments) jobs on the worker pool and return their results by key."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(function, *arguments): key for key, function, arguments in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    return results
+
+
+# Block benches
+
+BLOCK_BENCHES = ("vco_tune", "div_chain", "cp", "lf_ac", "pfd", "bias", "ldo", "coil_ac",
+                 "tank_switch_ac", "vco_amplitude", "div_sweep", "outbuf")
+
+
+def characterise_blocks(setting):
+    """Run every block bench once at this corner and return the figures of each."""
+    jobs = [(name, run_deck, (setting, name, bench_text(name))) for name in BLOCK_BENCHES]
+    return {name: figures for name, (figures, _) in run_parallel(jobs).items()}
+
+
+def build_tables(setting):
+    """Build the gm/ID and delay tables of this corner from the same models."""
+    folder = setting.folder / "tables"
+    say(f"gm/ID tables started at {setting.corner}")
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "gmid.py"), "--header", str(setting.header),
+                           "--corner", setting.corner, "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (setting.folder / "tables.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationFailed(f"gm/ID tables at {setting.corner}: exit status {done.returncode}")
+    say(f"gm/ID tables finished at {setting.corner}")
+
+
+# Fits
+
+def figure(figures, name):
+    try:
+        value = figures[name]
+    except KeyError:
+        raise SimulationFailed(f"the bench printed no {name}") from None
+    if not np.isfinite(value):
+        raise SimulationFailed(f"{name} is not finite")
+    return value
+
+
+WINDOW_LABELS = ("030", "035", "040", "045", "050", "055", "060", "065", "070", "075", "080")
+
+
+def tuning_points(tune, mode):
+    """The control sweep at the bank code that holds the mode's target, from the tuning bench."""
+    code = int(figure(tune, f"{mode.name}_target_code"))
+    volts = np.array([int(label) / 100 for label in WINDOW_LABELS])
+    hertz = np.array([1e9 * figure(tune, f"{mode.name}_window_v{label}_freq_ghz") for label in WINDOW_LABELS])
+    if np.any(hertz <= 0):
+        raise SimulationFailed(f"the tuning bench found no oscillation in {mode.name} mode at code {code}")
+    return code, volts, hertz
+
+
+PUMP_LABELS = ("030", "055", "080")
+
+
+def pump_current(cp, mode, side, vctrl):
+    """Pump current of one side at vctrl, interpolated over the pump bench's control points."""
+    volts = [int(label) / 100 for label in PUMP_LABELS]
+    amps = [1e-6 * figure(cp, f"cp_{side}_ua_{mode.name}_{label}") for label in PUMP_LABELS]
+    return float(np.interp(vctrl, volts, amps))
+
+
+def loop_parameters(blocks, mode):
+    """The loop model of one mode from the measured pump, filter, PFD and oscillator."""
+    code, volts, hertz = tuning_points(blocks["vco_tune"], mode)
+    fit = measure.fit_tuning(volts, hertz)
+    lf = blocks["lf_ac"]
+    lock = float(loopmodel.Tuning(fit.v0, fit.f0, fit.k1, fit.k2, fit.k3).voltage_for(mode.ratio * REFERENCE_HZ))
+    loop = loopmodel.Loop(
+        n=mode.ratio,
+        icp_up=pump_current(blocks["cp"], mode, "up", lock),
+        icp_down=pump_current(blocks["cp"], mode, "dn", lock),
+        reset=1e-12 * figure(blocks["pfd"], "pfd_reset_ps"),
+        filter=loopmodel.Filter(r1=figure(lf, "lf_r1_ohm"), c1=1e-12 * figure(lf, "lf_c1_pf"),
+                                c2=1e-12 * figure(lf, "lf_c2_pf"), r3=figure(lf, "lf_r3_ohm"),
+                                c3=1e-12 * figure(lf, "lf_c3_pf")),
+        tuning=loopmodel.Tuning(v0=fit.v0, f0=fit.f0, k1=fit.k1, k2=fit.k2, k3=fit.k3),
+    )
+    return code, loop
+
+
+def chain_delay(blocks, mode):
+    return 1e-12 * figure(blocks["div_chain"], f"chain_delay_{mode.name}_ps")
+
+
+# Lock runs
+
+STEP_S = 200e-12
+SETTLE_S = 1e-6
+REFERENCE_EDGE_S = 20e-12
+
+
+def settings_of(mode, code=None):
+    values = {"mode_even": mode.even, "icp_even": mode.icp_even, "ratio": mode.ratio, "div_sel_8": mode.div_sel_8}
+    if code is not None:
+        values["band"] = code
+    return values
+
+
+def settling_run(setting, mode, loop, delay):
+    """Behavioural oscillator and dividers around the transistor loop, stepped by 200 ps."""
+    deck = bench_text("loop_settle")
+    v_start = float(loop.lock_voltage())
+    tuning = loop.tuning
+    frequency = mode.ratio * REFERENCE_HZ
+    params = settings_of(mode) | {"v0": tuning.v0, "f0": tuning.f0, "k1": tuning.k1, "k2": tuning.k2, "k3": tuning.k3,
+                                  "div_delay": delay, "v_start": v_start, "tstep": 1 / (50 * frequency), "count0": 1}
+
+    # Find the first feedback edge and the oscillator's simulated frequency with no reference.
+    pre = params | {"ref_delay": 20e-9, "tstop": 6e-9}
+    _, folder = run_deck(setting, f"settle_{mode.name}_start", deck, pre)
+    data = measure.read_wrdata(folder / "settle.dat", ["v(fb)", "v(oscp)", "v(oscn)"])
+    fb_edges = measure.crossings(data["time"], data["v(fb)"], 0.5, "rise")
+    osc_edges = measure.crossings(data["time"], data["v(oscp)"] - data["v(oscn)"], 0.0, "rise")
+    if len(fb_edges) == 0 or len(osc_edges) < 10:
+        raise SimulationFailed(f"settling start run in {mode.name} mode gave no feedback edge")
+    simulated = measure.mean_frequency(osc_edges[osc_edges < fb_edges[0]])
+    scale = float(tuning.frequency(v_start)) / simulated
+
+    # Step the loop by 200 ps: the first reference edge leads the first feedback edge by that much, and the
+    # pump starts after both have reset the phase detector, so its state at the operating point cannot matter.
+    enable_time = fb_edges[0] + 1e-9
+    run = params | {"f0": tuning.f0 * scale, "k1": tuning.k1 * scale, "k2": tuning.k2 * scale, "k3": tuning.k3 * scale,
+                    "ref_delay": fb_edges[0] - STEP_S - REFERENCE_EDGE_S, "enable_time": enable_time, "tstop": SETTLE_S}
+    _, folder = run_deck(setting, f"settle_{mode.name}", deck, run)
+    data = measure.read_wrdata(folder / "settle.dat", ["v(ref)", "v(fb)", "v(vctrl)"])
+    closed = data["time"] > enable_time
+    errors = measure.phase_errors(data["time"][closed], data["v(ref)"][closed], data["v(fb)"][closed],
+                                  0.5 * setting.vdd, 0.5)
+    model_errors, _ = loopmodel.phase_step_response(loop, errors[0], len(errors), v_start)
+    return {
+        "settle_phase_ps": 1e12 * measure.settle_phase(errors),
+        "settle_step_ps": 1e12 * errors[0],
+        "model_error_pct": measure.model_error_pct(errors, model_errors, errors[0]),
+        "settle_vctrl_v": float(np.mean(data["v(vctrl)"][data["time"] > SETTLE_S - 20e-9])),
+        "oscillator_scale": scale,
+    }, folder
+
+
+def ten_cycle_run(setting, mode, loop, code, v_start, enable_time):
+    """The whole PLL on transistors for ten reference cycles, started in lock with a 200 ps step."""
+    deck = bench_text("loop_tencycle")
+    frequency = mode.ratio * REFERENCE_HZ
+    period = 1 / REFERENCE_HZ
+    params = settings_of(mode, code) | {"v_start": v_start, "tstep": 1 / (50 * frequency), "enable_time": enable_time}
+    fb_name = "v(xpll.fb)"
+
+    # Find the feedback edges after the open-loop start with the pump held off.
+    pre = params | {"tstop": enable_time + 2.5 * period, "enable_time": 1.0}
+    _, folder = run_deck(setting, f"tencycle_{mode.name}_start", deck, pre)
+    data = measure.read_wrdata(folder / "tencycle.dat", [fb_name])
+    fb_edges = measure.crossings(data["time"], data[fb_name], 0.5, "rise")
+    after = fb_edges[fb_edges > enable_time + 0.2e-9]
+    if len(after) == 0:
+        raise SimulationFailed(f"ten-cycle start run in {mode.name} mode gave no feedback edge after {enable_time} s")
+    ref_delay = (after[0] - STEP_S - REFERENCE_EDGE_S) % period
+
+    # Run ten cycles with the pump on from enable_time.
+    stop = after[0] + 10 * period + 0.5e-9
+    run = params | {"tstop": stop, "ref_delay": ref_delay}
+    _, folder = run_deck(setting, f"tencycle_{mode.name}", deck, run)
+    names = ["v(ref)", fb_name, "v(xpll.vctrl)", "v(xpll.cpout)", "v(xpll.xlf.mid)", "v(xpll.ap)", "v(xpll.an)", "i(vdd12)"]
+    data = measure.read_wrdata(folder / "tencycle.dat", names)
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref)"], 0.5 * setting.vdd, "rise")
+    ref_edges = ref_edges[ref_edges > enable_time]
+    fb_edges = measure.crossings(t, data[fb_name], 0.5, "rise")
+    fb_edges = fb_edges[fb_edges > enable_time]
+    if len(ref_edges) < 11 or len(fb_edges) < 11:
+        raise SimulationFailed(f"ten-cycle run in {mode.name} mode has fewer than eleven edges after the pump starts")
+
+    # count oscillator cycles in each divided cycle
+    osc = data["v(xpll.ap)"] - data["v(xpll.an)"]
+    count_error = measure.count_errors(t, osc, fb_edges[:11], mode.ratio)
+
+    # Set the model's oscillator to the frequency the transistors ran at before the pump started.
+    open_loop = measure.crossings(t, osc, 0.0, "rise")
+    open_loop = open_loop[(open_loop > enable_time - period) & (open_loop < enable_time)]
+    measured_frequency = measure.mean_frequency(open_loop)
+    v_ctrl = float(np.interp(ref_edges[0] - 0.1e-9, t, data["v(xpll.vctrl)"]))
+    shift = measured_frequency - float(loop.tuning.frequency(v_ctrl))
+    model = replace(loop, tuning=replace(loop.tuning, f0=loop.tuning.f0 + shift))
+
+    # compare the control-voltage correction with the model's
+    start_time = ref_edges[0] - 0.1e-9
+    start = loopmodel.Start(v_c1=float(np.interp(start_time, t, data["v(xpll.xlf.mid)"])),
+                            v_in=float(np.interp(start_time, t, data["v(xpll.cpout)"])),
+                            v_ctrl=v_ctrl, error=float(fb_edges[0] - ref_edges[0]))
+    measured = float(np.interp(ref_edges[0] + 10 * period - 0.1e-9, t, data["v(xpll.vctrl)"])) - v_ctrl
+    predicted = loopmodel.ten_cycle_correction(model, start)
+    power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[10])
+    return {
+        "count_error": count_error,
+        "correction_ratio": measure.correction_ratio(measured, predicted),
+        "correction_mv": 1e3 * measured,
+        "model_correction_mv": 1e3 * predicted,
+        "tencycle_step_ps": 1e12 * start.error,
+        "open_loop_freq_ghz": 1e-9 * measured_frequency,
+        "power_mw": 1e3 * power,
+    }, folder
+
+
+# Bench loop
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}", flush=True)
+
+
+def block_figures(blocks):
+    """Every block figure under its bench's name."""
+    merged = {}
+    for bench in BLOCK_BENCHES:
+        for name, value in blocks[bench].items():
+            merged[name if name.startswith(f"{bench}_") else f"{bench}_{name}"] = value
+    return merged
+
+
+def loop_bench(setting):
+    build_tables(setting)
+    blocks = characterise_blocks(setting)
+    print_figures(block_figures(blocks))
+
+    # fit the loop of each mode
+    loops = {}
+    for mode in MODES:
+        code, loop = loop_parameters(blocks, mode)
+        loops[mode.name] = (code, loop, chain_delay(blocks, mode))
+        fit = loop.tuning
+        print_figures({"band_code": code, "kvco_mhz_per_v": 1e-6 * float(fit.gain(loop.lock_voltage())),
+                       "vctrl_lock_v": float(loop.lock_voltage()), "icp_ua": 1e6 * loop.icp,
+                       "chain_delay_ps": 1e12 * loops[mode.name][2]}, f"{mode.name}_")
+
+    # settling runs
+    settled = run_parallel([(mode.name, settling_run, (setting, mode, loops[mode.name][1], loops[mode.name][2]))
+                            for mode in MODES])
+    for mode in MODES:
+        print_figures(settled[mode.name][0], f"{mode.name}_")
+
+    # ten-cycle runs on transistors
+    enable_time = 8e-9
+    tencycle = run_parallel([(mode.name, ten_cycle_run,
+                              (setting, mode, loops[mode.name][1], loops[mode.name][0],
+                               settled[mode.name][0]["settle_vctrl_v"], enable_time)) for mode in MODES])
+    for mode in MODES:
+        print_figures(tencycle[mode.name][0], f"{mode.name}_")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Spremo block characterisation and lock runs")
+    parser.add_argument("bench", choices=["loop", "blocks"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    arguments = parser.parse_args()
+    missing = [name for name in ("corner", "header", "netlist", "dir", "vdd") if getattr(arguments, name) is None]
+    if missing:
+        parser.error(f"no {', '.join(missing)}: run under signoff or give them as options")
+    setting = Setting(arguments.corner, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
+                      Path(arguments.dir).resolve(), float(arguments.vdd))
+
+    try:
+        if arguments.bench == "loop":
+            loop_bench(setting)
+        else:
+            print_figures(block_figures(characterise_blocks(setting)))
+    except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+        print(f"characterise: simulation failed: {failure}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

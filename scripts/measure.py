@@ -1,0 +1,211 @@
+"""Spremo waveform measurements"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, names=()):
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    # header of vector names, time first
+    header = lines[0].split()
+    if len(header) < 2:
+        raise ValueError(f"{path}: header names fewer than two vectors")
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path}: repeated vector name in the header")
+
+    # rows of numbers, every one complete
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: {error}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: value that is not finite")
+
+    # time must rise at every row
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not rise at every row")
+
+    vectors = {name: data[:, column] for column, name in enumerate(header)}
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise KeyError(f"{path}: missing vectors {', '.join(missing)}")
+    return vectors
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level on the given edge, interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("time and value vectors differ in shape")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def phase_errors(t, ref, fb, level_ref, level_fb):
+    """Each fb rising edge minus the nearest ref rising edge, positive when fb lags."""
+    ref_edges = crossings(t, ref, level_ref, "rise")
+    fb_edges = crossings(t, fb, level_fb, "rise")
+    if len(ref_edges) < 2:
+        raise ValueError("fewer than two reference edges")
+    if len(fb_edges) == 0:
+        raise ValueError("no feedback edge")
+
+    # Drop fb edges beyond half a period outside the reference record, since their nearest edge is missing.
+    half_period = 0.5 * np.median(np.diff(ref_edges))
+    inside = (fb_edges >= ref_edges[0] - half_period) & (fb_edges <= ref_edges[-1] + half_period)
+    fb_edges = fb_edges[inside]
+    if len(fb_edges) == 0:
+        raise ValueError("no feedback edge inside the reference record")
+
+    nearest = np.abs(fb_edges[:, None] - ref_edges[None, :]).argmin(axis=1)
+    return fb_edges - ref_edges[nearest]
+
+
+def settle_phase(errors, last=20):
+    """Largest magnitude of the phase error over the last reference cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last:
+        raise ValueError(f"{len(errors)} cycles where {last} are needed")
+    if not np.all(np.isfinite(errors[-last:])):
+        raise ValueError("phase error that is not finite")
+    return float(np.max(np.abs(errors[-last:])))
+
+
+def count_errors(t, osc_diff, t_fb_edges, n):
+    """Largest |oscillator rising zero crossings between consecutive fb rising edges - n|."""
+    t = np.asarray(t, dtype=float)
+    t_fb_edges = np.asarray(t_fb_edges, dtype=float)
+    if len(t_fb_edges) < 2:
+        raise ValueError("fewer than two feedback edges")
+    if t_fb_edges[0] < t[0] or t_fb_edges[-1] > t[-1]:
+        raise ValueError("feedback edges outside the oscillator record")
+    osc_edges = crossings(t, osc_diff, 0.0, "rise")
+    counts = np.diff(np.searchsorted(osc_edges, t_fb_edges))
+    return int(np.max(np.abs(counts - n)))
+
+
+def correction_ratio(measured_delta, model_delta):
+    """Measured over modelled change of vctrl, negative when of the wrong sign."""
+    if not np.isfinite(model_delta) or model_delta == 0.0:
+        raise ValueError(f"model correction {model_delta} gives no ratio")
+    if not np.isfinite(measured_delta):
+        raise ValueError(f"measured correction {measured_delta} is not finite")
+    return measured_delta / model_delta
+
+
+def model_error_pct(measured_errors, model_errors, step):
+    """Largest difference between measured and modelled phase errors, as a share of the step in %."""
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if measured_errors.shape != model_errors.shape or measured_errors.size == 0:
+        raise ValueError("measured and model errors differ in length or are empty")
+    if not np.isfinite(step) or step == 0.0:
+        raise ValueError(f"step {step} gives no share")
+    difference = np.abs(measured_errors - model_errors)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("phase error that is not finite")
+    return float(100.0 * np.max(difference) / abs(step))
+
+
+def supply_power(t, i_supply, vdd, t_from, t_to):
+    """Average power drawn from a supply whose ngspice current i(vsource) is negative when it delivers."""
+    t = np.asarray(t, dtype=float)
+    i_supply = np.asarray(i_supply, dtype=float)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"window {t_from} to {t_to} is not inside the record {t[0]} to {t[-1]}")
+
+    # integrate over the window with its ends interpolated
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    currents = np.interp(times, t, i_supply)
+    charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
+    return float(-vdd * charge / (t_to - t_from))
+
+
+def mean_frequency(edges):
+    """Average frequency from a run of edges of one kind."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise ValueError("fewer than two edges")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+@dataclass(frozen=True)
+class TuningFit:
+    v0: float
+    f0: float
+    k1: float
+    k2: float
+    k3: float
+
+    def frequency(self, vctrl):
+        d = np.asarray(vctrl, dtype=float) - self.v0
+        return self.f0 + self.k1 * d + self.k2 * d**2 + self.k3 * d**3
+
+    def kvco_at(self, vctrl):
+        d = np.asarray(vctrl, dtype=float) - self.v0
+        return self.k1 + 2 * self.k2 * d + 3 * self.k3 * d**2
+
+
+def fit_tuning(vctrl, freq, v0=None):
+    """Cubic least-squares fit f = f0 + k1 d + k2 d^2 + k3 d^3 with d = vctrl - v0."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.shape != freq.shape or vctrl.ndim != 1:
+        raise ValueError("control and frequency vectors differ in shape")
+    if len(np.unique(vctrl)) < 4:
+        raise ValueError("a cubic fit needs four distinct control voltages")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise ValueError("value that is not finite")
+    if v0 is None:
+        v0 = 0.5 * (vctrl.min() + vctrl.max())
+    k3, k2, k1, f0 = np.polyfit(vctrl - v0, freq, 3)
+    return TuningFit(v0=float(v0), f0=float(f0), k1=float(k1), k2=float(k2), k3=float(k3))
+
+
+@dataclass(frozen=True)
+class DelayFit:
+    delay: float
+    spread: float
+    count: int
+
+
+def fit_delay(input_edges, output_edges, ratio, first_input=0):
+    """Delay from the input edge that triggers each output edge, counting ratio input edges per output edge.
+
+    Output edge k pairs with input edge first_input + k ratio. The delay is their mean
+    difference (the least-squares constant) and the spread its peak-to-peak variation.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    paired = first_input + ratio * np.arange(len(output_edges))
+    usable = paired < len(input_edges)
+    if not np.any(usable):
+        raise ValueError("no output edge has its input edge in the record")
+    delays = output_edges[usable] - input_edges[paired[usable]]
+    if np.any(delays <= 0):
+        raise ValueError("an output edge comes before the input edge that triggers it")
+    return DelayFit(delay=float(np.mean(delays)), spread=float(np.ptp(delays)), count=int(np.sum(usable)))

@@ -1,0 +1,280 @@
+"""Waveform measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def trapezoid_clock(t, period, delay, edge, high):
+    """Clock rising at delay + k period with linear edges, 50% duty."""
+    phase = np.mod(t - delay + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return high * (rising - falling)
+
+
+# wrdata files
+
+def test_read_wrdata_from_ngspice():
+    vectors = measure.read_wrdata(CASES / "wrdata_rc.txt", names=("v(in)", "v(out)"))
+    assert list(vectors) == ["time", "v(in)", "v(out)"]
+    rise = measure.crossings(vectors["time"], vectors["v(in)"], 0.5, "rise")
+    fall = measure.crossings(vectors["time"], vectors["v(in)"], 0.5, "fall")
+    assert rise == pytest.approx([0.125e-9], abs=1e-15)
+    assert fall == pytest.approx([0.625e-9], abs=1e-15)
+
+
+def test_read_wrdata_values(tmp_path):
+    path = write(tmp_path / "a.txt", " time v(a) i(vdd) \n 0 1.5 -2e-3 \n 1e-9 2.5 -4e-3 \n")
+    vectors = measure.read_wrdata(path)
+    assert vectors["v(a)"] == pytest.approx([1.5, 2.5])
+    assert vectors["i(vdd)"] == pytest.approx([-2e-3, -4e-3])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_read_wrdata_missing_column(tmp_path):
+    path = write(tmp_path / "a.txt", "time v(a)\n0 1\n1e-9 2\n")
+    with pytest.raises(KeyError):
+        measure.read_wrdata(path, names=("v(a)", "v(b)"))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n",
+    "time v(a)\n0 1\n1e-9 two\n",
+    "time v(a)\n0 1\n1e-9\n",
+    "time v(a)\n0 1\n\n2e-9 3\n",
+    "time v(a)\n0 1\n1e-9 nan\n",
+    "time\n0\n1e-9\n",
+])
+def test_read_wrdata_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path / "a.txt", text))
+
+
+@pytest.mark.parametrize("times", [("0", "2e-9", "1e-9"), ("0", "1e-9", "1e-9")])
+def test_read_wrdata_time_must_rise(tmp_path, times):
+    text = "time v(a)\n" + "".join(f"{value} 1\n" for value in times)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path / "a.txt", text))
+
+
+# crossings
+
+def test_crossings_of_sine():
+    frequency = 1e9
+    t = np.arange(0, 10e-9, 1 / (50 * frequency))
+    v = np.sin(2 * np.pi * frequency * t - 0.3)
+    rise = measure.crossings(t, v, 0.0, "rise")
+    fall = measure.crossings(t, v, 0.0, "fall")
+    first_rise = 0.3 / (2 * np.pi * frequency)
+    assert len(rise) == 10
+    assert rise == pytest.approx(first_rise + np.arange(10) / frequency, abs=0.2e-12)
+    assert fall[0] == pytest.approx(first_rise + 0.5 / frequency, abs=0.2e-12)
+
+
+def test_crossings_level_and_bad_edge():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.25, "up")
+    with pytest.raises(ValueError):
+        measure.crossings(t, v[:2], 0.25, "rise")
+
+
+# phase errors
+
+@pytest.mark.parametrize("lag", [30e-12, -45e-12])
+def test_phase_errors_sign_and_size(lag):
+    period = 1 / 240e6
+    t = np.arange(0, 20 * period, 2e-12)
+    ref = trapezoid_clock(t, period, 1e-9, 40e-12, 1.2)
+    fb = trapezoid_clock(t, period, 1e-9 + lag, 80e-12, 1.0)
+    errors = measure.phase_errors(t, ref, fb, 0.6, 0.5)
+    assert len(errors) == 20
+    assert errors == pytest.approx(np.full(20, lag), abs=0.5e-12)
+
+
+def test_phase_errors_use_each_level():
+    period = 1 / 240e6
+    t = np.arange(0, 10 * period, 1e-12)
+    ref = trapezoid_clock(t, period, 1e-9, 40e-12, 1.2)
+    fb = trapezoid_clock(t, period, 1e-9, 200e-12, 1.0)
+    errors = measure.phase_errors(t, ref, fb, 0.6, 0.5)
+    assert errors == pytest.approx(np.zeros(len(errors)), abs=0.5e-12)
+    swapped = measure.phase_errors(t, ref, fb, 0.5, 0.6)
+    assert np.all(swapped > 10e-12)
+
+
+def test_phase_errors_without_edges():
+    t = np.linspace(0, 1e-8, 1000)
+    ref = trapezoid_clock(t, 1 / 240e6, 1e-9, 40e-12, 1.2)
+    with pytest.raises(ValueError):
+        measure.phase_errors(t, ref, np.zeros_like(t), 0.6, 0.5)
+    with pytest.raises(ValueError):
+        measure.phase_errors(t, np.zeros_like(t), ref, 0.6, 0.5)
+
+
+# settling
+
+@pytest.mark.parametrize("tail", [[5e-12, -7e-12], [-7e-12, 5e-12]])
+def test_settle_phase_picks_largest(tail):
+    errors = np.concatenate(([200e-12, -150e-12], np.full(18, 1e-12), tail))
+    assert measure.settle_phase(errors) == pytest.approx(7e-12)
+
+
+def test_settle_phase_needs_twenty_cycles():
+    with pytest.raises(ValueError):
+        measure.settle_phase(np.zeros(19))
+    with pytest.raises(ValueError):
+        measure.settle_phase(np.full(20, np.nan))
+
+
+# cycle counts
+
+def counted_oscillator(periods):
+    """Sine at 5.76 GHz and fb edges after the given oscillator cycle counts."""
+    frequency = 5.76e9
+    t = np.arange(0, (sum(periods) + 2) / frequency, 1 / (50 * frequency))
+    osc = 0.4 * np.sin(2 * np.pi * frequency * t + 1.0)
+    first_rise = (2 * np.pi - 1.0) / (2 * np.pi * frequency)
+    counts = np.concatenate(([0], np.cumsum(periods)))
+    fb_edges = first_rise + (counts + 0.3) / frequency
+    return t, osc, fb_edges
+
+
+def test_count_errors_exact_division():
+    t, osc, fb_edges = counted_oscillator([24, 24, 24, 24])
+    assert measure.count_errors(t, osc, fb_edges, 24) == 0
+    assert measure.count_errors(t, osc, fb_edges, 32) == 8
+
+
+@pytest.mark.parametrize("periods", [[24, 23, 26, 24], [24, 26, 23, 24]])
+def test_count_errors_picks_worst(periods):
+    t, osc, fb_edges = counted_oscillator(periods)
+    assert measure.count_errors(t, osc, fb_edges, 24) == 2
+
+
+def test_count_errors_needs_edges_inside_record():
+    t, osc, fb_edges = counted_oscillator([24, 24])
+    with pytest.raises(ValueError):
+        measure.count_errors(t, osc, fb_edges[:1], 24)
+    with pytest.raises(ValueError):
+        measure.count_errors(t, osc, fb_edges + 1e-9, 24)
+
+
+# correction and model agreement
+
+def test_correction_ratio():
+    assert measure.correction_ratio(4e-3, 2e-3) == pytest.approx(2.0)
+    assert measure.correction_ratio(1e-3, 2e-3) == pytest.approx(0.5)
+    assert measure.correction_ratio(-1e-3, 2e-3) == pytest.approx(-0.5)
+    for model in (0.0, np.nan, np.inf):
+        with pytest.raises(ValueError):
+            measure.correction_ratio(1e-3, model)
+    with pytest.raises(ValueError):
+        measure.correction_ratio(np.nan, 1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_error_pct_picks_worst(order):
+    model = np.array([200e-12, 100e-12, 50e-12, 0.0])
+    measured = model + np.array([10e-12, -30e-12, 5e-12, 0.0])[::order]
+    assert measure.model_error_pct(measured, model, 200e-12) == pytest.approx(15.0)
+    assert measure.model_error_pct(measured, model, -200e-12) == pytest.approx(15.0)
+
+
+def test_model_error_pct_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.model_error_pct(np.zeros(3), np.zeros(4), 200e-12)
+    with pytest.raises(ValueError):
+        measure.model_error_pct([], [], 200e-12)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(np.zeros(3), np.zeros(3), 0.0)
+
+
+# supply power
+
+def test_supply_power_constant_and_sign():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.supply_power(t, np.full(101, -10e-3), 1.2, 1e-9, 9e-9) == pytest.approx(12e-3)
+    assert measure.supply_power(t, np.full(101, 10e-3), 1.2, 1e-9, 9e-9) == pytest.approx(-12e-3)
+
+
+def test_supply_power_window_interpolated():
+    t = np.array([0.0, 4e-9, 10e-9])
+    current = np.array([0.0, -8e-3, -20e-3])
+    # current is -2 mA/ns everywhere, so its mean over 1 to 3 ns is -4 mA
+    assert measure.supply_power(t, current, 1.0, 1e-9, 3e-9) == pytest.approx(4e-3)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, current, 1.0, 5e-9, 11e-9)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, current, 1.0, 3e-9, 1e-9)
+
+
+# tuning and delay fits
+
+def test_fit_tuning_recovers_cubic():
+    vctrl = np.linspace(0.3, 0.8, 11)
+    d = vctrl - 0.55
+    freq = 5.76e9 + 518e6 * d - 300e6 * d**2 - 900e6 * d**3
+    fit = measure.fit_tuning(vctrl, freq)
+    assert fit.v0 == pytest.approx(0.55)
+    assert fit.f0 == pytest.approx(5.76e9, rel=1e-9)
+    assert fit.k1 == pytest.approx(518e6, rel=1e-6)
+    assert fit.k2 == pytest.approx(-300e6, rel=1e-6)
+    assert fit.k3 == pytest.approx(-900e6, rel=1e-6)
+    assert fit.kvco_at(0.75) == pytest.approx(518e6 - 600e6 * 0.2 - 2700e6 * 0.04, rel=1e-6)
+    assert fit.frequency(0.3) == pytest.approx(freq[0], rel=1e-9)
+
+
+def test_fit_tuning_needs_four_points():
+    with pytest.raises(ValueError):
+        measure.fit_tuning([0.3, 0.5, 0.7], [5.6e9, 5.7e9, 5.8e9])
+    with pytest.raises(ValueError):
+        measure.fit_tuning([0.3, 0.4, 0.5, 0.6], [5.6e9, 5.7e9, np.nan, 5.8e9])
+
+
+def test_fit_delay_pairs_every_ratio_edge():
+    input_edges = 0.3e-9 + np.arange(200) / 5.76e9
+    output_edges = input_edges[2::24] + 150e-12
+    fit = measure.fit_delay(input_edges, output_edges, 24, first_input=2)
+    assert fit.delay == pytest.approx(150e-12, abs=1e-16)
+    assert fit.spread == pytest.approx(0.0, abs=1e-16)
+    assert fit.count == len(output_edges)
+    shifted = measure.fit_delay(input_edges, output_edges, 24, first_input=1)
+    assert shifted.delay == pytest.approx(150e-12 + 1 / 5.76e9, abs=1e-16)
+
+
+def test_fit_delay_rejects_early_output():
+    input_edges = np.arange(100) * 100e-12
+    with pytest.raises(ValueError):
+        measure.fit_delay(input_edges, input_edges[::24] - 1e-12, 24)
+    with pytest.raises(ValueError):
+        measure.fit_delay(input_edges, input_edges[::24] + 50e-12, 24, first_input=200)
+
+
+def test_mean_frequency():
+    assert measure.mean_frequency(np.arange(25) / 5.76e9) == pytest.approx(5.76e9)
+    with pytest.raises(ValueError):
+        measure.mean_frequency([1e-9])

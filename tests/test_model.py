@@ -1,0 +1,204 @@
+"""Loop model tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+from scipy.linalg import expm
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import loop  # noqa: E402
+
+
+def state_space_impedance(lf, s):
+    """vctrl over pump current from the filter's nodal equations, C (sI - A)^-1 B."""
+    a = np.array([
+        [-1 / (lf.r1 * lf.c1), 1 / (lf.r1 * lf.c1), 0.0],
+        [1 / (lf.r1 * lf.c2), -(1 / lf.r1 + 1 / lf.r3) / lf.c2, 1 / (lf.r3 * lf.c2)],
+        [0.0, 1 / (lf.r3 * lf.c3), -1 / (lf.r3 * lf.c3)],
+    ])
+    b = np.array([0.0, 1 / lf.c2, 0.0])
+    return np.linalg.solve(s * np.eye(3) - a, b)[2]
+
+
+# linear loop
+
+def test_filter_impedance_matches_nodal_equations():
+    lf = loop.Filter()
+    for frequency in (1e5, 3e6, 60e6):
+        s = 2j * np.pi * frequency
+        assert loop.filter_impedance(lf, s) == pytest.approx(state_space_impedance(lf, s), rel=1e-9)
+
+
+def test_crossover_and_phase_margin_odd():
+    odd = loop.odd_mode()
+    crossover = loop.crossover(odd)
+    margin = loop.phase_margin(odd)
+    print(f"odd crossover {crossover / 1e6:.3f} MHz, phase margin {margin:.2f} deg")
+
+    # Icp R1 Kvco / (2 pi N f) = 1 puts crossover near 3 MHz
+    assert crossover == pytest.approx(200e-6 * 4.4e3 * 518e6 / (2 * np.pi * 24), rel=0.05)
+
+    # phase from the filter's nodal equations, the pump integrator and the half-period delay
+    s = 2j * np.pi * crossover
+    phase = (np.angle(state_space_impedance(odd.filter, s) / s, deg=True)
+             - 360 * crossover / (2 * odd.fref))
+    assert margin == pytest.approx(180 + phase, abs=0.01)
+    assert 60 < margin < 72
+
+
+def test_even_mode_has_the_same_loop_gain():
+    odd, even = loop.odd_mode(), loop.even_mode()
+    frequencies = np.logspace(5, 7.5, 30)
+    ratio = (np.abs(loop.open_loop_gain(even, 2j * np.pi * frequencies))
+             / np.abs(loop.open_loop_gain(odd, 2j * np.pi * frequencies)))
+    assert ratio == pytest.approx(np.ones(30), rel=0.005)
+    assert loop.crossover(even) == pytest.approx(loop.crossover(odd), rel=0.005)
+    assert loop.phase_margin(even) == pytest.approx(loop.phase_margin(odd), abs=0.2)
+
+
+def test_phase_margin_falls_at_high_gain():
+    odd = loop.odd_mode()
+    assert loop.phase_margin(odd, kvco=1.7 * 518e6) < loop.phase_margin(odd)
+    assert loop.crossover(odd, kvco=1.7 * 518e6) > 1.5 * loop.crossover(odd)
+
+
+@pytest.mark.parametrize("k2", [0.6e9, -0.6e9])
+def test_worst_phase_margin_picks_high_gain_end(k2):
+    # Kvco rises towards one end of the window, whichever sign k2 has.
+    tuning = loop.Tuning(v0=0.55, f0=5.76e9, k1=518e6, k2=k2)
+    odd = loop.odd_mode(tuning=tuning)
+    window = np.linspace(0.30, 0.80, 11)
+    gains = tuning.gain(window)
+    expected = loop.phase_margin(odd, kvco=gains.max())
+    assert loop.worst_phase_margin(odd, window) == pytest.approx(expected, abs=1e-9)
+    assert loop.worst_phase_margin(odd, window[::-1]) == pytest.approx(expected, abs=1e-9)
+    assert expected < loop.phase_margin(odd) - 1
+
+
+def test_phase_margin_needs_positive_gain():
+    with pytest.raises(ValueError):
+        loop.phase_margin(loop.odd_mode(), kvco=-100e6)
+
+
+# filter state equations
+
+def test_filter_dynamics_matches_matrix_exponential():
+    dynamics = loop.FilterDynamics(loop.Filter())
+    z = np.array([0.50, 0.62, 0.57])
+    current = 200e-6
+    dt = 1.3e-9
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = dynamics.a
+    augmented[:3, 3] = dynamics.b * current
+    expected = (expm(augmented * dt) @ np.append(z, 1.0))[:3]
+    assert dynamics.state(z, current, dt)[0] == pytest.approx(expected, abs=1e-12)
+
+
+def test_filter_holds_charge():
+    lf = loop.Filter()
+    dynamics = loop.FilterDynamics(lf)
+    z = dynamics.state(np.full(3, 0.55), 100e-6, 1e-9)[0]
+    charge = lf.c1 * z[0] + lf.c2 * z[1] + lf.c3 * z[2]
+    total = lf.c1 + lf.c2 + lf.c3
+    assert charge == pytest.approx(0.55 * total + 100e-6 * 1e-9, rel=1e-9)
+    settled = dynamics.state(z, 0.0, 50e-6)[0]
+    assert settled == pytest.approx(np.full(3, charge / total), abs=1e-9)
+
+
+# cycle model
+
+def test_tuning_lock_voltage():
+    tuning = loop.Tuning(v0=0.55, f0=5.70e9, k1=518e6, k2=-200e6, k3=-400e6)
+    voltage = tuning.voltage_for(5.76e9)
+    assert tuning.frequency(voltage) == pytest.approx(5.76e9, rel=1e-12)
+    assert 0.55 < voltage < 0.8
+
+
+def test_locked_loop_stays_locked():
+    errors, vctrl = loop.phase_step_response(loop.odd_mode(), 0.0, 30)
+    assert np.max(np.abs(errors)) < 1e-16
+    assert vctrl == pytest.approx(np.full(30, 0.55), abs=1e-12)
+
+
+@pytest.mark.parametrize("mode", [loop.odd_mode, loop.even_mode])
+def test_small_step_matches_sampled_linear_loop(mode):
+    pll = mode()
+    errors, _ = loop.phase_step_response(pll, 5e-12, 240)
+    linear = loop.sampled_phase_step(pll, 5e-12, 240)
+    assert errors[0] == pytest.approx(5e-12, rel=1e-6)
+    assert np.max(np.abs(errors - linear)) < 0.01 * 5e-12
+
+
+def test_step_follows_continuous_loop_and_dominant_pole():
+    odd = loop.odd_mode()
+    errors, _ = loop.phase_step_response(odd, 5e-12, 240)
+    continuous = loop.continuous_phase_step(odd, 5e-12, 240)
+    assert np.max(np.abs(errors - continuous)) < 0.1 * 5e-12
+
+    # overshoot then a tail that decays at the slowest closed-loop pole
+    assert errors.min() < -0.05 * 5e-12
+    pole = loop.dominant_pole(odd)
+    assert abs(pole.imag) < 1e-6 * abs(pole.real)
+    rate = np.log(errors[200] / errors[120]) / (80 * odd.period)
+    assert rate == pytest.approx(pole.real, rel=0.03)
+
+
+def test_even_mode_step_matches_odd_mode():
+    odd, _ = loop.phase_step_response(loop.odd_mode(), 200e-12, 240)
+    even, _ = loop.phase_step_response(loop.even_mode(), 200e-12, 240)
+    assert np.max(np.abs(odd - even)) < 0.01 * 200e-12
+
+
+def test_large_step_settles():
+    errors, vctrl = loop.phase_step_response(loop.odd_mode(), 200e-12, 240)
+    assert np.max(np.abs(errors[-20:])) < 20e-12
+    assert np.max(vctrl) > 0.55
+
+
+def test_pump_mismatch_sets_static_offset():
+    # Up 3% strong with a 100 ps reset: dn must stay on longer by 100 ps x 6/200.
+    pll = loop.odd_mode(icp_up=206e-6, icp_down=200e-6, reset=100e-12)
+    errors, _ = loop.phase_step_response(pll, 0.0, 600)
+    assert errors[-1] == pytest.approx(-100e-12 * 6 / 200, rel=0.05)
+    swapped = loop.odd_mode(icp_up=200e-6, icp_down=206e-6, reset=100e-12)
+    errors, _ = loop.phase_step_response(swapped, 0.0, 600)
+    assert errors[-1] == pytest.approx(100e-12 * 6 / 206, rel=0.05)
+
+
+# ten-cycle correction
+
+@pytest.mark.parametrize("error", [20e-12, -35e-12])
+def test_ten_cycle_correction_sign_and_size(error):
+    odd = loop.odd_mode()
+    start = loop.Start(v_c1=0.55, v_in=0.55, v_ctrl=0.55, error=error)
+    correction = loop.ten_cycle_correction(odd, start)
+    assert np.sign(correction) == np.sign(error)
+
+    # each cycle's pump charge, spread by the filter's impulse response to t = 10 T
+    trajectory = loop.simulate(odd, np.full(3, 0.55), error, 10)
+    lf = odd.filter
+    series = [lf.r1 * lf.c1, 1.0]
+    output = [lf.r3 * lf.c3, 1.0]
+    admittance = np.polyadd(np.polyadd(
+        np.polymul([lf.c2, 0.0], np.polymul(series, output)),
+        np.polymul([lf.c1, 0.0], output)),
+        np.polymul([lf.c3, 0.0], series))
+    impedance = signal.lti(series, admittance)
+    pulses = trajectory.errors[:10]
+    lags = 10 * odd.period - trajectory.ref_edges[:10] - pulses / 2
+    times = np.linspace(0.0, lags.max(), 20001)
+    _, response = signal.impulse(impedance, T=times)
+    expected = np.sum(odd.icp * pulses * np.interp(lags, times, response))
+    print(f"correction {correction * 1e3:.4f} mV, impulse estimate {expected * 1e3:.4f} mV")
+    assert correction == pytest.approx(expected, rel=0.02)
+
+
+def test_ten_cycle_correction_from_filter_offset():
+    # With no phase error, charge moves from C2 into C1 and vctrl follows v_in down.
+    odd = loop.odd_mode()
+    start = loop.Start(v_c1=0.50, v_in=0.60, v_ctrl=0.60, error=0.0)
+    assert loop.ten_cycle_correction(odd, start) < -0.03
