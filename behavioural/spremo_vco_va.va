@@ -18,6 +18,7 @@ module spremo_vco_va(vctrl, outp, outn);
     parameter real rout = 50.0 from (0:inf);
     // Amplitude settles about 0.6% high at 50 trap steps a cycle, whatever this rate, because of the step.
     parameter real regulation = 0.005 from [0:0.1];
+    parameter real leak = 0.0;
 
     real d, f, w, w0, r2;
 
@@ -40,6 +41,9 @@ module spremo_vco_va(vctrl, outp, outn);
             I(x) <+ ddt(V(x))/w0 - (w/w0)*V(y) - regulation*(w/w0)*(1.0 - r2)*V(x);
             I(y) <+ ddt(V(y))/w0 + (w/w0)*V(x) - regulation*(w/w0)*(1.0 - r2)*V(y);
         end
+
+        // Give the varactors' measured gate current to the control node.
+        I(vctrl) <+ -leak;
 
         // differential outputs
         I(outp) <+ (V(outp) - 0.5*amp*V(x))/rout;

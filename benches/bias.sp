@@ -8,25 +8,42 @@ ven en 0 dc {vdd} pwl(0 0 1u {vdd})
 vmbias vdd12 vdd12bias 0
 xbias vdd12bias 0 en vref sldo scp sva svb rd1 rd2 rdd rc2c spremo_bias
 
-* sink loads, PMOS diodes of the consumers
+* sink loads, the consumers' PMOS diodes
 vmldo dldo sldo 0
 xdldo dldo dldo vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=2
 vmcp dcp scp 0
-xdcp dcp dcp vdd12 vdd12 sg13_lv_pmos w=4u l=0.5u ng=2
-vmva dva sva 0
-xdva dva dva vdd10 vdd10 sg13_lv_pmos w=10u l=0.5u ng=5
-vmvb dvb svb 0
-xdvb dvb dvb vdd10 vdd10 sg13_lv_pmos w=10u l=0.5u ng=5
+xdcp dcp dcp vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=4
+xccp dcp vdd12 cap_cmim w=26u l=26u
 
-* source loads, NMOS diodes of the consumers
+* oscillator reference diodes with their self-biased cascodes
+vmva dva sva 0
+xmirva midva gva vdd10 vdd10 sg13_lv_pmos w=8u l=0.5u ng=2
+xcasva gva dva midva vdd10 sg13_lv_pmos w=8u l=0.2u ng=2
+xdropva gva dva 0 rppd w=1u l=11u
+vmvb dvb svb 0
+xmirvb midvb gvb vdd10 vdd10 sg13_lv_pmos w=8u l=0.5u ng=2
+xcasvb gvb dvb midvb vdd10 sg13_lv_pmos w=8u l=0.2u ng=2
+xdropvb gvb dvb 0 rppd w=1u l=11u
+
+* source loads, the prescaler diodes with their clock gate resistors
 vmd1 rd1 dd1 0
-xdd1 dd1 dd1 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xdd1 dd1 dd1 0 0 sg13_lv_nmos w=1.4u l=0.13u ng=1
+xrd1p dd1 ckd1p 0 rppd w=0.5u l=10u
+xrd1n dd1 ckd1n 0 rppd w=0.5u l=10u
 vmd2 rd2 dd2 0
-xdd2 dd2 dd2 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xdd2 dd2 dd2 0 0 sg13_lv_nmos w=1.4u l=0.13u ng=1
+xrd2p dd2 ckd2p 0 rppd w=0.5u l=10u
+xrd2n dd2 ckd2n 0 rppd w=0.5u l=10u
 vmdd rdd ddd 0
-xddd ddd ddd 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xddd ddd ddd 0 0 sg13_lv_nmos w=1.4u l=0.13u ng=1
+xrddp ddd ckddp 0 rppd w=0.5u l=10u
+xrddn ddd ckddn 0 rppd w=0.5u l=10u
+
+* converter diode and its inverter feet
 vmc2c rc2c dc2c 0
-xdc2c dc2c dc2c 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xdc2c dc2c dc2c 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1
+xfootp vdd10 dc2c 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xfootn vdd10 dc2c 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 
 * oscillator pair device at 50 times isnk_vco_a, for the constant-gm check
 * The controlled source stands for the core's tail mirror and is a probe only.

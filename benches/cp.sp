@@ -20,8 +20,8 @@ vdnb dnbs 0 {(1-dnon)*vdd}
 xcps sup_static 0 en ibs icp ups upbs dns dnbs outs spremo_cp
 vouts outs 0 dc 0.55 ac 1
 
-* pump driven by the PFD, both inputs at the feedback swing so that only the core is seen
-vref refs 0 pulse(0 1.0 1n 50p 50p {tref/2-50p} {tref})
+* pump driven by the PFD, reference at vdd12 level and feedback at vdd10 level as in the loop
+vref refs 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
 rref refs ref 200
 vfb fbs 0 pulse(0 1.0 1n 50p 50p {tref/2-50p} {tref})
 rfb fbs fb 200

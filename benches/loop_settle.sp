@@ -4,17 +4,16 @@ Spremo settling run
 .include behavioural/dividers.sp
 
 .param mode_even=0 icp_even=0 ratio=24
-.param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8
+.param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0
 .param div_delay=400p count0=1 v_start=0.55 ref_delay=2n
-.param vdd10_load=60 enable_time=1 tstop=1u tstep=3.4p
+.param vdd10_load=60 cp_on=1 tstop=1u tstep=3.4p
 
 * supplies and settings
 vdd12 vdd12 0 {vdd}
 ven en 0 {vdd}
 vicp icp_even 0 {icp_even*vdd}
 
-* pump enabled once the phase detector has seen a whole cycle
-vcpen cp_en 0 pwl(0 0 {enable_time} 0 {enable_time+50p} {vdd})
+vcpen cp_en 0 {cp_on*vdd}
 
 * reference through its driver's impedance
 vref refsource 0 pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6})
@@ -40,20 +39,22 @@ xlf cpout vctrl 0 spremo_lf
 
 * behavioural oscillator and dividers
 nvco vctrl oscp oscn vcofit
-.model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp}
+.model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp} leak={leak}
 xdiv oscp oscn fb spremo_div_behav ratio={ratio} delay={div_delay} vhigh=1.0 trise=40p count0={count0}
 cw_fb fb 0 5f
 
+* Start the phase detector idle, since its operating point can hold either output on.
 .ic v(cpout)={v_start} v(vctrl)={v_start} v(xlf.mid)={v_start}
++ v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 .options method=trap
 .tran {tstep} {tstop}
-.save v(ref) v(fb) v(vctrl) v(cpout) v(oscp) v(oscn) i(vdd12)
+.save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn) i(vdd12)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.dat v(ref) v(fb) v(vctrl) v(oscp) v(oscn)
+wrdata settle.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn)
 .endc
 
 .end

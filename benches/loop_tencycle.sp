@@ -5,7 +5,7 @@ Spremo ten-cycle run
 .include circuits/levels/pll.sp
 
 .param mode_even=0 icp_even=0 div_sel_8=0 band=3
-.param v_start=0.55 ref_delay=2n enable_time=8n tstop=52n tstep=3.4p kick=1m
+.param v_start=0.55 cp_on=1 ref_delay=2n tstop=52n tstep=3.4p kick=1m
 
 * supplies and settings
 vdd12 vdd12 0 {vdd}
@@ -17,8 +17,7 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 
-* pump enabled once the oscillator and dividers run
-vcpen cp_en 0 pwl(0 0 {enable_time} 0 {enable_time+50p} {vdd})
+vcpen cp_en 0 {cp_on*vdd}
 
 * reference through its driver's impedance
 vref refsource 0 pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6})
@@ -33,7 +32,9 @@ cload_b clk_b 0 100f
 ikick_a xpll.an xpll.ap pulse(0 {kick} 10p 10p 10p 30p)
 ikick_b xpll.bn xpll.bp pulse(0 {kick*(2*mode_even-1)} 10p 10p 10p 30p)
 
+* Start the phase detector idle, since its operating point can hold either output on.
 .ic v(xpll.cpout)={v_start} v(xpll.vctrl)={v_start} v(xpll.xlf.mid)={v_start}
++ v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
 .options method=trap
 .tran {tstep} {tstop}
 .save v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.cpout) v(xpll.xlf.mid) v(xpll.ap) v(xpll.an) i(vdd12)

@@ -189,6 +189,24 @@ foreach mode 0 1
     let const.fwindow[index] = fr
     let const.index = index + 1
     echo "{$prefix}_window_v{$vlabel}_freq_ghz = $&fr"
+
+    * Average the control current over the same cycles
+    * The average comes from the integrated charge, because meas avg misreads the
+    * millampere ripple at twice the tank frequency by several microamperes.
+    * The source's branch current is positive when the oscillator pushes current into vctrl.
+    let leakfrom = tstart
+    let leakto = tstop
+    if tb > ta
+      let leakfrom = ta
+      let leakto = tb
+    end
+    let charge = integ(i(vtune))
+    let qfrom = 0
+    let qto = 0
+    meas tran qfrom find charge at=$&leakfrom > /dev/null
+    meas tran qto find charge at=$&leakto > /dev/null
+    let leak = (qto - qfrom)/(leakto - leakfrom)*1e6
+    echo "{$prefix}_window_v{$vlabel}_leak_ua = $&leak"
   end
 
   * Report the gain over the window

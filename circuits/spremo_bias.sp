@@ -28,17 +28,30 @@ xmoffpg pg en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 xmoffps ps en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 xmoffnd nd en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* bandgap core, 5 uA a branch
+* bandgap core, 4 uA a branch
 * vref = R3 (VBE/R1 + VT ln 8/R0), a ratio of rppd resistors, so the resistor corners cancel.
-xmb1 vc1 bg vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=4       ; 5 uA, matched to xmb2 and to an eighth of xmb3
+* Use the substrate pnp, because the npn13G2 model returns NaN when Newton's first steps take it far
+* forward, which stopped the operating point of the whole PLL.
+xmb1 vc1 bg vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=4       ; 4 uA, matched to xmb2 and to an eighth of xmb3
 xmb2 vc2 bg vdd12 vdd12 sg13_lv_pmos w=8u l=1u ng=4
-xmb3 vc3 bg vdd12 vdd12 sg13_lv_pmos w=64u l=1u ng=32     ; 40 uA, so R3 and the vref node impedance are 8 times lower
-xq1 va va vss vss npn13G2 Nx=1                            ; unit emitter, about 2 uA
-xq2 vq2 vq2 vss vss npn13G2 Nx=8                          ; 8 units set VT ln 8
-xr0 vb vq2 vss rppd w=0.5u l=65u                          ; PTAT weight, trimmed for flat vref over -40 to 125 C
-xr1a va vss vss rppd w=0.5u l=431u                        ; CTAT weight, R1/R0 about 6.6
-xr1b vb vss vss rppd w=0.5u l=431u
-xr3 vref vss vss rppd w=0.5u l=25.58u                     ; sets 0.5 V at tt, and pulls vref low when disabled
+xmb3 vc3 bg vdd12 vdd12 sg13_lv_pmos w=64u l=1u ng=32     ; 34 uA, so R3 and the vref node impedance are 8 times lower
+xq1 vss vss va pnpMPA                                     ; unit emitter, about 1.6 uA, VBE 0.75 V
+xq2a vss vss vq2 pnpMPA                                   ; 8 units set VT ln 8
+xq2b vss vss vq2 pnpMPA
+xq2c vss vss vq2 pnpMPA
+xq2d vss vss vq2 pnpMPA
+xq2e vss vss vq2 pnpMPA
+xq2f vss vss vq2 pnpMPA
+xq2g vss vss vq2 pnpMPA
+xq2h vss vss vq2 pnpMPA
+xr0 vb vq2 vss rppd w=0.5u l=65u                          ; PTAT weight, 34 kohm
+xr1a va vss vss rppd w=0.5u l=590u                        ; CTAT weight, R1/R0 about 9, trimmed for flat vref over -40 to 125 C
+
+* Keep R1 on the vb side 5% low. With both bipolars off the branches are plain resistors, and equal
+* ones would let the amplifier hold va = vb at any small current, a second state with vref near 0.2 V.
+* The 5% puts va above vb there, which drives the current up until the bipolars take over.
+xr1b vb vss vss rppd w=0.5u l=560.4u
+xr3 vref vss vss rppd w=0.5u l=27.93u                     ; sets 0.5 V at tt, and pulls vref low when disabled
 xcref vref vss cap_cmim w=82u l=82u                       ; 10 pF holds vref against the regulator input kick at 1 MHz, 0.13 us with R3
 
 * cascodes on the bandgap sources
@@ -76,14 +89,29 @@ xmoffbg bg en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
 * sink outputs, copies of xmn1 (10 uA in 4 um)
 xmkldo isnk_ldo nd vss vss sg13_lv_nmos w=3.9u l=1u ng=2  ; 10 uA into the regulator diode at vdd12 - 0.6 V
-xmkcp isnk_cp nd vss vss sg13_lv_nmos w=10u l=1u ng=5     ; 25 uA
-xmkva isnk_vco_a nd vss vss sg13_lv_nmos w=21.4u l=1u ng=10  ; 50 uA
-xmkvb isnk_vco_b nd vss vss sg13_lv_nmos w=21.4u l=1u ng=10  ; 50 uA
+xmkcp isnk_cp nd vss vss sg13_lv_nmos w=9.5u l=1u ng=5    ; 25 uA into the pump diode at 0.68 V
+xmkva isnk_vco_a nd vss vss sg13_lv_nmos w=23.6u l=1u ng=10  ; 50 uA at the 0.22 V the oscillator reference leaves
+xmkvb isnk_vco_b nd vss vss sg13_lv_nmos w=23.6u l=1u ng=10  ; 50 uA
 
-* source outputs, copies of xmp1 (11 uA in 12 fingers)
-xmsd1 isrc_div1 pg vdd12 vdd12 sg13_lv_pmos w=108u l=1u ng=54  ; 50 uA
-xmsd2 isrc_div2 pg vdd12 vdd12 sg13_lv_pmos w=108u l=1u ng=54  ; 50 uA
-xmsdd isrc_divd pg vdd12 vdd12 sg13_lv_pmos w=108u l=1u ng=54  ; 50 uA
-xmsc2c isrc_c2c pg vdd12 vdd12 sg13_lv_pmos w=42u l=1u ng=21  ; 20 uA
+* source output reference, a copy of xmn1 into a degenerated diode
+* Degenerate every source output by 0.15 V, because a bare wide mirror with its gate at 0 V drives
+* milliamps into the consumer diodes and sends Newton's first steps far enough to stop the operating point.
+xmko po nd vss vss sg13_lv_nmos w=3.9u l=1u ng=2          ; 10 uA, as xmkldo
+xmpo po po pos vdd12 sg13_lv_pmos w=24u l=1u ng=12        ; 10 uA diode at the density of xmp1
+xrpo vdd12 pos vss rppd w=0.5u l=28.8u                    ; 15 kohm, 0.15 V at 10 uA
+xcpo vdd12 po cap_cmim w=18u l=18u                        ; 0.5 pF keeps po on vdd12 at high frequency
+
+* source outputs, five and two times the reference
+xmsd1 isrc_div1 po sd1 vdd12 sg13_lv_pmos w=120u l=1u ng=60  ; 50 uA
+xrsd1 vdd12 sd1 vss rppd w=2.5u l=28.8u                      ; 3 kohm, the reference resistor over 5
+xmsd2 isrc_div2 po sd2 vdd12 sg13_lv_pmos w=120u l=1u ng=60
+xrsd2 vdd12 sd2 vss rppd w=2.5u l=28.8u
+xmsdd isrc_divd po sdd vdd12 sg13_lv_pmos w=120u l=1u ng=60
+xrsdd vdd12 sdd vss rppd w=2.5u l=28.8u
+xmsc2c isrc_c2c po sc2c vdd12 sg13_lv_pmos w=48u l=1u ng=24  ; 20 uA
+xrsc2c vdd12 sc2c vss rppd w=1u l=28.8u                      ; 7.5 kohm
+
+* disable the source outputs
+xmoffpo po en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends spremo_bias

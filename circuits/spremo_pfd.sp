@@ -1,107 +1,70 @@
-* Spremo tristate NAND PFD
+* Spremo tristate PFD
 
 .subckt spremo_pfd vdd12 vdd10 vss ref fb up upb dn dnb
 
 * ref input buffer, first stage on vdd10
-xr1n r1 ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ minimum load on the 200 ohm source
-xr1p r1 ref vdd10 vdd10 sg13_lv_pmos w=2.5u l=0.13u ng=1 $ pmos 2.1 times weaker per um than nmos at 1.2 V
-xr2n r2 r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr2p r2 r1 vdd12 vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xr3n rn r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives one NAND input of 6 um
-xr3p rn r2 vdd12 vdd12 sg13_lv_pmos w=5u l=0.13u ng=1
+* The ref stage has a strong pmos so that its threshold sits near 0.6 V, the middle of the 1.2 V ref swing,
+* while the fb stage switches near 0.5 V, the middle of its 1.0 V swing. Equal-time edges then switch together.
+xr1n r1 ref vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ about 7 fF with the pmos on the 200 ohm source
+xr1p r1 ref vdd10 vdd10 sg13_lv_pmos w=6u l=0.13u ng=1 $ 7.5 times the nmos, set with the pfd bench offset at tt
+xr2n ri r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ fan-out about 1, fan-out-of-4 delay table Wn=1 at tt, 1.2 V
+xr2p ri r1 vdd12 vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
 
-* fb input buffer, a copy of the ref buffer
-xf1n f1 fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xf1p f1 fb vdd10 vdd10 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xf2n f2 f1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xf2p f2 f1 vdd12 vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xf3n fn f2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xf3p fn f2 vdd12 vdd12 sg13_lv_pmos w=5u l=0.13u ng=1
+* fb input buffer, first stage on vdd10
+xf1n f1 fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ fan-out-of-4 delay table Wn=1 at tt, 1.0 V
+xf1p f1 fb vdd10 vdd10 sg13_lv_pmos w=2.5u l=0.13u ng=1 $ threshold near 0.5 V
+xf2n fi f1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xf2p fi f1 vdd12 vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
 
-* up side, input gate
-xua1n ua rn ua_s1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ ua starts both the pulse and the reset, fanout about 2
-xua2n ua_s1 ubar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xua1p ua rn vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
-xua2p ua ubar vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
+* up side, armed node
+* The armed node floats while ri is high. Its precharge waits for ri low and reset low, so that a reset
+* that ends while ri is still high cannot arm the detector again.
+xua1p ua_s rst vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge has half a period, minimum size
+xua2p ua ri ua_s vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xua1n ua rst vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ in the reset loop, discharges the 10 um of pulse-gate inputs
 
-* up side, latch
-xub1n ub ua ub_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ off the pulse path, kept small
-xub2n ub_s1 uc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xub1p ub ua vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xub2p ub uc vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xuc1n uc ub uc_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xuc2n uc_s1 rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xuc1p uc ub vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xuc2p uc rst vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
+* up side, pulse gate (uy low while up)
+* The gate has no pull-up from ri, so uy holds low when ri falls first and the range stays 2 pi.
+xuy1p uy ua vdd12 vdd12 sg13_lv_pmos w=8u l=0.13u ng=1 $ ends the pulse, wide because it closes the reset loop
+xuy1n uy ri uy_s vss sg13_lv_nmos w=2u l=0.13u ng=1 $ starts the pulse, ri on top as the later input
+xuy2n uy_s ua vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* up side, output gate (ubar low while up)
-xuo1n ubar ua uo_s1 vss sg13_lv_nmos w=4u l=0.13u ng=1 $ three-high stack, sharp fall for a full-swing short pulse
-xuo2n uo_s1 ub uo_s2 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xuo3n uo_s2 rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xuo1p ubar ua vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xuo2p ubar ub vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xuo3p ubar rst vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ ends the pulse, twice the other pull-ups for a sharp rise
+* down side, armed node
+xda1p da_s rst vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xda2p da fi da_s vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xda1n da rst vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
-* down side, input gate
-xda1n da fn da_s1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xda2n da_s1 dbar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xda1p da fn vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
-xda2p da dbar vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
+* down side, pulse gate (dy low while dn)
+xdy1p dy da vdd12 vdd12 sg13_lv_pmos w=8u l=0.13u ng=1
+xdy1n dy fi dy_s vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdy2n dy_s da vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* down side, latch
-xdb1n db da db_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdb2n db_s1 dc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdb1p db da vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xdb2p db dc vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xdc1n dc db dc_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdc2n dc_s1 rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdc1p dc db vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xdc2p dc rst vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u ng=1
+* reset gate, high when both pulse gates are low
+xrs1p rs_s uy vdd12 vdd12 sg13_lv_pmos w=6u l=0.13u ng=1 $ series pair, wide because its rise starts the reset
+xrs2p rst dy rs_s vdd12 sg13_lv_pmos w=6u l=0.13u ng=1
+xrs1n rst uy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ end of reset is not timed, small load on uy
+xrs2n rst dy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* down side, output gate (dbar low while dn)
-xdo1n dbar da do_s1 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdo2n do_s1 db do_s2 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdo3n do_s2 rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdo1p dbar da vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xdo2p dbar db vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xdo3p dbar rst vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
+* up drivers
+* Both drivers fall fast and rise slowly, so the output switch turns on before the dump switch turns off
+* and the dump switch turns on before the output switch turns off. The up sources never float.
+xux1n ux uy vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 $ light load on uy, fan-out about 4
+xux1p ux uy vdd12 vdd12 sg13_lv_pmos w=1.4u l=0.13u ng=1
+xux2n upb ux vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fast turn-on of the output switches, 8 um of pmos gate
+xux2p upb ux vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ slow turn-off, about half the pull-down strength
+xutn uy vdd12 uz vss sg13_lv_nmos w=0.7u l=0.13u ng=1 $ pass gate matches the delay of the first inverter
+xutp uy vss uz vdd12 sg13_lv_pmos w=1.4u l=0.13u ng=1
+xux3n up uz vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast turn-on of the dump switches
+xux3p up uz vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 $ slow turn-off, after the output switches are on
 
-* reset gate
-xrs1n rst0 ua rs_s1 vss sg13_lv_nmos w=5u l=0.13u ng=1 $ four-high stack, wide for a sharp reset edge
-xrs2n rs_s1 ub rs_s2 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrs3n rs_s2 da rs_s3 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrs4n rs_s3 db vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrs1p rst0 ua vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xrs2p rst0 ub vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xrs3p rst0 da vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xrs4p rst0 db vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-
-* reset delay
-* Two inverters hold the reset back for about two gate delays. Without them the later side's pulse
-* stays below half swing at 100 ps phase error and the detector has a dead zone.
-xrd1n rst1 rst0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xrd1p rst1 rst0 vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
-xrd2n rst rst1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ drives 17 um of reset inputs
-xrd2p rst rst1 vdd12 vdd12 sg13_lv_pmos w=8u l=0.13u ng=2
-
-* up drivers, an inverter pair for upb and a pass gate plus inverter for up, two stages each
-xux1n ux ubar vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xux1p ux ubar vdd12 vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xux2n upb ux vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ pump switch gates of about 15 fF
-xux2p upb ux vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
-xutn ubar vdd12 uz vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate matches the delay of the first inverter
-xutp ubar vss uz vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xux3n up uz vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xux3p up uz vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
-
-* down drivers
-xdx1n dx dbar vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdx1p dx dbar vdd12 vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xdx2n dnb dx vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdx2p dnb dx vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
-xdtn dbar vdd12 dz vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdtp dbar vss dz vdd12 sg13_lv_pmos w=2.5u l=0.13u ng=1
-xdx3n dn dz vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdx3p dn dz vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1
+* down drivers, rising fast and falling slowly for the nmos switches
+xdx1n dx dy vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xdx1p dx dy vdd12 vdd12 sg13_lv_pmos w=1.4u l=0.13u ng=1
+xdx2n dnb dx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slow turn-off of the dump switches
+xdx2p dnb dx vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on, 4.8 um of nmos gate
+xdtn dy vdd12 dz vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xdtp dy vss dz vdd12 sg13_lv_pmos w=1.4u l=0.13u ng=1
+xdx3n dn dz vss vss sg13_lv_nmos w=1.89u l=0.13u ng=1 $ slow turn-off, trimmed on the static offset of the pfd bench at tt and slow
+xdx3p dn dz vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on
 
 .ends spremo_pfd

@@ -49,6 +49,9 @@ class Loop:
     icp_down: float = 200e-6
     reset: float = 0.0
     fref: float = REFERENCE_HZ
+    charge_errors: tuple = ()
+    charges: tuple = ()
+    leak: float = 0.0
     filter: Filter = field(default_factory=Filter)
     tuning: Tuning = field(default_factory=Tuning)
 
@@ -183,15 +186,19 @@ def continuous_phase_step(loop, e0, cycles, kvco=None):
 # Filter state equations
 
 class FilterDynamics:
-    """dz/dt = A z + B i for z = (v_c1, v_in, v_ctrl), solved exactly through the eigenvectors of A."""
+    """dz/dt = A z + B i + L i_leak for z = (v_c1, v_in, v_ctrl), solved exactly through the eigenvectors of A.
 
-    def __init__(self, lf):
+    i_leak is a constant current into vctrl, such as the oscillator's varactors draw or give.
+    """
+
+    def __init__(self, lf, leak=0.0):
         self.a = np.array([
             [-1 / (lf.r1 * lf.c1), 1 / (lf.r1 * lf.c1), 0.0],
             [1 / (lf.r1 * lf.c2), -(1 / lf.r1 + 1 / lf.r3) / lf.c2, 1 / (lf.r3 * lf.c2)],
             [0.0, 1 / (lf.r3 * lf.c3), -1 / (lf.r3 * lf.c3)],
         ])
         self.b = np.array([0.0, 1 / lf.c2, 0.0])
+        self.leak = np.array([0.0, 0.0, leak / lf.c3])
         self.eigenvalues, self.vectors = np.linalg.eig(self.a)
         self.eigenvalues = self.eigenvalues.real
         self.vectors = self.vectors.real
@@ -204,7 +211,7 @@ class FilterDynamics:
         """z(t + dt) for every dt in the array, with constant pump current."""
         dt = np.atleast_1d(np.asarray(dt, dtype=float))
         modal_state = self.inverse @ z
-        modal_input = self.inverse @ self.b * current
+        modal_input = self.inverse @ (self.b * current + self.leak)
         lam_t = np.outer(dt, self.eigenvalues)
         decay = np.exp(lam_t)
         with np.errstate(invalid="ignore", divide="ignore"):
@@ -255,6 +262,30 @@ def pump_current(loop, state):
     return loop.icp_up * state.up - loop.icp_down * state.down
 
 
+def pulse_charge(loop, error):
+    """Net charge of the ideal pulses for one cycle: up from ref to the reset, down from fb to the reset."""
+    up_time = loop.reset + max(error, 0.0)
+    down_time = loop.reset + max(-error, 0.0)
+    return loop.icp_up * up_time - loop.icp_down * down_time
+
+
+def charge_correction(loop, error):
+    """Measured charge per cycle less the ideal pulses' charge, zero where no curve was measured.
+
+    Beyond the measured range the correction at the nearest end holds, because the pulses are then long
+    and the pump's own behaviour no longer changes with the error.
+    """
+    if not loop.charges:
+        return 0.0
+    inside = float(np.clip(error, loop.charge_errors[0], loop.charge_errors[-1]))
+    return float(np.interp(inside, loop.charge_errors, loop.charges) - pulse_charge(loop, inside))
+
+
+def inject(loop, state, charge):
+    """Put a charge on the pump node at once, as a short pulse does on the filter's time scale."""
+    state.z[1] += charge / loop.filter.c2
+
+
 def start_reset(loop, state):
     if loop.reset > 0.0:
         state.reset_end = state.time + loop.reset
@@ -268,7 +299,7 @@ def simulate(loop, z_start, e0, cycles):
     Reference edges fall at k T from k = 0. The oscillator starts so that, at the start
     frequency f(vctrl), its first fb edge would fall at e0 (positive when fb lags).
     """
-    dynamics = FilterDynamics(loop.filter)
+    dynamics = FilterDynamics(loop.filter, loop.leak)
     z_start = np.asarray(z_start, dtype=float)
     start_time = min(0.0, e0)
     start_frequency = float(loop.tuning.frequency(z_start[2]))
@@ -301,6 +332,7 @@ def simulate(loop, z_start, e0, cycles):
             fb_edges.append(state.time)
             state.down = True
             if state.up:
+                inject(loop, state, charge_correction(loop, state.time - ref_edges[-1]))
                 start_reset(loop, state)
             continue
 
@@ -322,6 +354,7 @@ def simulate(loop, z_start, e0, cycles):
             next_ref += 1
             state.up = True
             if state.down:
+                inject(loop, state, charge_correction(loop, fb_edges[-1] - state.time))
                 start_reset(loop, state)
             continue
 

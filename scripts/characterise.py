@@ -174,6 +174,17 @@ def pump_current(cp, mode, side, vctrl):
     return float(np.interp(vctrl, volts, amps))
 
 
+CHARGE_ERRORS_PS = (-400, -200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200, 400)
+
+
+def charge_curve(blocks, mode):
+    """Net pump charge per reference cycle against phase error, from the PFD and pump benches."""
+    printed = blocks["pfd"] | blocks["cp"]
+    labels = [f"m{-error}" if error < 0 else f"p{error}" if error > 0 else "0" for error in CHARGE_ERRORS_PS]
+    charges = [1e-15 * figure(printed, f"cp_charge_fc_{mode.name}_{label}") for label in labels]
+    return tuple(1e-12 * error for error in CHARGE_ERRORS_PS), tuple(charges)
+
+
 def loop_parameters(blocks, mode):
     """The loop model of one mode from the measured pump, filter, PFD and oscillator."""
     code, volts, hertz = tuning_points(blocks["vco_tune"], mode)
@@ -190,6 +201,10 @@ def loop_parameters(blocks, mode):
                                 c3=1e-12 * figure(lf, "lf_c3_pf")),
         tuning=loopmodel.Tuning(v0=fit.v0, f0=fit.f0, k1=fit.k1, k2=fit.k2, k3=fit.k3),
     )
+    errors, charges = charge_curve(blocks, mode)
+    leak = 1e-6 * np.interp(lock, volts, [figure(blocks["vco_tune"], f"{mode.name}_window_v{label}_leak_ua")
+                                          for label in WINDOW_LABELS])
+    loop = replace(loop, charge_errors=errors, charges=charges, leak=float(leak))
     return code, loop
 
 
@@ -217,92 +232,106 @@ def settling_run(setting, mode, loop, delay):
     v_start = float(loop.lock_voltage())
     tuning = loop.tuning
     frequency = mode.ratio * REFERENCE_HZ
+    period = 1 / REFERENCE_HZ
     params = settings_of(mode) | {"v0": tuning.v0, "f0": tuning.f0, "k1": tuning.k1, "k2": tuning.k2, "k3": tuning.k3,
-                                  "div_delay": delay, "v_start": v_start, "tstep": 1 / (50 * frequency), "count0": 1}
+                                  "leak": loop.leak, "div_delay": delay, "v_start": v_start, "tstep": 1 / (50 * frequency)}
 
-    # Find the first feedback edge and the oscillator's simulated frequency with no reference.
-    pre = params | {"ref_delay": 20e-9, "tstop": 6e-9}
+    # Find the first feedback edge and the oscillator's simulated frequency with the pump off and no reference.
+    pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period}
     _, folder = run_deck(setting, f"settle_{mode.name}_start", deck, pre)
     data = measure.read_wrdata(folder / "settle.dat", ["v(fb)", "v(oscp)", "v(oscn)"])
     fb_edges = measure.crossings(data["time"], data["v(fb)"], 0.5, "rise")
     osc_edges = measure.crossings(data["time"], data["v(oscp)"] - data["v(oscn)"], 0.0, "rise")
-    if len(fb_edges) == 0 or len(osc_edges) < 10:
+    if len(fb_edges) == 0 or len(osc_edges) < mode.ratio:
         raise SimulationFailed(f"settling start run in {mode.name} mode gave no feedback edge")
     simulated = measure.mean_frequency(osc_edges[osc_edges < fb_edges[0]])
     scale = float(tuning.frequency(v_start)) / simulated
 
-    # Step the loop by 200 ps: the first reference edge leads the first feedback edge by that much, and the
-    # pump starts after both have reset the phase detector, so its state at the operating point cannot matter.
-    enable_time = fb_edges[0] + 1e-9
+    # Step the loop by 200 ps: the reference starts that far ahead of the first feedback edge. The phase
+    # detector idles until then, so the pump stays on from the operating point and adds no start transient.
+    first_ref = fb_edges[0] - STEP_S
     run = params | {"f0": tuning.f0 * scale, "k1": tuning.k1 * scale, "k2": tuning.k2 * scale, "k3": tuning.k3 * scale,
-                    "ref_delay": fb_edges[0] - STEP_S - REFERENCE_EDGE_S, "enable_time": enable_time, "tstop": SETTLE_S}
+                    "ref_delay": first_ref - REFERENCE_EDGE_S, "tstop": SETTLE_S}
     _, folder = run_deck(setting, f"settle_{mode.name}", deck, run)
-    data = measure.read_wrdata(folder / "settle.dat", ["v(ref)", "v(fb)", "v(vctrl)"])
-    closed = data["time"] > enable_time
-    errors = measure.phase_errors(data["time"][closed], data["v(ref)"][closed], data["v(fb)"][closed],
-                                  0.5 * setting.vdd, 0.5)
-    model_errors, _ = loopmodel.phase_step_response(loop, errors[0], len(errors), v_start)
+    return settle_figures(setting, loop, folder / "settle.dat", first_ref) | {"oscillator_scale": scale}, folder
+
+
+def settle_figures(setting, loop, path, first_ref):
+    """Final phase error of a settling run, and its largest difference from the model."""
+    data = measure.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "v(cpout)", "v(xlf.mid)"])
+    t = data["time"]
+    errors = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], 0.5 * setting.vdd, 0.5)
+
+    # Start the model from the filter's node voltages just ahead of the stepped reference edge.
+    start_time = first_ref - 0.1e-9
+    z_start = [float(np.interp(start_time, t, data[name])) for name in ("v(xlf.mid)", "v(cpout)", "v(vctrl)")]
+    model_errors = loopmodel.simulate(loop, z_start, errors[0], len(errors) + 1).errors[:len(errors)]
     return {
         "settle_phase_ps": 1e12 * measure.settle_phase(errors),
         "settle_step_ps": 1e12 * errors[0],
         "model_error_pct": measure.model_error_pct(errors, model_errors, errors[0]),
-        "settle_vctrl_v": float(np.mean(data["v(vctrl)"][data["time"] > SETTLE_S - 20e-9])),
-        "oscillator_scale": scale,
-    }, folder
+        "settle_vctrl_v": float(np.mean(data["v(vctrl)"][t > t[-1] - 20e-9])),
+    }
 
 
-def ten_cycle_run(setting, mode, loop, code, v_start, enable_time):
+def ten_cycle_run(setting, mode, loop, code, v_start):
     """The whole PLL on transistors for ten reference cycles, started in lock with a 200 ps step."""
     deck = bench_text("loop_tencycle")
     frequency = mode.ratio * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
-    params = settings_of(mode, code) | {"v_start": v_start, "tstep": 1 / (50 * frequency), "enable_time": enable_time}
+    params = settings_of(mode, code) | {"v_start": v_start, "tstep": 1 / (50 * frequency)}
     fb_name = "v(xpll.fb)"
 
-    # Find the feedback edges after the open-loop start with the pump held off.
-    pre = params | {"tstop": enable_time + 2.5 * period, "enable_time": 1.0}
+    # Find the first feedback edge of the open-loop start, with no reference and the pump off.
+    pre = params | {"cp_on": 0, "ref_delay": 1.0, "tstop": 1.5 * period}
     _, folder = run_deck(setting, f"tencycle_{mode.name}_start", deck, pre)
     data = measure.read_wrdata(folder / "tencycle.dat", [fb_name])
     fb_edges = measure.crossings(data["time"], data[fb_name], 0.5, "rise")
-    after = fb_edges[fb_edges > enable_time + 0.2e-9]
-    if len(after) == 0:
-        raise SimulationFailed(f"ten-cycle start run in {mode.name} mode gave no feedback edge after {enable_time} s")
-    ref_delay = (after[0] - STEP_S - REFERENCE_EDGE_S) % period
+    if len(fb_edges) == 0:
+        raise SimulationFailed(f"ten-cycle start run in {mode.name} mode gave no feedback edge")
 
-    # Run ten cycles with the pump on from enable_time.
-    stop = after[0] + 10 * period + 0.5e-9
-    run = params | {"tstop": stop, "ref_delay": ref_delay}
+    # Start the reference 200 ps ahead of that edge, with the pump on from the operating point.
+    first_ref = fb_edges[0] - STEP_S
+    stop = first_ref + 10 * period + 1.5e-9
+    run = params | {"tstop": stop, "ref_delay": first_ref - REFERENCE_EDGE_S}
     _, folder = run_deck(setting, f"tencycle_{mode.name}", deck, run)
+    return ten_cycle_figures(setting, mode, loop, folder / "tencycle.dat", first_ref), folder
+
+
+def ten_cycle_figures(setting, mode, loop, path, first_ref):
+    """Count, correction against the model, and power of a ten-cycle run."""
+    period = 1 / REFERENCE_HZ
+    fb_name = "v(xpll.fb)"
     names = ["v(ref)", fb_name, "v(xpll.vctrl)", "v(xpll.cpout)", "v(xpll.xlf.mid)", "v(xpll.ap)", "v(xpll.an)", "i(vdd12)"]
-    data = measure.read_wrdata(folder / "tencycle.dat", names)
+    data = measure.read_wrdata(path, names)
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], 0.5 * setting.vdd, "rise")
-    ref_edges = ref_edges[ref_edges > enable_time]
     fb_edges = measure.crossings(t, data[fb_name], 0.5, "rise")
-    fb_edges = fb_edges[fb_edges > enable_time]
-    if len(ref_edges) < 11 or len(fb_edges) < 11:
-        raise SimulationFailed(f"ten-cycle run in {mode.name} mode has fewer than eleven edges after the pump starts")
+    fb_edges = fb_edges[fb_edges > first_ref - 0.5 * period]
+    if len(ref_edges) < 10 or len(fb_edges) < 11:
+        raise SimulationFailed(f"ten-cycle run in {mode.name} mode has too few edges")
 
     # count oscillator cycles in each divided cycle
     osc = data["v(xpll.ap)"] - data["v(xpll.an)"]
     count_error = measure.count_errors(t, osc, fb_edges[:11], mode.ratio)
 
-    # Set the model's oscillator to the frequency the transistors ran at before the pump started.
+    # Set the model's oscillator to the frequency the transistors ran at in the open-loop start.
     open_loop = measure.crossings(t, osc, 0.0, "rise")
-    open_loop = open_loop[(open_loop > enable_time - period) & (open_loop < enable_time)]
+    open_loop = open_loop[(open_loop > first_ref - 1.5e-9) & (open_loop < first_ref)]
     measured_frequency = measure.mean_frequency(open_loop)
-    v_ctrl = float(np.interp(ref_edges[0] - 0.1e-9, t, data["v(xpll.vctrl)"]))
+    start_time = first_ref - 0.1e-9
+    v_ctrl = float(np.interp(start_time, t, data["v(xpll.vctrl)"]))
     shift = measured_frequency - float(loop.tuning.frequency(v_ctrl))
     model = replace(loop, tuning=replace(loop.tuning, f0=loop.tuning.f0 + shift))
 
     # compare the control-voltage correction with the model's
-    start_time = ref_edges[0] - 0.1e-9
     start = loopmodel.Start(v_c1=float(np.interp(start_time, t, data["v(xpll.xlf.mid)"])),
                             v_in=float(np.interp(start_time, t, data["v(xpll.cpout)"])),
                             v_ctrl=v_ctrl, error=float(fb_edges[0] - ref_edges[0]))
-    measured = float(np.interp(ref_edges[0] + 10 * period - 0.1e-9, t, data["v(xpll.vctrl)"])) - v_ctrl
+    end_time = ref_edges[0] + 10 * period - 0.1e-9
+    measured = float(np.interp(end_time, t, data["v(xpll.vctrl)"])) - v_ctrl
     predicted = loopmodel.ten_cycle_correction(model, start)
-    power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[10])
+    power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[0] + 10 * period)
     return {
         "count_error": count_error,
         "correction_ratio": measure.correction_ratio(measured, predicted),
@@ -311,7 +340,7 @@ def ten_cycle_run(setting, mode, loop, code, v_start, enable_time):
         "tencycle_step_ps": 1e12 * start.error,
         "open_loop_freq_ghz": 1e-9 * measured_frequency,
         "power_mw": 1e3 * power,
-    }, folder
+    }
 
 
 # Bench loop
@@ -343,6 +372,7 @@ def loop_bench(setting):
         fit = loop.tuning
         print_figures({"band_code": code, "kvco_mhz_per_v": 1e-6 * float(fit.gain(loop.lock_voltage())),
                        "vctrl_lock_v": float(loop.lock_voltage()), "icp_ua": 1e6 * loop.icp,
+                       "leak_ua": 1e6 * loop.leak,
                        "chain_delay_ps": 1e12 * loops[mode.name][2]}, f"{mode.name}_")
 
     # settling runs
@@ -352,10 +382,9 @@ def loop_bench(setting):
         print_figures(settled[mode.name][0], f"{mode.name}_")
 
     # ten-cycle runs on transistors
-    enable_time = 8e-9
     tencycle = run_parallel([(mode.name, ten_cycle_run,
                               (setting, mode, loops[mode.name][1], loops[mode.name][0],
-                               settled[mode.name][0]["settle_vctrl_v"], enable_time)) for mode in MODES])
+                               settled[mode.name][0]["settle_vctrl_v"])) for mode in MODES])
     for mode in MODES:
         print_figures(tencycle[mode.name][0], f"{mode.name}_")
 

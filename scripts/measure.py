@@ -36,9 +36,11 @@ def read_wrdata(path, names=()):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: value that is not finite")
 
-    # time must rise at every row
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not rise at every row")
+    # Time must never fall. ngspice writes a breakpoint's time twice, so the later of two equal rows is kept.
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time falls between rows")
+    data = data[np.append(steps > 0, True)]
 
     vectors = {name: data[:, column] for column, name in enumerate(header)}
     missing = [name for name in names if name not in vectors]

@@ -70,11 +70,18 @@ def test_read_wrdata_garbled(tmp_path, text):
         measure.read_wrdata(write(tmp_path / "a.txt", text))
 
 
-@pytest.mark.parametrize("times", [("0", "2e-9", "1e-9"), ("0", "1e-9", "1e-9")])
-def test_read_wrdata_time_must_rise(tmp_path, times):
+@pytest.mark.parametrize("times", [("0", "2e-9", "1e-9"), ("1e-9", "0", "2e-9")])
+def test_read_wrdata_time_must_not_fall(tmp_path, times):
     text = "time v(a)\n" + "".join(f"{value} 1\n" for value in times)
     with pytest.raises(ValueError):
         measure.read_wrdata(write(tmp_path / "a.txt", text))
+
+
+def test_read_wrdata_repeated_time_keeps_later_row(tmp_path):
+    text = "time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n"
+    vectors = measure.read_wrdata(write(tmp_path / "a.txt", text))
+    assert list(vectors["time"]) == [0, 1e-9, 2e-9]
+    assert list(vectors["v(a)"]) == [1, 3, 4]
 
 
 # crossings

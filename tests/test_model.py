@@ -202,3 +202,52 @@ def test_ten_cycle_correction_from_filter_offset():
     odd = loop.odd_mode()
     start = loop.Start(v_c1=0.50, v_in=0.60, v_ctrl=0.60, error=0.0)
     assert loop.ten_cycle_correction(odd, start) < -0.03
+
+
+# measured charge curve
+
+ERRORS = np.array([-400, -200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200, 400]) * 1e-12
+
+
+def test_ideal_charge_curve_changes_nothing():
+    odd = loop.odd_mode(reset=80e-12)
+    curve = loop.odd_mode(reset=80e-12, charge_errors=tuple(ERRORS),
+                          charges=tuple(odd.icp * ERRORS))
+    plain = loop.phase_step_response(odd, 150e-12, 60)[0]
+    measured = loop.phase_step_response(curve, 150e-12, 60)[0]
+    assert measured == pytest.approx(plain, abs=1e-15)
+
+
+@pytest.mark.parametrize("extra", [2e-15, -2e-15])
+def test_extra_charge_sets_offset_of_opposite_sign(extra):
+    odd = loop.odd_mode()
+    curve = loop.odd_mode(charge_errors=tuple(ERRORS), charges=tuple(odd.icp * ERRORS + extra))
+    errors, _ = loop.phase_step_response(curve, 50e-12, 400)
+    print(f"extra charge {extra * 1e15:+.0f} fC settles at {errors[-1] * 1e12:+.2f} ps")
+    assert errors[-1] == pytest.approx(-extra / odd.icp, rel=0.05)
+
+
+def test_steeper_curve_near_zero_speeds_the_small_step():
+    odd = loop.odd_mode()
+    steep = np.where(np.abs(ERRORS) <= 20e-12, 2 * odd.icp * ERRORS, odd.icp * ERRORS)
+    curve = loop.odd_mode(charge_errors=tuple(ERRORS), charges=tuple(steep))
+    plain = loop.phase_step_response(odd, 10e-12, 12)[0]
+    faster = loop.phase_step_response(curve, 10e-12, 12)[0]
+    assert faster[6] < plain[6]
+
+
+@pytest.mark.parametrize("leak", [1e-6, -1e-6])
+def test_leak_into_vctrl_sets_offset_of_same_sign(leak):
+    # The pump must take back the leak's charge every cycle, Icp e = -leak T, so a leak that adds charge makes fb lead.
+    odd = loop.odd_mode(leak=leak)
+    errors, _ = loop.phase_step_response(odd, 0.0, 600)
+    print(f"leak {leak * 1e6:+.1f} uA settles at {errors[-1] * 1e12:+.2f} ps")
+    assert errors[-1] == pytest.approx(-leak * odd.period / odd.icp, rel=0.05)
+
+
+def test_leak_charges_the_filter():
+    lf = loop.Filter()
+    dynamics = loop.FilterDynamics(lf, leak=2e-6)
+    z = dynamics.state(np.full(3, 0.5), 0.0, 1e-6)[0] - 0.5
+    assert lf.c1 * z[0] + lf.c2 * z[1] + lf.c3 * z[2] == pytest.approx(2e-6 * 1e-6, rel=1e-6)
+    assert z[2] > z[1] > z[0] > 0
