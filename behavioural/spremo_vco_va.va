@@ -19,6 +19,7 @@ module spremo_vco_va(vctrl, outp, outn);
     // Amplitude settles about 0.6% high at 50 trap steps a cycle, whatever this rate, because of the step.
     parameter real regulation = 0.005 from [0:0.1];
     parameter real leak = 0.0;
+    parameter real cin = 0.0 from [0:inf);
 
     real d, f, w, w0, r2;
 
@@ -42,8 +43,8 @@ module spremo_vco_va(vctrl, outp, outn);
             I(y) <+ ddt(V(y))/w0 + (w/w0)*V(x) - regulation*(w/w0)*(1.0 - r2)*V(y);
         end
 
-        // Give the varactors' measured gate current to the control node.
-        I(vctrl) <+ -leak;
+        // Load the control node as the varactor gates do, with their capacitance and their gate current.
+        I(vctrl) <+ cin*ddt(V(vctrl)) - leak;
 
         // differential outputs
         I(outp) <+ (V(outp) - 0.5*amp*V(x))/rout;

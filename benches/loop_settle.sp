@@ -4,7 +4,7 @@ Spremo settling run
 .include behavioural/dividers.sp
 
 .param mode_even=0 icp_even=0 ratio=24
-.param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0
+.param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0 cin=0
 .param div_delay=400p count0=1 v_start=0.55 ref_delay=2n
 .param vdd10_load=60 cp_on=1 tstop=1u tstep=3.4p
 
@@ -39,7 +39,7 @@ xlf cpout vctrl 0 spremo_lf
 
 * behavioural oscillator and dividers
 nvco vctrl oscp oscn vcofit
-.model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp} leak={leak}
+.model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp} leak={leak} cin={cin}
 xdiv oscp oscn fb spremo_div_behav ratio={ratio} delay={div_delay} vhigh=1.0 trise=40p count0={count0}
 cw_fb fb 0 5f
 

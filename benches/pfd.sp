@@ -29,7 +29,8 @@ set wr_vecnames
 
 * sweep the phase error in both pump settings
 * A positive error delays fb, so up is asserted and charge flows into out. Every figure comes from the
-* second reference cycle (4.1667 to 8.3333 ns), which already repeats the third to within 0.1%.
+* second reference cycle (4.1667 to 8.3333 ns), whose charge repeats in the third to within 0.02 fC.
+* The 4 ps step limit keeps each charge within 0.04 fC of a run with 2 ps steps and takes about 40% less time.
 set labels = ( m400 m200 m100 m50 m20 m10 m5 0 p5 p10 p20 p50 p100 p200 p400 )
 set cases = ( - - lag - - - lag5 zero lead5 - - - lead - - )
 set widths = ( 0 0 1 0 0 0 1 1 1 0 0 0 1 0 0 )

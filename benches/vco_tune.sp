@@ -176,6 +176,14 @@ foreach mode 0 1
     alterparam code=$&best
     alterparam vtune=$&vt
     reset
+
+    * Keep the varactor gate conduction, which reset drops from the save list
+    save all
+    foreach core a b
+      foreach slice p1 p2 p3 n1 n2 n3
+        save @n.xvco.xcore_{$core}.xvar_{$slice}.nsg13_lv_pmos[ige]
+      end
+    end
     tran $&tstep $&tstop 0 $&tstep
     let vd = v(ap)-v(an)
     let ta = -1
@@ -191,9 +199,9 @@ foreach mode 0 1
     echo "{$prefix}_window_v{$vlabel}_freq_ghz = $&fr"
 
     * Average the control current over the same cycles
-    * The average comes from the integrated charge, because meas avg misreads the
+    * The averages come from integrated charge, because meas avg misreads the
     * millampere ripple at twice the tank frequency by several microamperes.
-    * The source's branch current is positive when the oscillator pushes current into vctrl.
+    * Currents are positive when the oscillator pushes current into vctrl.
     let leakfrom = tstart
     let leakto = tstop
     if tb > ta
@@ -205,8 +213,34 @@ foreach mode 0 1
     let qto = 0
     meas tran qfrom find charge at=$&leakfrom > /dev/null
     meas tran qto find charge at=$&leakto > /dev/null
-    let leak = (qto - qfrom)/(leakto - leakfrom)*1e6
-    echo "{$prefix}_window_v{$vlabel}_leak_ua = $&leak"
+    let source = (qto - qfrom)/(leakto - leakfrom)*1e6
+    echo "{$prefix}_window_v{$vlabel}_source_ua = $&source"
+
+    * Report the varactor gate conduction as the leak
+    * The source average above is dominated by charge that the varactors take while the
+    * swing and their 85 ns bias nodes settle, and by about 0.2 uA of integration error on
+    * the ripple even late in a 250 ns run. Only the gate conduction remains in lock,
+    * since vctrl reaches nothing but varactor gates.
+    let gatesum = 0*time
+    foreach core a b
+      foreach slice p1 p2 p3 n1 n2 n3
+        let gatesum = gatesum + @n.xvco.xcore_{$core}.xvar_{$slice}.nsg13_lv_pmos[ige]
+      end
+    end
+    let gatecharge = integ(gatesum)
+    let gfrom = 0
+    let gto = 0
+    meas tran gfrom find gatecharge at=$&leakfrom > /dev/null
+    meas tran gto find gatecharge at=$&leakto > /dev/null
+    let leak = (gto - gfrom)/(leakto - leakfrom)*1e6
+
+    * Check at the operating point that the gates carry the whole control current
+    let opmiss = abs(i(vtune)[0] - gatesum[0])
+    if opmiss < 0.01*abs(i(vtune)[0]) + 1e-12
+      echo "{$prefix}_window_v{$vlabel}_leak_ua = $&leak"
+    else
+      echo "error: control current at the operating point is not all varactor gate current"
+    end
   end
 
   * Report the gain over the window

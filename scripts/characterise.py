@@ -117,7 +117,7 @@ def run_parallel(jobs):
 # Block benches
 
 BLOCK_BENCHES = ("vco_tune", "div_chain", "cp", "lf_ac", "pfd", "bias", "ldo", "coil_ac",
-                 "tank_switch_ac", "vco_amplitude", "div_sweep", "outbuf")
+                 "tank_switch_ac", "vco_amplitude", "vco_cin", "div_sweep", "outbuf")
 
 
 def characterise_blocks(setting):
@@ -204,8 +204,13 @@ def loop_parameters(blocks, mode):
     errors, charges = charge_curve(blocks, mode)
     leak = 1e-6 * np.interp(lock, volts, [figure(blocks["vco_tune"], f"{mode.name}_window_v{label}_leak_ua")
                                           for label in WINDOW_LABELS])
-    loop = replace(loop, charge_errors=errors, charges=charges, leak=float(leak))
-    return code, loop
+    cin = 1e-12 * np.interp(lock, [int(label) / 100 for label in PUMP_LABELS],
+                            [figure(blocks["vco_cin"], f"{mode.name}_cin_v{label}_pf") for label in PUMP_LABELS])
+
+    # The varactor gates sit on vctrl beside the filter's C3.
+    loop = replace(loop, charge_errors=errors, charges=charges, leak=float(leak),
+                   filter=replace(loop.filter, c3=loop.filter.c3 + float(cin)))
+    return code, loop, float(cin)
 
 
 def chain_delay(blocks, mode):
@@ -215,6 +220,7 @@ def chain_delay(blocks, mode):
 # Lock runs
 
 STEP_S = 200e-12
+AVERAGED_CYCLES = 5
 SETTLE_S = 1e-6
 REFERENCE_EDGE_S = 20e-12
 
@@ -226,15 +232,17 @@ def settings_of(mode, code=None):
     return values
 
 
-def settling_run(setting, mode, loop, delay):
+def settling_run(setting, mode, fitted):
     """Behavioural oscillator and dividers around the transistor loop, stepped by 200 ps."""
+    loop = fitted.loop
     deck = bench_text("loop_settle")
     v_start = float(loop.lock_voltage())
     tuning = loop.tuning
     frequency = mode.ratio * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
     params = settings_of(mode) | {"v0": tuning.v0, "f0": tuning.f0, "k1": tuning.k1, "k2": tuning.k2, "k3": tuning.k3,
-                                  "leak": loop.leak, "div_delay": delay, "v_start": v_start, "tstep": 1 / (50 * frequency)}
+                                  "leak": loop.leak, "cin": fitted.cin, "div_delay": fitted.delay, "v_start": v_start,
+                                  "tstep": 1 / (50 * frequency)}
 
     # Find the first feedback edge and the oscillator's simulated frequency with the pump off and no reference.
     pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period}
@@ -266,6 +274,8 @@ def settle_figures(setting, loop, path, first_ref):
     start_time = first_ref - 0.1e-9
     z_start = [float(np.interp(start_time, t, data[name])) for name in ("v(xlf.mid)", "v(cpout)", "v(vctrl)")]
     model_errors = loopmodel.simulate(loop, z_start, errors[0], len(errors) + 1).errors[:len(errors)]
+    np.savetxt(path.parent / "comparison.csv", np.column_stack([np.arange(len(errors)), 1e12 * errors, 1e12 * model_errors]),
+               delimiter=",", header="cycle,measured_ps,model_ps", comments="", fmt=["%d", "%.4f", "%.4f"])
     return {
         "settle_phase_ps": 1e12 * measure.settle_phase(errors),
         "settle_step_ps": 1e12 * errors[0],
@@ -274,8 +284,9 @@ def settle_figures(setting, loop, path, first_ref):
     }
 
 
-def ten_cycle_run(setting, mode, loop, code, v_start):
+def ten_cycle_run(setting, mode, fitted, v_start):
     """The whole PLL on transistors for ten reference cycles, started in lock with a 200 ps step."""
+    loop, code = fitted.loop, fitted.code
     deck = bench_text("loop_tencycle")
     frequency = mode.ratio * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
@@ -315,21 +326,31 @@ def ten_cycle_figures(setting, mode, loop, path, first_ref):
     osc = data["v(xpll.ap)"] - data["v(xpll.an)"]
     count_error = measure.count_errors(t, osc, fb_edges[:11], mode.ratio)
 
-    # Set the model's oscillator to the frequency the transistors ran at in the open-loop start.
-    open_loop = measure.crossings(t, osc, 0.0, "rise")
-    open_loop = open_loop[(open_loop > first_ref - 1.5e-9) & (open_loop < first_ref)]
-    measured_frequency = measure.mean_frequency(open_loop)
+    # Average the control nodes over whole oscillator cycles, since the varactor gates put tens of
+    # millivolts of ripple at the oscillator frequency and its harmonics on vctrl.
+    osc_edges = measure.crossings(t, osc, 0.0, "rise")
     start_time = first_ref - 0.1e-9
-    v_ctrl = float(np.interp(start_time, t, data["v(xpll.vctrl)"]))
-    shift = measured_frequency - float(loop.tuning.frequency(v_ctrl))
+    end_time = ref_edges[0] + 10 * period - 0.1e-9
+
+    def mean(name, until):
+        return measure.cycle_mean(t, data[name], osc_edges, until, AVERAGED_CYCLES)
+
+    # Shift the model's tuning by the transistor oscillator's mean offset from the fit over the ten
+    # cycles, since its supply and bias in the PLL differ a little from the tuning bench's.
+    offsets = []
+    for cycle in range(10):
+        inside = osc_edges[(osc_edges >= ref_edges[0] + cycle * period) & (osc_edges < ref_edges[0] + (cycle + 1) * period)]
+        frequency = measure.mean_frequency(inside)
+        voltage = measure.cycle_mean(t, data["v(xpll.vctrl)"], inside, inside[-1], len(inside) - 1)
+        offsets.append(frequency - float(loop.tuning.frequency(voltage)))
+    shift = float(np.mean(offsets))
     model = replace(loop, tuning=replace(loop.tuning, f0=loop.tuning.f0 + shift))
+    v_ctrl = mean("v(xpll.vctrl)", start_time)
 
     # compare the control-voltage correction with the model's
-    start = loopmodel.Start(v_c1=float(np.interp(start_time, t, data["v(xpll.xlf.mid)"])),
-                            v_in=float(np.interp(start_time, t, data["v(xpll.cpout)"])),
+    start = loopmodel.Start(v_c1=mean("v(xpll.xlf.mid)", start_time), v_in=mean("v(xpll.cpout)", start_time),
                             v_ctrl=v_ctrl, error=float(fb_edges[0] - ref_edges[0]))
-    end_time = ref_edges[0] + 10 * period - 0.1e-9
-    measured = float(np.interp(end_time, t, data["v(xpll.vctrl)"])) - v_ctrl
+    measured = mean("v(xpll.vctrl)", end_time) - v_ctrl
     predicted = loopmodel.ten_cycle_correction(model, start)
     power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[0] + 10 * period)
     return {
@@ -338,7 +359,7 @@ def ten_cycle_figures(setting, mode, loop, path, first_ref):
         "correction_mv": 1e3 * measured,
         "model_correction_mv": 1e3 * predicted,
         "tencycle_step_ps": 1e12 * start.error,
-        "open_loop_freq_ghz": 1e-9 * measured_frequency,
+        "tuning_offset_mhz": 1e-6 * shift,
         "power_mw": 1e3 * power,
     }
 
@@ -359,32 +380,39 @@ def block_figures(blocks):
     return merged
 
 
+@dataclass(frozen=True)
+class Fitted:
+    """One mode's loop as the block benches measured it."""
+    code: int
+    loop: loopmodel.Loop
+    delay: float
+    cin: float
+
+
 def loop_bench(setting):
     build_tables(setting)
     blocks = characterise_blocks(setting)
     print_figures(block_figures(blocks))
 
     # fit the loop of each mode
-    loops = {}
+    fitted = {}
     for mode in MODES:
-        code, loop = loop_parameters(blocks, mode)
-        loops[mode.name] = (code, loop, chain_delay(blocks, mode))
-        fit = loop.tuning
-        print_figures({"band_code": code, "kvco_mhz_per_v": 1e-6 * float(fit.gain(loop.lock_voltage())),
+        code, loop, cin = loop_parameters(blocks, mode)
+        fitted[mode.name] = Fitted(code, loop, chain_delay(blocks, mode), cin)
+        print_figures({"band_code": code, "kvco_mhz_per_v": 1e-6 * float(loop.tuning.gain(loop.lock_voltage())),
                        "vctrl_lock_v": float(loop.lock_voltage()), "icp_ua": 1e6 * loop.icp,
-                       "leak_ua": 1e6 * loop.leak,
-                       "chain_delay_ps": 1e12 * loops[mode.name][2]}, f"{mode.name}_")
+                       "leak_ua": 1e6 * loop.leak, "cin_pf": 1e12 * cin,
+                       "crossover_mhz": 1e-6 * loopmodel.crossover(loop), "phase_margin_deg": loopmodel.phase_margin(loop),
+                       "chain_delay_ps": 1e12 * fitted[mode.name].delay}, f"{mode.name}_")
 
     # settling runs
-    settled = run_parallel([(mode.name, settling_run, (setting, mode, loops[mode.name][1], loops[mode.name][2]))
-                            for mode in MODES])
+    settled = run_parallel([(mode.name, settling_run, (setting, mode, fitted[mode.name])) for mode in MODES])
     for mode in MODES:
         print_figures(settled[mode.name][0], f"{mode.name}_")
 
     # ten-cycle runs on transistors
-    tencycle = run_parallel([(mode.name, ten_cycle_run,
-                              (setting, mode, loops[mode.name][1], loops[mode.name][0],
-                               settled[mode.name][0]["settle_vctrl_v"])) for mode in MODES])
+    tencycle = run_parallel([(mode.name, ten_cycle_run, (setting, mode, fitted[mode.name],
+                                                         settled[mode.name][0]["settle_vctrl_v"])) for mode in MODES])
     for mode in MODES:
         print_figures(tencycle[mode.name][0], f"{mode.name}_")
 

@@ -147,6 +147,22 @@ def supply_power(t, i_supply, vdd, t_from, t_to):
     return float(-vdd * charge / (t_to - t_from))
 
 
+def cycle_mean(t, v, edges, t_end, cycles):
+    """Mean of v over the last whole oscillator cycles that end before t_end, so the ripple at the
+    oscillator frequency and its harmonics averages out."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    before = edges[edges <= t_end]
+    if len(before) < cycles + 1:
+        raise ValueError(f"fewer than {cycles} oscillator cycles before {t_end} s")
+    start, end = before[-cycles - 1], before[-1]
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (end - start))
+
+
 def mean_frequency(edges):
     """Average frequency from a run of edges of one kind."""
     edges = np.asarray(edges, dtype=float)

@@ -285,3 +285,23 @@ def test_mean_frequency():
     assert measure.mean_frequency(np.arange(25) / 5.76e9) == pytest.approx(5.76e9)
     with pytest.raises(ValueError):
         measure.mean_frequency([1e-9])
+
+
+# cycle mean
+
+def test_cycle_mean_removes_ripple_at_the_oscillator_frequency():
+    frequency = 5.76e9
+    t = np.linspace(0, 4e-9, 40001)
+    ripple = 0.06 * np.sin(2 * np.pi * frequency * t) + 0.03 * np.sin(4 * np.pi * frequency * t + 0.4)
+    v = 0.55 + 2e6 * t + ripple
+    edges = measure.crossings(t, np.sin(2 * np.pi * frequency * t), 0.0, "rise")
+    mean = measure.cycle_mean(t, v, edges, 3.9e-9, 5)
+    window = edges[edges <= 3.9e-9][-6:]
+    assert mean == pytest.approx(0.55 + 2e6 * 0.5 * (window[0] + window[-1]), abs=2e-4)
+
+
+def test_cycle_mean_needs_enough_cycles():
+    t = np.linspace(0, 1e-9, 1001)
+    edges = np.array([0.2e-9, 0.4e-9])
+    with pytest.raises(ValueError):
+        measure.cycle_mean(t, np.ones_like(t), edges, 0.9e-9, 5)
