@@ -71,15 +71,27 @@ def compose(setting, deck, overrides=None):
     return "\n".join(text) + "\n"
 
 
-def run_deck(setting, name, deck, overrides=None, required=()):
-    """Run one deck in its own folder and return its printed figures."""
+OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+
+
+def run_deck(setting, name, deck, overrides=None, required=(), nudges=()):
+    """Run one deck in its own folder and return its printed figures.
+
+    Newton's search for the operating point of the whole PLL is chaotic: a start voltage 0.5 mV away
+    can converge where the first did not. Each override set in nudges is tried in turn after such a
+    failure, and the run says so.
+    """
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(setting, deck, overrides))
     say(f"{name} started at {setting.corner}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    for attempt, nudge in enumerate([{}, *nudges]):
+        (folder / "run.sp").write_text(compose(setting, deck, (overrides or {}) | nudge))
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if not OPERATING_POINT.search(log) or attempt == len(nudges):
+            break
+        say(f"{name} found no operating point at {setting.corner}, retried with {nudges[attempt]}")
 
     # reject a run that ngspice did not finish cleanly
     problems = [line.strip() for line in log.splitlines() if FAILURE.search(line) and not FAILED_MEASURE.match(line)]
@@ -220,6 +232,8 @@ def chain_delay(blocks, mode):
 # Lock runs
 
 STEP_S = 200e-12
+OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3)
+WAVEFORMS = {"loop_tencycle": "tencycle.dat", "loop_swap_dividers": "swap.dat", "loop_swap_oscillator": "swap.dat"}
 AVERAGED_CYCLES = 5
 SETTLE_S = 1e-6
 REFERENCE_EDGE_S = 20e-12
@@ -246,7 +260,8 @@ def settling_run(setting, mode, fitted):
 
     # Find the first feedback edge and the oscillator's simulated frequency with the pump off and no reference.
     pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period}
-    _, folder = run_deck(setting, f"settle_{mode.name}_start", deck, pre)
+    nudges = [{"v_start": v_start + step} for step in OPERATING_POINT_NUDGES]
+    _, folder = run_deck(setting, f"settle_{mode.name}_start", deck, pre, nudges=nudges)
     data = measure.read_wrdata(folder / "settle.dat", ["v(fb)", "v(oscp)", "v(oscn)"])
     fb_edges = measure.crossings(data["time"], data["v(fb)"], 0.5, "rise")
     osc_edges = measure.crossings(data["time"], data["v(oscp)"] - data["v(oscn)"], 0.0, "rise")
@@ -260,7 +275,7 @@ def settling_run(setting, mode, fitted):
     first_ref = fb_edges[0] - STEP_S
     run = params | {"f0": tuning.f0 * scale, "k1": tuning.k1 * scale, "k2": tuning.k2 * scale, "k3": tuning.k3 * scale,
                     "ref_delay": first_ref - REFERENCE_EDGE_S, "tstop": SETTLE_S}
-    _, folder = run_deck(setting, f"settle_{mode.name}", deck, run)
+    _, folder = run_deck(setting, f"settle_{mode.name}", deck, run, nudges=nudges)
     return settle_figures(setting, loop, folder / "settle.dat", first_ref) | {"oscillator_scale": scale}, folder
 
 
@@ -284,46 +299,71 @@ def settle_figures(setting, loop, path, first_ref):
     }
 
 
+TOP_NODES = {"fb": "v(xpll.fb)", "vctrl": "v(xpll.vctrl)", "cpout": "v(xpll.cpout)", "mid": "v(xpll.xlf.mid)",
+             "oscp": "v(xpll.ap)", "oscn": "v(xpll.an)"}
+
+
 def ten_cycle_run(setting, mode, fitted, v_start):
     """The whole PLL on transistors for ten reference cycles, started in lock with a 200 ps step."""
-    loop, code = fitted.loop, fitted.code
-    deck = bench_text("loop_tencycle")
-    frequency = mode.ratio * REFERENCE_HZ
+    params = settings_of(mode, fitted.code) | {"v_start": v_start}
+    return stepped_run(setting, mode, fitted, "loop_tencycle", f"tencycle_{mode.name}", params, TOP_NODES)
+
+
+def stepped_run(setting, mode, fitted, bench, name, params, nodes):
+    """Ten reference cycles of a transistor loop, started in lock with a 200 ps step."""
+    deck = bench_text(bench)
     period = 1 / REFERENCE_HZ
-    params = settings_of(mode, code) | {"v_start": v_start, "tstep": 1 / (50 * frequency)}
-    fb_name = "v(xpll.fb)"
+    params = params | {"tstep": 1 / (50 * mode.ratio * REFERENCE_HZ)}
 
     # Find the first feedback edge of the open-loop start, with no reference and the pump off.
     pre = params | {"cp_on": 0, "ref_delay": 1.0, "tstop": 1.5 * period}
-    _, folder = run_deck(setting, f"tencycle_{mode.name}_start", deck, pre)
-    data = measure.read_wrdata(folder / "tencycle.dat", [fb_name])
-    fb_edges = measure.crossings(data["time"], data[fb_name], 0.5, "rise")
+    nudges = [{"v_start": params["v_start"] + step} for step in OPERATING_POINT_NUDGES]
+    _, folder = run_deck(setting, f"{name}_start", deck, pre, nudges=nudges)
+    data = measure.read_wrdata(folder / WAVEFORMS[bench], [nodes["fb"]])
+    fb_edges = measure.crossings(data["time"], data[nodes["fb"]], 0.5, "rise")
     if len(fb_edges) == 0:
-        raise SimulationFailed(f"ten-cycle start run in {mode.name} mode gave no feedback edge")
+        raise SimulationFailed(f"{name} start run gave no feedback edge")
 
     # Start the reference 200 ps ahead of that edge, with the pump on from the operating point.
     first_ref = fb_edges[0] - STEP_S
-    stop = first_ref + 10 * period + 1.5e-9
-    run = params | {"tstop": stop, "ref_delay": first_ref - REFERENCE_EDGE_S}
-    _, folder = run_deck(setting, f"tencycle_{mode.name}", deck, run)
-    return ten_cycle_figures(setting, mode, loop, folder / "tencycle.dat", first_ref), folder
+    run = params | {"tstop": first_ref + 10 * period + 1.5e-9, "ref_delay": first_ref - REFERENCE_EDGE_S}
+    nudges = [{"v_start": params["v_start"] + step} for step in OPERATING_POINT_NUDGES]
+    _, folder = run_deck(setting, name, deck, run, nudges=nudges)
+    return ten_cycle_figures(setting, mode, fitted.loop, folder / WAVEFORMS[bench], first_ref, nodes), folder
 
 
-def ten_cycle_figures(setting, mode, loop, path, first_ref):
-    """Count, correction against the model, and power of a ten-cycle run."""
+SWAP_NODES = {
+    "loop_swap_dividers": {"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
+                           "oscp": "v(oscp)", "oscn": "v(oscn)"},
+    "loop_swap_oscillator": {"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
+                             "oscp": "v(ap)", "oscn": "v(an)"},
+}
+
+
+def swap_run(setting, mode, fitted, bench):
+    """Ten cycles with one behavioural block swapped for its transistors, started in lock."""
+    loop = fitted.loop
+    tuning = loop.tuning
+    params = settings_of(mode, fitted.code) | {
+        "v_start": float(loop.lock_voltage()), "v0": tuning.v0, "f0": tuning.f0, "k1": tuning.k1, "k2": tuning.k2,
+        "k3": tuning.k3, "leak": loop.leak, "cin": fitted.cin, "div_delay": fitted.delay}
+    return stepped_run(setting, mode, fitted, bench, f"{bench[5:]}_{mode.name}", params, SWAP_NODES[bench])
+
+
+def ten_cycle_figures(setting, mode, loop, path, first_ref, nodes):
+    """Count, correction against the model, and power of ten reference cycles after a step."""
     period = 1 / REFERENCE_HZ
-    fb_name = "v(xpll.fb)"
-    names = ["v(ref)", fb_name, "v(xpll.vctrl)", "v(xpll.cpout)", "v(xpll.xlf.mid)", "v(xpll.ap)", "v(xpll.an)", "i(vdd12)"]
+    names = ["v(ref)", "i(vdd12)", *nodes.values()]
     data = measure.read_wrdata(path, names)
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], 0.5 * setting.vdd, "rise")
-    fb_edges = measure.crossings(t, data[fb_name], 0.5, "rise")
+    fb_edges = measure.crossings(t, data[nodes["fb"]], 0.5, "rise")
     fb_edges = fb_edges[fb_edges > first_ref - 0.5 * period]
     if len(ref_edges) < 10 or len(fb_edges) < 11:
         raise SimulationFailed(f"ten-cycle run in {mode.name} mode has too few edges")
 
     # count oscillator cycles in each divided cycle
-    osc = data["v(xpll.ap)"] - data["v(xpll.an)"]
+    osc = data[nodes["oscp"]] - data[nodes["oscn"]]
     count_error = measure.count_errors(t, osc, fb_edges[:11], mode.ratio)
 
     # Average the control nodes over whole oscillator cycles, since the varactor gates put tens of
@@ -332,8 +372,8 @@ def ten_cycle_figures(setting, mode, loop, path, first_ref):
     start_time = first_ref - 0.1e-9
     end_time = ref_edges[0] + 10 * period - 0.1e-9
 
-    def mean(name, until):
-        return measure.cycle_mean(t, data[name], osc_edges, until, AVERAGED_CYCLES)
+    def mean(node, until):
+        return measure.cycle_mean(t, data[nodes[node]], osc_edges, until, AVERAGED_CYCLES)
 
     # Shift the model's tuning by the transistor oscillator's mean offset from the fit over the ten
     # cycles, since its supply and bias in the PLL differ a little from the tuning bench's.
@@ -341,16 +381,16 @@ def ten_cycle_figures(setting, mode, loop, path, first_ref):
     for cycle in range(10):
         inside = osc_edges[(osc_edges >= ref_edges[0] + cycle * period) & (osc_edges < ref_edges[0] + (cycle + 1) * period)]
         frequency = measure.mean_frequency(inside)
-        voltage = measure.cycle_mean(t, data["v(xpll.vctrl)"], inside, inside[-1], len(inside) - 1)
+        voltage = measure.cycle_mean(t, data[nodes["vctrl"]], inside, inside[-1], len(inside) - 1)
         offsets.append(frequency - float(loop.tuning.frequency(voltage)))
     shift = float(np.mean(offsets))
     model = replace(loop, tuning=replace(loop.tuning, f0=loop.tuning.f0 + shift))
-    v_ctrl = mean("v(xpll.vctrl)", start_time)
+    v_ctrl = mean("vctrl", start_time)
 
     # compare the control-voltage correction with the model's
-    start = loopmodel.Start(v_c1=mean("v(xpll.xlf.mid)", start_time), v_in=mean("v(xpll.cpout)", start_time),
+    start = loopmodel.Start(v_c1=mean("mid", start_time), v_in=mean("cpout", start_time),
                             v_ctrl=v_ctrl, error=float(fb_edges[0] - ref_edges[0]))
-    measured = mean("v(xpll.vctrl)", end_time) - v_ctrl
+    measured = mean("vctrl", end_time) - v_ctrl
     predicted = loopmodel.ten_cycle_correction(model, start)
     power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[0] + 10 * period)
     return {
@@ -417,9 +457,24 @@ def loop_bench(setting):
         print_figures(tencycle[mode.name][0], f"{mode.name}_")
 
 
+def swap_bench(setting):
+    """The loop with the transistor dividers and then the transistor oscillator swapped in, one at a time."""
+    blocks = characterise_blocks(setting)
+    fitted = {}
+    for mode in MODES:
+        code, loop, cin = loop_parameters(blocks, mode)
+        fitted[mode.name] = Fitted(code, loop, chain_delay(blocks, mode), cin)
+    jobs = [((bench, mode.name), swap_run, (setting, mode, fitted[mode.name], bench))
+            for bench in SWAP_NODES for mode in MODES]
+    results = run_parallel(jobs)
+    for bench in SWAP_NODES:
+        for mode in MODES:
+            print_figures(results[(bench, mode.name)][0], f"{bench[5:]}_{mode.name}_")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Spremo block characterisation and lock runs")
-    parser.add_argument("bench", choices=["loop", "blocks"])
+    parser.add_argument("bench", choices=["loop", "blocks", "swaps"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -435,6 +490,8 @@ def main():
     try:
         if arguments.bench == "loop":
             loop_bench(setting)
+        elif arguments.bench == "swaps":
+            swap_bench(setting)
         else:
             print_figures(block_figures(characterise_blocks(setting)))
     except (SimulationFailed, ValueError, KeyError, OSError) as failure:

@@ -97,7 +97,12 @@ def settle_phase(errors, last=20):
 
 
 def count_errors(t, osc_diff, t_fb_edges, n):
-    """Largest |oscillator rising zero crossings between consecutive fb rising edges - n|."""
+    """Largest |oscillator cycles in one divided cycle - n| over consecutive fb rising edges.
+
+    Each divided cycle's length is divided by the mean oscillator period inside it and rounded, so a
+    feedback edge that drifts across an oscillator crossing as the divider delay settles is not taken
+    for a lost or extra cycle, while a divider that drops or adds an edge still shows.
+    """
     t = np.asarray(t, dtype=float)
     t_fb_edges = np.asarray(t_fb_edges, dtype=float)
     if len(t_fb_edges) < 2:
@@ -105,8 +110,14 @@ def count_errors(t, osc_diff, t_fb_edges, n):
     if t_fb_edges[0] < t[0] or t_fb_edges[-1] > t[-1]:
         raise ValueError("feedback edges outside the oscillator record")
     osc_edges = crossings(t, osc_diff, 0.0, "rise")
-    counts = np.diff(np.searchsorted(osc_edges, t_fb_edges))
-    return int(np.max(np.abs(counts - n)))
+    errors = []
+    for start, end in zip(t_fb_edges[:-1], t_fb_edges[1:]):
+        inside = osc_edges[(osc_edges >= start) & (osc_edges < end)]
+        if len(inside) < 2:
+            raise ValueError(f"fewer than two oscillator cycles between feedback edges at {start} and {end} s")
+        period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        errors.append(abs(round((end - start) / period) - n))
+    return int(max(errors))
 
 
 def correction_ratio(measured_delta, model_delta):

@@ -182,6 +182,17 @@ def test_count_errors_picks_worst(periods):
     assert measure.count_errors(t, osc, fb_edges, 24) == 2
 
 
+def test_count_errors_ignores_feedback_edge_drifting_across_a_crossing():
+    # The divider delay shrinks by 0.3 of a cycle from the first edge to the second and the first edge
+    # lands just past a crossing, which puts one fewer crossing between them while the divider counts 24.
+    t, osc, fb_edges = counted_oscillator([24, 24, 24])
+    frequency = 5.76e9
+    shifted = fb_edges + np.array([0.75, 0.45, 0.45, 0.45]) / frequency
+    crossings_between = np.diff(np.searchsorted(measure.crossings(t, osc, 0.0, "rise"), shifted))
+    assert list(crossings_between) == [23, 24, 24]
+    assert measure.count_errors(t, osc, shifted, 24) == 0
+
+
 def test_count_errors_needs_edges_inside_record():
     t, osc, fb_edges = counted_oscillator([24, 24])
     with pytest.raises(ValueError):

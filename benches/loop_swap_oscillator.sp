@@ -1,0 +1,65 @@
+Spremo loop with the transistor oscillator
+* The transistor oscillator drives the behavioural dividers inside the transistor loop.
+
+.include circuits/levels/vco.sp
+.include behavioural/dividers.sp
+
+.param mode_even=0 icp_even=0 band=3 ratio=24 div_delay=600p
+.param v_start=0.55 ref_delay=2n vdd10_load=1k cp_on=1 tstop=50n tstep=3.4p kick=1m
+
+* supplies and settings
+vdd12 vdd12 0 {vdd}
+ven en 0 {vdd}
+vmode mode_even 0 {mode_even*vdd}
+vicp icp_even 0 {icp_even*vdd}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
+vcpen cp_en 0 {cp_on*vdd}
+
+* reference through its driver's impedance
+vref refsource 0 pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6})
+rref refsource ref 200
+
+* bias and regulator
+xbias vdd12 0 en vref isnk_ldo isnk_cp isnk_vco_a isnk_vco_b isrc_div1 isrc_div2 isrc_divd isrc_c2c spremo_bias
+xldo vdd12 0 en vref isnk_ldo vdd10 spremo_ldo
+
+* the converter and later divider currents that the behavioural dividers leave out
+rload vdd10 0 {vdd10_load}
+rsource_2 isrc_div2 0 10k
+rsource_c isrc_c2c 0 25k
+
+* phase detector, pump and filter
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
+xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout spremo_cp
+xlf cpout vctrl 0 spremo_lf
+
+* transistor oscillator with its prescaler load and the dummy
+xvco vdd10 0 en isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xdiv1 vdd10 0 isrc_div1 ap an d1p d1n spremo_cml_div2
+xdivd vdd10 0 isrc_divd bp bn ddp ddn spremo_cml_div2
+
+* behavioural dividers from tank A
+xdiv ap an fb spremo_div_behav ratio={ratio} delay={div_delay} vhigh=1.0 trise=40p count0=1
+cw_fb fb 0 5f
+
+* Kick both tanks in the selected mode's pattern, since a noiseless oscillator never starts by itself.
+ikick_a an ap pulse(0 {kick} 10p 10p 10p 30p)
+ikick_b bn bp pulse(0 {kick*(2*mode_even-1)} 10p 10p 10p 30p)
+
+* Start the phase detector idle, since its operating point can hold either output on.
+.ic v(cpout)={v_start} v(vctrl)={v_start} v(xlf.mid)={v_start}
++ v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+.options method=trap
+.tran {tstep} {tstop}
+.save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(ap) v(an) i(vdd12)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata swap.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(ap) v(an) i(vdd12)
+.endc
+
+.end
