@@ -26,33 +26,33 @@ Findings
      - serious
      - vdd10 is 1.00 V ±2% and must regulate at 1.12 V in with 1.02 V out and 22 mA at slow, from a wide
        weak-inversion pass device.
-     - LDO transient bench with 20 mV at 1 MHz on the supply (``benches/ldo.sp``). RESULT_R1
+     - LDO transient bench with 20 mV at 1 MHz on the supply (``benches/ldo.sp``). At 22 mA the ripple on vdd10 is 0.27 mV at typical, 0.16 mV at slow and 0.37 mV at fast, and 0.27 mV at slow with vref 2% high, against 0.4 mV (schematic, bench loop of ``signoff run signoff/spremo.toml``). The ripple rows of the model are not built yet and are listed as pending.
    * - R2
      - With 2.4 mA a core, the odd-mode amplitude at slow falls below the amplitude row.
      - serious
      - 5 mA a core in odd mode, 3.5 mA in even mode.
-     - Amplitude bench (``benches/vco_amplitude.sp``). RESULT_R2
+     - Amplitude bench (``benches/vco_amplitude.sp``). The cores now run 4 mA in odd mode and 2.8 mA in even mode, since 5 mA swung a tank node to 0.62 V at fast. At code 3 the odd-mode differential amplitude is 0.73 V at typical, 0.60 V at slow and 0.82 V at fast (schematic, bench loop of ``signoff run signoff/spremo.toml``). At slow, code 7, mid window, it falls to 0.48 V, which is listed as pending (``vco_amplitude_slow``).
    * - R3
      - The PMOS pair needs far more capacitance than planned, so the tank lands at a low code and no code
        locks at slow after extraction.
      - serious
      - 140 fF allowance for the pair from the gm/ID tables at slow, and the target at code 3 or 4 at
        typical.
-     - Tuning bench in both modes at codes 0, 3 and 7 (``benches/vco_tune.sp``). RESULT_R3
+     - Tuning bench in both modes at codes 0, 3 and 7 (``benches/vco_tune.sp``). Both modes land at code 3 at typical, at codes 1 (odd) and 2 (even) at slow and 4 and 3 at fast (schematic, bench loop of ``signoff run signoff/spremo.toml``). The slow corner's code 1 leaves one code of margin for the extracted layout, which is not drawn yet (``band_centre_slow``).
    * - R4
      - Behind a capacitive divider a damping branch gives too little conductance, so the unselected mode
        can start.
      - serious
      - G_on taken as the real part of the branch admittance in the unwanted mode's pattern, sized so that
        G_on > Gm - GL > 0 with margin at every corner.
-     - .ac bench on the tank switch against the core's Gm - GL (``benches/tank_switch_ac.sp``). RESULT_R4
+     - .ac bench on the tank switch against the core's Gm - GL (``benches/tank_switch_ac.sp``). At typical G_on is 6.3 mS (odd) and 6.4 mS (even) against Gm - GL of 2.2 and 4.0 mS. Gm/GL is 1.55 and 1.51 at slow, and G_on/(Gm - GL) is 2.70 and 1.72 at fast (schematic, bench loop of ``signoff run signoff/spremo.toml``).
    * - R5
      - An NMOS varactor with its gate on a 0 V tank never inverts inside the control window, so Kvco is
        near zero.
      - serious
      - A varactor whose transition lies inside 0.30 to 0.80 V with the tank at 0 V DC.
      - Tuning bench, with the largest terminal voltage and forward junction bias of every device class.
-       RESULT_R5
+       Kvco is positive in both modes, 710 MHz/V (odd) and 1.70 GHz/V (even) as window means at typical, with the varactor gate on vctrl and its channel coupled to the tank. The largest terminal voltage is 1.05 V at typical and 1.06 V at fast, and the largest forward junction bias 0.085 V (schematic, bench loop of ``signoff run signoff/spremo.toml``). A tank node reaches 0.52 V at fast, code 0, against 0.5 V (``vco_swing_fast``).
    * - R6
      - The bell-shaped Kvco of a MOS varactor with the planned filter leaves 42 to 48° of phase margin.
      - serious
@@ -73,14 +73,14 @@ Findings
      - serious
      - Both terms budgeted, reset delay of at most 100 ps, replica gain of at least 20 dB at 1 MHz, first
        inverter of both PFD input buffers on vdd10.
-     - Pump and PFD bench with ripple on vdd12, fed to the ripple rows. Not built yet, listed as pending.
-       RESULT_R8
+     - Pump and PFD bench with ripple on vdd12, fed to the ripple rows, is not built yet and is listed as
+       pending. The reset pulse is 84 ps at typical, 61 ps at fast and 115 ps at slow (``pfd_reset_slow``), and the dump amplifier's loop gain at 1 MHz is at least 20.4 dB over the window at every corner (schematic, bench loop of ``signoff run signoff/spremo.toml``).
    * - R9
      - Search and acquisition drive the oscillator to 8.13 GHz in even mode, past the range the dividers
        were sized for, and a divider that drops edges makes the search run away.
      - serious
      - CML divider specified from 4.9 to 8.3 GHz and TSPC divider to 2.1 GHz at slow.
-     - Divider sweep at tank level over 4.9 to 8.3 GHz (``benches/div_sweep.sp``). RESULT_R9
+     - Divider sweep at tank level over 4.9 to 8.3 GHz (``benches/div_sweep.sp``). The first divider, loaded by the second, divides correctly over 200 cycles at 4.9, 5.76, 7.68 and 8.3 GHz at typical, slow and fast (schematic, bench loop of ``signoff run signoff/spremo.toml``).
    * - R10
      - The noise of R1 alone exceeds its 0.1 ps allotment.
      - minor
