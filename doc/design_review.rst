@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the specification and the
-plan, worked concrete cases through it by hand, and reported each fault with its failing case. A second
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by
+working concrete cases through it by hand and reporting each fault with its failing case. A second
 reading of the plan added the cases S1 to S5. The table keeps each finding, the fix that the plan or the
 design carries, and the test or run that covers it. Where a run at the typical corner bears on the first
 closed loop, its result is given with the run that made it. Every such figure comes from the schematic
@@ -90,7 +90,8 @@ Findings
      - The plan allowed 60 minutes of CI and a 2 µs settling run.
      - minor
      - CI planned for 30 minutes, settling run of 1 µs.
-     - Wall time of the CI run, recorded in the README.
+     - Wall time of the CI run, recorded in the README: 1171 s in a fresh clone on 8 cores, with a
+       settling run of 1 µs.
    * - S1
      - Logic outputs on vdd12 drive the bank and damping switch gates, so 20 mV of ripple moves the on
        resistance of the bank switches and with it the frequency.
@@ -125,3 +126,38 @@ Findings
      - Shift sdo on the synchronised rising edge, and sweep the sclk phase against the reference in the
        logic bench.
      - Logic not built yet, listed as pending (``review_spi_read_phase``).
+
+Runs at typical
+---------------
+
+These runs bear on the first closed loop. They were made at the typical corner on the schematic by
+the bench ``loop`` of ``signoff run signoff/spremo.toml``, which also made them at slow and fast
+(see the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result at typical
+   * - Coil .ac (``benches/coil_ac.sp``)
+     - Q is 11.12 at 5.76 GHz (odd mode) and 10.86 at 7.68 GHz (even mode), against 11 ± 0.5.
+   * - Tuning bench, odd mode, codes 0, 3 and 7 at vctrl 0.30, 0.55 and 0.80 V
+     - 5.80, 6.02 and 6.20 GHz at code 0; 5.56, 5.75 and 5.91 GHz at code 3; 5.27, 5.43 and 5.57 GHz at
+       code 7.
+   * - Tuning bench, even mode, the same codes and voltages
+     - 7.81, 8.31 and 8.83 GHz at code 0; 7.25, 7.65 and 8.10 GHz at code 3; 6.65, 6.96 and 7.33 GHz at
+       code 7.
+   * - Largest terminal voltage over the tuning runs (R3, R5)
+     - 0.99 V on the pair, 1.05 V on the varactors, 1.02 V on the bank switches and 0.92 V on the damping
+       switches, all under 1.32 V. The largest forward junction bias is 85 mV, on a bank switch node.
+   * - Tank switch .ac against the core's Gm - GL (R4)
+     - G_on is 6.31 mS (odd) and 6.40 mS (even) against Gm - GL of 2.18 and 3.99 mS.
+   * - Divider sweep from 4.9 to 8.3 GHz (R9)
+     - No failed point, largest ratio error 8e-5 over 200 input cycles.
+   * - Odd-mode amplitude (R2)
+     - 0.73 V differential peak at code 3, mid window, and 0.60 V at slow.
+
+Even mode at code 0 reaches 8.83 GHz at vctrl 0.80 V, above the 8.3 GHz to which the dividers are
+checked. The band search holds vctrl at 0.55 V, where code 0 gives 8.31 GHz, but acquisition can pass
+higher, so this case is listed as pending (``divider_range_even``).

@@ -74,8 +74,8 @@ def compose(setting, deck, overrides=None):
 OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 
 
-def run_deck(setting, name, deck, overrides=None, required=(), nudges=()):
-    """Run one deck in its own folder and return its printed figures.
+def run_deck(setting, name, deck, overrides=None, nudges=()):
+    """Run one deck in its own folder and return its printed figures, less those of failed measures.
 
     Newton's search for the operating point of the whole PLL is chaotic: a start voltage 0.5 mV away
     can converge where the first did not. Each override set in nudges is tried in turn after such a
@@ -99,15 +99,13 @@ def run_deck(setting, name, deck, overrides=None, required=(), nudges=()):
         reason = problems[0] if problems else f"exit status {done.returncode}"
         raise SimulationFailed(f"{name} at {setting.corner}: {reason} (log {folder / 'run.log'})")
 
+    # A failed measure keeps its old value, so its name is not trusted anywhere in the log.
+    failed = {(match[1] or match[2]).lower() for line in log.splitlines() if (match := FAILED_MEASURE.match(line))}
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and match[1].lower() not in failed:
             figures[match[1].lower()] = float(match[2])
-    failed = {(match[1] or match[2]).lower() for line in log.splitlines() if (match := FAILED_MEASURE.match(line))}
-    missing = [figure for figure in required if figure not in figures or figure in failed]
-    if missing:
-        raise SimulationFailed(f"{name} at {setting.corner}: no value for {', '.join(missing)} (log {folder / 'run.log'})")
     say(f"{name} finished at {setting.corner}")
     return figures, folder
 

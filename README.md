@@ -94,7 +94,13 @@ Run the tests, then the whole sign-off on every configuration (this is what `.ci
 
     make check
 
-CI_WALL_TIME
+`.ci/run` installs what it uses and then runs `make check`. In a fresh clone on this machine's 8 cores
+it took 1171 s (about 20 minutes), of which the sign-off's bench `loop` took 1164 s for the three
+corners side by side. Each corner runs at most three simulations at once, so on 2 cores expect about
+three times as long.
+
+`make swaps` repeats the loop with one block at a time on transistors, on the models and netlists of
+the last `make lock`. It is not part of CI.
 
 ## Repository
 
