@@ -325,7 +325,6 @@ def stepped_run(setting, mode, fitted, bench, name, params, nodes):
     # Start the reference 200 ps ahead of that edge, with the pump on from the operating point.
     first_ref = fb_edges[0] - STEP_S
     run = params | {"tstop": first_ref + 10 * period + 1.5e-9, "ref_delay": first_ref - REFERENCE_EDGE_S}
-    nudges = [{"v_start": params["v_start"] + step} for step in OPERATING_POINT_NUDGES]
     _, folder = run_deck(setting, name, deck, run, nudges=nudges)
     return ten_cycle_figures(setting, mode, fitted.loop, folder / WAVEFORMS[bench], first_ref, nodes), folder
 
@@ -427,16 +426,24 @@ class Fitted:
     cin: float
 
 
+def fit_modes(blocks):
+    """Each mode's loop from the block figures, by mode name."""
+    fitted = {}
+    for mode in MODES:
+        code, loop, cin = loop_parameters(blocks, mode)
+        fitted[mode.name] = Fitted(code, loop, chain_delay(blocks, mode), cin)
+    return fitted
+
+
 def loop_bench(setting):
     build_tables(setting)
     blocks = characterise_blocks(setting)
     print_figures(block_figures(blocks))
 
     # fit the loop of each mode
-    fitted = {}
+    fitted = fit_modes(blocks)
     for mode in MODES:
-        code, loop, cin = loop_parameters(blocks, mode)
-        fitted[mode.name] = Fitted(code, loop, chain_delay(blocks, mode), cin)
+        code, loop, cin = fitted[mode.name].code, fitted[mode.name].loop, fitted[mode.name].cin
         print_figures({"band_code": code, "kvco_mhz_per_v": 1e-6 * float(loop.tuning.gain(loop.lock_voltage())),
                        "vctrl_lock_v": float(loop.lock_voltage()), "icp_ua": 1e6 * loop.icp,
                        "leak_ua": 1e6 * loop.leak, "cin_pf": 1e12 * cin,
@@ -457,11 +464,7 @@ def loop_bench(setting):
 
 def swap_bench(setting):
     """The loop with the transistor dividers and then the transistor oscillator swapped in, one at a time."""
-    blocks = characterise_blocks(setting)
-    fitted = {}
-    for mode in MODES:
-        code, loop, cin = loop_parameters(blocks, mode)
-        fitted[mode.name] = Fitted(code, loop, chain_delay(blocks, mode), cin)
+    fitted = fit_modes(characterise_blocks(setting))
     jobs = [((bench, mode.name), swap_run, (setting, mode, fitted[mode.name], bench))
             for bench in SWAP_NODES for mode in MODES]
     results = run_parallel(jobs)
