@@ -27,7 +27,7 @@ rsource_p drive_p tank_p 150
 rsource_n drive_n tank_n 150
 
 * chain
-xdiv1 vdd10_div1 0 bias_div1 tank_p tank_n half_p half_n spremo_cml_div2
+xdiv1 vdd10_div1 0 bias_div1 tank_p tank_n half_p half_n spremo_cml_div2 first=1
 xdiv2 vdd10_div2 0 bias_div2 half_p half_n quarter_p quarter_n spremo_cml_div2
 xc2c vdd10_c2c 0 bias_c2c quarter_p quarter_n clock spremo_cml2cmos
 xdiv68 vdd10_div68 0 clock select fb spremo_tspc_div68
@@ -50,16 +50,24 @@ cw_fb fb 0 5f                $ wire estimate
 .control
 option method=trap
 
+* Start every run from zero with the supplies on instead of from an operating point. The TSPC counters
+* have no unique DC state, and at slowcold no operating point was found at all. The chain reaches its
+* steady state within 10 ns, before any measure.
+
 * run odd mode
 let period = 1/5.76e9
-tran 3.4p 30n
+tran 3.4p 30n uic
 let tank = v(tank_p)-v(tank_n)
 let half = v(half_p)-v(half_n)
 let quarter = v(quarter_p)-v(quarter_n)
+let fb1_odd = -1
+let fb3_odd = -1
 meas tran fb1_odd when v(fb)=0.5 rise=1 td=15n
 meas tran fb3_odd when v(fb)=0.5 rise=3 td=15n
 let chain_count_odd = (fb3_odd-fb1_odd)/period/2
 print chain_count_odd
+let ratio_ok_odd = abs(chain_count_odd-24) lt 0.01
+set ratio_ok_odd = $&ratio_ok_odd
 
 * pair the fb edge with its cause
 let start = fb1_odd-4*period
@@ -80,6 +88,18 @@ print div68_delay_odd_ps
 print c2c_delay_odd_ps
 print div2_delay_odd_ps
 print div1_delay_odd_ps
+meas tran clka_odd when v(clk_a)=0.5 rise=1 td=$&clock_odd
+let outbuf_chain_odd_ps = (clka_odd-tank_odd)*1e12
+print outbuf_chain_odd_ps
+
+* count fb edges without a crossing measure
+* A stuck chain leaves no crossing to measure, so the count works on the waveform itself and always has a value.
+let fb_high = v(fb) gt 0.5
+let samples = length(fb_high)
+let fb_steps = (fb_high[1,samples-1] - fb_high[0,samples-2]) gt 0.5
+let late = time[1,samples-1] gt 15n
+let fb_edges_odd = mean(fb_steps*late)*(samples-1)
+set fb_edges_odd = $&fb_edges_odd
 
 * measure duty cycle
 meas tran clock_rise_odd when v(clock)=0.5 rise=1 td=$&fb1_odd
@@ -158,20 +178,64 @@ meas tran fbcal_high_trough_odd_level min v(fb_cal) from=$&fbcal_high_from_odd t
 let fb_cal_high_trough_odd_v = fbcal_high_trough_odd_level
 print fb_cal_high_trough_odd_v
 
+* shift vdd10 by 10 mV each way
+* The tank drive keeps its phase, so a delay change shows as a shift of the fb and clk_a edges modulo one
+* tank period. Each edge time is preset to -1 so that a failed measure leaves no figure. Each tran starts
+* a new plot, so the results are carried as control variables.
+let vdd_core = v(vdd10)[0]
+let vdd_low = vdd_core-0.01
+let vdd_high = vdd_core+0.01
+set vdd_core = $&vdd_core
+set vdd_high = $&vdd_high
+set period_odd = $&period
+alter vsupply10 dc = $&vdd_low
+tran 3.4p 15n uic
+let fb_supply = -1
+let clka_supply = -1
+meas tran fb_supply when v(fb)=0.5 rise=1 td=10n
+meas tran clka_supply when v(clk_a)=0.5 rise=1 td=10n
+set fb_low_odd = $&fb_supply
+set clka_low_odd = $&clka_supply
+alter vsupply10 dc = $vdd_high
+tran 3.4p 15n uic
+let fb_supply = -1
+let clka_supply = -1
+meas tran fb_supply when v(fb)=0.5 rise=1 td=10n
+meas tran clka_supply when v(clk_a)=0.5 rise=1 td=10n
+alter vsupply10 dc = $vdd_core
+let period = $period_odd
+let shifts_valid = (fb_supply gt 0)*(clka_supply gt 0)*($fb_low_odd gt 0)*($clka_low_odd gt 0)
+let fb_shift = fb_supply-$fb_low_odd
+let clka_shift = clka_supply-$clka_low_odd
+let fb_shift = fb_shift-period*floor(fb_shift/period+0.5)
+let clka_shift = clka_shift-period*floor(clka_shift/period+0.5)
+if shifts_valid gt 0
+  let chain_delay_odd_ps_per_v = fb_shift*1e12/0.02
+  let outbuf_delay_odd_ps_per_v = clka_shift*1e12/0.02
+  print chain_delay_odd_ps_per_v
+  print outbuf_delay_odd_ps_per_v
+else
+  echo "error: an fb or clk_a edge is missing in the vdd10 runs, odd mode"
+end
+
 * run even mode
 let vdd_logic = v(vdd12)[0]
 alter @vdrive_p[sin] = [ 0 0.4 7.68e9 ]
 alter @vdrive_n[sin] = [ 0 -0.4 7.68e9 ]
 alter vselect dc = $&vdd_logic
 let period = 1/7.68e9
-tran 2.6p 30n
+tran 2.6p 30n uic
 let tank = v(tank_p)-v(tank_n)
 let half = v(half_p)-v(half_n)
 let quarter = v(quarter_p)-v(quarter_n)
+let fb1_even = -1
+let fb3_even = -1
 meas tran fb1_even when v(fb)=0.5 rise=1 td=15n
 meas tran fb3_even when v(fb)=0.5 rise=3 td=15n
 let chain_count_even = (fb3_even-fb1_even)/period/2
 print chain_count_even
+let ratio_ok_even = abs(chain_count_even-32) lt 0.01
+set ratio_ok_even = $&ratio_ok_even
 
 * pair the fb edge with its cause
 let start = fb1_even-4*period
@@ -192,6 +256,18 @@ print div68_delay_even_ps
 print c2c_delay_even_ps
 print div2_delay_even_ps
 print div1_delay_even_ps
+meas tran clka_even when v(clk_a)=0.5 rise=1 td=$&clock_even
+let outbuf_chain_even_ps = (clka_even-tank_even)*1e12
+print outbuf_chain_even_ps
+
+* count fb edges without a crossing measure
+* A stuck chain leaves no crossing to measure, so the count works on the waveform itself and always has a value.
+let fb_high = v(fb) gt 0.5
+let samples = length(fb_high)
+let fb_steps = (fb_high[1,samples-1] - fb_high[0,samples-2]) gt 0.5
+let late = time[1,samples-1] gt 15n
+let fb_edges_even = mean(fb_steps*late)*(samples-1)
+set fb_edges_even = $&fb_edges_even
 
 * measure duty cycle
 meas tran clock_rise_even when v(clock)=0.5 rise=1 td=$&fb1_even
@@ -269,5 +345,54 @@ let fbcal_high_to_even = fbcal_fall_even-100p
 meas tran fbcal_high_trough_even_level min v(fb_cal) from=$&fbcal_high_from_even to=$&fbcal_high_to_even
 let fb_cal_high_trough_even_v = fbcal_high_trough_even_level
 print fb_cal_high_trough_even_v
+
+* shift vdd10 by 10 mV each way
+* The tank drive keeps its phase, so a delay change shows as a shift of the fb and clk_a edges modulo one
+* tank period. Each edge time is preset to -1 so that a failed measure leaves no figure. Each tran starts
+* a new plot, so the results are carried as control variables.
+let vdd_core = v(vdd10)[0]
+let vdd_low = vdd_core-0.01
+let vdd_high = vdd_core+0.01
+set vdd_core = $&vdd_core
+set vdd_high = $&vdd_high
+set period_even = $&period
+alter vsupply10 dc = $&vdd_low
+tran 2.6p 15n uic
+let fb_supply = -1
+let clka_supply = -1
+meas tran fb_supply when v(fb)=0.5 rise=1 td=10n
+meas tran clka_supply when v(clk_a)=0.5 rise=1 td=10n
+set fb_low_even = $&fb_supply
+set clka_low_even = $&clka_supply
+alter vsupply10 dc = $vdd_high
+tran 2.6p 15n uic
+let fb_supply = -1
+let clka_supply = -1
+meas tran fb_supply when v(fb)=0.5 rise=1 td=10n
+meas tran clka_supply when v(clk_a)=0.5 rise=1 td=10n
+alter vsupply10 dc = $vdd_core
+let period = $period_even
+let shifts_valid = (fb_supply gt 0)*(clka_supply gt 0)*($fb_low_even gt 0)*($clka_low_even gt 0)
+let fb_shift = fb_supply-$fb_low_even
+let clka_shift = clka_supply-$clka_low_even
+let fb_shift = fb_shift-period*floor(fb_shift/period+0.5)
+let clka_shift = clka_shift-period*floor(clka_shift/period+0.5)
+if shifts_valid gt 0
+  let chain_delay_even_ps_per_v = fb_shift*1e12/0.02
+  let outbuf_delay_even_ps_per_v = clka_shift*1e12/0.02
+  print chain_delay_even_ps_per_v
+  print outbuf_delay_even_ps_per_v
+else
+  echo "error: an fb or clk_a edge is missing in the vdd10 runs, even mode"
+end
+
+* count the modes that divide wrong
+* Between 15 and 30 ns the fb edges are 4.17 ns apart, so 3 or 4 of them fall in the window in a chain that
+* divides right. The fb edge times are preset to -1, so a missing edge gives a wrong count, not an old one.
+compose fb_edge_counts values $fb_edges_odd $fb_edges_even
+compose ratio_flags values $ratio_ok_odd $ratio_ok_even
+let modes_ok = (fb_edge_counts gt 2.5)*(fb_edge_counts lt 4.5)*ratio_flags
+let chain_wrong_modes = length(modes_ok)*(1-mean(modes_ok))
+print chain_wrong_modes
 .endc
 .end

@@ -3,38 +3,27 @@
 
 * mirror the bias
 xdiode ibias ibias vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1    $ gm/ID 6.3 at slow for 20 uA (50 uA/um, VGS 0.73 V), see nmos table L=0.13
+xtail tail ibias vss vss sg13_lv_nmos w=8u l=0.13u ng=4        $ twenty times the diode, 0.4 mA at every corner
 
-* couple the CML levels
-xcouple_p inp gate_p cap_cmim w=6.3u l=6.3u                    $ 60 fF, four times the inverter gate
-xcouple_n inn gate_n cap_cmim w=6.3u l=6.3u
+* amplify the CML levels
+* Take the CML outputs DC coupled into a pair with a mirror load, so that the gain comes from a fixed
+* tail current. Self-biased inverters sat at their trip point near threshold at ss and -40 C and gave
+* less than half a swing at 1.92 GHz.
+xpair_n mirror inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2     $ 0.2 mA each at balance, gm/ID 6.3 at slow (50 uA/um), see nmos table L=0.13
+xpair_p amp inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmirror_d mirror mirror vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=2
+xmirror_o amp mirror vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=2
 
-* self-bias the first inverters
-* Hold each first inverter at its own trip point through a feedback resistor, so the duty cycle does not depend on the CML common mode.
-xfeed_p gate_p first_p vss rppd w=0.5u l=38u                    $ 20 kohm, corner near 100 MHz
-xfeed_n gate_n first_n vss rppd w=0.5u l=38u
-xfirstp_p first_p gate_p vdd10 vdd10 sg13_lv_pmos w=6u l=0.13u ng=3
-xfirstn_p first_p gate_p foot_p vss sg13_lv_nmos w=3u l=0.13u ng=2
-xfoot_p foot_p ibias vss vss sg13_lv_nmos w=8u l=0.13u ng=4     $ starves the inverter to 0.4 mA, twenty times the diode at the same 50 uA/um, see nmos table L=0.13
-xfirstp_n first_n gate_n vdd10 vdd10 sg13_lv_pmos w=6u l=0.13u ng=3
-xfirstn_n first_n gate_n foot_n vss sg13_lv_nmos w=3u l=0.13u ng=2
-xfoot_n foot_n ibias vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-
-* square up both phases
-xsecondp_p second_p first_p vdd10 vdd10 sg13_lv_pmos w=8u l=0.13u ng=4
-xsecondn_p second_p first_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsecondp_n second_n first_n vdd10 vdd10 sg13_lv_pmos w=8u l=0.13u ng=4
-xsecondn_n second_n first_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-
-* tie the phases together
-xkeepp_p second_p second_n vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1    $ a quarter of the main inverter
-xkeepn_p second_p second_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xkeepp_n second_n second_p vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
-xkeepn_n second_n second_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* square up
+* Skew the first inverter to a low trip point, because amp rises through the mirror more slowly than it falls.
+* A 2:1 inverter gave 57% duty cycle at slowcold, this one gives 52% there and 49% at fasthot.
+xsecondp second amp vdd10 vdd10 sg13_lv_pmos w=1.8u l=0.13u ng=1
+xsecondn second amp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xthirdp third second vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=2     $ fan-out near 3 per stage, fan-out-of-4 delay table, Wn=2 at slow, 1.0 V
+xthirdn third second vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * drive the output
-xdummyp dummy second_p vdd10 vdd10 sg13_lv_pmos w=8u l=0.13u ng=4      $ equal load on the unused phase
-xdummyn dummy second_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xoutp out second_n vdd10 vdd10 sg13_lv_pmos w=8u l=0.13u ng=4         $ 40 fF of divider and buffer inputs, fan-out near 2 from the 4 um inverter, fan-out-of-4 delay table, Wn=4 at slow, 1.0 V
-xoutn out second_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xoutp out third vdd10 vdd10 sg13_lv_pmos w=8u l=0.13u ng=4         $ 40 fF of divider and buffer inputs, fan-out near 2, fan-out-of-4 delay table, Wn=4 at slow, 1.0 V
+xoutn out third vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 .ends spremo_cml2cmos
