@@ -30,37 +30,38 @@ xcas_off gcasodd modeodd vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 xpair_p tp tn tail tail sg13_lv_pmos w=96u l=0.13u ng=48   $ gm/ID 6.4 at slow for 2 mA, see pmos table L=0.13, start margin 1.55 at slow
 xpair_n tn tp tail tail sg13_lv_pmos w=96u l=0.13u ng=48
 
-* Varactor bias taps at 1.0, 0.90 and 0.75 V
-xladder_top vdd10 tap90 vss rppd w=0.5u l=9.6u
-xladder_mid tap90 tap75 vss rppd w=0.5u l=14.4u
-xladder_bottom tap75 vss vss rppd w=0.5u l=72u
-xdecouple90 tap90 vss cap_cmim w=25u l=25u
-xdecouple75 tap75 vss cap_cmim w=25u l=25u
+* Decouple vctrl at the core
+xvctrl_decouple vctrl vss cap_cmim w=36.5u l=36.5u   $ 2 pF, holds the ripple that the varactor gates draw at twice the tank frequency
 
 * Varactor slices, gate on vctrl and channel coupled to the tank
-* Each slice leaves inversion as vctrl rises past its tap less |Vth|, so Kvco is positive.
-* Almost all of the varactor sits on the 1.0 V tap behind a coupling capacitor about six times its own,
-* because the full tank swing on the channel spreads its transition over the whole window.
-* Larger slices on the lower taps only raise the mean gain, which leaves the top of the window below half of it,
-* so the two lower slices are kept small.
-xcouple_p1 tp varp1 cap_cmim w=5u l=5u
-xvar_p1 varp1 vctrl varp1 varp1 sg13_lv_pmos w=4u l=0.25u ng=2
-xbias_p1 varp1 tap75 vss rppd w=0.5u l=38u
-xcouple_p2 tp varp2 cap_cmim w=5u l=5u
-xvar_p2 varp2 vctrl varp2 varp2 sg13_lv_pmos w=4u l=0.25u ng=2
-xbias_p2 varp2 tap90 vss rppd w=0.5u l=38u
-xcouple_p3 tp varp3 cap_cmim w=50u l=50u                          $ 3.75 pF
-xvar_p3 varp3 vctrl varp3 varp3 sg13_lv_pmos w=200u l=0.25u ng=100   $ 640 to 260 fF, cgg 3.2 and 1.3 fF/um at tt, see pmos table L=0.3
-xbias_p3 varp3 vdd10 vss rppd w=0.5u l=38u
+* Each slice leaves inversion as vctrl rises past its channel bias less |Vth|, so Kvco is positive.
+* The channels are fed through megohms into coupling capacitors about 30 times their varactor, so
+* vdd10 ripple above a few kHz is held off them and the resistor noise at 1 MHz falls as 1/(R C^2).
+* The channel then carries nearly the whole tank swing, which spreads each transition over the window.
+* The low slices sit 0.2 V lower and lift the bottom of the window at slow, where the main slices move up.
 
-xcouple_n1 tn varn1 cap_cmim w=5u l=5u
-xvar_n1 varn1 vctrl varn1 varn1 sg13_lv_pmos w=4u l=0.25u ng=2
-xbias_n1 varn1 tap75 vss rppd w=0.5u l=38u
-xcouple_n2 tn varn2 cap_cmim w=5u l=5u
-xvar_n2 varn2 vctrl varn2 varn2 sg13_lv_pmos w=4u l=0.25u ng=2
-xbias_n2 varn2 tap90 vss rppd w=0.5u l=38u
-xcouple_n3 tn varn3 cap_cmim w=50u l=50u
-xvar_n3 varn3 vctrl varn3 varn3 sg13_lv_pmos w=200u l=0.25u ng=100
-xbias_n3 varn3 vdd10 vss rppd w=0.5u l=38u
+* Low slice tap at 0.8 V
+xtap_top vdd10 tap80 vss rppd w=0.5u l=98u       $ 50 kohm
+xtap_bottom tap80 vss vss rppd w=0.5u l=394u     $ 200 kohm, 4 uA
+
+* Main slices on vdd10
+xcouple_p3 tp varp3 cap_cmim w=100u l=100u                         $ 15 pF
+xvar_p3 varp3 vctrl varp3 varp3 sg13_lv_pmos w=140u l=0.25u ng=70    $ 450 to 180 fF, cgg 3.2 and 1.3 fF/um at tt, see pmos table L=0.3
+xisolate_p3 varp3 filtp3 vss rppd w=0.5u l=190u                    $ 100 kohm keeps the long resistor's end capacitance and contact loss off the tank
+xfilter_p3 filtp3 vdd10 vss rppd w=0.5u l=9500u                  $ 4.9 Mohm, pole at 2 kHz
+xcouple_n3 tn varn3 cap_cmim w=100u l=100u
+xvar_n3 varn3 vctrl varn3 varn3 sg13_lv_pmos w=140u l=0.25u ng=70
+xisolate_n3 varn3 filtn3 vss rppd w=0.5u l=190u
+xfilter_n3 filtn3 vdd10 vss rppd w=0.5u l=9500u
+
+* Low slices on tap80
+xcouple_p1 tp varp1 cap_cmim w=70.7u l=70.7u                      $ 7.5 pF
+xvar_p1 varp1 vctrl varp1 varp1 sg13_lv_pmos w=24u l=0.25u ng=12    $ a sixth of the main slice, enough to hold the slow corner's ratio above 0.5
+xisolate_p1 varp1 filtp1 vss rppd w=0.5u l=190u
+xfilter_p1 filtp1 tap80 vss rppd w=0.5u l=4670u                  $ 2.4 Mohm, pole at 9 kHz, noise term a few times below the main slices' as they carry most of the gain
+xcouple_n1 tn varn1 cap_cmim w=70.7u l=70.7u
+xvar_n1 varn1 vctrl varn1 varn1 sg13_lv_pmos w=24u l=0.25u ng=12
+xisolate_n1 varn1 filtn1 vss rppd w=0.5u l=190u
+xfilter_n1 filtn1 tap80 vss rppd w=0.5u l=4670u
 
 .ends
