@@ -3,9 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/spremo.toml
 OSDI := build/osdi/spremo_vco_va.osdi
-LOCK_RUN := build/signoff/spremo.sim.loop/spec/loop/tt
+CORNER ?= tt
+SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
+LOCK_RUN := $(SIM_RUN)/tt
 
-.PHONY: all build lock plots swaps test check signoff clean
+.PHONY: all build loop bench lock plots swaps test check signoff clean
 
 all: build
 
@@ -15,6 +17,20 @@ build: $(OSDI)
 $(OSDI): behavioural/spremo_vco_va.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# the loop bench at one corner, with the models and netlists of CI
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# one block bench alone at one corner, for example make bench BENCH=cp CORNER=slow
+# The loop rows go unmeasured, so signoff's verdict is dropped and the run's own log decides.
+bench: build
+	@test -n "$(BENCH)" || { echo "make bench needs BENCH=name, one of the block benches in scripts/spice.py"; exit 2; }
+	mkdir -p build
+	-SPREMO_BLOCK=$(BENCH) signoff sim $(CONFIG) loop --corner $(CORNER) > build/bench.log 2>&1
+	@cat $(SIM_RUN)/$(CORNER)/command.log
+	@! grep -q "simulation failed" $(SIM_RUN)/$(CORNER)/command.log
+	@grep -q " = " $(SIM_RUN)/$(CORNER)/command.log
 
 # typical-corner lock runs and their plots
 lock: build

@@ -18,4 +18,17 @@ acount edge divided count
 adrive [divided] [out] drive
 .model drive dac_bridge(out_low=0 out_high={vhigh} out_undef={vhigh/2} t_rise={trise} t_fall={trise})
 
+* resolve the counted crossing
+* The slicer sees a crossing only at the first time point after it. A steep current into a small RC node
+* during the oscillator cycle that holds the counted crossing makes the step control place a time point
+* within a fraction of a picosecond of that crossing, and costs nothing in the other cycles.
+aarm edge armed arm
+.model arm d_fdiv(div_factor={ratio} high_cycles=1 i_count={count0+1-ratio*floor((count0+1)/ratio)}
++ rise_delay=1e-15 fall_delay=1e-15)
+aarmdrive [armed] [armv] armdrive
+.model armdrive dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p)
+bsharp 0 sharp i=v(armv)*tanh(v(inp,inn)/20m)
+csharp sharp 0 1p
+rsharp sharp 0 1
+
 .ends spremo_div_behav

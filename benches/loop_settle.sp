@@ -6,7 +6,8 @@ Spremo settling run
 .param mode_even=0 icp_even=0 ratio=24
 .param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0 cin=0
 .param div_delay=400p count0=1 v_start=0.55 ref_delay=2n
-.param vdd10_load=60 cp_on=1 tstop=1u tstep=3.4p
+.param vdd10_load=60 cp_on=1 tstop=0.5u tstep=3.4p record_oscillator=0
+.csparam record_oscillator={record_oscillator}
 
 * supplies and settings
 vdd12 vdd12 0 {vdd}
@@ -34,7 +35,7 @@ rsource_c isrc_c2c 0 25k
 
 * phase detector, pump and filter
 xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout spremo_cp
+xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
 * behavioural oscillator and dividers
@@ -43,18 +44,35 @@ nvco vctrl oscp oscn vcofit
 xdiv oscp oscn fb spremo_div_behav ratio={ratio} delay={div_delay} vhigh=1.0 trise=40p count0={count0}
 cw_fb fb 0 5f
 
+* wire estimates as in the PLL top
+cw_up up 0 8f
+cw_upb upb 0 8f
+cw_dn dn 0 8f
+cw_dnb dnb 0 8f
+cw_cpout cpout 0 10f
+cw_vctrl vctrl 0 50f
+
 * Start the phase detector idle, since its operating point can hold either output on.
 .ic v(cpout)={v_start} v(vctrl)={v_start} v(xlf.mid)={v_start}
 + v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 .options method=trap
 .tran {tstep} {tstop}
-.save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn) i(vdd12)
 
 .control
+* Keep the long run to the vectors that its figures need, and the oscillator for the short start run.
+if record_oscillator > 0.5
+  save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn)
+else
+  save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid)
+end
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn)
+if record_oscillator > 0.5
+  wrdata settle.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn)
+else
+  wrdata settle.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid)
+end
 .endc
 
 .end

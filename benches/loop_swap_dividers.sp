@@ -3,7 +3,10 @@ Spremo loop with transistor dividers
 
 .param mode_even=0 icp_even=0 div_sel_8=0 ratio=24
 .param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0 cin=0
-.param v_start=0.55 ref_delay=2n vdd10_load=100 cp_on=1 tstop=50n tstep=3.4p
+.param v_start=0.55 ref_delay=2n vdd10_load=100 cp_on=1 tstop=50n tstep=3.4p tsave=0 pre_run=0
+* The lock runs start the filter nodes low by what the growing swing pushes onto them through the varactors.
+.param shift_in=0 shift_ctrl=0 shift_c1=0 lead_cycles=1 ref_step=0
+.csparam pre_run={pre_run}
 
 * supplies and settings
 vdd12 vdd12 0 {vdd}
@@ -13,7 +16,9 @@ vdiv div_sel_8 0 {div_sel_8*vdd}
 vcpen cp_en 0 {cp_on*vdd}
 
 * reference through its driver's impedance
-vref refsource 0 pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6})
+* It runs lead_cycles edges from ref_delay, then jumps ahead by ref_step and runs on.
+vref_lead refsource refjump pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6} {lead_cycles})
+vref_step refjump 0 pulse(0 {vdd} {ref_delay+lead_cycles/240e6-ref_step} 40p 40p {0.5/240e6-40p} {1/240e6})
 rref refsource ref 200
 
 * bias and regulator
@@ -28,7 +33,7 @@ rsource_d isrc_divd 0 10k
 
 * phase detector, pump and filter
 xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout spremo_cp
+xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
 * behavioural oscillator
@@ -48,18 +53,40 @@ cload_b clk_b 0 100f
 cw_fb fb 0 5f
 cw_clk4 clk4 0 10f
 
+* wire estimates as in the PLL top
+cw_up up 0 8f
+cw_upb upb 0 8f
+cw_dn dn 0 8f
+cw_dnb dnb 0 8f
+cw_cpout cpout 0 10f
+cw_vctrl vctrl 0 50f
+cw_d1p d1p 0 5f
+cw_d1n d1n 0 5f
+cw_d2p d2p 0 8f
+cw_d2n d2n 0 8f
+
 * Start the phase detector idle, since its operating point can hold either output on.
-.ic v(cpout)={v_start} v(vctrl)={v_start} v(xlf.mid)={v_start}
+.ic v(cpout)={v_start-shift_in} v(vctrl)={v_start-shift_ctrl} v(xlf.mid)={v_start-shift_c1}
 + v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 .options method=trap
-.tran {tstep} {tstop}
-.save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn) i(vdd12)
+.tran {tstep} {tstop} {tsave}
 
 .control
-set wr_singlescale
-set wr_vecnames
+* The open-loop run keeps every node over its last few nanoseconds for the next run's initial conditions.
+if pre_run > 0.5
+  save all
+else
+  save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn) i(vdd12)
+end
 run
-wrdata swap.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn) i(vdd12)
+if pre_run > 0.5
+  set filetype=ascii
+  write open.raw
+else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata run.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(oscp) v(oscn) i(vdd12)
+end
 .endc
 
 .end

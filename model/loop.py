@@ -1,6 +1,6 @@
 """Spremo loop model"""
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import signal
@@ -11,27 +11,44 @@ REFERENCE_HZ = 240e6
 
 @dataclass(frozen=True)
 class Filter:
-    r1: float = 4.4e3
-    c1: float = 87e-12
-    c2: float = 1.74e-12
-    r3: float = 6.6e3
-    c3: float = 0.4e-12
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
 
 
 @dataclass(frozen=True)
 class Tuning:
-    v0: float = 0.55
-    f0: float = 5.76e9
-    k1: float = 518e6
-    k2: float = 0.0
-    k3: float = 0.0
+    """Oscillator frequency as a cubic in d = vctrl - v0."""
+    v0: float
+    f0: float
+    k1: float
+    k2: float
+    k3: float
+
+    @classmethod
+    def fit(cls, vctrl, frequency, v0=None):
+        """Least-squares cubic through measured points, centred on the middle of the swept range."""
+        vctrl = np.asarray(vctrl, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+        if vctrl.shape != frequency.shape or vctrl.ndim != 1:
+            raise ValueError("control and frequency vectors differ in shape")
+        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+            raise ValueError("value that is not finite")
+        if len(np.unique(vctrl)) < 4:
+            raise ValueError("a cubic fit needs four distinct control voltages")
+        if v0 is None:
+            v0 = 0.5 * (vctrl.min() + vctrl.max())
+        k3, k2, k1, f0 = np.polyfit(vctrl - v0, frequency, 3)
+        return cls(v0=float(v0), f0=float(f0), k1=float(k1), k2=float(k2), k3=float(k3))
 
     def frequency(self, vctrl):
-        d = np.asarray(vctrl) - self.v0
+        d = np.asarray(vctrl, dtype=float) - self.v0
         return self.f0 + self.k1 * d + self.k2 * d**2 + self.k3 * d**3
 
     def gain(self, vctrl):
-        d = np.asarray(vctrl) - self.v0
+        d = np.asarray(vctrl, dtype=float) - self.v0
         return self.k1 + 2 * self.k2 * d + 3 * self.k3 * d**2
 
     def voltage_for(self, frequency):
@@ -41,19 +58,28 @@ class Tuning:
             raise ValueError(f"the tuning fit never reaches {frequency:.6g} Hz")
         return self.v0 + real[np.argmin(np.abs(real))]
 
+    def scaled(self, factor):
+        """The same curve with every frequency multiplied by factor."""
+        return replace(self, f0=self.f0 * factor, k1=self.k1 * factor, k2=self.k2 * factor, k3=self.k3 * factor)
+
+    def shifted(self, offset):
+        """The same curve moved by offset in frequency."""
+        return replace(self, f0=self.f0 + offset)
+
 
 @dataclass(frozen=True)
 class Loop:
-    n: int = 24
-    icp_up: float = 200e-6
-    icp_down: float = 200e-6
-    reset: float = 0.0
+    """One mode's loop. leak is the constant current into vctrl, positive when it charges the node."""
+    n: int
+    icp_up: float
+    icp_down: float
+    reset: float
+    leak: float
+    filter: Filter
+    tuning: Tuning
     fref: float = REFERENCE_HZ
     charge_errors: tuple = ()
     charges: tuple = ()
-    leak: float = 0.0
-    filter: Filter = field(default_factory=Filter)
-    tuning: Tuning = field(default_factory=Tuning)
 
     @property
     def period(self):
@@ -65,16 +91,6 @@ class Loop:
 
     def lock_voltage(self):
         return self.tuning.voltage_for(self.n * self.fref)
-
-
-def odd_mode(**changes):
-    return replace(Loop(), **changes)
-
-
-def even_mode(**changes):
-    loop = Loop(n=32, icp_up=112.5e-6, icp_down=112.5e-6,
-                tuning=Tuning(v0=0.55, f0=7.68e9, k1=1.23e9))
-    return replace(loop, **changes)
 
 
 # Linear loop

@@ -49,6 +49,45 @@ def read_wrdata(path, names=()):
     return vectors
 
 
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real values, by name, time first."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+
+    # header up to the variable list
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not an ngspice ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    if len(names) != count or values_at != start + count or count < 2:
+        raise ValueError(f"{path}: variable list does not match its count")
+    if names[0] != "time" or len(set(names)) != count:
+        raise ValueError(f"{path}: time is not the first vector, or a name repeats")
+
+    # point blocks: an index and time, then one value a line
+    fields = " ".join(lines[values_at + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise ValueError(f"{path}: {len(fields)} numbers where {points} points of {count} vectors need {points * (count + 1)}")
+    try:
+        table = np.array(fields, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if np.any(table[:, 0] != np.arange(points)):
+        raise ValueError(f"{path}: point indices out of order")
+    data = table[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: value that is not finite")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time falls between points")
+    data = data[np.append(steps > 0, True)]
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level on the given edge, interpolated between samples."""
     t = np.asarray(t, dtype=float)
@@ -120,6 +159,24 @@ def count_errors(t, osc_diff, t_fb_edges, n):
     return int(max(errors))
 
 
+def slip_count(ref_edges, fb_edges):
+    """Feedback edges missing or extra against one for each reference edge.
+
+    Each reference edge owns the window of one reference period centred on it, and every window
+    must hold exactly one feedback edge.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) < 2:
+        raise ValueError("fewer than two reference edges")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must rise")
+    half = 0.5 * np.median(np.diff(ref_edges))
+    bounds = np.concatenate(([ref_edges[0] - half], 0.5 * (ref_edges[1:] + ref_edges[:-1]), [ref_edges[-1] + half]))
+    counts = np.histogram(fb_edges, bins=bounds)[0]
+    return int(np.sum(np.abs(counts - 1)))
+
+
 def correction_ratio(measured_delta, model_delta):
     """Measured over modelled change of vctrl, negative when of the wrong sign."""
     if not np.isfinite(model_delta) or model_delta == 0.0:
@@ -180,39 +237,6 @@ def mean_frequency(edges):
     if len(edges) < 2:
         raise ValueError("fewer than two edges")
     return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-@dataclass(frozen=True)
-class TuningFit:
-    v0: float
-    f0: float
-    k1: float
-    k2: float
-    k3: float
-
-    def frequency(self, vctrl):
-        d = np.asarray(vctrl, dtype=float) - self.v0
-        return self.f0 + self.k1 * d + self.k2 * d**2 + self.k3 * d**3
-
-    def kvco_at(self, vctrl):
-        d = np.asarray(vctrl, dtype=float) - self.v0
-        return self.k1 + 2 * self.k2 * d + 3 * self.k3 * d**2
-
-
-def fit_tuning(vctrl, freq, v0=None):
-    """Cubic least-squares fit f = f0 + k1 d + k2 d^2 + k3 d^3 with d = vctrl - v0."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vctrl.shape != freq.shape or vctrl.ndim != 1:
-        raise ValueError("control and frequency vectors differ in shape")
-    if len(np.unique(vctrl)) < 4:
-        raise ValueError("a cubic fit needs four distinct control voltages")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
-        raise ValueError("value that is not finite")
-    if v0 is None:
-        v0 = 0.5 * (vctrl.min() + vctrl.max())
-    k3, k2, k1, f0 = np.polyfit(vctrl - v0, freq, 3)
-    return TuningFit(v0=float(v0), f0=float(f0), k1=float(k1), k2=float(k2), k3=float(k3))
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,8 @@
 """Characterisation script tests"""
 
+import shutil
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,80 +10,411 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scripts import characterise  # noqa: E402
+from model import loop as loopmodel  # noqa: E402
+from scripts import characterise, fits, lockruns, spice  # noqa: E402
 
-ODD = characterise.MODES[0]
-EVEN = characterise.MODES[1]
-
-
-def pump_bench(up_odd, down_odd):
-    figures = {}
-    for label, up, down in zip(characterise.PUMP_LABELS, up_odd, down_odd):
-        figures[f"cp_up_ua_odd_{label}"] = up
-        figures[f"cp_dn_ua_odd_{label}"] = down
-    return figures
+ODD, EVEN = fits.MODES
+PERIOD = 1 / 240e6
 
 
-# figures
+# Synthetic block figures
+
+def synthetic_blocks(up=(150.0, 140.0, 130.0), down=(120.0, 110.0, 100.0), odd_lock=0.60, even_lock=0.45):
+    """Block figures whose odd mode locks at odd_lock and even mode at even_lock."""
+    tune = {"odd_target_code": 3, "even_target_code": 2}
+    for label in fits.WINDOW_LABELS:
+        volts = int(label) / 100
+        tune[f"odd_window_v{label}_freq_ghz"] = 5.76 + 0.8 * (volts - odd_lock)
+        tune[f"even_window_v{label}_freq_ghz"] = 7.68 + 2.0 * (volts - even_lock)
+        tune[f"odd_window_v{label}_leak_ua"] = -2.0 * volts
+        tune[f"even_window_v{label}_leak_ua"] = 3.0 * volts
+    cp, cin = {}, {}
+    for index, label in enumerate(fits.PUMP_LABELS):
+        cp[f"cp_up_ua_odd_{label}"] = up[index]
+        cp[f"cp_dn_ua_odd_{label}"] = down[index]
+        cp[f"cp_up_ua_even_{label}"] = up[index] / 2
+        cp[f"cp_dn_ua_even_{label}"] = down[index] / 2
+        cin[f"odd_cin_v{label}_pf"] = 1.0 + index
+        cin[f"even_cin_v{label}_pf"] = 2.0 + index
+    pfd = {"pfd_reset_ps": 84.0}
+    for label in ("m400", "m200", "m100", "m50", "m20", "m10", "m5", "0", "p5", "p10", "p20", "p50", "p100", "p200", "p400"):
+        error = -int(label[1:]) if label[0] == "m" else int(label.lstrip("p"))
+        pfd[f"cp_charge_fc_odd_{label}"] = 0.15 * error + 1.0
+        pfd[f"cp_charge_fc_even_{label}"] = 0.08 * error - 0.5
+    lf = {"lf_r1_ohm": 3500.0, "lf_c1_pf": 145.0, "lf_c2_pf": 2.9, "lf_r3_ohm": 1260.0, "lf_c3_pf": 0.3}
+    chain = {"chain_delay_odd_ps": 420.0, "chain_delay_even_ps": 455.0}
+    return {"vco_tune": tune, "cp": cp, "pfd": pfd, "lf_ac": lf, "vco_cin": cin, "div_chain": chain}
+
+
+# Figures and logs
 
 def test_figure_lines_are_parsed_and_others_ignored():
-    lines = ["vco_kvco = 7.1e8", "  pfd_reset_ps = -83.5  ", "ta = 1 at=2", "Doing analysis at TEMP = 27", "x = nan"]
-    parsed = {match[1]: float(match[2]) for line in lines if (match := characterise.FIGURE.match(line))}
-    assert parsed == {"vco_kvco": 7.1e8, "pfd_reset_ps": -83.5}
+    log = "\n".join(["vco_kvco = 7.1e8", "  pfd_reset_ps = -83.5  ", "ta = 1 at=2", "Doing analysis at TEMP = 27"])
+    assert spice.read_log(log, "test") == {"vco_kvco": 7.1e8, "pfd_reset_ps": -83.5}
+
+
+@pytest.mark.parametrize("line", ["pfd_reset_ps = 8.3e-", "pfd_reset_ps = 1.2.3", "pfd_reset_ps = nan",
+                                  "pfd_reset_ps = -inf", "pfd_reset_ps ="])
+def test_garbled_figure_line_fails(line):
+    with pytest.raises(spice.SimulationFailed, match="pfd_reset_ps"):
+        spice.read_log(f"cp_up_ua = 140\n{line}\n", "test")
 
 
 def test_missing_figure_fails():
-    with pytest.raises(characterise.SimulationFailed):
-        characterise.figure({"a": 1.0}, "b")
+    with pytest.raises(spice.SimulationFailed):
+        spice.figure({"a": 1.0}, "b")
 
 
 def test_figure_that_is_not_finite_fails():
-    with pytest.raises(characterise.SimulationFailed):
-        characterise.figure({"a": float("nan")}, "a")
+    with pytest.raises(spice.SimulationFailed):
+        spice.figure({"a": float("nan")}, "a")
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small",
                                   "Error on line 12 : unknown subckt"])
-def test_ngspice_failures_are_recognised(line):
-    assert characterise.FAILURE.search(line)
+def test_ngspice_failures_fail_the_log(line):
+    with pytest.raises(spice.SimulationFailed):
+        spice.read_log(f"a = 1\n{line}\n", "test")
 
 
-def test_failed_measure_is_not_a_failure_line_but_is_named():
-    line = "meas tran tb when vd=0 rise=21 failed!"
-    match = characterise.FAILED_MEASURE.match(line)
-    assert match and (match[1] or match[2]) == "tb"
+FAILED_LOG = """Error: measure  tb  when(WHEN) : out of interval
+ meas tran tb when vd=0 rise=21 failed!
+ta = 1e-09
+tb = 2e-09
+period = 1e-09
+"""
 
 
-# pump and charge curve
-
-def test_pump_current_interpolates_over_vctrl():
-    bench = pump_bench((200.0, 180.0, 160.0), (190.0, 170.0, 150.0))
-    assert characterise.pump_current(bench, ODD, "up", 0.55) == pytest.approx(180e-6)
-    assert characterise.pump_current(bench, ODD, "up", 0.425) == pytest.approx(190e-6)
-    assert characterise.pump_current(bench, ODD, "dn", 0.675) == pytest.approx(160e-6)
+def test_failed_measure_fails_the_run_with_its_name():
+    with pytest.raises(spice.SimulationFailed, match="tb"):
+        spice.read_log(FAILED_LOG, "test")
 
 
-def test_pump_current_of_missing_mode_fails():
-    bench = pump_bench((200.0, 180.0, 160.0), (190.0, 170.0, 150.0))
-    with pytest.raises(characterise.SimulationFailed):
-        characterise.pump_current(bench, EVEN, "up", 0.55)
+def test_allowed_failed_measure_drops_only_its_own_figure():
+    assert spice.read_log(FAILED_LOG, "test", may_fail=("TB",)) == {"ta": 1e-9, "period": 1e-9}
 
 
-def test_charge_curve_keeps_sign_and_order():
-    labels = {-400: "m400", -5: "m5", 0: "0", 5: "p5", 400: "p400"}
-    printed = {}
-    for error in characterise.CHARGE_ERRORS_PS:
-        label = labels.get(error, f"m{-error}" if error < 0 else f"p{error}")
-        printed[f"cp_charge_fc_odd_{label}"] = 0.15 * error + 1.0
-    errors, charges = characterise.charge_curve({"pfd": printed, "cp": {}}, ODD)
-    assert np.all(np.diff(errors) > 0)
-    assert errors[0] == pytest.approx(-400e-12) and errors[-1] == pytest.approx(400e-12)
-    assert charges[0] == pytest.approx(-59e-15) and charges[-1] == pytest.approx(61e-15)
+def test_failed_deck_measure_is_named():
+    log = "Error: measure  leak  when(WHEN) : out of interval\n .meas tran leak when v(a)=2 rise=1 failed!\n"
+    with pytest.raises(spice.SimulationFailed, match="leak"):
+        spice.read_log(log, "test", may_fail=("other",))
+
+
+# ngspice runs
+
+RC_DECK = """Failed measure test
+v1 a 0 sin(0 1 1e9)
+r1 a 0 1k
+.tran 10p 3n
+.control
+run
+meas tran peak max v(a)
+meas tran never when v(a)=2 rise=1
+print peak
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def rc_setting(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return spice.Setting("tt", header, netlist, tmp_path / "runs", 1.2)
+
+
+def test_run_deck_fails_on_a_failed_measure(rc_setting):
+    with pytest.raises(spice.SimulationFailed, match="never"):
+        spice.run_deck(rc_setting, "rc", RC_DECK)
+
+
+def test_run_deck_accepts_a_listed_failed_measure(rc_setting, capsys):
+    figures, folder = spice.run_deck(rc_setting, "rc", RC_DECK, may_fail=("never",))
+    assert figures == {"peak": pytest.approx(1.0, abs=2e-3)}
+    assert (folder / "run.log").exists()
+    assert "rc finished at tt in" in capsys.readouterr().out
+
+
+# Dispatch
+
+def test_every_bench_resolves_to_a_function():
+    for name in characterise.BENCHES:
+        assert callable(characterise.bench_function(name))
+
+
+def test_unknown_single_block_fails(rc_setting):
+    with pytest.raises(spice.SimulationFailed, match="nokit_bench"):
+        characterise.single_block(rc_setting, "nokit_bench")
 
 
 def test_block_figures_carry_their_bench_name():
-    blocks = {name: {} for name in characterise.BLOCK_BENCHES}
-    blocks["bias"] = {"vref_v": 0.5}
-    blocks["ldo"] = {"vref_v": 0.51, "ldo_ripple_mv": 0.2}
-    merged = characterise.block_figures(blocks)
-    assert merged == {"bias_vref_v": 0.5, "ldo_vref_v": 0.51, "ldo_ripple_mv": 0.2}
+    blocks = {"bias": {"vref_v": 0.5}, "ldo": {"vref_v": 0.51, "ldo_ripple_mv": 0.2}, "cp": {}}
+    assert spice.block_figures(blocks) == {"bias_vref_v": 0.5, "ldo_vref_v": 0.51, "ldo_ripple_mv": 0.2}
+
+
+# Fits
+
+def test_pump_current_interpolates_over_vctrl():
+    cp = synthetic_blocks(up=(200.0, 180.0, 160.0), down=(190.0, 170.0, 150.0))["cp"]
+    assert 1e6 * fits.pump_current(cp, ODD, "up", 0.55) == pytest.approx(180.0, abs=1e-9)
+    assert 1e6 * fits.pump_current(cp, ODD, "up", 0.425) == pytest.approx(190.0, abs=1e-9)
+    assert 1e6 * fits.pump_current(cp, ODD, "dn", 0.675) == pytest.approx(160.0, abs=1e-9)
+
+
+def test_pump_current_of_missing_mode_fails():
+    cp = {name: value for name, value in synthetic_blocks()["cp"].items() if "_odd_" in name}
+    with pytest.raises(spice.SimulationFailed):
+        fits.pump_current(cp, EVEN, "up", 0.55)
+
+
+def test_charge_curve_keeps_sign_order_and_unit():
+    errors, charges = fits.charge_curve(synthetic_blocks(), ODD)
+    assert np.all(np.diff(errors) > 0)
+    assert 1e12 * errors[0] == pytest.approx(-400.0, abs=1e-9)
+    assert 1e12 * errors[-1] == pytest.approx(400.0, abs=1e-9)
+    assert 1e15 * charges[0] == pytest.approx(-59.0, abs=1e-9)
+    assert 1e15 * charges[-1] == pytest.approx(61.0, abs=1e-9)
+    assert 1e15 * charges[fits.CHARGE_ERRORS_PS.index(-5)] == pytest.approx(0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [((150.0, 140.0, 130.0), (120.0, 110.0, 100.0)),
+                                      ((120.0, 110.0, 100.0), (150.0, 140.0, 130.0))])
+def test_loop_parameters_known_answer(up, down):
+    code, loop, cin = fits.loop_parameters(synthetic_blocks(up=up, down=down), ODD)
+    assert code == 3
+    assert loop.n == 24
+    assert float(loop.lock_voltage()) == pytest.approx(0.60, abs=1e-9)
+    assert 1e-6 * float(loop.tuning.gain(0.60)) == pytest.approx(800.0, abs=1e-6)
+
+    # pump currents at 0.60 V, a fifth of the way from 0.55 to 0.80 V, each on its own side
+    assert 1e6 * loop.icp_up == pytest.approx(up[1] + 0.2 * (up[2] - up[1]), abs=1e-9)
+    assert 1e6 * loop.icp_down == pytest.approx(down[1] + 0.2 * (down[2] - down[1]), abs=1e-9)
+    assert 1e12 * loop.reset == pytest.approx(84.0, abs=1e-9)
+    assert 1e6 * loop.leak == pytest.approx(-1.2, abs=1e-9)
+
+    # filter in ohms and farads, with the varactor load on C3
+    assert 1e12 * cin == pytest.approx(2.2, abs=1e-9)
+    assert loop.filter.r1 == pytest.approx(3500.0, abs=1e-9)
+    assert loop.filter.r3 == pytest.approx(1260.0, abs=1e-9)
+    assert 1e12 * loop.filter.c1 == pytest.approx(145.0, abs=1e-9)
+    assert 1e12 * loop.filter.c2 == pytest.approx(2.9, abs=1e-9)
+    assert 1e12 * loop.filter.c3 == pytest.approx(2.5, abs=1e-9)
+    assert 1e15 * loop.charges[0] == pytest.approx(-59.0, abs=1e-9)
+
+
+def test_loop_parameters_even_mode():
+    code, loop, cin = fits.loop_parameters(synthetic_blocks(), EVEN)
+    assert (code, loop.n) == (2, 32)
+    assert float(loop.lock_voltage()) == pytest.approx(0.45, abs=1e-9)
+    # 0.45 V lies 0.6 of the way from 0.30 to 0.55 V
+    assert 1e6 * loop.icp_up == pytest.approx(72.0, abs=1e-9)
+    assert 1e6 * loop.icp_down == pytest.approx(57.0, abs=1e-9)
+    assert 1e6 * loop.leak == pytest.approx(1.35, abs=1e-9)
+    assert 1e12 * cin == pytest.approx(2.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("odd_lock", [0.25, 0.85])
+def test_lock_voltage_outside_the_window_fails(odd_lock):
+    with pytest.raises(spice.SimulationFailed, match="window"):
+        fits.loop_parameters(synthetic_blocks(odd_lock=odd_lock), ODD)
+
+
+def test_fit_modes_and_figures():
+    fitted = fits.fit_modes(synthetic_blocks())
+    assert 1e12 * fitted["odd"].delay == pytest.approx(420.0, abs=1e-9)
+    assert 1e12 * fitted["even"].delay == pytest.approx(455.0, abs=1e-9)
+    printed = fits.fit_figures(fitted["odd"])
+    assert printed["vctrl_lock_v"] == pytest.approx(0.60, abs=1e-9)
+    assert printed["kvco_mhz_per_v"] == pytest.approx(800.0, abs=1e-6)
+    assert printed["icp_ua"] == pytest.approx(0.5 * (138.0 + 108.0), abs=1e-9)
+    assert printed["leak_ua"] == pytest.approx(-1.2, abs=1e-9)
+    assert printed["cin_pf"] == pytest.approx(2.2, abs=1e-9)
+    assert printed["chain_delay_ps"] == pytest.approx(420.0, abs=1e-9)
+
+
+def test_fit_fails_on_a_missing_block_figure():
+    blocks = synthetic_blocks()
+    del blocks["vco_tune"]["odd_window_v060_leak_ua"]
+    with pytest.raises(spice.SimulationFailed, match="leak"):
+        fits.loop_parameters(blocks, ODD)
+
+
+# Lock runs on synthetic waveforms
+
+def clock(t, edges, high, edge=30e-12):
+    """Square wave that rises at each edge time with a linear edge and stays high for half a period."""
+    v = np.zeros_like(t)
+    for start in edges:
+        rise = np.clip((t - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((t - start - PERIOD / 2 + edge / 2) / edge, 0, 1)
+        v += high * (rise - fall)
+    return v
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
+    return path
+
+
+def test_settle_figures_known_answer(tmp_path):
+    vdd = 1.14
+    first_ref = 2e-9
+    cycles = 60
+    t = np.arange(0, first_ref + (cycles + 0.5) * PERIOD, 2e-12)
+    errors = 200e-12 * np.exp(-np.arange(cycles) / 6.0) - 3e-12 * (np.arange(cycles) < 50)
+    ref_edges = first_ref + PERIOD * np.arange(cycles)
+    vctrl = 0.55 + 0.01 * (t > 100e-9)
+    path = write_wrdata(tmp_path / "settle.dat", {
+        "time": t, "v(ref)": clock(t, ref_edges, vdd), "v(fb)": clock(t, ref_edges + errors, 1.0),
+        "v(vctrl)": vctrl, "v(cpout)": vctrl + 0.004, "v(xlf.mid)": vctrl - 0.003})
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, vdd)
+    loop = odd_loop()
+    printed = lockruns.settle_figures(setting, loop, path, first_ref)
+    assert printed["settle_step_ps"] == pytest.approx(197.0, abs=0.05)
+    assert printed["settle_phase_ps"] == pytest.approx(3.0 - 200 * np.exp(-49 / 6.0), abs=0.02)
+    assert printed["settle_vctrl_v"] == pytest.approx(0.56, abs=1e-9)
+    model = loopmodel.simulate(loop, [0.547, 0.554, 0.55], errors[0], cycles + 1).errors[:cycles]
+    expected = 100 * np.max(np.abs(errors - model)) / errors[0]
+    assert printed["model_error_pct"] == pytest.approx(expected, abs=0.05)
+
+
+def odd_loop(**changes):
+    loop = loopmodel.Loop(n=24, icp_up=150e-6, icp_down=140e-6, reset=80e-12, leak=-0.5e-6,
+                          filter=loopmodel.Filter(r1=3500.0, c1=145e-12, c2=2.9e-12, r3=1260.0, c3=2.5e-12),
+                          tuning=loopmodel.Tuning(v0=0.55, f0=5.76e9, k1=880e6, k2=0.0, k3=0.0))
+    return replace(loop, **changes)
+
+
+# filter nodes at the step (mid, cpout, vctrl), apart so that a mix-up shows
+START = (0.5497, 0.5503, 0.55)
+
+
+def ten_cycle_waveforms(path, vdd, step, perturbation, correction, supply_ma, drop=None, mode=ODD, lead=0):
+    """A ten-cycle record whose feedback follows the model but for one perturbed cycle."""
+    frequency = mode.ratio * 240e6
+    loop = odd_loop(n=mode.ratio, tuning=loopmodel.Tuning(v0=0.55, f0=frequency, k1=2e9, k2=0.0, k3=0.0))
+    first_ref = 3e-9 + lead * PERIOD
+    model_errors = loopmodel.simulate(loop, START[:3], step, 12).errors[:12]
+    fb_edges = first_ref + PERIOD * np.arange(12) + model_errors
+    fb_edges[4] += perturbation
+    if drop is not None:
+        fb_edges = np.delete(fb_edges, drop)
+    ref_edges = first_ref + PERIOD * np.arange(12)
+    if lead:
+        lead_edges = first_ref - step + PERIOD * np.arange(-lead, 0)
+        ref_edges = np.concatenate((lead_edges, ref_edges))
+        fb_edges = np.concatenate((lead_edges, fb_edges))
+    t = np.arange(0, first_ref + 11.5 * PERIOD, 1 / (50 * frequency))
+    osc = 0.4 * np.sin(2 * np.pi * frequency * t)
+    vctrl = START[2] + correction * (t > first_ref + 2e-9)
+    nodes = lockruns.TOP_NODES
+    write_wrdata(path, {
+        "time": t, "v(ref)": clock(t, ref_edges, vdd), "i(vdd12)": np.full_like(t, -1e-3 * supply_ma),
+        nodes["fb"]: clock(t, fb_edges, 1.0), nodes["vctrl"]: vctrl, nodes["cpout"]: np.full_like(t, START[1]),
+        nodes["mid"]: np.full_like(t, START[0]), nodes["oscp"]: osc / 2, nodes["oscn"]: -osc / 2})
+    return loop, first_ref
+
+
+@pytest.mark.parametrize("mode, vdd, supply_ma, step, lead", [(ODD, 1.14, 15.0, 300e-12, 0), (EVEN, 1.26, 12.0, 300e-12, 2),
+                                                              (ODD, 1.2, 14.0, -400e-12, 3)])
+def test_ten_cycle_figures_known_answer(tmp_path, mode, vdd, supply_ma, step, lead):
+    path = tmp_path / "run.dat"
+    correction = 2e-3 * np.sign(step)
+    loop, first_ref = ten_cycle_waveforms(path, vdd, step, 3e-12, correction, supply_ma, mode=mode, lead=lead)
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, vdd)
+    printed = lockruns.ten_cycle_figures(setting, mode, loop, path, first_ref, lockruns.TOP_NODES)
+    predicted = loopmodel.ten_cycle_correction(loop, loopmodel.Start(*START, step))
+    assert abs(predicted) > 1e-3
+    assert printed["count_error"] == 0
+    assert printed["slip_count"] == 0
+    assert printed["tencycle_step_ps"] == pytest.approx(1e12 * step, abs=0.05)
+    assert printed["tencycle_model_difference_ps"] == pytest.approx(3.0, abs=0.05)
+    assert printed["correction_mv"] == pytest.approx(1e3 * correction, abs=1e-6)
+    assert printed["model_correction_mv"] == pytest.approx(1e3 * predicted, abs=5e-3)
+    assert printed["correction_ratio"] == pytest.approx(correction / predicted, abs=1e-3)
+    assert printed["correction_sign"] == 1
+    assert printed["power_mw"] == pytest.approx(vdd * supply_ma, abs=1e-6)
+
+
+def test_ten_cycle_figures_wrong_way_correction(tmp_path):
+    path = tmp_path / "run.dat"
+    loop, first_ref = ten_cycle_waveforms(path, 1.2, 300e-12, 0.0, -1.5e-3, 15.0)
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, 1.2)
+    printed = lockruns.ten_cycle_figures(setting, ODD, loop, path, first_ref, lockruns.TOP_NODES)
+    assert printed["correction_sign"] == -1
+    assert printed["correction_ratio"] < 0
+    assert printed["tencycle_model_difference_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("mode", [ODD, EVEN])
+def test_ten_cycle_figures_count_a_dropped_edge(tmp_path, mode):
+    path = tmp_path / "run.dat"
+    loop, first_ref = ten_cycle_waveforms(path, 1.2, 300e-12, 0.0, 2e-3, 15.0, drop=6, mode=mode)
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, 1.2)
+    printed = lockruns.ten_cycle_figures(setting, mode, loop, path, first_ref, lockruns.TOP_NODES)
+    assert printed["count_error"] == mode.ratio
+    assert printed["slip_count"] == 1
+
+
+@pytest.mark.parametrize("icp", [150e-6, 6e-6])
+def test_ten_cycle_step_reaches_the_least_correction(icp):
+    loop = odd_loop(icp_up=icp, icp_down=icp)
+    step = lockruns.ten_cycle_step(loop, 0.55)
+    if icp < 10e-6:
+        assert step > lockruns.TEN_CYCLE_STEPS_S[0]
+    correction = loopmodel.ten_cycle_correction(loop, loopmodel.Start(0.55, 0.55, 0.55, step))
+    assert correction >= lockruns.LEAST_CORRECTION_V
+    smaller = [value for value in lockruns.TEN_CYCLE_STEPS_S if value < step]
+    for value in smaller:
+        assert loopmodel.ten_cycle_correction(loop, loopmodel.Start(0.55, 0.55, 0.55, value)) < lockruns.LEAST_CORRECTION_V
+
+
+def test_charged_start_mirrors_the_average_about_the_start():
+    t = np.linspace(0, 10e-9, 20001)
+    frequency = 5.76e9
+    swing = np.sin(2 * np.pi * frequency * t)
+    data = {"time": t, "v(xpll.ap)": 0.3 * swing, "v(xpll.an)": -0.3 * swing, "v(xpll.vctrl)": np.full_like(t, 0.55),
+            "v(xpll.xvco.bias)": 0.75 + 0.02 * (t > 2e-9) + 0.05 * swing,
+            "v(xpll.xvco.m1#body)": np.full_like(t, 0.3), "v(xpll.xlf.mid)": np.full_like(t, 0.5)}
+    edges = lockruns.record_edges(data, lockruns.TOP_NODES, 12)
+    assert len(edges) == 13
+    initial = lockruns.charged_start(data, "xpll.xvco.", edges)
+    assert initial == {"xpll.xvco.bias": pytest.approx(0.73, abs=1e-4)}
+    with pytest.raises(spice.SimulationFailed):
+        lockruns.charged_start(data, "xpll.xnone.", edges)
+
+
+def test_ten_cycle_step_fails_on_a_weak_loop():
+    with pytest.raises(spice.SimulationFailed):
+        lockruns.ten_cycle_step(odd_loop(icp_up=1e-6, icp_down=1e-6), 0.55)
+
+
+def test_initial_conditions_go_before_end():
+    deck = "title\nr1 a 0 1k\n.end\n"
+    assert lockruns.with_initial_conditions(deck, {"x.b": 0.25, "x.a": 0.5}).splitlines() == [
+        "title", "r1 a 0 1k", ".ic v(x.a)=0.5", ".ic v(x.b)=0.25", ".end"]
+    assert lockruns.with_initial_conditions(deck, {}) == deck
+
+
+def test_filter_shift_takes_back_the_charge_at_the_end_of_the_record():
+    t = np.linspace(0, 10e-9, 20001)
+    swing = np.sin(2 * np.pi * 5.76e9 * t)
+    data = {"time": t, "v(xpll.ap)": 0.3 * swing, "v(xpll.an)": -0.3 * swing,
+            "v(xpll.fb)": clock(t, [4.3e-9], 1.0),
+            "v(xpll.vctrl)": 0.56 + 0.012 * (t > 1e-9) - 0.02 * (t > 5e-9),
+            "v(xpll.cpout)": 0.56 + 0.008 * (t > 1e-9), "v(xpll.xlf.mid)": np.full_like(t, 0.5597)}
+    lf = odd_loop().filter
+    shifts = lockruns.filter_shifts(data, lockruns.TOP_NODES, 0.56, lf)
+
+    # charge in fC: 2.5 pF at -8 mV, 2.9 pF at 8 mV and 145 pF at -0.3 mV
+    charge = 2.5 * -8.0 + 2.9 * 8.0 + 145.0 * -0.3
+    assert 1e3 * shifts["shift_ctrl"] == pytest.approx(charge / 2.5, abs=1e-6)
+    assert shifts["shift_in"] == 0.0 and shifts["shift_c1"] == 0.0
+    del data["v(xpll.vctrl)"]
+    with pytest.raises(spice.SimulationFailed):
+        lockruns.filter_shifts(data, lockruns.TOP_NODES, 0.56, lf)

@@ -201,6 +201,96 @@ def test_count_errors_needs_edges_inside_record():
         measure.count_errors(t, osc, fb_edges + 1e-9, 24)
 
 
+# slips
+
+def test_slip_count_in_lock():
+    ref = 1e-9 + np.arange(10) / 240e6
+    assert measure.slip_count(ref, ref + 150e-12) == 0
+    assert measure.slip_count(ref, ref - 1.5e-9) == 0
+
+
+@pytest.mark.parametrize("index", [0, 4, 9])
+def test_slip_count_sees_a_missing_edge(index):
+    ref = 1e-9 + np.arange(10) / 240e6
+    assert measure.slip_count(ref, np.delete(ref + 150e-12, index)) == 1
+
+
+def test_slip_count_sees_an_extra_edge_and_a_runaway():
+    ref = 1e-9 + np.arange(10) / 240e6
+    extra = np.sort(np.append(ref + 150e-12, ref[5] + 1e-9))
+    assert measure.slip_count(ref, extra) == 1
+    fast = 1e-9 + np.arange(12) / (1.2 * 240e6)
+    assert measure.slip_count(ref, fast) >= 2
+
+
+def test_slip_count_rejects_bad_edges():
+    with pytest.raises(ValueError):
+        measure.slip_count([1e-9], [1e-9])
+    with pytest.raises(ValueError):
+        measure.slip_count([2e-9, 1e-9, 3e-9], [1e-9])
+
+
+# ASCII raw files
+
+RAW = """Title: test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(a)	voltage
+	2	i(v1)	current
+Values:
+ 0	0.000000e+00
+	1.5e-01
+	-2.0e-03
+
+ 1	1.0e-09
+	2.5e-01
+	-4.0e-03
+
+ 2	2.0e-09
+	3.5e-01
+	-6.0e-03
+"""
+
+
+def test_read_raw_from_ngspice():
+    vectors = measure.read_raw(CASES / "raw_rc.raw")
+    assert list(vectors) == ["time", "v(in)", "v(out)", "i(vin)", "v(xrc.mid)"]
+    rise = measure.crossings(vectors["time"], vectors["v(in)"], 0.5, "rise")
+    assert rise == pytest.approx([0.125e-9], abs=1e-15)
+    # R1 and R2 are equal, so the inner node sits halfway between input and output
+    middle = 0.5 * (vectors["v(in)"] + vectors["v(out)"])
+    assert vectors["v(xrc.mid)"] == pytest.approx(middle, abs=1e-6)
+
+
+def test_read_raw_values(tmp_path):
+    vectors = measure.read_raw(write(tmp_path / "a.raw", RAW))
+    assert list(vectors) == ["time", "v(a)", "i(v1)"]
+    assert vectors["time"] == pytest.approx([0.0, 1e-9, 2e-9], abs=1e-18)
+    assert vectors["v(a)"] == pytest.approx([0.15, 0.25, 0.35], abs=1e-12)
+    assert vectors["i(v1)"] == pytest.approx([-2e-3, -4e-3, -6e-3], abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 3", "No. Points: 4"),
+    ("No. Variables: 3", "No. Variables: 2"),
+    ("\t2.5e-01", "\tx"),
+    ("\t-6.0e-03\n", ""),
+    (" 1\t1.0e-09", " 5\t1.0e-09"),
+    ("\t0\ttime\ttime", "\t0\tv(b)\tvoltage"),
+    ("Values:", "Binary:"),
+])
+def test_read_raw_garbled(tmp_path, change):
+    text = RAW.replace(change[0].encode().decode("unicode_escape"), change[1].encode().decode("unicode_escape"), 1)
+    assert text != RAW
+    with pytest.raises(ValueError):
+        measure.read_raw(write(tmp_path / "a.raw", text))
+
+
 # correction and model agreement
 
 def test_correction_ratio():
@@ -250,28 +340,7 @@ def test_supply_power_window_interpolated():
         measure.supply_power(t, current, 1.0, 3e-9, 1e-9)
 
 
-# tuning and delay fits
-
-def test_fit_tuning_recovers_cubic():
-    vctrl = np.linspace(0.3, 0.8, 11)
-    d = vctrl - 0.55
-    freq = 5.76e9 + 518e6 * d - 300e6 * d**2 - 900e6 * d**3
-    fit = measure.fit_tuning(vctrl, freq)
-    assert fit.v0 == pytest.approx(0.55)
-    assert fit.f0 == pytest.approx(5.76e9, rel=1e-9)
-    assert fit.k1 == pytest.approx(518e6, rel=1e-6)
-    assert fit.k2 == pytest.approx(-300e6, rel=1e-6)
-    assert fit.k3 == pytest.approx(-900e6, rel=1e-6)
-    assert fit.kvco_at(0.75) == pytest.approx(518e6 - 600e6 * 0.2 - 2700e6 * 0.04, rel=1e-6)
-    assert fit.frequency(0.3) == pytest.approx(freq[0], rel=1e-9)
-
-
-def test_fit_tuning_needs_four_points():
-    with pytest.raises(ValueError):
-        measure.fit_tuning([0.3, 0.5, 0.7], [5.6e9, 5.7e9, 5.8e9])
-    with pytest.raises(ValueError):
-        measure.fit_tuning([0.3, 0.4, 0.5, 0.6], [5.6e9, 5.7e9, np.nan, 5.8e9])
-
+# delay fit
 
 def test_fit_delay_pairs_every_ratio_edge():
     input_edges = 0.3e-9 + np.arange(200) / 5.76e9

@@ -1,6 +1,7 @@
 """Loop model tests"""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,21 @@ from scipy.linalg import expm
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import loop  # noqa: E402
+
+# The planned filter and loops, given in full so no test leans on a default.
+FILTER = loop.Filter(r1=4.4e3, c1=87e-12, c2=1.74e-12, r3=6.6e3, c3=0.4e-12)
+
+
+def odd_mode(**changes):
+    pll = loop.Loop(n=24, icp_up=200e-6, icp_down=200e-6, reset=0.0, leak=0.0, filter=FILTER,
+                    tuning=loop.Tuning(v0=0.55, f0=5.76e9, k1=518e6, k2=0.0, k3=0.0))
+    return replace(pll, **changes)
+
+
+def even_mode(**changes):
+    pll = loop.Loop(n=32, icp_up=112.5e-6, icp_down=112.5e-6, reset=0.0, leak=0.0, filter=FILTER,
+                    tuning=loop.Tuning(v0=0.55, f0=7.68e9, k1=1.23e9, k2=0.0, k3=0.0))
+    return replace(pll, **changes)
 
 
 def state_space_impedance(lf, s):
@@ -27,14 +43,14 @@ def state_space_impedance(lf, s):
 # linear loop
 
 def test_filter_impedance_matches_nodal_equations():
-    lf = loop.Filter()
+    lf = FILTER
     for frequency in (1e5, 3e6, 60e6):
         s = 2j * np.pi * frequency
         assert loop.filter_impedance(lf, s) == pytest.approx(state_space_impedance(lf, s), rel=1e-9)
 
 
 def test_crossover_and_phase_margin_odd():
-    odd = loop.odd_mode()
+    odd = odd_mode()
     crossover = loop.crossover(odd)
     margin = loop.phase_margin(odd)
     print(f"odd crossover {crossover / 1e6:.3f} MHz, phase margin {margin:.2f} deg")
@@ -51,7 +67,7 @@ def test_crossover_and_phase_margin_odd():
 
 
 def test_even_mode_has_the_same_loop_gain():
-    odd, even = loop.odd_mode(), loop.even_mode()
+    odd, even = odd_mode(), even_mode()
     frequencies = np.logspace(5, 7.5, 30)
     ratio = (np.abs(loop.open_loop_gain(even, 2j * np.pi * frequencies))
              / np.abs(loop.open_loop_gain(odd, 2j * np.pi * frequencies)))
@@ -61,7 +77,7 @@ def test_even_mode_has_the_same_loop_gain():
 
 
 def test_phase_margin_falls_at_high_gain():
-    odd = loop.odd_mode()
+    odd = odd_mode()
     assert loop.phase_margin(odd, kvco=1.7 * 518e6) < loop.phase_margin(odd)
     assert loop.crossover(odd, kvco=1.7 * 518e6) > 1.5 * loop.crossover(odd)
 
@@ -69,8 +85,8 @@ def test_phase_margin_falls_at_high_gain():
 @pytest.mark.parametrize("k2", [0.6e9, -0.6e9])
 def test_worst_phase_margin_picks_high_gain_end(k2):
     # Kvco rises towards one end of the window, whichever sign k2 has.
-    tuning = loop.Tuning(v0=0.55, f0=5.76e9, k1=518e6, k2=k2)
-    odd = loop.odd_mode(tuning=tuning)
+    tuning = loop.Tuning(v0=0.55, f0=5.76e9, k1=518e6, k2=k2, k3=0.0)
+    odd = odd_mode(tuning=tuning)
     window = np.linspace(0.30, 0.80, 11)
     gains = tuning.gain(window)
     expected = loop.phase_margin(odd, kvco=gains.max())
@@ -81,13 +97,13 @@ def test_worst_phase_margin_picks_high_gain_end(k2):
 
 def test_phase_margin_needs_positive_gain():
     with pytest.raises(ValueError):
-        loop.phase_margin(loop.odd_mode(), kvco=-100e6)
+        loop.phase_margin(odd_mode(), kvco=-100e6)
 
 
 # filter state equations
 
 def test_filter_dynamics_matches_matrix_exponential():
-    dynamics = loop.FilterDynamics(loop.Filter())
+    dynamics = loop.FilterDynamics(FILTER)
     z = np.array([0.50, 0.62, 0.57])
     current = 200e-6
     dt = 1.3e-9
@@ -99,7 +115,7 @@ def test_filter_dynamics_matches_matrix_exponential():
 
 
 def test_filter_holds_charge():
-    lf = loop.Filter()
+    lf = FILTER
     dynamics = loop.FilterDynamics(lf)
     z = dynamics.state(np.full(3, 0.55), 100e-6, 1e-9)[0]
     charge = lf.c1 * z[0] + lf.c2 * z[1] + lf.c3 * z[2]
@@ -119,12 +135,12 @@ def test_tuning_lock_voltage():
 
 
 def test_locked_loop_stays_locked():
-    errors, vctrl = loop.phase_step_response(loop.odd_mode(), 0.0, 30)
+    errors, vctrl = loop.phase_step_response(odd_mode(), 0.0, 30)
     assert np.max(np.abs(errors)) < 1e-16
     assert vctrl == pytest.approx(np.full(30, 0.55), abs=1e-12)
 
 
-@pytest.mark.parametrize("mode", [loop.odd_mode, loop.even_mode])
+@pytest.mark.parametrize("mode", [odd_mode, even_mode])
 def test_small_step_matches_sampled_linear_loop(mode):
     pll = mode()
     errors, _ = loop.phase_step_response(pll, 5e-12, 240)
@@ -134,7 +150,7 @@ def test_small_step_matches_sampled_linear_loop(mode):
 
 
 def test_step_follows_continuous_loop_and_dominant_pole():
-    odd = loop.odd_mode()
+    odd = odd_mode()
     errors, _ = loop.phase_step_response(odd, 5e-12, 240)
     continuous = loop.continuous_phase_step(odd, 5e-12, 240)
     assert np.max(np.abs(errors - continuous)) < 0.1 * 5e-12
@@ -148,23 +164,23 @@ def test_step_follows_continuous_loop_and_dominant_pole():
 
 
 def test_even_mode_step_matches_odd_mode():
-    odd, _ = loop.phase_step_response(loop.odd_mode(), 200e-12, 240)
-    even, _ = loop.phase_step_response(loop.even_mode(), 200e-12, 240)
+    odd, _ = loop.phase_step_response(odd_mode(), 200e-12, 240)
+    even, _ = loop.phase_step_response(even_mode(), 200e-12, 240)
     assert np.max(np.abs(odd - even)) < 0.01 * 200e-12
 
 
 def test_large_step_settles():
-    errors, vctrl = loop.phase_step_response(loop.odd_mode(), 200e-12, 240)
+    errors, vctrl = loop.phase_step_response(odd_mode(), 200e-12, 240)
     assert np.max(np.abs(errors[-20:])) < 20e-12
     assert np.max(vctrl) > 0.55
 
 
 def test_pump_mismatch_sets_static_offset():
     # Up 3% strong with a 100 ps reset: dn must stay on longer by 100 ps x 6/200.
-    pll = loop.odd_mode(icp_up=206e-6, icp_down=200e-6, reset=100e-12)
+    pll = odd_mode(icp_up=206e-6, icp_down=200e-6, reset=100e-12)
     errors, _ = loop.phase_step_response(pll, 0.0, 600)
     assert errors[-1] == pytest.approx(-100e-12 * 6 / 200, rel=0.05)
-    swapped = loop.odd_mode(icp_up=200e-6, icp_down=206e-6, reset=100e-12)
+    swapped = odd_mode(icp_up=200e-6, icp_down=206e-6, reset=100e-12)
     errors, _ = loop.phase_step_response(swapped, 0.0, 600)
     assert errors[-1] == pytest.approx(100e-12 * 6 / 206, rel=0.05)
 
@@ -173,7 +189,7 @@ def test_pump_mismatch_sets_static_offset():
 
 @pytest.mark.parametrize("error", [20e-12, -35e-12])
 def test_ten_cycle_correction_sign_and_size(error):
-    odd = loop.odd_mode()
+    odd = odd_mode()
     start = loop.Start(v_c1=0.55, v_in=0.55, v_ctrl=0.55, error=error)
     correction = loop.ten_cycle_correction(odd, start)
     assert np.sign(correction) == np.sign(error)
@@ -199,7 +215,7 @@ def test_ten_cycle_correction_sign_and_size(error):
 
 def test_ten_cycle_correction_from_filter_offset():
     # With no phase error, charge moves from C2 into C1 and vctrl follows v_in down.
-    odd = loop.odd_mode()
+    odd = odd_mode()
     start = loop.Start(v_c1=0.50, v_in=0.60, v_ctrl=0.60, error=0.0)
     assert loop.ten_cycle_correction(odd, start) < -0.03
 
@@ -210,8 +226,8 @@ ERRORS = np.array([-400, -200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 2
 
 
 def test_ideal_charge_curve_changes_nothing():
-    odd = loop.odd_mode(reset=80e-12)
-    curve = loop.odd_mode(reset=80e-12, charge_errors=tuple(ERRORS),
+    odd = odd_mode(reset=80e-12)
+    curve = odd_mode(reset=80e-12, charge_errors=tuple(ERRORS),
                           charges=tuple(odd.icp * ERRORS))
     plain = loop.phase_step_response(odd, 150e-12, 60)[0]
     measured = loop.phase_step_response(curve, 150e-12, 60)[0]
@@ -220,17 +236,17 @@ def test_ideal_charge_curve_changes_nothing():
 
 @pytest.mark.parametrize("extra", [2e-15, -2e-15])
 def test_extra_charge_sets_offset_of_opposite_sign(extra):
-    odd = loop.odd_mode()
-    curve = loop.odd_mode(charge_errors=tuple(ERRORS), charges=tuple(odd.icp * ERRORS + extra))
+    odd = odd_mode()
+    curve = odd_mode(charge_errors=tuple(ERRORS), charges=tuple(odd.icp * ERRORS + extra))
     errors, _ = loop.phase_step_response(curve, 50e-12, 400)
     print(f"extra charge {extra * 1e15:+.0f} fC settles at {errors[-1] * 1e12:+.2f} ps")
     assert errors[-1] == pytest.approx(-extra / odd.icp, rel=0.05)
 
 
 def test_steeper_curve_near_zero_speeds_the_small_step():
-    odd = loop.odd_mode()
+    odd = odd_mode()
     steep = np.where(np.abs(ERRORS) <= 20e-12, 2 * odd.icp * ERRORS, odd.icp * ERRORS)
-    curve = loop.odd_mode(charge_errors=tuple(ERRORS), charges=tuple(steep))
+    curve = odd_mode(charge_errors=tuple(ERRORS), charges=tuple(steep))
     plain = loop.phase_step_response(odd, 10e-12, 12)[0]
     faster = loop.phase_step_response(curve, 10e-12, 12)[0]
     assert faster[6] < plain[6]
@@ -239,15 +255,58 @@ def test_steeper_curve_near_zero_speeds_the_small_step():
 @pytest.mark.parametrize("leak", [1e-6, -1e-6])
 def test_leak_into_vctrl_sets_offset_of_same_sign(leak):
     # The pump must take back the leak's charge every cycle, Icp e = -leak T, so a leak that adds charge makes fb lead.
-    odd = loop.odd_mode(leak=leak)
+    odd = odd_mode(leak=leak)
     errors, _ = loop.phase_step_response(odd, 0.0, 600)
     print(f"leak {leak * 1e6:+.1f} uA settles at {errors[-1] * 1e12:+.2f} ps")
     assert errors[-1] == pytest.approx(-leak * odd.period / odd.icp, rel=0.05)
 
 
 def test_leak_charges_the_filter():
-    lf = loop.Filter()
+    lf = FILTER
     dynamics = loop.FilterDynamics(lf, leak=2e-6)
     z = dynamics.state(np.full(3, 0.5), 0.0, 1e-6)[0] - 0.5
     assert lf.c1 * z[0] + lf.c2 * z[1] + lf.c3 * z[2] == pytest.approx(2e-6 * 1e-6, rel=1e-6)
     assert z[2] > z[1] > z[0] > 0
+
+
+# tuning fit
+
+def test_tuning_fit_recovers_cubic():
+    vctrl = np.linspace(0.3, 0.8, 11)
+    d = vctrl - 0.55
+    frequency = 5.76e9 + 518e6 * d - 300e6 * d**2 - 900e6 * d**3
+    fit = loop.Tuning.fit(vctrl, frequency)
+    assert fit.v0 == pytest.approx(0.55, abs=1e-12)
+    assert fit.f0 == pytest.approx(5.76e9, abs=1e3)
+    assert fit.k1 == pytest.approx(518e6, abs=1e3)
+    assert fit.k2 == pytest.approx(-300e6, abs=1e3)
+    assert fit.k3 == pytest.approx(-900e6, abs=1e3)
+    assert fit.gain(0.75) == pytest.approx(518e6 - 600e6 * 0.2 - 2700e6 * 0.04, abs=1e3)
+    assert fit.frequency(0.3) == pytest.approx(frequency[0], abs=1e3)
+
+
+def test_tuning_fit_needs_four_finite_points():
+    with pytest.raises(ValueError):
+        loop.Tuning.fit([0.3, 0.5, 0.7], [5.6e9, 5.7e9, 5.8e9])
+    with pytest.raises(ValueError):
+        loop.Tuning.fit([0.3, 0.4, 0.5, 0.6], [5.6e9, 5.7e9, np.nan, 5.8e9])
+    with pytest.raises(ValueError):
+        loop.Tuning.fit([0.3, 0.4, 0.5, 0.6], [5.6e9, 5.7e9, 5.8e9])
+
+
+def test_tuning_scaled_and_shifted():
+    tuning = loop.Tuning(v0=0.55, f0=5.70e9, k1=518e6, k2=-200e6, k3=-400e6)
+    for vctrl in (0.3, 0.55, 0.8):
+        assert tuning.scaled(1.002).frequency(vctrl) == pytest.approx(1.002 * tuning.frequency(vctrl), abs=1.0)
+        assert tuning.shifted(-40e6).frequency(vctrl) == pytest.approx(tuning.frequency(vctrl) - 40e6, abs=1.0)
+    assert tuning.shifted(-40e6).gain(0.7) == pytest.approx(tuning.gain(0.7), abs=1.0)
+
+
+def test_model_has_no_default_values():
+    with pytest.raises(TypeError):
+        loop.Filter()
+    with pytest.raises(TypeError):
+        loop.Tuning()
+    with pytest.raises(TypeError):
+        loop.Loop(n=24, icp_up=1e-4, icp_down=1e-4, reset=0.0, filter=FILTER,
+                  tuning=loop.Tuning(v0=0.55, f0=5.76e9, k1=518e6, k2=0.0, k3=0.0))

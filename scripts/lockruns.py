@@ -1,0 +1,362 @@
+"""Spremo lock runs"""
+
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import loop as loopmodel  # noqa: E402
+from scripts import measure  # noqa: E402
+from scripts.fits import MODES, REFERENCE_HZ, fit_figures, fit_modes, lock_voltage  # noqa: E402
+from scripts.spice import (SimulationFailed, bench_text, block_figures, build_tables,  # noqa: E402
+                           characterise_blocks, print_figures, run_deck, run_parallel)
+
+STEP_S = 200e-12
+OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3)
+REFERENCE_EDGE_S = 20e-12
+STEPS_PER_CYCLE = 50
+
+# The settling run needs the loop's overshoot to have died out before its last 20 cycles.
+SETTLE_S = 0.5e-6
+SETTLED_CYCLES = 20
+
+# Ten-cycle and swap runs
+TEN_CYCLES = 10
+LEAD_CYCLES = 3
+AVERAGED_CYCLES = 5
+TEN_CYCLE_STEPS_S = (200e-12, 300e-12, 400e-12, 600e-12, 800e-12)
+LEAST_CORRECTION_V = 1e-3
+PRE_RUN_S = 10e-9
+PRE_RECORD_CYCLES = 12
+
+
+def settings_of(mode, code=None):
+    values = {"mode_even": mode.even, "icp_even": mode.icp_even, "ratio": mode.ratio, "div_sel_8": mode.div_sel_8}
+    if code is not None:
+        values["band"] = code
+    return values
+
+
+def oscillator_settings(fitted, tuning=None):
+    """Parameters of the behavioural oscillator and dividers for one fitted mode."""
+    tuning = tuning or fitted.loop.tuning
+    return {"v0": tuning.v0, "f0": tuning.f0, "k1": tuning.k1, "k2": tuning.k2, "k3": tuning.k3,
+            "leak": fitted.loop.leak, "cin": fitted.cin, "div_delay": fitted.delay}
+
+
+def time_step(mode):
+    return 1 / (STEPS_PER_CYCLE * mode.ratio * REFERENCE_HZ)
+
+
+def nudges_of(voltage):
+    return [{"v_start": voltage + step} for step in OPERATING_POINT_NUDGES]
+
+
+# Settling run
+
+def settling_run(setting, mode, fitted):
+    """Behavioural oscillator and dividers around the transistor loop, stepped by 200 ps."""
+    loop = fitted.loop
+    deck = bench_text("loop_settle")
+    v_start = float(loop.lock_voltage())
+    period = 1 / REFERENCE_HZ
+    params = settings_of(mode) | oscillator_settings(fitted) | {"v_start": v_start, "tstep": time_step(mode)}
+
+    # Find the first feedback edge and the oscillator's simulated frequency with the pump off and no reference.
+    pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period, "record_oscillator": 1}
+    _, folder = run_deck(setting, f"settle_{mode.name}_start", deck, pre, nudges=nudges_of(v_start))
+    data = measure.read_wrdata(folder / "settle.dat", ["v(fb)", "v(oscp)", "v(oscn)"])
+    fb_edges = measure.crossings(data["time"], data["v(fb)"], 0.5, "rise")
+    osc_edges = measure.crossings(data["time"], data["v(oscp)"] - data["v(oscn)"], 0.0, "rise")
+    if len(fb_edges) == 0 or len(osc_edges) < mode.ratio:
+        raise SimulationFailed(f"settling start run in {mode.name} mode gave no feedback edge")
+    simulated = measure.mean_frequency(osc_edges[osc_edges < fb_edges[0]])
+    scale = float(loop.tuning.frequency(v_start)) / simulated
+
+    # Step the loop by 200 ps: the reference starts that far ahead of the first feedback edge. The phase
+    # detector idles until then, so the pump stays on from the operating point and adds no start transient.
+    # The scaled oscillator reaches each count sooner by the scale, so the edge is moved to match.
+    first_ref = (fb_edges[0] - fitted.delay) / scale + fitted.delay - STEP_S
+    run = params | oscillator_settings(fitted, loop.tuning.scaled(scale)) | {
+        "ref_delay": first_ref - REFERENCE_EDGE_S, "tstop": SETTLE_S, "record_oscillator": 0}
+    _, folder = run_deck(setting, f"settle_{mode.name}", deck, run, nudges=nudges_of(v_start))
+    return settle_figures(setting, loop, folder / "settle.dat", first_ref) | {"oscillator_scale": scale}, folder
+
+
+def settle_figures(setting, loop, path, first_ref):
+    """Final phase error of a settling run, and its largest difference from the model."""
+    data = measure.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "v(cpout)", "v(xlf.mid)"])
+    t = data["time"]
+    errors = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], 0.5 * setting.vdd, 0.5)
+    if len(errors) < 2 * SETTLED_CYCLES:
+        raise SimulationFailed(f"settling run has {len(errors)} reference cycles")
+
+    # Start the model from the filter's node voltages just ahead of the stepped reference edge.
+    start_time = first_ref - 0.1e-9
+    z_start = [float(np.interp(start_time, t, data[name])) for name in ("v(xlf.mid)", "v(cpout)", "v(vctrl)")]
+    model_errors = loopmodel.simulate(loop, z_start, errors[0], len(errors) + 1).errors[:len(errors)]
+    np.savetxt(path.parent / "comparison.csv", np.column_stack([np.arange(len(errors)), 1e12 * errors, 1e12 * model_errors]),
+               delimiter=",", header="cycle,measured_ps,model_ps", comments="", fmt=["%d", "%.4f", "%.4f"])
+    return {
+        "settle_phase_ps": 1e12 * measure.settle_phase(errors, SETTLED_CYCLES),
+        "settle_step_ps": 1e12 * errors[0],
+        "model_error_pct": measure.model_error_pct(errors, model_errors, errors[0]),
+        "settle_vctrl_v": float(np.mean(data["v(vctrl)"][t > t[-1] - 20e-9])),
+    }
+
+
+# Open-loop pre-runs
+
+@dataclass(frozen=True)
+class Settled:
+    """The oscillator's own state when running open loop at a fixed control voltage."""
+    tuning: loopmodel.Tuning
+    lock: float
+    offset: float
+    first_offset: float
+    initial: dict
+    shifts: dict
+    first_fb: float
+
+
+def record_edges(data, nodes, cycles):
+    """The last oscillator rising crossings of a record, cycles + 1 of them."""
+    missing = [nodes[name] for name in ("oscp", "oscn", "vctrl") if nodes[name] not in data]
+    if missing:
+        raise SimulationFailed(f"open-loop run saved no {', '.join(missing)}")
+    edges = measure.crossings(data["time"], data[nodes["oscp"]] - data[nodes["oscn"]], 0.0, "rise")
+    if len(edges) < cycles + 1:
+        raise SimulationFailed(f"open-loop run has {len(edges)} oscillator cycles where {cycles + 1} are needed")
+    return edges[-cycles - 1:]
+
+
+def charged_start(data, prefix, edges):
+    """Initial conditions that leave every node of the oscillator at its start value once it oscillates.
+
+    A node behind a large bias resistor keeps its charge while the swing builds up, so its average moves
+    by some amount and then takes the resistor's time constant to come back. Starting each node that much
+    on the other side of its operating point cancels the move.
+    """
+    t = data["time"]
+    initial = {}
+    for name, values in data.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else ""
+        if node.startswith(prefix) and "#" not in node:
+            average = measure.cycle_mean(t, values, edges, edges[-1], len(edges) - 1)
+            initial[node] = 2 * values[0] - average
+    if not initial:
+        raise SimulationFailed(f"open-loop run saved no node under {prefix}")
+    return initial
+
+
+def open_loop_state(path, mode, fitted, nodes):
+    """Offset from the tuning fit and own lock voltage over the end of an open-loop run."""
+    data = measure.read_raw(path)
+    edges = record_edges(data, nodes, PRE_RECORD_CYCLES)
+    vctrl = measure.cycle_mean(data["time"], data[nodes["vctrl"]], edges, edges[-1], PRE_RECORD_CYCLES)
+    offset = measure.mean_frequency(edges) - float(fitted.loop.tuning.frequency(vctrl))
+    tuning = fitted.loop.tuning.shifted(offset)
+    fb_edges = measure.crossings(data["time"], data[nodes["fb"]], 0.5, "rise")
+    if len(fb_edges) == 0:
+        raise SimulationFailed("open-loop run gave no feedback edge")
+    return data, Settled(tuning=tuning, lock=lock_voltage(tuning, mode), offset=offset, first_offset=offset,
+                         initial={}, shifts={}, first_fb=float(fb_edges[0]))
+
+
+def filter_shifts(data, nodes, v_start, lf):
+    """Start offsets of the filter nodes that take back the charge the growing swing puts on them.
+
+    With the pump off, the varactor gates push charge onto vctrl as the swing builds up, and it spreads
+    through the filter. The charge is read from the end of an open-loop run, and the lock runs start vctrl
+    that much lower, so that the filter is near rest once the swing is there.
+    """
+    edges = record_edges(data, nodes, PRE_RECORD_CYCLES)
+
+    def rise(node):
+        return measure.cycle_mean(data["time"], data[nodes[node]], edges, edges[-1], PRE_RECORD_CYCLES) - v_start
+
+    charge = lf.c1 * rise("mid") + lf.c2 * rise("cpout") + lf.c3 * rise("vctrl")
+    return {"shift_ctrl": charge / lf.c3, "shift_in": 0.0, "shift_c1": 0.0}
+
+
+def with_initial_conditions(deck, initial):
+    """The deck with .ic lines for the given nodes ahead of its .end."""
+    if not initial:
+        return deck
+    lines = deck.splitlines()
+    end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), len(lines))
+    lines[end:end] = [f".ic v({node})={value:.6g}" for node, value in sorted(initial.items())]
+    return "\n".join(lines) + "\n"
+
+
+def open_loop_run(setting, mode, fitted, bench, name, params, nodes, prefix):
+    """The oscillator's own lock voltage and settled start, from open-loop runs with the pump off.
+
+    The first run, at the fitted lock voltage, records the operating point and the node averages once the
+    swing has built up. For a transistor oscillator a second run, at the lock voltage that the first one
+    gives, starts from the charged start and gives the frequency offset and the first feedback edge.
+    """
+    v_start = float(fitted.loop.lock_voltage())
+    deck = bench_text(bench)
+    pre = params | {"cp_on": 0, "ref_delay": 1.0, "tstop": PRE_RUN_S, "tsave": 0, "pre_run": 1}
+    _, folder = run_deck(setting, f"{name}_open", deck, pre | {"v_start": v_start}, nudges=nudges_of(v_start))
+    data, settled = open_loop_state(folder / "open.raw", mode, fitted, nodes)
+    shifts = filter_shifts(data, nodes, v_start, fitted.loop.filter)
+    if not prefix:
+        return replace(settled, shifts=shifts)
+
+    initial = charged_start(data, prefix, record_edges(data, nodes, PRE_RECORD_CYCLES))
+    _, folder = run_deck(setting, f"{name}_settled", with_initial_conditions(deck, initial),
+                         pre | shifts | {"v_start": settled.lock}, nudges=nudges_of(settled.lock))
+    _, charged = open_loop_state(folder / "open.raw", mode, fitted, nodes)
+    return replace(charged, first_offset=settled.offset, initial=initial, shifts=shifts)
+
+
+# Ten-cycle runs
+
+def ten_cycle_step(model, v_lock):
+    """The smallest phase step whose ten-cycle correction in the model reaches the least correction."""
+    for step in TEN_CYCLE_STEPS_S:
+        correction = loopmodel.ten_cycle_correction(model, loopmodel.Start(v_lock, v_lock, v_lock, step), TEN_CYCLES)
+        if correction >= LEAST_CORRECTION_V:
+            return step
+    raise SimulationFailed(f"no phase step up to {1e12 * TEN_CYCLE_STEPS_S[-1]:.0f} ps corrects by "
+                           f"{1e3 * LEAST_CORRECTION_V:.0f} mV in the model")
+
+
+def stepped_run(setting, mode, fitted, bench, name, params, nodes, settled):
+    """Ten reference cycles of a transistor loop, started at its own lock voltage with a phase step."""
+    period = 1 / REFERENCE_HZ
+    deck = with_initial_conditions(bench_text(bench), settled.initial)
+    model = replace(fitted.loop, tuning=settled.tuning)
+    step = ten_cycle_step(model, settled.lock)
+    params = params | settled.shifts | {"v_start": settled.lock, "tstep": time_step(mode), "tsave": 0, "pre_run": 0}
+
+    # Track the open-loop run's feedback edges while the swing and the filter settle, then step the reference
+    # ahead. The pump is on from the operating point, and the reference's first edge comes with the first
+    # feedback edge, so the phase detector never starts on a lone feedback edge.
+    first_ref = settled.first_fb + LEAD_CYCLES * period - step
+    run = params | {"tstop": first_ref + TEN_CYCLES * period + 1.5e-9, "ref_delay": settled.first_fb - REFERENCE_EDGE_S,
+                    "lead_cycles": LEAD_CYCLES, "ref_step": step}
+    _, folder = run_deck(setting, name, deck, run, nudges=nudges_of(settled.lock))
+    figures = ten_cycle_figures(setting, mode, model, folder / "run.dat", first_ref, nodes)
+    return figures | {"own_lock_v": settled.lock, "tuning_offset_mhz": 1e-6 * settled.offset,
+                      "uncharged_offset_mhz": 1e-6 * settled.first_offset,
+                      "start_shift_mv": 1e3 * settled.shifts["shift_ctrl"]}, folder
+
+
+def ten_cycle_figures(setting, mode, model, path, first_ref, nodes):
+    """Count, slips, phase errors and correction against the model, and power of ten cycles after a step."""
+    period = 1 / REFERENCE_HZ
+    names = ["v(ref)", "i(vdd12)", *nodes.values()]
+    data = measure.read_wrdata(path, names)
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref)"], 0.5 * setting.vdd, "rise")
+    ref_edges = ref_edges[ref_edges > first_ref - 0.5 * period]
+    fb_edges = measure.crossings(t, data[nodes["fb"]], 0.5, "rise")
+    fb_edges = fb_edges[fb_edges > first_ref - 0.5 * period]
+    if len(ref_edges) < TEN_CYCLES or len(fb_edges) < TEN_CYCLES + 1:
+        raise SimulationFailed(f"ten-cycle run in {mode.name} mode has too few edges")
+
+    # count oscillator cycles in each divided cycle, and reference against feedback edges
+    osc = data[nodes["oscp"]] - data[nodes["oscn"]]
+    count_error = measure.count_errors(t, osc, fb_edges[:TEN_CYCLES + 1], mode.ratio)
+    end_time = ref_edges[0] + TEN_CYCLES * period - 0.1e-9
+    slips = measure.slip_count(ref_edges[ref_edges < end_time], fb_edges[fb_edges < end_time + 0.5 * period])
+
+    # Average the control nodes over whole oscillator cycles, since the varactor gates put tens of
+    # millivolts of ripple at the oscillator frequency and its harmonics on vctrl.
+    osc_edges = measure.crossings(t, osc, 0.0, "rise")
+    start_time = first_ref - 0.1e-9
+
+    def mean(node, until):
+        return measure.cycle_mean(t, data[nodes[node]], osc_edges, until, AVERAGED_CYCLES)
+
+    start = loopmodel.Start(v_c1=mean("mid", start_time), v_in=mean("cpout", start_time),
+                            v_ctrl=mean("vctrl", start_time), error=float(fb_edges[0] - ref_edges[0]))
+
+    # compare each cycle's phase error and the control-voltage correction with the model
+    trajectory = loopmodel.simulate(model, [start.v_c1, start.v_in, start.v_ctrl], start.error, TEN_CYCLES)
+    measured_errors = fb_edges[:TEN_CYCLES] - ref_edges[:TEN_CYCLES]
+    phase_difference = np.max(np.abs(measured_errors - trajectory.errors[:TEN_CYCLES]))
+    measured = mean("vctrl", end_time) - start.v_ctrl
+    predicted = trajectory.final.z[2] - start.v_ctrl
+    power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[0] + TEN_CYCLES * period)
+    return {
+        "count_error": count_error,
+        "slip_count": slips,
+        "correction_ratio": measure.correction_ratio(measured, predicted),
+        "correction_sign": float(np.sign(measured) * np.sign(start.error)),
+        "correction_mv": 1e3 * measured,
+        "model_correction_mv": 1e3 * predicted,
+        "tencycle_step_ps": 1e12 * start.error,
+        "tencycle_model_difference_ps": 1e12 * phase_difference,
+        "power_mw": 1e3 * power,
+    }
+
+
+TOP_NODES = {"fb": "v(xpll.fb)", "vctrl": "v(xpll.vctrl)", "cpout": "v(xpll.cpout)", "mid": "v(xpll.xlf.mid)",
+             "oscp": "v(xpll.ap)", "oscn": "v(xpll.an)"}
+
+
+def ten_cycle_run(setting, mode, fitted):
+    """The whole PLL on transistors for ten reference cycles, started at its own lock voltage."""
+    name = f"tencycle_{mode.name}"
+    params = settings_of(mode, fitted.code)
+    settled = open_loop_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES, "xpll.xvco.")
+    return stepped_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES, settled)
+
+
+# Swap runs
+
+SWAPS = {
+    "loop_swap_dividers": ({"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
+                            "oscp": "v(oscp)", "oscn": "v(oscn)"}, None),
+    "loop_swap_oscillator": ({"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
+                              "oscp": "v(ap)", "oscn": "v(an)"}, "xvco."),
+}
+
+
+def swap_run(setting, mode, fitted, bench):
+    """Ten cycles with one behavioural block swapped for its transistors, started at its own lock voltage."""
+    nodes, prefix = SWAPS[bench]
+    name = f"{bench[5:]}_{mode.name}"
+    params = settings_of(mode, fitted.code) | oscillator_settings(fitted)
+    settled = open_loop_run(setting, mode, fitted, bench, name, params, nodes, prefix)
+    return stepped_run(setting, mode, fitted, bench, name, params, nodes, settled)
+
+
+# Benches
+
+def loop_bench(setting):
+    build_tables(setting)
+    blocks = characterise_blocks(setting)
+    print_figures(block_figures(blocks))
+
+    # fit the loop of each mode
+    fitted = fit_modes(blocks)
+    for mode in MODES:
+        print_figures(fit_figures(fitted[mode.name]), f"{mode.name}_")
+
+    # settling and ten-cycle runs of both modes side by side
+    jobs = [(("settle", mode.name), settling_run, (setting, mode, fitted[mode.name])) for mode in MODES]
+    jobs += [(("tencycle", mode.name), ten_cycle_run, (setting, mode, fitted[mode.name])) for mode in MODES]
+    results = run_parallel(jobs)
+    for mode in MODES:
+        print_figures(results[("settle", mode.name)][0], f"{mode.name}_")
+        print_figures(results[("tencycle", mode.name)][0], f"{mode.name}_")
+
+
+def swap_bench(setting):
+    """The loop with the transistor dividers and then the transistor oscillator swapped in, one at a time."""
+    fitted = fit_modes(characterise_blocks(setting))
+    jobs = [((bench, mode.name), swap_run, (setting, mode, fitted[mode.name], bench)) for bench in SWAPS for mode in MODES]
+    results = run_parallel(jobs)
+    for bench in SWAPS:
+        for mode in MODES:
+            print_figures(results[(bench, mode.name)][0], f"{bench[5:]}_{mode.name}_")
