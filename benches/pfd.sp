@@ -12,7 +12,7 @@ vsup10 vdd10 0 1.0
 ibias ibs 0 25u
 ven en 0 {vdd}
 vicp icp 0 {even*vdd}
-xcp vdd12 0 en ibs icp up upb dn dnb out spremo_cp
+xcp vdd12 0 en ibs icp up upb dn dnb out 0 spremo_cp
 vout out 0 0.55
 
 * reference at vdd12 level and feedback at vdd10 level, both through 200 ohm
@@ -21,6 +21,12 @@ rref refs ref 200
 vfb fbs 0 pulse(0 1.0 {0.5n+skew} 50p 50p {tref/2-50p} {tref})
 rfb fbs fb 200
 xpfd pfd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
+
+* wire loads between PFD and pump, as in the PLL top
+cwup up 0 8f
+cwupb upb 0 8f
+cwdn dn 0 8f
+cwdnb dnb 0 8f
 
 .control
 set noaskquit
@@ -55,6 +61,7 @@ foreach setting 0 1
     let qfc = q_{$mode}_{$name}*1e15
     echo "cp_charge_fc_{$mode}_{$name} = $&qfc"
     set charge_$name = "$&qfc"
+
     if $setting = 0
       if $widths[$&i] = 1
 
@@ -96,6 +103,14 @@ foreach setting 0 1
   let q_late = $charge_p5
   let offset_ps = -5 - 10*q_early/(q_late - q_early)
   echo "pfd_cp_offset_ps_$mode = $&offset_ps"
+
+  * compare the charge slope at 5 ps either side of zero with the pump current
+  * The pump current is the slope between 200 and 400 ps on each side, where the pulses are long enough
+  * for the source drains to settle.
+  let icp_ua = ($charge_p400 - $charge_p200 + $charge_m200 - $charge_m400)/400e-3
+  let ratio = (q_late - q_early)/10e-3/icp_ua
+  echo "pfd_icp_ua_$mode = $&icp_ua"
+  echo "pfd_gain_ratio_$mode = $&ratio"
 end
 let peak_min = $peak_text
 echo "pfd_pulse_peak_min_v = $&peak_min"

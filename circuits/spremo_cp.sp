@@ -1,6 +1,6 @@
 * Spremo charge pump
 
-.subckt spremo_cp vdd12 vss en ibias icp_even up upb dn dnb out
+.subckt spremo_cp vdd12 vss en ibias icp_even up upb dn dnb out hold
 
 * setting inverter
 xicn odd icp_even vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -77,5 +77,28 @@ xdn2 dump dump dns vss sg13_lv_nmos w=24u l=0.5u ng=6
 xdyd dy dy vdd12 vdd12 sg13_lv_pmos w=60u l=1u ng=12
 xdym dump dy vdd12 vdd12 sg13_lv_pmos w=60u l=1u ng=12
 xcdump dump vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, holds dump through short unequal pulses
+
+* hold inverter and bias stop
+* While hold is high the pump is off as with en low, and out is tied to a tap of vdd12 at 0.46 vdd12.
+xhin holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xhip holdb hold vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xhoff ibias holdb vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+
+* tap release delay
+* The tap stays on out for about 150 ns after hold falls, so that the charge the replica and dump
+* amplifiers steer into out while they settle from off goes into the tap and not onto the filter.
+xhr holdb hrc vss rppd w=0.5u l=216u $ 110 kOhm with 2 pF, about 150 ns to the inverter threshold
+xhc hrc vss cap_cmim w=36.5u l=36.5u
+xh1n hn hrc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xh1p hn hrc vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+xh2n hp hn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xh2p hp hn vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+
+* tap divider and transmission gate
+xhtop tap_s hp vdd12 vdd12 sg13_lv_pmos w=10u l=0.13u ng=1 $ divider off outside hold
+xrta tap_s tap vss rppd w=1u l=7.4u $ 2.0 kOhm with the switch
+xrtb tap vss vss rppd w=1u l=7.05u $ 1.9 kOhm, about 300 uA in the divider and 1.5 kOhm seen from out with the gate
+xhgn out hn tap vss sg13_lv_nmos w=8u l=0.13u ng=1
+xhgp out hp tap vdd12 sg13_lv_pmos w=8u l=0.13u ng=1
 
 .ends spremo_cp
