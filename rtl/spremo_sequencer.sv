@@ -27,8 +27,8 @@ module spremo_sequencer (
 );
 
     localparam logic [8:0] LDO_START = 9'd120;
-    localparam logic [8:0] VCO_START = 9'd240;
-    localparam logic [8:0] PUMP_START = 9'd300;
+    localparam logic [8:0] VCO_START = 9'd420;
+    localparam logic [8:0] PUMP_START = 9'd480;
     localparam logic [8:0] RESTART_CYCLES = 9'd60;
     localparam logic [8:0] SETTLE_CYCLES = 9'd30;
     localparam logic [8:0] WINDOW_CYCLES = 9'd240;

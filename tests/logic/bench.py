@@ -296,7 +296,7 @@ async def search(dut, corner, mode):
     bias = bench.first("bias_en", 1, start)
     delays = {name: bench.first(name, 1, start) for name in ("ldo_en", "vco_en", "cp_en", "vctrl_hold")}
     bench.check(bias is not None and cycles(bias - start) <= 4, "bias_en rises within 4 cycles of en")
-    for name, expected in (("ldo_en", 120), ("vco_en", 240), ("cp_en", 300), ("vctrl_hold", 300)):
+    for name, expected in (("ldo_en", 120), ("vco_en", 420), ("cp_en", 480), ("vctrl_hold", 480)):
         value = None if delays[name] is None or bias is None else cycles(delays[name] - bias)
         bench.check(value is not None and abs(value - expected) < 0.01,
                     f"{name} rises {value if value is None else round(value, 2)} cycles after bias_en, expected {expected}")

@@ -1,0 +1,140 @@
+"""Spremo lock sequence"""
+
+from dataclasses import replace
+
+import numpy as np
+
+from model import loop as loopmodel
+
+CLOCK_S = 2 / 240e6
+
+# sequencer steps in clk_120 cycles from enable
+LDO_EN = 120
+VCO_EN = 420
+CP_EN = 480
+SEARCH_WINDOWS = 4
+WINDOW_SETTLE = 30
+WINDOW_COUNT = 240
+WINDOW_DRAIN = 5
+DETECT = 240
+
+HOLD_V = 0.55
+START_PHASES = (-0.75, -0.25, 0.25, 0.75)
+
+# settled as the lock rows judge it, within 20 ps over the last 20 cycles or more
+SETTLED_S = 20e-12
+SETTLED_CYCLES = 20
+
+
+def search_end():
+    return CP_EN + SEARCH_WINDOWS * (WINDOW_SETTLE + WINDOW_COUNT + WINDOW_DRAIN)
+
+
+# Start-up slots
+
+def check_slots(bias_start, ldo_start, oscillator_start):
+    """Raise unless the bias, the regulator and the oscillator settle before the next step starts."""
+    slots = (("bias", bias_start, LDO_EN), ("regulator", ldo_start, VCO_EN - LDO_EN),
+             ("oscillator", oscillator_start, CP_EN - VCO_EN))
+    for name, start, cycles in slots:
+        if not np.isfinite(start) or start <= 0:
+            raise ValueError(f"the {name} start time {start} s is not a measured time")
+        if start > cycles * CLOCK_S:
+            slot = cycles * CLOCK_S
+            raise ValueError(f"the {name} takes {start * 1e9:.0f} ns against its slot of {slot * 1e9:.0f} ns")
+
+
+# Band search
+
+def bank_frequencies(measured):
+    """Frequency of codes 0 to 7 from those measured, with 1/f^2 fitted as linear in the code for the rest."""
+    codes = np.array(sorted(measured), dtype=float)
+    hertz = np.array([measured[code] for code in sorted(measured)], dtype=float)
+    if codes.size < 2 or not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+        raise ValueError("the bank fit needs a positive frequency at two codes or more")
+    slope, intercept = np.polyfit(codes, hertz**-2.0, 1)
+    fitted = (intercept + slope * np.arange(8)) ** -0.5
+    return np.array([measured.get(code, fitted[code]) for code in range(8)], dtype=float)
+
+
+def count(frequency, ratio):
+    """fb_cal edges in one counting window, for an oscillator at `frequency`."""
+    return int(np.floor(frequency / (2 * ratio) * WINDOW_COUNT * CLOCK_S))
+
+
+def search(frequencies, ratio):
+    """Code chosen by the 3-bit successive approximation and the neighbour window.
+
+    frequencies holds the oscillator frequency at the hold voltage for codes 0 to 7, falling as the
+    code rises, since each bank bit adds capacitance.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (8,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("the search needs a positive frequency for each of the eight codes")
+    if np.any(np.diff(frequencies) >= 0):
+        raise ValueError("the oscillator frequency does not fall with the bank code")
+    counts = [count(frequency, ratio) for frequency in frequencies]
+
+    # successive approximation, keeping a bit while the count is at or above the target
+    code = 0
+    for bit in (4, 2, 1):
+        if counts[code | bit] >= WINDOW_COUNT:
+            code |= bit
+
+    # neighbour window, keeping the nearer count
+    neighbour = min(code + 1, 7)
+    if abs(counts[neighbour] - WINDOW_COUNT) < abs(counts[code] - WINDOW_COUNT):
+        code = neighbour
+
+    # fail at an end code that misses by more than half a step
+    if code in (0, 7):
+        step = abs(counts[1] - counts[0]) if code == 0 else abs(counts[7] - counts[6])
+        if abs(counts[code] - WINDOW_COUNT) > step / 2:
+            raise ValueError(f"calibration fails: code {code} counts {counts[code]} against {WINDOW_COUNT}")
+    return code
+
+
+def nearest_code(frequencies, target):
+    return int(np.argmin(np.abs(np.asarray(frequencies, dtype=float) - target)))
+
+
+# Loop settling
+
+def settle_time(loop, cycles):
+    """Time from the release of vctrl at the hold voltage until the phase error stays within SETTLED_S.
+
+    The loop starts with every filter node at the hold voltage and the worst of several first phase
+    errors, since the divider's phase at release is not known.
+    """
+    times = []
+    for phase in START_PHASES:
+        trajectory = loopmodel.simulate(loop, np.full(3, HOLD_V), phase * loop.period, cycles)
+        errors = trajectory.errors
+        outside = np.nonzero(np.abs(errors) > SETTLED_S)[0]
+        if outside.size and outside[-1] >= errors.size - SETTLED_CYCLES:
+            raise ValueError(f"the loop has not settled within {cycles} reference cycles")
+        last = outside[-1] + 1 if outside.size else 0
+        times.append(trajectory.ref_edges[last] - trajectory.ref_edges[0])
+    return float(max(times))
+
+
+def lock_time(loop, frequencies, starts, cycles=1200):
+    """Time from enable until `locked` rises, with the search, the loop and the detector in turn.
+
+    loop is tuned at the code that the tuning bench chose; frequencies are every code's frequency at
+    the hold voltage, and starts the bias, regulator and oscillator start times.
+    """
+    check_slots(*starts)
+    target = loop.n * loop.fref
+    code = search(frequencies, loop.n)
+
+    # accept a different code only where the counts cannot tell the two apart
+    best = nearest_code(frequencies, target)
+    if abs(count(frequencies[code], loop.n) - count(frequencies[best], loop.n)) > 1:
+        raise ValueError(f"the search picks code {code} where code {best} is nearest")
+
+    # move the tuning fit to the chosen code's frequency at the hold voltage
+    shift = frequencies[code] - float(loop.tuning.frequency(HOLD_V))
+    chosen = replace(loop, tuning=loop.tuning.shifted(shift))
+    settle = settle_time(chosen, cycles)
+    return search_end() * CLOCK_S + settle + DETECT * CLOCK_S, code, settle

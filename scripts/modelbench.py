@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Spremo model bench"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from scripts.fits import fit_modes  # noqa: E402
+from scripts.spice import Setting, SimulationFailed, characterise_blocks  # noqa: E402
+from scripts.supply_runs import supply_figures  # noqa: E402
+
+try:
+    from scripts.noise_runs import noise_figures  # noqa: E402
+except ImportError as missing:
+    noise_figures = None
+    NOISE_MISSING = str(missing)
+
+ROWS = ("odd_jitter_ps", "even_jitter_ps", "odd_spur_dbc", "even_spur_dbc", "odd_ripple_jitter_ps",
+        "even_ripple_jitter_ps", "odd_pm_deg", "even_pm_deg", "odd_overlap_pct", "odd_lock_time_us",
+        "even_lock_time_us", "odd_fom_db", "even_fom_db")
+
+
+def say(text):
+    print(f"modelbench: {text}", flush=True)
+
+
+def model_bench(setting):
+    """Print every model figure at this corner and return the reasons for any that could not be made."""
+    say(f"block benches started at {setting.corner}")
+    blocks = characterise_blocks(setting)
+    fitted = fit_modes(blocks)
+
+    # supply, spur, margin, overlap and lock time
+    figures, failures = supply_figures(setting, blocks, fitted)
+
+    # noise and figure of merit
+    if noise_figures is None:
+        failures.append(f"the noise runs cannot be imported ({NOISE_MISSING})")
+    else:
+        try:
+            figures |= noise_figures(setting, blocks, fitted)
+        except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+            failures.append(f"noise: {failure}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    failures += [f"no {name} was made" for name in ROWS if name not in figures]
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Spremo model bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    arguments = parser.parse_args()
+    missing = [name for name in ("corner", "header", "netlist", "dir", "vdd") if getattr(arguments, name) is None]
+    if missing:
+        parser.error(f"no {', '.join(missing)}: run under signoff or give them as options")
+    setting = Setting(arguments.corner, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
+                      Path(arguments.dir).resolve(), float(arguments.vdd))
+
+    try:
+        failures = model_bench(setting)
+    except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+        failures = [str(failure)]
+    for failure in failures:
+        print(f"modelbench: failed: {failure}", file=sys.stderr, flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -35,8 +35,8 @@ cycles of synchronisation.
 |---|---|
 | bias_en | 0 |
 | ldo_en | 120 |
-| vco_en | 240 |
-| cp_en, vctrl_hold | 300, and the band search starts |
+| vco_en | 420 |
+| cp_en, vctrl_hold | 480, and the band search starts |
 
 mode_even follows the requested mode until vco_en rises, so the oscillator starts in that mode. The
 requested mode is the mode pin, or the MODE bit when MODE_SELECT is set. out_en_a and out_en_b follow
