@@ -7,7 +7,7 @@ CORNER ?= tt
 SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN := $(SIM_RUN)/tt
 
-.PHONY: all build loop bench lock plots swaps test check signoff clean
+.PHONY: all build loop bench sim lock plots swaps test lint logic check signoff clean
 
 all: build
 
@@ -32,6 +32,11 @@ bench: build
 	@! grep -q "simulation failed" $(SIM_RUN)/$(CORNER)/command.log
 	@grep -q " = " $(SIM_RUN)/$(CORNER)/command.log
 
+# one bench of the configuration at one corner, for example make sim BENCH=mode CORNER=fast
+sim: build
+	@test -n "$(BENCH)" || { echo "make sim needs BENCH=name, one of the benches in $(CONFIG)"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
 # typical-corner lock runs and their plots
 lock: build
 	signoff sim $(CONFIG) loop --corner tt
@@ -49,8 +54,20 @@ swaps: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# lint and synthesis of the control logic
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+lint:
+	verilator --lint-only -Wall --top-module spremo_ctrl rtl/*.sv
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_slang rtl/*.sv --top spremo_ctrl; \
+	  synth -top spremo_ctrl -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	  opt_clean; check -assert; stat -liberty $(LIBERTY)"
+
+# the logic bench alone
+logic:
+	$(PYTHON) tests/logic/run.py
+
 # what continuous integration runs
-check: build test signoff
+check: build test lint signoff
 
 signoff: build
 	signoff run $(CONFIG)
