@@ -13,27 +13,28 @@ xpd ibias ibias vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=4 $ two 12.5 uA units, gm
 xpoff ibias en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 xcdp ibias vdd12 cap_cmim w=26u l=26u $ 1.0 pF, holds source VGS under vdd12 ripple and switch kickback
 
-* up sources, 9 units always and 7 units in odd mode
-xsp9 sp9 ibias vdd12 vdd12 sg13_lv_pmos w=65.7u l=1u ng=18 $ 9 units of 7.3u, each 0.73 of a 12.5 uA diode unit for 146 uA in odd mode, gm/ID 8.7 at slow, see pmos table L=1.0
-xsp7 sp7 pg7 vdd12 vdd12 sg13_lv_pmos w=51.1u l=1u ng=14 $ 7 units, gate parked at vdd12 when icp_even is high
-xpgp ibias icp_even pg7 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 $ passes about 0.7 V, so one pmos is enough
-xpgu pg7 odd vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+* up sources, 18 units always and 14 units in odd mode
+* The unit is unchanged and only repeated, so the replica and its two units still set every unit.
+xspa spa ibias vdd12 vdd12 sg13_lv_pmos w=131.4u l=1u ng=36 $ 18 units of 7.3u, each 0.73 of a 12.5 uA diode unit for 292 uA in odd mode, gm/ID 8.7 at slow, see pmos table L=1.0
+xspb spb pgb vdd12 vdd12 sg13_lv_pmos w=102.2u l=1u ng=28 $ 14 units, gate parked at vdd12 when icp_even is high
+xpgp ibias icp_even pgb vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 $ passes about 0.7 V, so one pmos is enough
+xpgu pgb odd vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
-* down sinks, 9 units always and 7 units in odd mode
-xsn9 sn9 nb vss vss sg13_lv_nmos w=26.28u l=1u ng=9 $ 9 units of 2.92u for 9.1 uA, gm/ID 12.1 at tt and 9.2 at slow for 3.1 uA/um, see nmos table L=1.0
-xsn7 sn7 ng7 vss vss sg13_lv_nmos w=20.44u l=1u ng=7 $ 7 units, gate parked at vss when icp_even is high
-xngn nb odd ng7 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes about 0.45 V, so one nmos is enough
-xngd ng7 icp_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* down sinks, 18 units always and 14 units in odd mode
+xsna sna nb vss vss sg13_lv_nmos w=52.56u l=1u ng=18 $ 18 units of 2.92u at 9.1 uA each, gm/ID 12.1 at tt and 9.2 at slow for 3.1 uA/um, see nmos table L=1.0
+xsnb snb ngb vss vss sg13_lv_nmos w=40.88u l=1u ng=14 $ 14 units, gate parked at vss when icp_even is high
+xngn nb odd ngb vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes about 0.45 V, so one nmos is enough
+xngd ngb icp_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * steering switches, one finger per unit so that both settings and the replica see one current density
-xsu9 out upb sp9 vdd12 sg13_lv_pmos w=3.285u l=0.13u ng=9 $ 0.365u finger per unit, scaled with the unit current to keep the injected charge per unit of current
-xsu7 out upb sp7 vdd12 sg13_lv_pmos w=2.555u l=0.13u ng=7
-xsud9 dump up sp9 vdd12 sg13_lv_pmos w=3.285u l=0.13u ng=9
-xsud7 dump up sp7 vdd12 sg13_lv_pmos w=2.555u l=0.13u ng=7
-xsd9 out dn sn9 vss sg13_lv_nmos w=1.98u l=0.13u ng=9 $ 0.22u finger per unit, under 0.2 V drop with out at 0.80 V at slow
-xsd7 out dn sn7 vss sg13_lv_nmos w=1.54u l=0.13u ng=7
-xsdd9 dump dnb sn9 vss sg13_lv_nmos w=1.98u l=0.13u ng=9
-xsdd7 dump dnb sn7 vss sg13_lv_nmos w=1.54u l=0.13u ng=7
+xsua out upb spa vdd12 sg13_lv_pmos w=6.57u l=0.13u ng=18 $ 0.365u finger per unit, scaled with the unit current to keep the injected charge per unit of current
+xsub out upb spb vdd12 sg13_lv_pmos w=5.11u l=0.13u ng=14
+xsuda dump up spa vdd12 sg13_lv_pmos w=6.57u l=0.13u ng=18
+xsudb dump up spb vdd12 sg13_lv_pmos w=5.11u l=0.13u ng=14
+xsda out dn sna vss sg13_lv_nmos w=3.96u l=0.13u ng=18 $ 0.22u finger per unit, under 0.2 V drop with out at 0.80 V at slow
+xsdb out dn snb vss sg13_lv_nmos w=3.08u l=0.13u ng=14
+xsdda dump dnb sna vss sg13_lv_nmos w=3.96u l=0.13u ng=18
+xsddb dump dnb snb vss sg13_lv_nmos w=3.08u l=0.13u ng=14
 
 * replica branch, 2 units with their own on switches
 * The replica copies the on state of both halves, so nb makes the down current equal the up current at the output voltage.
@@ -50,14 +51,14 @@ xbtn ntail ntail vss vss sg13_lv_nmos w=4u l=1u ng=1
 * replica amplifier, sets nb so that vrep equals out
 xbfp nb ibias vdd12 vdd12 sg13_lv_pmos w=14.6u l=1u ng=4 $ 18.25 uA fixed feed, 2 output units, the pairs only trim it
 xbnd nb nb vss vss sg13_lv_nmos w=5.84u l=1u ng=2 $ 2 output units, master of the down sinks, same 2.92u fingers because the current per micron changes with finger width
-xbpt bps ibias vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 $ 12.5 uA tail, low gm keeps the loop single-pole
-xbp1 bx vrep bps vdd12 sg13_lv_pmos w=10u l=0.5u ng=2 $ gm/ID 13.7 at tt and 11.3 at slow, see pmos table L=0.5, works with out up to about 0.6 V
-xbp2 nb out bps vdd12 sg13_lv_pmos w=10u l=0.5u ng=2
+xbpt bps ibias vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA tail, doubled for loop gain at 0.30 V at slow
+xbp1 bx vrep bps vdd12 sg13_lv_pmos w=20u l=0.5u ng=4 $ gm/ID 13.7 at tt and 11.3 at slow, see pmos table L=0.5, works with out up to about 0.6 V
+xbp2 nb out bps vdd12 sg13_lv_pmos w=20u l=0.5u ng=4
 xbxd bx bx vss vss sg13_lv_nmos w=2u l=1u ng=1
 xbxm nb bx vss vss sg13_lv_nmos w=2u l=1u ng=1
-xbnt bns ntail vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 12.5 uA tail
-xbn1 by vrep bns vss sg13_lv_nmos w=4u l=0.5u ng=1 $ gm/ID 14.9 at tt and 11.6 at slow, see nmos table L=0.5, works with out down to about 0.5 V
-xbn2 bz out bns vss sg13_lv_nmos w=4u l=0.5u ng=1
+xbnt bns ntail vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 25 uA tail
+xbn1 by vrep bns vss sg13_lv_nmos w=8u l=0.5u ng=2 $ gm/ID 14.9 at tt and 11.6 at slow, see nmos table L=0.5, works with out down to about 0.5 V
+xbn2 bz out bns vss sg13_lv_nmos w=8u l=0.5u ng=2
 xbyd by by vdd12 vdd12 sg13_lv_pmos w=5u l=1u ng=1
 xbym nb by vdd12 vdd12 sg13_lv_pmos w=5u l=1u ng=1
 xbzd bz bz vdd12 vdd12 sg13_lv_pmos w=5u l=1u ng=1
@@ -66,16 +67,16 @@ xbwd bw bw vss vss sg13_lv_nmos w=2u l=1u ng=1
 xbwm nb bw vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * dump buffer, holds dump at out
-xdpt dps ibias vdd12 vdd12 sg13_lv_pmos w=100u l=1u ng=20 $ 125 uA tail, gm sets 20 dB against the sources' output resistance on dump
-xdp1 dx out dps vdd12 sg13_lv_pmos w=50u l=0.5u ng=10 $ 62.5 uA, gm/ID 13.7 at tt and 11.3 at slow, see pmos table L=0.5
-xdp2 dump dump dps vdd12 sg13_lv_pmos w=50u l=0.5u ng=10
-xdxd dx dx vss vss sg13_lv_nmos w=20u l=1u ng=5
-xdxm dump dx vss vss sg13_lv_nmos w=20u l=1u ng=5
-xdnt dns ntail vss vss sg13_lv_nmos w=48u l=1u ng=12 $ 150 uA tail, the only working pair at 0.80 V at slow
-xdn1 dy out dns vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 75 uA, gm/ID 14.9 at tt and 11.6 at slow, see nmos table L=0.5
-xdn2 dump dump dns vss sg13_lv_nmos w=24u l=0.5u ng=6
-xdyd dy dy vdd12 vdd12 sg13_lv_pmos w=60u l=1u ng=12
-xdym dump dy vdd12 vdd12 sg13_lv_pmos w=60u l=1u ng=12
+xdpt dps ibias vdd12 vdd12 sg13_lv_pmos w=200u l=1u ng=40 $ 250 uA tail, gm sets 20 dB against the output resistance of 32 source units on dump
+xdp1 dx out dps vdd12 sg13_lv_pmos w=100u l=0.5u ng=20 $ 125 uA, gm/ID 13.7 at tt and 11.3 at slow, see pmos table L=0.5
+xdp2 dump dump dps vdd12 sg13_lv_pmos w=100u l=0.5u ng=20
+xdxd dx dx vss vss sg13_lv_nmos w=40u l=1u ng=10
+xdxm dump dx vss vss sg13_lv_nmos w=40u l=1u ng=10
+xdnt dns ntail vss vss sg13_lv_nmos w=96u l=1u ng=24 $ 300 uA tail, the only working pair at 0.80 V at slow
+xdn1 dy out dns vss sg13_lv_nmos w=48u l=0.5u ng=12 $ 150 uA, gm/ID 14.9 at tt and 11.6 at slow, see nmos table L=0.5
+xdn2 dump dump dns vss sg13_lv_nmos w=48u l=0.5u ng=12
+xdyd dy dy vdd12 vdd12 sg13_lv_pmos w=120u l=1u ng=24
+xdym dump dy vdd12 vdd12 sg13_lv_pmos w=120u l=1u ng=24
 xcdump dump vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, holds dump through short unequal pulses
 
 * hold inverter and bias stop
@@ -95,10 +96,10 @@ xh2n hp hn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xh2p hp hn vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
 * tap divider and transmission gate
-xhtop tap_s hp vdd12 vdd12 sg13_lv_pmos w=10u l=0.13u ng=1 $ divider off outside hold
-xrta tap_s tap vss rppd w=1u l=7.4u $ 2.0 kOhm with the switch
-xrtb tap vss vss rppd w=1u l=7.05u $ 1.9 kOhm, about 300 uA in the divider and 1.5 kOhm seen from out with the gate
-xhgn out hn tap vss sg13_lv_nmos w=8u l=0.13u ng=1
-xhgp out hp tap vdd12 sg13_lv_pmos w=8u l=0.13u ng=1
+xhtop tap_s hp vdd12 vdd12 sg13_lv_pmos w=20u l=0.13u ng=1 $ divider off outside hold
+xrta tap_s tap vss rppd w=2u l=7.4u $ 1.0 kOhm with the switch
+xrtb tap vss vss rppd w=2u l=7.05u $ 0.95 kOhm, about 600 uA in the divider and 0.72 kOhm seen from out with the gate, low enough to take the settling current of 32 units
+xhgn out hn tap vss sg13_lv_nmos w=16u l=0.13u ng=1
+xhgp out hp tap vdd12 sg13_lv_pmos w=16u l=0.13u ng=1
 
 .ends spremo_cp

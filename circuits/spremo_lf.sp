@@ -2,22 +2,28 @@
 
 .subckt spremo_lf in vctrl vss
 
-* zero resistor R1, 4.53 kOhm at typical
-xr1 in mid vss rppd w=2u l=34.6u $ 260 ohm/sq times 17.3 sq plus two 17.5 ohm heads, 3 MHz crossover in even mode at tt
+* zero resistor R1, 1.9 kOhm at typical
+xr1 in mid vss rppd w=2u l=14.3u $ 260 ohm/sq times 7.15 sq plus two 17.5 ohm heads, 3 MHz crossover at the odd lock point at tt
 
-* integrating capacitor C1, 82 pF at typical, four equal plates
-xc1a mid vss cap_cmim w=116.9u l=116.9u $ 20.5 pF each, R1 C1 is 7 over the crossover
-xc1b mid vss cap_cmim w=116.9u l=116.9u
-xc1c mid vss cap_cmim w=116.9u l=116.9u
-xc1d mid vss cap_cmim w=116.9u l=116.9u
+* integrating capacitor C1, 200 pF at typical, eight equal plates
+* C1 is sized against the whole shunt capacitance at the pump node, C2 plus the oscillator's 5.5 pF on
+* vctrl, because below the R3 pole both act as one capacitor. The plates take 0.133 mm2.
+xc1a mid vss cap_cmim w=129.1u l=129.1u $ 25 pF each
+xc1b mid vss cap_cmim w=129.1u l=129.1u
+xc1c mid vss cap_cmim w=129.1u l=129.1u
+xc1d mid vss cap_cmim w=129.1u l=129.1u
+xc1e mid vss cap_cmim w=129.1u l=129.1u
+xc1f mid vss cap_cmim w=129.1u l=129.1u
+xc1g mid vss cap_cmim w=129.1u l=129.1u
+xc1h mid vss cap_cmim w=129.1u l=129.1u
 
-* ripple capacitor C2, 1.64 pF at typical
-xc2 in vss cap_cmim w=33u l=33u $ C1/C2 = 50
+* ripple capacitor C2, 2.5 pF at typical
+xc2 in vss cap_cmim w=40.8u l=40.8u $ C1/C2 = 80, so C1 is 25 times the shunt capacitance with the oscillator load
 
-* third pole near 110 MHz
+* third pole near 280 MHz with the oscillator load
 * Nearly all of C3 is the oscillator's own decoupling and varactor load, 5.5 pF at 0.55 V and tt, so the
 * filter adds only a small plate and R3 must be placed again whenever that load changes.
-xr3 in vctrl vss rppd w=2u l=1.7u $ 250 ohm, kept small because the oscillator load on vctrl acts as part of C2 below the pole
+xr3 in vctrl vss rppd w=4u l=1.3u $ 100 ohm, kept small because the oscillator load on vctrl acts as part of C2 below the pole
 xc3 vctrl vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 
 .ends spremo_lf
