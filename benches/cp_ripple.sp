@@ -20,7 +20,7 @@ rfb fbs fb 200
 
 * PFD and pump, output held at the control voltage
 xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 0 en isnk_cp icp up upb dn dnb out spremo_cp
+xcp vdd12 0 en isnk_cp icp up upb dn dnb out 0 spremo_cp
 vout out 0 {vhold}
 
 * Start the detector idle, since its operating point can hold either output on.

@@ -23,7 +23,7 @@ rfb fbs fb 200
 
 * PFD, pump and filter
 xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 0 en isnk_cp icp up upb dn dnb cpout spremo_cp
+xcp vdd12 0 en isnk_cp icp up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
 * oscillator's varactor gates on vctrl, as the cmim plate of the measured capacitance at 1.5 fF/um2
