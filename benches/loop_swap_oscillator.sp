@@ -72,12 +72,7 @@ cw_ddn ddn 0 5f
 .tran {tstep} {tstop} {tsave}
 
 .control
-* The open-loop run keeps every node over its last few nanoseconds for the next run's initial conditions.
-if pre_run > 0.5
-  save all
-else
-  save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(ap) v(an) i(vdd12)
-end
+save v(ref) v(fb) v(vctrl) v(cpout) v(xlf.mid) v(ap) v(an) i(vdd12)
 run
 if pre_run > 0.5
   set filetype=ascii

@@ -1,5 +1,5 @@
 Spremo ten-cycle run
-* The whole PLL on transistors, started in lock from the settling run's control voltage.
+* The whole PLL on transistors, started at the oscillator's own lock voltage from an open-loop run.
 
 .include circuits/levels/vco.sp
 .include circuits/levels/pll.sp
@@ -44,12 +44,7 @@ ikick_b xpll.bn xpll.bp pulse(0 {kick*(2*mode_even-1)} 10p 10p 10p 30p)
 .tran {tstep} {tstop} {tsave}
 
 .control
-* The open-loop run keeps every node over its last few nanoseconds for the next run's initial conditions.
-if pre_run > 0.5
-  save all
-else
-  save v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.cpout) v(xpll.xlf.mid) v(xpll.ap) v(xpll.an) i(vdd12)
-end
+save v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.cpout) v(xpll.xlf.mid) v(xpll.ap) v(xpll.an) i(vdd12)
 run
 if pre_run > 0.5
   set filetype=ascii

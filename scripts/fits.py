@@ -16,6 +16,9 @@ from scripts.spice import SimulationFailed, figure  # noqa: E402
 REFERENCE_HZ = loopmodel.REFERENCE_HZ
 CONTROL_WINDOW = (0.30, 0.80)
 
+# The block benches that the fits read, longest first so that the worker pool ends them together.
+FIT_BENCHES = ("vco_tune", "cp", "pfd", "div_chain", "vco_cin", "lf_ac")
+
 
 @dataclass(frozen=True)
 class Mode:

@@ -1,6 +1,7 @@
 """Spremo lock runs"""
 
 import sys
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -12,16 +13,17 @@ if str(ROOT) not in sys.path:
 
 from model import loop as loopmodel  # noqa: E402
 from scripts import measure  # noqa: E402
-from scripts.fits import MODES, REFERENCE_HZ, fit_figures, fit_modes, lock_voltage  # noqa: E402
-from scripts.spice import (SimulationFailed, bench_text, block_figures, build_tables,  # noqa: E402
-                           characterise_blocks, print_figures, run_deck, run_parallel)
+from scripts.fits import FIT_BENCHES, MODES, REFERENCE_HZ, fit_figures, fit_modes, lock_voltage  # noqa: E402
+from scripts.spice import (SimulationFailed, bench_text, block_figures, characterise_blocks,  # noqa: E402
+                           print_figures, run_deck, run_parallel, say)
 
 STEP_S = 200e-12
-OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3)
+OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3, -1e-3, 1.5e-3, -1.5e-3)
 REFERENCE_EDGE_S = 20e-12
 STEPS_PER_CYCLE = 50
 
-# The settling run needs the loop's overshoot to have died out before its last 20 cycles.
+# Keep the settling run at 0.5 us, because the filter zero (R1 C1, about 0.38 us) leaves a slow tail. At typical
+# the last 20 cycles of a 0.4 us run still reached 25.0 ps (odd) and 20.3 ps (even).
 SETTLE_S = 0.5e-6
 SETTLED_CYCLES = 20
 
@@ -49,8 +51,8 @@ def oscillator_settings(fitted, tuning=None):
             "leak": fitted.loop.leak, "cin": fitted.cin, "div_delay": fitted.delay}
 
 
-def time_step(mode):
-    return 1 / (STEPS_PER_CYCLE * mode.ratio * REFERENCE_HZ)
+def time_step(mode, steps=STEPS_PER_CYCLE):
+    return 1 / (steps * mode.ratio * REFERENCE_HZ)
 
 
 def nudges_of(voltage):
@@ -59,13 +61,13 @@ def nudges_of(voltage):
 
 # Settling run
 
-def settling_run(setting, mode, fitted):
+def settling_run(setting, mode, fitted, steps=STEPS_PER_CYCLE, length=SETTLE_S):
     """Behavioural oscillator and dividers around the transistor loop, stepped by 200 ps."""
     loop = fitted.loop
     deck = bench_text("loop_settle")
     v_start = float(loop.lock_voltage())
     period = 1 / REFERENCE_HZ
-    params = settings_of(mode) | oscillator_settings(fitted) | {"v_start": v_start, "tstep": time_step(mode)}
+    params = settings_of(mode) | oscillator_settings(fitted) | {"v_start": v_start, "tstep": time_step(mode, steps)}
 
     # Find the first feedback edge and the oscillator's simulated frequency with the pump off and no reference.
     pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period, "record_oscillator": 1}
@@ -83,7 +85,7 @@ def settling_run(setting, mode, fitted):
     # The scaled oscillator reaches each count sooner by the scale, so the edge is moved to match.
     first_ref = (fb_edges[0] - fitted.delay) / scale + fitted.delay - STEP_S
     run = params | oscillator_settings(fitted, loop.tuning.scaled(scale)) | {
-        "ref_delay": first_ref - REFERENCE_EDGE_S, "tstop": SETTLE_S, "record_oscillator": 0}
+        "ref_delay": first_ref - REFERENCE_EDGE_S, "tstop": length, "record_oscillator": 0}
     _, folder = run_deck(setting, f"settle_{mode.name}", deck, run, nudges=nudges_of(v_start))
     return settle_figures(setting, loop, folder / "settle.dat", first_ref) | {"oscillator_scale": scale}, folder
 
@@ -118,8 +120,6 @@ class Settled:
     tuning: loopmodel.Tuning
     lock: float
     offset: float
-    first_offset: float
-    initial: dict
     shifts: dict
     first_fb: float
 
@@ -135,25 +135,6 @@ def record_edges(data, nodes, cycles):
     return edges[-cycles - 1:]
 
 
-def charged_start(data, prefix, edges):
-    """Initial conditions that leave every node of the oscillator at its start value once it oscillates.
-
-    A node behind a large bias resistor keeps its charge while the swing builds up, so its average moves
-    by some amount and then takes the resistor's time constant to come back. Starting each node that much
-    on the other side of its operating point cancels the move.
-    """
-    t = data["time"]
-    initial = {}
-    for name, values in data.items():
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else ""
-        if node.startswith(prefix) and "#" not in node:
-            average = measure.cycle_mean(t, values, edges, edges[-1], len(edges) - 1)
-            initial[node] = 2 * values[0] - average
-    if not initial:
-        raise SimulationFailed(f"open-loop run saved no node under {prefix}")
-    return initial
-
-
 def open_loop_state(path, mode, fitted, nodes):
     """Offset from the tuning fit and own lock voltage over the end of an open-loop run."""
     data = measure.read_raw(path)
@@ -164,8 +145,8 @@ def open_loop_state(path, mode, fitted, nodes):
     fb_edges = measure.crossings(data["time"], data[nodes["fb"]], 0.5, "rise")
     if len(fb_edges) == 0:
         raise SimulationFailed("open-loop run gave no feedback edge")
-    return data, Settled(tuning=tuning, lock=lock_voltage(tuning, mode), offset=offset, first_offset=offset,
-                         initial={}, shifts={}, first_fb=float(fb_edges[0]))
+    return data, Settled(tuning=tuning, lock=lock_voltage(tuning, mode), offset=offset, shifts={},
+                         first_fb=float(fb_edges[0]))
 
 
 def filter_shifts(data, nodes, v_start, lf):
@@ -184,37 +165,19 @@ def filter_shifts(data, nodes, v_start, lf):
     return {"shift_ctrl": charge / lf.c3, "shift_in": 0.0, "shift_c1": 0.0}
 
 
-def with_initial_conditions(deck, initial):
-    """The deck with .ic lines for the given nodes ahead of its .end."""
-    if not initial:
-        return deck
-    lines = deck.splitlines()
-    end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), len(lines))
-    lines[end:end] = [f".ic v({node})={value:.6g}" for node, value in sorted(initial.items())]
-    return "\n".join(lines) + "\n"
+def open_loop_run(setting, mode, fitted, bench, name, params, nodes):
+    """The oscillator's own lock voltage, its first feedback edge and the filter's start offsets.
 
-
-def open_loop_run(setting, mode, fitted, bench, name, params, nodes, prefix):
-    """The oscillator's own lock voltage and settled start, from open-loop runs with the pump off.
-
-    The first run, at the fitted lock voltage, records the operating point and the node averages once the
-    swing has built up. For a transistor oscillator a second run, at the lock voltage that the first one
-    gives, starts from the charged start and gives the frequency offset and the first feedback edge.
+    One open-loop run with the pump off starts from the operating point at the fitted lock voltage. The
+    oscillator's bias nodes sit behind filters whose operating point is already their settled value, so
+    the run's last cycles give the frequency that the loop will see.
     """
     v_start = float(fitted.loop.lock_voltage())
-    deck = bench_text(bench)
     pre = params | {"cp_on": 0, "ref_delay": 1.0, "tstop": PRE_RUN_S, "tsave": 0, "pre_run": 1}
-    _, folder = run_deck(setting, f"{name}_open", deck, pre | {"v_start": v_start}, nudges=nudges_of(v_start))
+    _, folder = run_deck(setting, f"{name}_open", bench_text(bench), pre | {"v_start": v_start},
+                         nudges=nudges_of(v_start))
     data, settled = open_loop_state(folder / "open.raw", mode, fitted, nodes)
-    shifts = filter_shifts(data, nodes, v_start, fitted.loop.filter)
-    if not prefix:
-        return replace(settled, shifts=shifts)
-
-    initial = charged_start(data, prefix, record_edges(data, nodes, PRE_RECORD_CYCLES))
-    _, folder = run_deck(setting, f"{name}_settled", with_initial_conditions(deck, initial),
-                         pre | shifts | {"v_start": settled.lock}, nudges=nudges_of(settled.lock))
-    _, charged = open_loop_state(folder / "open.raw", mode, fitted, nodes)
-    return replace(charged, first_offset=settled.offset, initial=initial, shifts=shifts)
+    return replace(settled, shifts=filter_shifts(data, nodes, v_start, fitted.loop.filter))
 
 
 # Ten-cycle runs
@@ -232,7 +195,7 @@ def ten_cycle_step(model, v_lock):
 def stepped_run(setting, mode, fitted, bench, name, params, nodes, settled):
     """Ten reference cycles of a transistor loop, started at its own lock voltage with a phase step."""
     period = 1 / REFERENCE_HZ
-    deck = with_initial_conditions(bench_text(bench), settled.initial)
+    deck = bench_text(bench)
     model = replace(fitted.loop, tuning=settled.tuning)
     step = ten_cycle_step(model, settled.lock)
     params = params | settled.shifts | {"v_start": settled.lock, "tstep": time_step(mode), "tsave": 0, "pre_run": 0}
@@ -246,8 +209,8 @@ def stepped_run(setting, mode, fitted, bench, name, params, nodes, settled):
     _, folder = run_deck(setting, name, deck, run, nudges=nudges_of(settled.lock))
     figures = ten_cycle_figures(setting, mode, model, folder / "run.dat", first_ref, nodes)
     return figures | {"own_lock_v": settled.lock, "tuning_offset_mhz": 1e-6 * settled.offset,
-                      "uncharged_offset_mhz": 1e-6 * settled.first_offset,
-                      "start_shift_mv": 1e3 * settled.shifts["shift_ctrl"]}, folder
+                      "start_shift_mv": 1e3 * settled.shifts["shift_ctrl"],
+                      "start_vctrl_offset_mv": 1e3 * (figures["start_vctrl_v"] - settled.lock)}, folder
 
 
 def ten_cycle_figures(setting, mode, model, path, first_ref, nodes):
@@ -284,6 +247,9 @@ def ten_cycle_figures(setting, mode, model, path, first_ref, nodes):
     trajectory = loopmodel.simulate(model, [start.v_c1, start.v_in, start.v_ctrl], start.error, TEN_CYCLES)
     measured_errors = fb_edges[:TEN_CYCLES] - ref_edges[:TEN_CYCLES]
     phase_difference = np.max(np.abs(measured_errors - trajectory.errors[:TEN_CYCLES]))
+    np.savetxt(path.parent / "comparison.csv",
+               np.column_stack([np.arange(TEN_CYCLES), 1e12 * measured_errors, 1e12 * trajectory.errors[:TEN_CYCLES]]),
+               delimiter=",", header="cycle,measured_ps,model_ps", comments="", fmt=["%d", "%.4f", "%.4f"])
     measured = mean("vctrl", end_time) - start.v_ctrl
     predicted = trajectory.final.z[2] - start.v_ctrl
     power = measure.supply_power(t, data["i(vdd12)"], setting.vdd, ref_edges[0], ref_edges[0] + TEN_CYCLES * period)
@@ -297,6 +263,8 @@ def ten_cycle_figures(setting, mode, model, path, first_ref, nodes):
         "tencycle_step_ps": 1e12 * start.error,
         "tencycle_model_difference_ps": 1e12 * phase_difference,
         "power_mw": 1e3 * power,
+        "start_vctrl_v": start.v_ctrl,
+        "start_filter_spread_mv": 1e3 * (start.v_ctrl - start.v_c1),
     }
 
 
@@ -308,34 +276,36 @@ def ten_cycle_run(setting, mode, fitted):
     """The whole PLL on transistors for ten reference cycles, started at its own lock voltage."""
     name = f"tencycle_{mode.name}"
     params = settings_of(mode, fitted.code)
-    settled = open_loop_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES, "xpll.xvco.")
+    settled = open_loop_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES)
     return stepped_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES, settled)
 
 
 # Swap runs
 
 SWAPS = {
-    "loop_swap_dividers": ({"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
-                            "oscp": "v(oscp)", "oscn": "v(oscn)"}, None),
-    "loop_swap_oscillator": ({"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
-                              "oscp": "v(ap)", "oscn": "v(an)"}, "xvco."),
+    "loop_swap_dividers": {"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
+                           "oscp": "v(oscp)", "oscn": "v(oscn)"},
+    "loop_swap_oscillator": {"fb": "v(fb)", "vctrl": "v(vctrl)", "cpout": "v(cpout)", "mid": "v(xlf.mid)",
+                             "oscp": "v(ap)", "oscn": "v(an)"},
 }
 
 
 def swap_run(setting, mode, fitted, bench):
     """Ten cycles with one behavioural block swapped for its transistors, started at its own lock voltage."""
-    nodes, prefix = SWAPS[bench]
+    nodes = SWAPS[bench]
     name = f"{bench[5:]}_{mode.name}"
     params = settings_of(mode, fitted.code) | oscillator_settings(fitted)
-    settled = open_loop_run(setting, mode, fitted, bench, name, params, nodes, prefix)
+    settled = open_loop_run(setting, mode, fitted, bench, name, params, nodes)
     return stepped_run(setting, mode, fitted, bench, name, params, nodes, settled)
 
 
 # Benches
 
 def loop_bench(setting):
-    build_tables(setting)
-    blocks = characterise_blocks(setting)
+    start = time.monotonic()
+
+    # Run only the block benches that the fits read, since the model bench runs every block bench itself.
+    blocks = characterise_blocks(setting, FIT_BENCHES)
     print_figures(block_figures(blocks))
 
     # fit the loop of each mode
@@ -343,18 +313,19 @@ def loop_bench(setting):
     for mode in MODES:
         print_figures(fit_figures(fitted[mode.name]), f"{mode.name}_")
 
-    # settling and ten-cycle runs of both modes side by side
-    jobs = [(("settle", mode.name), settling_run, (setting, mode, fitted[mode.name])) for mode in MODES]
-    jobs += [(("tencycle", mode.name), ten_cycle_run, (setting, mode, fitted[mode.name])) for mode in MODES]
+    # Start the longer ten-cycle runs first so that the pool ends with the shorter settling runs.
+    jobs = [(("tencycle", mode.name), ten_cycle_run, (setting, mode, fitted[mode.name])) for mode in MODES]
+    jobs += [(("settle", mode.name), settling_run, (setting, mode, fitted[mode.name])) for mode in MODES]
     results = run_parallel(jobs)
     for mode in MODES:
         print_figures(results[("settle", mode.name)][0], f"{mode.name}_")
         print_figures(results[("tencycle", mode.name)][0], f"{mode.name}_")
+    say(f"loop bench finished at {setting.corner} in {time.monotonic() - start:.0f} s")
 
 
 def swap_bench(setting):
     """The loop with the transistor dividers and then the transistor oscillator swapped in, one at a time."""
-    fitted = fit_modes(characterise_blocks(setting))
+    fitted = fit_modes(characterise_blocks(setting, FIT_BENCHES))
     jobs = [((bench, mode.name), swap_run, (setting, mode, fitted[mode.name], bench)) for bench in SWAPS for mode in MODES]
     results = run_parallel(jobs)
     for bench in SWAPS:

@@ -4,7 +4,6 @@ import concurrent.futures
 import os
 import re
 import subprocess
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -193,16 +192,3 @@ def block_figures(blocks):
             merged[name if name.startswith(f"{bench}_") else f"{bench}_{name}"] = value
     return merged
 
-
-def build_tables(setting):
-    """Build the gm/ID and delay tables of this corner from the same models."""
-    folder = setting.folder / "tables"
-    say(f"gm/ID tables started at {setting.corner}")
-    start = time.monotonic()
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "gmid.py"), "--header", str(setting.header),
-                           "--corner", setting.corner, "--out", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True)
-    (setting.folder / "tables.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationFailed(f"gm/ID tables at {setting.corner}: exit status {done.returncode}")
-    say(f"gm/ID tables finished at {setting.corner} in {time.monotonic() - start:.0f} s")

@@ -339,6 +339,8 @@ def test_ten_cycle_figures_known_answer(tmp_path, mode, vdd, supply_ma, step, le
     assert printed["correction_ratio"] == pytest.approx(correction / predicted, abs=1e-3)
     assert printed["correction_sign"] == 1
     assert printed["power_mw"] == pytest.approx(vdd * supply_ma, abs=1e-6)
+    assert printed["start_vctrl_v"] == pytest.approx(START[2], abs=1e-9)
+    assert printed["start_filter_spread_mv"] == pytest.approx(1e3 * (START[2] - START[0]), abs=1e-6)
 
 
 def test_ten_cycle_figures_wrong_way_correction(tmp_path):
@@ -374,31 +376,9 @@ def test_ten_cycle_step_reaches_the_least_correction(icp):
         assert loopmodel.ten_cycle_correction(loop, loopmodel.Start(0.55, 0.55, 0.55, value)) < lockruns.LEAST_CORRECTION_V
 
 
-def test_charged_start_mirrors_the_average_about_the_start():
-    t = np.linspace(0, 10e-9, 20001)
-    frequency = 5.76e9
-    swing = np.sin(2 * np.pi * frequency * t)
-    data = {"time": t, "v(xpll.ap)": 0.3 * swing, "v(xpll.an)": -0.3 * swing, "v(xpll.vctrl)": np.full_like(t, 0.55),
-            "v(xpll.xvco.bias)": 0.75 + 0.02 * (t > 2e-9) + 0.05 * swing,
-            "v(xpll.xvco.m1#body)": np.full_like(t, 0.3), "v(xpll.xlf.mid)": np.full_like(t, 0.5)}
-    edges = lockruns.record_edges(data, lockruns.TOP_NODES, 12)
-    assert len(edges) == 13
-    initial = lockruns.charged_start(data, "xpll.xvco.", edges)
-    assert initial == {"xpll.xvco.bias": pytest.approx(0.73, abs=1e-4)}
-    with pytest.raises(spice.SimulationFailed):
-        lockruns.charged_start(data, "xpll.xnone.", edges)
-
-
 def test_ten_cycle_step_fails_on_a_weak_loop():
     with pytest.raises(spice.SimulationFailed):
         lockruns.ten_cycle_step(odd_loop(icp_up=1e-6, icp_down=1e-6), 0.55)
-
-
-def test_initial_conditions_go_before_end():
-    deck = "title\nr1 a 0 1k\n.end\n"
-    assert lockruns.with_initial_conditions(deck, {"x.b": 0.25, "x.a": 0.5}).splitlines() == [
-        "title", "r1 a 0 1k", ".ic v(x.a)=0.5", ".ic v(x.b)=0.25", ".end"]
-    assert lockruns.with_initial_conditions(deck, {}) == deck
 
 
 def test_filter_shift_takes_back_the_charge_at_the_end_of_the_record():

@@ -1,5 +1,7 @@
 """Waveform measurement tests"""
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +21,18 @@ def write(path, text):
     return path
 
 
+def generated(tmp_path, deck, output):
+    """Run a generator deck of tests/cases with ngspice in tmp_path and return the file it writes."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the waveform reader cannot be tested on its own output")
+    shutil.copy(CASES / deck, tmp_path / deck)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    path = tmp_path / output
+    assert path.is_file(), f"{deck} wrote no {output}"
+    return path
+
+
 def trapezoid_clock(t, period, delay, edge, high):
     """Clock rising at delay + k period with linear edges, 50% duty."""
     phase = np.mod(t - delay + edge / 2, period)
@@ -29,8 +43,8 @@ def trapezoid_clock(t, period, delay, edge, high):
 
 # wrdata files
 
-def test_read_wrdata_from_ngspice():
-    vectors = measure.read_wrdata(CASES / "wrdata_rc.txt", names=("v(in)", "v(out)"))
+def test_read_wrdata_from_ngspice(tmp_path):
+    vectors = measure.read_wrdata(generated(tmp_path, "wrdata_rc.sp", "wrdata_rc.txt"), names=("v(in)", "v(out)"))
     assert list(vectors) == ["time", "v(in)", "v(out)"]
     rise = measure.crossings(vectors["time"], vectors["v(in)"], 0.5, "rise")
     fall = measure.crossings(vectors["time"], vectors["v(in)"], 0.5, "fall")
@@ -257,8 +271,8 @@ Values:
 """
 
 
-def test_read_raw_from_ngspice():
-    vectors = measure.read_raw(CASES / "raw_rc.raw")
+def test_read_raw_from_ngspice(tmp_path):
+    vectors = measure.read_raw(generated(tmp_path, "raw_rc.sp", "raw_rc.raw"))
     assert list(vectors) == ["time", "v(in)", "v(out)", "i(vin)", "v(xrc.mid)"]
     rise = measure.crossings(vectors["time"], vectors["v(in)"], 0.5, "rise")
     assert rise == pytest.approx([0.125e-9], abs=1e-15)

@@ -16,8 +16,8 @@ xlf cpout vctrl vss spremo_lf
 xvco vdd10 vss vco_en isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 
 * prescaler on tank A and its dummy on tank B
-xdiv1 vdd10 vss isrc_div1 ap an d1p d1n spremo_cml_div2
-xdivd vdd10 vss isrc_divd bp bn ddp ddn spremo_cml_div2
+xdiv1 vdd10 vss isrc_div1 ap an d1p d1n spremo_cml_div2 first=1
+xdivd vdd10 vss isrc_divd bp bn ddp ddn spremo_cml_div2 first=1
 xdiv2 vdd10 vss isrc_div2 d1p d1n d2p d2n spremo_cml_div2
 
 * feedback and output clocks

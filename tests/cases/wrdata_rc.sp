@@ -7,6 +7,6 @@ c1 out 0 100f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata rc.txt v(in) v(out)
+wrdata wrdata_rc.txt v(in) v(out)
 .endc
 .end

@@ -1,7 +1,8 @@
 # Test cases
 
-`wrdata_rc.txt` is generated: ngspice writes it from `wrdata_rc.sp` (run `ngspice -b wrdata_rc.sp` in this
-folder). The waveform reader's tests read it as a real wrdata file.
+The waveform readers are tested on files that ngspice writes at test time. Each test copies its generator deck
+(`wrdata_rc.sp` for the wrdata reader, `raw_rc.sp` for the ASCII raw reader, hierarchical node names included)
+into a temporary folder and runs `ngspice -b` there. No waveform file is kept in this folder, and the tests fail
+when ngspice is missing.
 
-`raw_rc.raw` is generated the same way from `raw_rc.sp` (run `ngspice -b raw_rc.sp` in this folder). The
-ASCII raw reader's tests read it, hierarchical node names included.
+The `tuning_*.csv` files are the oscillator's tuning tables, written by `scripts/tuning_table.py` and read by the logic tests.
