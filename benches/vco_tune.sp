@@ -3,6 +3,10 @@ Oscillator tuning over mode, bank code and control voltage
 
 .param mode=0 code=3 vtune=0.55 kick=1m
 
+* Sweep every code with vco_scope=1, or only the target code's window with vco_scope=0
+.param vco_scope=1
+.csparam scope={vco_scope}
+
 * Supplies, bias and controls
 vsupply vdd10 0 1.0
 ven en 0 {vdd}
@@ -123,6 +127,11 @@ foreach mode 0 1
         if c = 7
           set vlist = ( 030 055 080 )
         end
+      end
+    end
+    if scope = 0
+      if c <> best
+        set vlist = ( )
       end
     end
     let count = 0
@@ -366,11 +375,13 @@ foreach mode 0 1
     end
 
     * Check that code 0 reaches the highest frequency
-    if c = 0
-      let ftop = fedge
-    else
-      if fedge > ftop
-        echo "error: code $code runs above code 0 at vctrl 0.80 V"
+    if scope = 1
+      if c = 0
+        let ftop = fedge
+      else
+        if fedge > ftop
+          echo "error: code $code runs above code 0 at vctrl 0.80 V"
+        end
       end
     end
   end

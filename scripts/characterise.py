@@ -60,13 +60,16 @@ def main():
     try:
         block = os.environ.get(BLOCK_VARIABLE)
         if block:
-            single_block(setting, block)
+            failures = single_block(setting, block)
         else:
-            bench_function(arguments.bench)(setting)
+            failures = bench_function(arguments.bench)(setting)
     except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+        failures = [str(failure)]
+
+    # A bench returns the reasons for any figure it could not make.
+    for failure in failures or ():
         print(f"characterise: simulation failed: {failure}", file=sys.stderr, flush=True)
-        return 1
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

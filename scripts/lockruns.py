@@ -13,7 +13,8 @@ if str(ROOT) not in sys.path:
 
 from model import loop as loopmodel  # noqa: E402
 from scripts import measure  # noqa: E402
-from scripts.fits import FIT_BENCHES, MODES, REFERENCE_HZ, fit_figures, fit_modes, lock_voltage  # noqa: E402
+from scripts.fits import (FIT_BENCHES, FIT_OVERRIDES, MODES, REFERENCE_HZ, fit_figures, fit_modes,  # noqa: E402
+                          lock_voltage)
 from scripts.spice import (SimulationFailed, bench_text, block_figures, characterise_blocks,  # noqa: E402
                            print_figures, run_deck, run_parallel, say)
 
@@ -24,7 +25,7 @@ STEPS_PER_CYCLE = 50
 
 # Keep the settling run at 0.5 us, because the filter zero (R1 C1, about 0.38 us) leaves a slow tail. At typical
 # the last 20 cycles of a 0.4 us run still reached 25.0 ps (odd) and 20.3 ps (even).
-SETTLE_S = 0.5e-6
+SETTLE_S = 0.6e-6
 SETTLED_CYCLES = 20
 
 # Ten-cycle and swap runs
@@ -305,7 +306,7 @@ def loop_bench(setting):
     start = time.monotonic()
 
     # Run only the block benches that the fits read, since the model bench runs every block bench itself.
-    blocks = characterise_blocks(setting, FIT_BENCHES)
+    blocks = characterise_blocks(setting, FIT_BENCHES, FIT_OVERRIDES)
     print_figures(block_figures(blocks))
 
     # fit the loop of each mode
@@ -325,7 +326,7 @@ def loop_bench(setting):
 
 def swap_bench(setting):
     """The loop with the transistor dividers and then the transistor oscillator swapped in, one at a time."""
-    fitted = fit_modes(characterise_blocks(setting, FIT_BENCHES))
+    fitted = fit_modes(characterise_blocks(setting, FIT_BENCHES, FIT_OVERRIDES))
     jobs = [((bench, mode.name), swap_run, (setting, mode, fitted[mode.name], bench)) for bench in SWAPS for mode in MODES]
     results = run_parallel(jobs)
     for bench in SWAPS:

@@ -171,16 +171,20 @@ BLOCK_BENCHES = {
 }
 
 
-def run_block(setting, name):
+def run_block(setting, name, overrides=None):
     if name not in BLOCK_BENCHES:
         raise SimulationFailed(f"no block bench {name}: choose from {', '.join(BLOCK_BENCHES)}")
-    figures, _ = run_deck(setting, name, bench_text(name), may_fail=BLOCK_BENCHES[name])
+    figures, _ = run_deck(setting, name, bench_text(name), overrides, may_fail=BLOCK_BENCHES[name])
     return figures
 
 
-def characterise_blocks(setting, names=None):
-    """Run the block benches once at this corner and return the figures of each."""
-    jobs = [(name, run_block, (setting, name)) for name in (names or BLOCK_BENCHES)]
+def characterise_blocks(setting, names=None, overrides=None):
+    """Run the block benches once at this corner and return the figures of each.
+
+    overrides maps a bench's name to the parameters it runs with, such as a narrower sweep.
+    """
+    overrides = overrides or {}
+    jobs = [(name, run_block, (setting, name, overrides.get(name))) for name in (names or BLOCK_BENCHES)]
     return run_parallel(jobs)
 
 
