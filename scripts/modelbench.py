@@ -11,8 +11,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from scripts.fits import fit_modes  # noqa: E402
-from scripts.spice import Setting, SimulationFailed, characterise_blocks  # noqa: E402
-from scripts.supply_runs import supply_figures  # noqa: E402
+from scripts.spice import BLOCK_BENCHES, Setting, SimulationFailed, run_block, run_parallel  # noqa: E402
+from scripts.supply_runs import INDEPENDENT_DECKS, independent_jobs, spur_run, supply_figures  # noqa: E402
 
 try:
     from scripts.noise_runs import noise_figures  # noqa: E402
@@ -29,23 +29,44 @@ def say(text):
     print(f"modelbench: {text}", flush=True)
 
 
+def guarded_noise(setting, blocks, fitted):
+    """The noise figures, or the reason they could not be made."""
+    try:
+        return noise_figures(setting, blocks, fitted), None
+    except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+        return None, f"noise: {failure}"
+
+
 def model_bench(setting):
     """Print every model figure at this corner and return the reasons for any that could not be made."""
-    say(f"block benches started at {setting.corner}")
-    blocks = characterise_blocks(setting)
+    # Run the block benches and the decks that need no fit in one pool.
+    say(f"block benches and supply decks started at {setting.corner}")
+    jobs = [(name, run_block, (setting, name)) for name in BLOCK_BENCHES] + independent_jobs(setting)
+    results = run_parallel(jobs)
+    blocks = {name: results[name] for name in BLOCK_BENCHES}
+    runs = {name: results[name] for name in INDEPENDENT_DECKS}
     fitted = fit_modes(blocks)
 
+    # Run the spur deck and the noise decks, which need the fitted lock voltages, side by side.
+    say(f"spur and noise decks started at {setting.corner}")
+    if noise_figures is None:
+        late = run_parallel([("cp_spur", spur_run, (setting, fitted))])
+        noise = None, f"the noise runs cannot be imported ({NOISE_MISSING})"
+    else:
+        late = run_parallel([("cp_spur", spur_run, (setting, fitted)),
+                             ("noise", guarded_noise, (setting, blocks, fitted))])
+        noise = late["noise"]
+    runs["cp_spur"] = late["cp_spur"]
+
     # supply, spur, margin, overlap and lock time
-    figures, failures = supply_figures(setting, blocks, fitted)
+    figures, failures = supply_figures(setting, blocks, fitted, runs)
 
     # noise and figure of merit
-    if noise_figures is None:
-        failures.append(f"the noise runs cannot be imported ({NOISE_MISSING})")
+    noise_printed, noise_failure = noise
+    if noise_failure:
+        failures.append(noise_failure)
     else:
-        try:
-            figures |= noise_figures(setting, blocks, fitted)
-        except (SimulationFailed, ValueError, KeyError, OSError) as failure:
-            failures.append(f"noise: {failure}")
+        figures |= noise_printed
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

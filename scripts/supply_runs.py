@@ -131,14 +131,25 @@ def guarded_deck(setting, name, deck, overrides=None):
         return None, f"{name}: {failure}"
 
 
-def extra_runs(setting, fitted):
-    """The start, spur, pump ripple and pushing decks, each run once at this corner."""
+# Decks that need nothing from the block benches, so they can share the block benches' pool.
+INDEPENDENT_DECKS = ("vco_push", "cp_ripple", "supply_start")
+
+
+def independent_jobs(setting):
+    """Jobs for the pushing, pump ripple and start decks, keyed by deck name."""
+    return [(name, guarded_deck, (setting, name, name)) for name in INDEPENDENT_DECKS]
+
+
+def spur_run(setting, fitted):
+    """The spur deck at each mode's lock voltage and oscillator load."""
     spur = {"vhold_odd": fitted["odd"].loop.lock_voltage(), "vhold_even": fitted["even"].loop.lock_voltage(),
             "cin_odd": fitted["odd"].cin, "cin_even": fitted["even"].cin}
-    jobs = [("vco_push", guarded_deck, (setting, "vco_push", "vco_push")),
-            ("cp_ripple", guarded_deck, (setting, "cp_ripple", "cp_ripple")),
-            ("cp_spur", guarded_deck, (setting, "cp_spur", "cp_spur", spur)),
-            ("supply_start", guarded_deck, (setting, "supply_start", "supply_start"))]
+    return guarded_deck(setting, "cp_spur", "cp_spur", spur)
+
+
+def extra_runs(setting, fitted):
+    """The start, spur, pump ripple and pushing decks, each run once at this corner."""
+    jobs = independent_jobs(setting) + [("cp_spur", spur_run, (setting, fitted))]
     return run_parallel(jobs)
 
 
@@ -152,16 +163,21 @@ def attempt(failures, name, function, *arguments):
         return {}
 
 
-def supply_figures(setting, blocks, fitted):
-    """Phase margin, overlap, spur, ripple and lock time at this corner, and the failures met on the way."""
+def supply_figures(setting, blocks, fitted, runs=None):
+    """Phase margin, overlap, spur, ripple and lock time at this corner, and the failures met on the way.
+
+    runs holds the results of the start, spur, pump ripple and pushing decks where they were run
+    already; they are run here otherwise.
+    """
     failures = []
     figures = attempt(failures, "overlap", overlap_figures, blocks)
     for mode in MODES:
         figures |= attempt(failures, f"{mode} phase margin", margin_figures, blocks, fitted[mode], mode)
 
     # start, spur, pump ripple and pushing decks
-    say(f"extra decks started at {setting.corner}")
-    runs = extra_runs(setting, fitted)
+    if runs is None:
+        say(f"extra decks started at {setting.corner}")
+        runs = extra_runs(setting, fitted)
     for name, (_, reason) in runs.items():
         if reason:
             failures.append(reason)

@@ -241,15 +241,32 @@ def test_model_bench_fails_on_any_missing_row(monkeypatch, capsys):
     print("checking that the model bench names every row it could not make")
     from scripts import modelbench
     made = {name: 1.0 for name in modelbench.ROWS if name != "odd_spur_dbc"}
-    monkeypatch.setattr(modelbench, "characterise_blocks", lambda setting: {})
+    pool = {name: {} for name in (*modelbench.BLOCK_BENCHES, *modelbench.INDEPENDENT_DECKS)}
+    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs: {key: pool.get(key) for key, _, _ in jobs}
+                        | {"noise": (made, None), "cp_spur": ({}, None)})
     monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
-    monkeypatch.setattr(modelbench, "supply_figures", lambda setting, blocks, fitted: ({}, ["cp_spur: no deck"]))
-    monkeypatch.setattr(modelbench, "noise_figures", lambda setting, blocks, fitted: made)
+    monkeypatch.setattr(modelbench, "supply_figures",
+                        lambda setting, blocks, fitted, runs: ({}, ["cp_spur: no deck"]))
     setting = SimpleNamespace(corner="tt")
     failures = modelbench.model_bench(setting)
     printed = capsys.readouterr().out
     assert "odd_jitter_ps = 1" in printed
     assert failures == ["cp_spur: no deck", "no odd_spur_dbc was made"]
 
-    monkeypatch.setattr(modelbench, "supply_figures", lambda setting, blocks, fitted: ({"odd_spur_dbc": -70.0}, []))
+    monkeypatch.setattr(modelbench, "supply_figures",
+                        lambda setting, blocks, fitted, runs: ({"odd_spur_dbc": -70.0}, []))
     assert modelbench.model_bench(setting) == []
+
+
+def test_model_bench_reports_a_failed_noise_run(monkeypatch, capsys):
+    print("checking that a failed noise run fails the model bench")
+    from scripts import modelbench
+    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs: {key: {} for key, _, _ in jobs}
+                        | {"noise": (None, "noise: no oscillation"), "cp_spur": ({}, None)})
+    monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
+    supplied = {name: 1.0 for name in modelbench.ROWS if "jitter_ps" not in name and "fom" not in name}
+    supplied |= {"odd_ripple_jitter_ps": 0.1, "even_ripple_jitter_ps": 0.1}
+    monkeypatch.setattr(modelbench, "supply_figures", lambda setting, blocks, fitted, runs: (supplied, []))
+    failures = modelbench.model_bench(SimpleNamespace(corner="tt"))
+    assert failures[0] == "noise: no oscillation"
+    assert "no odd_jitter_ps was made" in failures and "no even_fom_db was made" in failures
