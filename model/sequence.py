@@ -128,9 +128,12 @@ def lock_time(loop, frequencies, starts, cycles=1200):
     target = loop.n * loop.fref
     code = search(frequencies, loop.n)
 
-    # accept a different code only where the counts cannot tell the two apart
+    # Accept a code other than the nearest only where its count misses the target by at most one more,
+    # since each count is floored and can lose up to one.
     best = nearest_code(frequencies, target)
-    if abs(count(frequencies[code], loop.n) - count(frequencies[best], loop.n)) > 1:
+    miss = abs(count(frequencies[code], loop.n) - WINDOW_COUNT)
+    nearest_miss = abs(count(frequencies[best], loop.n) - WINDOW_COUNT)
+    if miss - nearest_miss > 1:
         raise ValueError(f"the search picks code {code} where code {best} is nearest")
 
     # move the tuning fit to the chosen code's frequency at the hold voltage

@@ -30,15 +30,19 @@ def say(text):
 
 
 def guarded_noise(setting, blocks, fitted):
-    """The noise figures, or the reason they could not be made."""
+    """The noise figures, or the reason the model could not make them from its simulations."""
     try:
         return noise_figures(setting, blocks, fitted), None
-    except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+    except ValueError as failure:
         return None, f"noise: {failure}"
 
 
 def model_bench(setting):
-    """Print every model figure at this corner and return the reasons for any that could not be made."""
+    """Print every model figure at this corner, and each row's figure that the model could not make.
+
+    A failed simulation raises. A row whose figure the model cannot make, such as a search that fails,
+    is named and left unprinted, so that the row itself fails and the others are still judged.
+    """
     # Run the block benches and the decks that need no fit in one pool.
     say(f"block benches and supply decks started at {setting.corner}")
     jobs = [(name, run_block, (setting, name)) for name in BLOCK_BENCHES] + independent_jobs(setting)
@@ -71,6 +75,8 @@ def model_bench(setting):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     failures += [f"no {name} was made" for name in ROWS if name not in figures]
+    for failure in failures:
+        say(f"unmade figure: {failure}")
     return failures
 
 
@@ -89,12 +95,11 @@ def main():
                       Path(arguments.dir).resolve(), float(arguments.vdd))
 
     try:
-        failures = model_bench(setting)
+        model_bench(setting)
     except (SimulationFailed, ValueError, KeyError, OSError) as failure:
-        failures = [str(failure)]
-    for failure in failures:
-        print(f"modelbench: failed: {failure}", file=sys.stderr, flush=True)
-    return 1 if failures else 0
+        print(f"modelbench: simulation failed: {failure}", file=sys.stderr, flush=True)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -154,10 +154,13 @@ def extra_runs(setting, fitted):
 
 
 def attempt(failures, name, function, *arguments):
-    """Run one figure group, recording its failure instead of stopping the others."""
+    """Run one figure group, recording a model failure instead of stopping the others.
+
+    A failed simulation or a figure that a bench did not print still stops the bench.
+    """
     try:
         return function(*arguments)
-    except (SimulationFailed, ValueError, KeyError, OSError) as failure:
+    except (ValueError, KeyError) as failure:
         failures.append(f"{name}: {failure}")
         say(f"{name} failed: {failure}")
         return {}
@@ -180,8 +183,7 @@ def supply_figures(setting, blocks, fitted, runs=None):
         runs = extra_runs(setting, fitted)
     for name, (_, reason) in runs.items():
         if reason:
-            failures.append(reason)
-            say(reason)
+            raise SimulationFailed(reason)
     start, spur, ripple, pushing = (runs[name][0] for name in ("supply_start", "cp_spur", "cp_ripple", "vco_push"))
     if start is not None:
         figures |= {name: value for name, value in start.items() if name.startswith("start_")}

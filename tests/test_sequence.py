@@ -126,3 +126,21 @@ def test_lock_time_fails_when_the_loop_does_not_settle():
 def test_lock_time_fails_on_a_late_start():
     with pytest.raises(ValueError):
         sequence.lock_time(odd_loop(), bank(3), (0.4e-6, 2.6e-6, 0.1e-6))
+
+
+def test_lock_time_accepts_a_code_within_one_count_of_the_nearest(monkeypatch):
+    print("checking the search's code against the nearest code, both ways round")
+    frequencies = bank(3, offset=0.0092)
+    misses = [abs(sequence.count(frequency, 24) - 240) for frequency in frequencies]
+    assert abs(misses[3] - misses[4]) <= 1
+    for picked in (3, 4):
+        monkeypatch.setattr(sequence, "search", lambda frequencies, ratio, picked=picked: picked)
+        total, code, _ = sequence.lock_time(odd_loop(), frequencies, STARTS)
+        assert code == picked
+
+
+def test_lock_time_rejects_a_code_that_misses_by_more(monkeypatch):
+    frequencies = bank(3, offset=0.004)
+    monkeypatch.setattr(sequence, "search", lambda frequencies, ratio: 4)
+    with pytest.raises(ValueError):
+        sequence.lock_time(odd_loop(), frequencies, STARTS)
