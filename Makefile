@@ -6,6 +6,7 @@ OSDI := build/osdi/spremo_vco_va.osdi
 CORNER ?= tt
 SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN := $(SIM_RUN)/tt
+MODEL_RUN := build/signoff/spremo.sim.model/spec/model/tt
 
 .PHONY: all build loop bench sim lock plots swaps test lint logic check signoff clean
 
@@ -37,13 +38,16 @@ sim: build
 	@test -n "$(BENCH)" || { echo "make sim needs BENCH=name, one of the benches in $(CONFIG)"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# typical-corner lock runs and their plots
+# typical-corner lock and model runs and their plots
 lock: build
 	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	$(MAKE) plots
 
+# tuning curves, lock transient and phase noise by source, from the last typical-corner runs
 plots:
-	$(PYTHON) scripts/plots.py $(LOCK_RUN) doc/plots
+	$(PYTHON) scripts/plots.py $(LOCK_RUN) $(MODEL_RUN) doc/plots
+	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN) --out doc/plots/phase_noise_tt.png
 
 # the loop with one behavioural block at a time swapped for transistors, on the models of the last lock run
 swaps: build

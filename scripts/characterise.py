@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from scripts.spice import (BLOCK_BENCHES, Setting, SimulationFailed, block_figures,  # noqa: E402
-                           characterise_blocks, print_figures, say)
+from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, block_figures,  # noqa: E402
+                           characterise_blocks, print_figures, say, setting_from)
 
 # Bench name to the module and function that run it at one corner. A function takes a Setting and
 # raises when a simulation fails; a list it returns names figures it could not make.
@@ -49,17 +49,9 @@ def bench_function(name):
 def main():
     parser = argparse.ArgumentParser(description="Spremo block characterisation and lock runs")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    add_corner_options(parser)
     arguments = parser.parse_args()
-    missing = [name for name in ("corner", "header", "netlist", "dir", "vdd") if getattr(arguments, name) is None]
-    if missing:
-        parser.error(f"no {', '.join(missing)}: run under signoff or give them as options")
-    setting = Setting(arguments.corner, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
-                      Path(arguments.dir).resolve(), float(arguments.vdd))
+    setting = setting_from(parser, arguments)
 
     try:
         block = os.environ.get(BLOCK_VARIABLE)

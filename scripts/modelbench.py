@@ -2,7 +2,6 @@
 """Spremo model bench"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from scripts.fits import fit_modes  # noqa: E402
-from scripts.spice import BLOCK_BENCHES, Setting, SimulationFailed, run_block, run_parallel  # noqa: E402
+from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, run_block,  # noqa: E402
+                           run_parallel, setting_from)
 from scripts.supply_runs import INDEPENDENT_DECKS, independent_jobs, spur_run, supply_figures  # noqa: E402
 
 try:
@@ -82,17 +82,9 @@ def model_bench(setting):
 
 def main():
     parser = argparse.ArgumentParser(description="Spremo model bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    add_corner_options(parser)
     arguments = parser.parse_args()
-    missing = [name for name in ("corner", "header", "netlist", "dir", "vdd") if getattr(arguments, name) is None]
-    if missing:
-        parser.error(f"no {', '.join(missing)}: run under signoff or give them as options")
-    setting = Setting(arguments.corner, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
-                      Path(arguments.dir).resolve(), float(arguments.vdd))
+    setting = setting_from(parser, arguments)
 
     try:
         model_bench(setting)

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
@@ -16,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 from model import noise  # noqa: E402
 from scripts import measure  # noqa: E402
 from scripts.fits import MODES, Fitted, loop_parameters  # noqa: E402
-from scripts.spice import (Setting, SimulationFailed, bench_text, characterise_blocks, figure,  # noqa: E402
-                           print_figures, run_deck, run_parallel)
+from scripts.spice import (SimulationFailed, add_corner_options, bench_text, characterise_blocks,  # noqa: E402
+                           figure, print_figures, run_deck, run_parallel, setting_from)
 
 REFERENCE_HZ = 240e6
 
@@ -279,18 +278,10 @@ def noise_figures(setting, blocks, fitted):
 
 def main():
     parser = argparse.ArgumentParser(description="Spremo phase-noise and jitter estimate")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    add_corner_options(parser)
     parser.add_argument("--blocks", help="block figures saved by an earlier run (JSON), to skip the block benches")
     arguments = parser.parse_args()
-    missing = [name for name in ("corner", "header", "netlist", "dir", "vdd") if getattr(arguments, name) is None]
-    if missing:
-        parser.error(f"no {', '.join(missing)}: run under signoff or give them as options")
-    setting = Setting(arguments.corner, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
-                      Path(arguments.dir).resolve(), float(arguments.vdd))
+    setting = setting_from(parser, arguments)
     setting.folder.mkdir(parents=True, exist_ok=True)
 
     try:

@@ -30,7 +30,7 @@ def figures_of(log):
 
 
 def tuning_plot(run, out):
-    """Frequency against vctrl at codes 0, 3 and 7 and over the window at the chosen code."""
+    """Frequency against vctrl at codes 0, 3 and 7 and over the window at the chosen code, from the model bench."""
     values = figures_of(run / "vco_tune" / "run.log")
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for axis, mode, target in zip(axes, ("odd", "even"), (5.76, 7.68)):
@@ -46,7 +46,7 @@ def tuning_plot(run, out):
         axis.set_xlabel("vctrl (V)")
         axis.set_ylabel("frequency (GHz)")
         axis.legend(fontsize=7)
-    figure.suptitle("Oscillator tuning, schematic, typical corner (scripts/plots.py from the loop bench)", fontsize=9)
+    figure.suptitle("Oscillator tuning, schematic, typical corner (scripts/plots.py from the model bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "tuning_tt.png")
     plt.close(figure)
@@ -75,14 +75,14 @@ def lock_plot(run, out):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUN_FOLDER OUT_FOLDER")
-    run, out = Path(sys.argv[1]), Path(sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py LOOP_RUN_FOLDER MODEL_RUN_FOLDER OUT_FOLDER")
+    loop_run, model_run, out = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
     out.mkdir(parents=True, exist_ok=True)
-    print(f"plots: tuning curves from {run}")
-    tuning_plot(run, out)
-    print(f"plots: lock transient from {run}")
-    lock_plot(run, out)
+    print(f"plots: tuning curves from {model_run}")
+    tuning_plot(model_run, out)
+    print(f"plots: lock transient from {loop_run}")
+    lock_plot(loop_run, out)
     print(f"plots: written to {out}")
 
 

@@ -146,6 +146,23 @@ def figure(figures, name):
     return value
 
 
+def add_corner_options(parser):
+    """Options for the corner's header, netlist, folder and supply, defaulting to signoff's variables."""
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+
+
+def setting_from(parser, arguments):
+    missing = [name for name in ("corner", "header", "netlist", "dir", "vdd") if getattr(arguments, name) is None]
+    if missing:
+        parser.error(f"no {', '.join(missing)}: run under signoff or give them as options")
+    return Setting(arguments.corner, Path(arguments.header).resolve(), Path(arguments.netlist).resolve(),
+                   Path(arguments.dir).resolve(), float(arguments.vdd))
+
+
 def print_figures(figures, prefix=""):
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.6g}", flush=True)
