@@ -5,8 +5,8 @@ CONFIG := signoff/spremo.toml
 OSDI := build/osdi/spremo_vco_va.osdi
 CORNER ?= tt
 SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
-LOCK_RUN := $(SIM_RUN)/tt
-MODEL_RUN := build/signoff/spremo.sim.model/spec/model/tt
+LOCK_RUN ?= $(SIM_RUN)/tt
+MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
 .PHONY: all build loop bench sim lock plots swaps test lint logic check signoff clean
 
@@ -45,6 +45,7 @@ lock: build
 	$(MAKE) plots
 
 # tuning curves, lock transient and phase noise by source, from the last typical-corner runs
+# After make signoff, point at its runs: LOCK_RUN=build/signoff/spremo/spec/loop/tt MODEL_RUN=build/signoff/spremo/spec/model/tt
 plots:
 	$(PYTHON) scripts/plots.py $(LOCK_RUN) $(MODEL_RUN) doc/plots
 	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN) --out doc/plots/phase_noise_tt.png
