@@ -15,8 +15,8 @@ from model import loop as loopmodel  # noqa: E402
 from scripts import measure  # noqa: E402
 from scripts.fits import (FIT_BENCHES, FIT_OVERRIDES, MODES, REFERENCE_HZ, fit_figures, fit_modes,  # noqa: E402
                           lock_voltage)
-from scripts.spice import (SimulationFailed, bench_text, block_figures, characterise_blocks,  # noqa: E402
-                           print_figures, run_deck, run_parallel, say)
+from scripts.spice import (WORKERS, SimulationFailed, bench_text, block_figures,  # noqa: E402
+                           characterise_blocks, print_figures, run_deck, run_parallel, say)
 
 STEP_S = 200e-12
 OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3, -1e-3, 1.5e-3, -1.5e-3)
@@ -314,10 +314,11 @@ def loop_bench(setting):
     for mode in MODES:
         print_figures(fit_figures(fitted[mode.name]), f"{mode.name}_")
 
-    # Start the longer ten-cycle runs first so that the pool ends with the shorter settling runs.
+    # Start all four lock runs at once, since the even-mode settling run is the longest and would
+    # otherwise wait for a worker.
     jobs = [(("tencycle", mode.name), ten_cycle_run, (setting, mode, fitted[mode.name])) for mode in MODES]
     jobs += [(("settle", mode.name), settling_run, (setting, mode, fitted[mode.name])) for mode in MODES]
-    results = run_parallel(jobs)
+    results = run_parallel(jobs, workers=max(WORKERS, len(jobs)))
     for mode in MODES:
         print_figures(results[("settle", mode.name)][0], f"{mode.name}_")
         print_figures(results[("tencycle", mode.name)][0], f"{mode.name}_")

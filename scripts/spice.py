@@ -126,10 +126,10 @@ def run_deck(setting, name, deck, overrides=None, nudges=(), may_fail=()):
     return figures, folder
 
 
-def run_parallel(jobs):
-    """Run (key, function, arguments) jobs on the worker pool and return their results by key."""
+def run_parallel(jobs, workers=WORKERS):
+    """Run (key, function, arguments) jobs on a pool of workers and return their results by key."""
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(function, *arguments): key for key, function, arguments in jobs}
         for future in concurrent.futures.as_completed(futures):
             results[futures[future]] = future.result()
