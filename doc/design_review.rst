@@ -2,18 +2,22 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone, by
-working concrete cases through it by hand and reporting each fault with its failing case. A second
-reading of the plan added the cases S1 to S5. The table keeps each finding, the fix that the plan or the
-design carries, and the test or run that covers it. Where a run at the typical corner bears on the first
-closed loop, its result is given with the run that made it. Every such figure comes from the schematic
-(transistors, no extraction).
+working concrete cases through it by hand and reporting each fault with its failing case (R1 to R11). A
+second reading of the plan added the cases S1 to S5, and a reading of the first closed loop's netlists,
+benches and waveforms added L1 to L10. The table keeps each finding, the fix that the plan or the design
+carries, and the test or run that covers it, with its result.
+
+Unless a row says otherwise, a result comes from the fresh-clone run of ``signoff run
+signoff/spremo.toml`` by ``.ci/run`` on 8 cores described in the README, on the schematic (transistors, no
+extraction). "Model" marks a figure of the phase-domain model fed by that run's block simulations. A
+"hand run" is a deck run alone at one corner with the same models and netlists.
 
 Findings
 --------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 26 30
+   :widths: 6 28 8 28 30
 
    * - ID
      - Failing case
@@ -26,138 +30,200 @@ Findings
      - serious
      - vdd10 is 1.00 V ±2% and must regulate at 1.12 V in with 1.02 V out and 22 mA at slow, from a wide
        weak-inversion pass device.
-     - LDO transient bench with 20 mV at 1 MHz on the supply (``benches/ldo.sp``). At 22 mA the ripple on vdd10 is 0.27 mV at typical, 0.16 mV at slow and 0.37 mV at fast, and 0.27 mV at slow with vref 2% high, against 0.4 mV (schematic, bench loop of ``signoff run signoff/spremo.toml``). The ripple rows of the model are not built yet and are listed as pending.
+     - LDO transient bench (``benches/ldo.sp``): vdd10 carries 0.29 mV at typical, 0.27 mV at slow and
+       0.38 mV at fast for 20 mV at 1 MHz, against 0.4 mV. The supply-ripple rows are not met for other
+       reasons (L2, R8, S2).
    * - R2
      - With 2.4 mA a core, the odd-mode amplitude at slow falls below the amplitude row.
      - serious
      - 5 mA a core in odd mode, 3.5 mA in even mode.
-     - Amplitude bench (``benches/vco_amplitude.sp``). The cores now run 4 mA in odd mode and 2.8 mA in even mode, since 5 mA swung a tank node to 0.62 V at fast. At code 3 the odd-mode differential amplitude is 0.73 V at typical, 0.60 V at slow and 0.82 V at fast (schematic, bench loop of ``signoff run signoff/spremo.toml``). At slow, code 7, mid window, it falls to 0.48 V, which is listed as pending (``vco_amplitude_slow``).
+     - The cores run 4 and 2.8 mA, since 5 mA swung a tank node past 0.5 V at fast. Amplitude bench at code
+       3: 0.73, 0.60 and 0.82 V differential at typical, slow and fast. Mode bench: 0.58 V at slow, against
+       0.4 V. At slow, code 7, vctrl 0.30 V the swing is 0.499 V (hand run, ``vco_amplitude_slow``).
    * - R3
      - The PMOS pair needs far more capacitance than planned, so the tank lands at a low code and no code
        locks at slow after extraction.
      - serious
-     - 140 fF allowance for the pair from the gm/ID tables at slow, and the target at code 3 or 4 at
-       typical.
-     - Tuning bench in both modes at codes 0, 3 and 7 (``benches/vco_tune.sp``). Both modes land at code 3 at typical, at codes 1 (odd) and 2 (even) at slow and 4 and 3 at fast (schematic, bench loop of ``signoff run signoff/spremo.toml``). The slow corner's code 1 leaves one code of margin for the extracted layout, which is not drawn yet (``band_centre_slow``).
+     - 140 fF allowance for the pair, and the target at code 3 or 4 at typical.
+     - Tuning bench: codes 3 (odd) and 4 (even) at typical, 2 and 3 at slow, 5 and 4 at fast. The extracted
+       layout is not drawn yet.
    * - R4
      - Behind a capacitive divider a damping branch gives too little conductance, so the unselected mode
        can start.
      - serious
      - G_on taken as the real part of the branch admittance in the unwanted mode's pattern, sized so that
        G_on > Gm - GL > 0 with margin at every corner.
-     - .ac bench on the tank switch against the core's Gm - GL (``benches/tank_switch_ac.sp``). At typical G_on is 6.3 mS (odd) and 6.4 mS (even) against Gm - GL of 2.2 and 4.0 mS. Gm/GL is 1.55 and 1.51 at slow, and G_on/(Gm - GL) is 2.70 and 1.72 at fast (schematic, bench loop of ``signoff run signoff/spremo.toml``).
+     - Tank switch .ac bench: Gm/GL 1.56 and 1.52 at slow, G_on/(Gm - GL) 2.66 and 1.70 at fast (odd and
+       even). Mode bench: rejection at least 62.8 dB over the corners and 41.4 dB over ten mismatch
+       samples. The planted fault ``circuit_damping_branch`` moves one branch to the wrong tank terminal
+       and brings the rejection to -31 dB at typical (hand run).
    * - R5
      - An NMOS varactor with its gate on a 0 V tank never inverts inside the control window, so Kvco is
        near zero.
      - serious
      - A varactor whose transition lies inside 0.30 to 0.80 V with the tank at 0 V DC.
-     - Tuning bench, with the largest terminal voltage and forward junction bias of every device class.
-       Kvco is positive in both modes, 710 MHz/V (odd) and 1.70 GHz/V (even) as window means at typical, with the varactor gate on vctrl and its channel coupled to the tank. The largest terminal voltage is 1.05 V at typical and 1.06 V at fast, and the largest forward junction bias 0.085 V (schematic, bench loop of ``signoff run signoff/spremo.toml``). A tank node reaches 0.52 V at fast, code 0, against 0.5 V (``vco_swing_fast``).
+     - Tuning bench: window-mean Kvco 617 and 1503 MHz/V at typical. Largest terminal voltage 1.11 V, largest
+       forward junction bias 0.095 V, both at fast.
    * - R6
      - The bell-shaped Kvco of a MOS varactor with the planned filter leaves 42 to 48° of phase margin.
      - serious
      - Staggered varactor slices keep Kvco within 0.5 to 1.7 times its mean, and the filter holds 55° over
        that range.
-     - Model phase-margin sweep over the window, rows phase_margin_odd and phase_margin_even. Not built
-       yet, listed as pending.
+     - Tuning bench: Kvco over its window mean from 0.55 to 1.27 at every corner in both modes. Model: worst
+       margin over the window 60.4° (slow, even) or more.
    * - R7
      - A band calibrated at -40 °C drifts out of the window by 50 °C and ``locked`` stays high off
        frequency.
      - serious
      - Window of 2.5 steps, lock detection by free-running counters, recalibration on loss of lock.
-     - Logic bench with a temperature ramp, and the oscillator at a fixed code at -40, 27 and 125 °C. Not
-       built yet, listed as pending.
+     - Logic bench: the temperature ramps from -40 to 125 °C recalibrate or drop ``locked``, never locked off
+       frequency (0 failures of 498 checks). On transistors the hold fails in odd mode (S3).
    * - R8
      - Two vdd12 paths inside the loop bandwidth, the pump's up source and the PFD input buffers, were left
        out of the ripple budget.
      - serious
-     - Both terms budgeted, reset delay of at most 100 ps, replica gain of at least 20 dB at 1 MHz, first
-       inverter of both PFD input buffers on vdd10.
-     - Pump and PFD bench with ripple on vdd12, fed to the ripple rows, is not built yet and is listed as
-       pending. The reset pulse is 84 ps at typical, 61 ps at fast and 115 ps at slow (``pfd_reset_slow``), and the dump amplifier's loop gain at 1 MHz is at least 20.4 dB over the window at every corner (schematic, bench loop of ``signoff run signoff/spremo.toml``).
+     - Both terms budgeted, reset delay of at most 100 ps, replica loop gain of at least 20 dB at 1 MHz,
+       first inverter of both PFD input buffers on vdd10.
+     - Pump ripple deck (``benches/cp_ripple.sp``) in the model: the net charge moves 0.20 and 0.19 fC a
+       cycle at slow, 0.68 and 1.13 ps of the ripple row's 2.17 and 3.08 ps (model). The reset pulse is
+       183 ps at slow and the replica gain 16.0 dB at slow, 0.80 V. Not met, listed.
    * - R9
-     - Search and acquisition drive the oscillator to 8.13 GHz in even mode, past the range the dividers
-       were sized for, and a divider that drops edges makes the search run away.
+     - Search and acquisition drive the oscillator past the range the dividers were sized for, and a
+       divider that drops edges makes the search run away.
      - serious
-     - CML divider specified from 4.9 to 8.3 GHz and TSPC divider to 2.1 GHz at slow.
-     - Divider sweep at tank level over 4.9 to 8.3 GHz (``benches/div_sweep.sp``). The first divider, loaded by the second, divides correctly over 200 cycles at 4.9, 5.76, 7.68 and 8.3 GHz at typical, slow and fast (schematic, bench loop of ``signoff run signoff/spremo.toml``).
+     - Dividers checked to the highest frequency any code reaches.
+     - See L5.
    * - R10
      - The noise of R1 alone exceeds its 0.1 ps allotment.
      - minor
      - Filter resistors allotted 0.2 ps.
-     - Model jitter breakdown by source at slow. Not built yet, listed as pending.
+     - Model jitter breakdown: filter resistors 0.11 and 0.19 ps at slow (odd and even).
    * - R11
      - The plan allowed 60 minutes of CI and a 2 µs settling run.
      - minor
-     - CI planned for 30 minutes, settling run of 1 µs.
-     - Wall time of the CI run, recorded in the README: 1171 s in a fresh clone on 8 cores, with a
-       settling run of 1 µs.
+     - CI planned for 30 minutes, settling run cut to what its figure needs.
+     - See L6.
    * - S1
-     - Logic outputs on vdd12 drive the bank and damping switch gates, so 20 mV of ripple moves the on
-       resistance of the bank switches and with it the frequency.
+     - Logic outputs on vdd12 drive the bank and damping switch gates, so ripple moves the bank switches'
+       on resistance and the frequency.
      - serious
-     - Every bank and damping switch gate is driven by a final inverter on vdd10 inside the tank switch
-       cell. The remaining vdd12-to-frequency path still has to enter the ripple row.
-     - Tank switch cell (``circuits/spremo_tank_switch.sp``). The ripple row is listed as pending.
+     - Every bank and damping switch gate is driven by a final inverter on vdd10.
+     - Tank switch cell. The damping-switch drive on vdd10 turned out to carry most of the pushing from vdd10
+       (doc/failures/vco-vdd10-fast-pushing.md), see L2.
    * - S2
-     - The bias runs from vdd12 and sets the core tail currents and could set the varactor slice biases,
-       but no ripple limit is set on its outputs.
+     - The bias sets the core tail currents from vdd12 with no ripple limit on its outputs.
      - serious
-     - Simulate bias, LDO and oscillator together with ripple on vdd12, feed the frequency deviation to
-       the model, and set a 1 MHz rejection limit on each bias output the oscillator uses.
-     - Not built yet, listed as pending (``review_bias_ripple``).
+     - Simulate bias, LDO and oscillator together with ripple on vdd12 and feed the frequency deviation to
+       the model.
+     - Pushing bench (``benches/vco_push.sp``) with the real bias and LDO: 5.6/1.4 MHz/V at typical and
+       8.0/14.3 MHz/V at slow above the bias filter's corner, from core sinks that move 20 to 31%/V. That
+       gives 1.19 and 1.58 ps of the ripple row at slow (model). Not met, listed (``review_bias_ripple``).
    * - S3
-     - A band calibrated at one temperature extreme can leave the control window at the other, because
-       the varactor curve shifts with temperature.
+     - A band calibrated at one temperature extreme can leave the window at the other.
      - serious
-     - A transistor bench that holds the code from -40 to 125 °C and back from the worst calibrated offset
-       in both modes, and a wider span or a compensated slice bias until vctrl stays in the window.
-     - Not built yet, listed as pending (``review_temperature_hold``).
+     - A transistor bench that holds the code from -40 to 125 °C and back from the worst calibrated offset.
+     - Temperature bench (``benches/vco_temperature.sp``, hand runs): even mode stays inside (0.37 to
+       0.78 V), odd mode needs 0.82 to 0.86 V at every corner. Not met, listed
+       (``review_temperature_hold``).
    * - S4
-     - With automatic recalibration off, a slowly slipping loop lets ``locked`` rise again between slips.
+     - With recalibration off, a slowly slipping loop lets ``locked`` rise again between slips.
      - serious
-     - After a loss of lock, ``locked`` stays low until a new calibration has completed. The logic bench
-       gets a sustained 0.1% slip with recalibration off.
-     - Logic not built yet, listed as pending (``review_lock_after_slip``).
+     - ``locked`` stays low after a loss of lock until a new calibration completes.
+     - Logic bench, case ``slip_recal_off``: passes on the logic, and the planted fault
+       ``logic_lock_after_slip`` makes it fail with 4 failures.
    * - S5
-     - SPI read data shifted on the synchronised falling edge of sclk can reach the master after its
-       sampling edge at 20 MHz.
+     - SPI read data shifted on the synchronised falling edge of sclk can miss the master's sampling edge.
      - serious
-     - Shift sdo on the synchronised rising edge, and sweep the sclk phase against the reference in the
-       logic bench.
-     - Logic not built yet, listed as pending (``review_spi_read_phase``).
+     - Shift sdo on the synchronised rising edge, and sweep the sclk phase.
+     - Logic bench, case ``spi_phase``: 85 checks over the swept phase, every register read back, passes.
+   * - L1
+     - The PFD's reset ended on neither edge, so near lock the charge slope was 1.9 to 2.3 times the pump
+       current and the margin over the window fell to 45 to 52°.
+     - serious
+     - Both pulses now end on the reset: wider pulse-gate pull-downs, first drivers and pass gates. The pump
+       was doubled to 294/165 µA and the filter re-sized for the measured Kvco and the oscillator's 5.5 pF
+       on vctrl (R1 1.9 kΩ, C1 200 pF, C2 2.5 pF, R3 100 Ω).
+     - PFD bench: charge slope at ±5 ps over the pump current 1.13 to 1.24 over the corners and modes, against
+       0.8 to 1.2: 1.22 and 1.24 at fast are just over (``pfd_gain_near_lock``). Model: worst margin over
+       the window 60.4° or more at every corner. The reset pulse grew to 135 and 183 ps at typical and slow
+       (``pfd_reset_slow``).
+   * - L2
+     - Every varactor channel was biased from vdd10, so vdd10 tuned the oscillator as strongly as vctrl and
+       the bias resistors dominated the phase noise.
+     - serious
+     - Each slice is biased through megohm rppd into 7.5 to 15 pF (poles near 2 and 9 kHz), with a 100 kΩ
+       segment at the channel node.
+     - Model: bias resistors -130.6 dBc/Hz at 1 MHz in odd mode at typical against -117.7 dBc/Hz from the
+       core and tank, FoM 183.5 and 182.4 dB at typical. Pushing bench: above the filter's corner vdd10
+       still pushes -6/-51 MHz/V at typical, 65/116 at slow and -41/-95 at fast, against 15 MHz/V, through
+       the damping-switch gate drive and the tail; five attempts are recorded in the failure note. Listed
+       (``review_bias_ripple``).
+   * - L3
+     - In the loop the oscillator ran 38 to 44 MHz below its tuning fit, because vctrl sits behind R3 and
+       the bias nodes settled long after the kick.
+     - serious
+     - 2 pF of vctrl decoupling in each core, and the tuning bench drives the filter's input so that vctrl
+       has its real network. The megohm bias nodes start at their settled value.
+     - Tuning bench corrections under 0.24%. Open-loop pre-runs of the ten-cycle run: the oscillator sits
+       LOCK_OFFSET from the tuning fit.
+   * - L4
+     - The ten-cycle run started before the oscillator had settled, fitted its model offset from the judged
+       cycles, and checked only the divide ratio.
+     - serious
+     - An open-loop pre-run at the oscillator's own lock voltage gives the start and any offset, the step
+       is at least 1 mV of model correction, each cycle is compared with the model, and reference and
+       feedback edges are counted for slips.
+     - Ten-cycle runs: LOCK_L4.
+   * - L5
+     - At slow the first CML divider failed above 8.30 GHz at the real tank swing, while code 2 reached
+       8.45 GHz near the pump's upper compliance.
+     - serious
+     - The first divider's hold pairs are halved, so it divides to 9.6 GHz.
+     - Divider sweep at 0.3 V a side, below every corner's swing, to 9.6 GHz: no failed point at any corner.
+       The highest frequency at vctrl 1.0 V is 9.24 GHz (slow, even, code 0). A loop start from vctrl at
+       the rail was not run.
+   * - L6
+     - CI failed: the loop bench passed its limit at every corner, because each 1 µs settling run took 19
+       to 27 minutes.
+     - serious
+     - The loop bench runs only the block benches its fits need, with the tuning sweep cut to the target
+       code's window, and starts its four lock runs at once. The settling run lasts 0.6 µs, because the
+       filter zero's tail leaves 19.7 ps at 0.5 µs in odd mode (model).
+     - Not met: the fresh-clone run took over an hour (README, CI time), listed (``ci_time``).
+   * - L7
+     - A failed ngspice measure still gave figures, no check held the lock voltage to the window, and most
+       one-line slips in the characterisation code passed the tests.
+     - serious
+     - A failed measure fails the run unless its bench allows it, a lock voltage outside the window fails
+       the fit, and known-answer tests cover the fits and lock-run code.
+     - Unit tests (``make test``): 218 pass. Twenty-five one-line slips tried on a copy of the code (swapped
+       signs, factors of 2, a wrong supply) each made a test fail.
+   * - L8
+     - The behavioural divider fired on the first time step after a crossing, quantising the settling
+       phase error.
+     - minor
+     - A steep current into an RC node forces a time point at the counting crossing.
+     - Settling run at typical with 50 and 100 steps a cycle: 31.16 and 30.90 ps (0.27 ps apart, hand run of
+       a 0.2 µs run).
+   * - L9
+     - No wire load on vctrl, cpout, up and down, or the second divider's outputs.
+     - minor
+     - Estimated wire loads in the PLL level: 8 fF on up, upb, dn, dnb, d2p and d2n, 10 fF on cpout and 50 fF
+       on vctrl, and the same in the lock decks.
+     - Netlist reading of ``circuits/levels/pll.sp``.
+   * - L10
+     - At ss, 1.14 V, -40 °C the CML-to-CMOS converter never reached full swing and the whole PLL found no
+       operating point.
+     - serious
+     - The converter is now an NMOS pair with a mirror load from a 0.4 mA tail, DC-coupled to the second
+       divider, and the chain's runs start from initial conditions.
+     - Row ``divider_chain_slow_cold`` of the project's configuration: both modes divide correctly at ss,
+       1.14 V, -40 °C. The loop bench was not run at slow and cold in this work.
 
-Runs at typical
----------------
+Crossings
+---------
 
-These runs bear on the first closed loop. They were made at the typical corner on the schematic by
-the bench ``loop`` of ``signoff run signoff/spremo.toml``, which also made them at slow and fast
-(see the README).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Run
-     - Result at typical
-   * - Coil .ac (``benches/coil_ac.sp``)
-     - Q is 11.12 at 5.76 GHz (odd mode) and 10.86 at 7.68 GHz (even mode), against 11 ± 0.5.
-   * - Tuning bench, odd mode, codes 0, 3 and 7 at vctrl 0.30, 0.55 and 0.80 V
-     - 5.80, 6.02 and 6.20 GHz at code 0; 5.56, 5.75 and 5.91 GHz at code 3; 5.27, 5.43 and 5.57 GHz at
-       code 7.
-   * - Tuning bench, even mode, the same codes and voltages
-     - 7.81, 8.31 and 8.83 GHz at code 0; 7.25, 7.65 and 8.10 GHz at code 3; 6.65, 6.96 and 7.33 GHz at
-       code 7.
-   * - Largest terminal voltage over the tuning runs (R3, R5)
-     - 0.99 V on the pair, 1.05 V on the varactors, 1.02 V on the bank switches and 0.92 V on the damping
-       switches, all under 1.32 V. The largest forward junction bias is 85 mV, on a bank switch node.
-   * - Tank switch .ac against the core's Gm - GL (R4)
-     - G_on is 6.31 mS (odd) and 6.40 mS (even) against Gm - GL of 2.18 and 3.99 mS.
-   * - Divider sweep from 4.9 to 8.3 GHz (R9)
-     - No failed point, largest ratio error 8e-5 over 200 input cycles.
-   * - Odd-mode amplitude (R2)
-     - 0.73 V differential peak at code 3, mid window, and 0.60 V at slow.
-
-Even mode at code 0 reaches 8.83 GHz at vctrl 0.80 V, above the 8.3 GHz to which the dividers are
-checked. The band search holds vctrl at 0.55 V, where code 0 gives 8.31 GHz, but acquisition can pass
-higher, so this case is listed as pending (``divider_range_even``).
+Each block's shortest bench has not yet been run at every crossing. The mode bench at slow and cold (ss,
+1.14 V, -40 °C, hand run) fails: after a switch from even into odd mode the even mode grows again and the
+rejection is -16.8 dB, and at fast and hot at low supply (ff, 1.14 V, 125 °C) it passes at 65.3 dB. Both
+stand in ``signoff/pending`` under ``corner_crossings``.

@@ -23,84 +23,111 @@ unrelated clock families with both coils at work.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no extracted layout), from the bench `loop`
-of one run of `signoff run signoff/spremo.toml` on this machine, unless it says that it comes from the
-model. The lock figures come from two runs of that bench at each corner. The settling run puts the
-Verilog-A oscillator and the XSPICE dividers, fitted to their transistor benches at the same corner,
-around the transistor PFD, pump, filter, bias and regulator, steps the reference by 200 ps and runs
-1 µs. The ten-cycle run simulates the whole PLL on transistors for ten reference cycles from the settling
-run's control voltage with the same 200 ps step. The noise, spur, ripple, phase-margin, start-up and
-lock-time rows are not built yet and stand in `signoff/pending`.
+The figures below come from one run of `signoff run signoff/spremo.toml` by `.ci/run` in a fresh clone
+on this machine (8 cores), on the schematic (transistors, no extracted layout), unless a row says
+otherwise. Rows marked *model* come from the phase-domain model fed by that run's block simulations at
+the same corner. That run was stopped after 51 minutes, once the model, mode, divider-chain and logic
+benches had finished, because its loop bench had only just started its even-mode settling runs at
+typical and slow and could not have finished them within its then 60-minute limit (see CI time below). The lock rows therefore come from the same lock-run code run by hand on
+that run's own block figures, netlists and headers at each corner, as the loop bench runs it.
 
-| Figure | Limit | Typical | Slow | Fast |
+### Rows of the specification
+
+| Row | Limit | Source | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+LOCK_ROWS
+| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 229 | 194 | 287 |
+| Mode start-up rejection, worst case (dB) | ≥ 20 | schematic, bench mode | 64.2 | 62.8 | 65.1 |
+| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | schematic, bench mode | 41.4 | | |
+| Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | schematic, bench mode | 0.69 | 0.58 | 0.77 |
+| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model | 0.52 / 0.74 | 0.50 / 0.68 | 0.50 / 0.79 |
+| Reference spur, odd / even (dBc) | ≤ -42 at slow | model | -75.6 / -73.3 | -79.4 / -75.4 | -73.2 / -72.2 |
+| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model | 1.66 / 1.15 | **2.17 / 3.08** | 1.33 / 2.95 |
+| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.2 / 63.6 | 61.7 / 60.4 | 62.6 / 64.6 |
+| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model | 16.6 / 16.4 | 16.8 / 16.7 | 16.3 / 16.2 |
+| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 183.5 / 182.4 | 182.8 / 179.7 | 184.9 / 184.1 |
+| Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 | | |
+| Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain | | 0 | |
+
+The supply-ripple rows are not met (bold) and stand in `signoff/pending`. At slow the largest terms are
+the pump and PFD's net charge under the ripple (0.68 / 1.13 ps), through the reset overlap that grew to
+183 ps, and the oscillator's pushing from vdd12 through the bias currents (1.19 / 1.58 ps). The OpenROAD
+flow rows are not built yet. Random jitter and phase noise are estimates: ngspice has no periodic noise
+analysis and its devices are silent in transient, so they come from impulse-sensitivity runs, .noise at
+the cycle's bias points and the loop model. The reference is assumed at -140 dBc/Hz at 10 kHz falling to
+a -155 dBc/Hz floor. `doc/noise.md` describes the estimate.
+
+### Plan targets
+
+These are the plan's targets for the blocks, not rows of the specification. Each comes from the block
+benches that the model bench ran in the same sign-off run (schematic), except where noted.
+
+| Figure | Plan | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | 4.2 / 4.3 | 2.9 / 0.1 | 6.3 / 6.4 |
-| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | 1.8 / 2.0 | 3.4 / 3.2 | 2.8 / 2.8 |
-| Ten-cycle run, count error, odd / even (cycles) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | 1.09 / 0.76 | 1.07 / 1.04 | 1.21 / 0.85 |
-| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | 17.8 / 14.7 | 16.1 / 13.4 | 20.2 / 16.7 |
-| Band code at lock, odd / even | 3 or 4 at typical | 3 / 3 | 1 / 2 | 4 / 3 |
-| Kvco at the lock point, odd / even (MHz/V) | | 880 / 2077 | 875 / 1965 | 937 / 2052 |
-| Pump current, odd / even (µA) | | 147 / 83 | 145 / 82 | 149 / 84 |
-| Crossover, odd / even (MHz, model) | 3 at typical | 2.75 / 2.74 | 2.93 / 2.80 | 2.70 / 2.53 |
-| Phase margin at the lock point, odd / even (degrees, model) | ≥ 55 | 58.3 / 58.4 | 56.3 / 56.7 | 57.6 / 58.5 |
+| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.18 / 1.19 | 1.13 / 1.15 | 1.22 / 1.24 |
+| PFD reset pulse (ps) | ≤ 100 | **135** | **183** | 98 |
+| Pump current, odd / even (µA) | Icp·Kvco/N equal in both modes | 294 / 165 | 290 / 163 | 299 / 168 |
+| Pump up/down mismatch over the window (%) | ≤ 3 | 0.10 | 0.37 | 0.13 |
+| Pump replica loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 24.0 | **16.0** | 26.0 |
+| Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) | | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
+| Oscillator load on vctrl at 0.55 V (pF) | | 5.47 | 5.83 | 5.20 |
+| Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 3 / 4 | 2 / 3 | 5 / 4 |
+| Kvco window mean, odd / even (MHz/V) | | 617 / 1503 | 588 / 1528 | 641 / 1535 |
+| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.55 to 1.24 | 0.57 to 1.27 | 0.57 to 1.23 |
+| Oscillator pushing from vdd10 above the bias filter, odd / even (MHz/V) | ≤ 15 | -6 / **-51** | **65 / 116** | **-41 / -95** |
+| Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 9.19 | 9.24 | 9.07 |
+| Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 | 0 | 0 |
+| Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.42 | 0.50 |
+| Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.73 | 0.60 | 0.82 |
+| Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 2.02 / 1.99 | 1.56 / 1.52 | 2.49 / 2.46 |
+| G_on over Gm - GL in the unwanted mode, odd / even | ≥ 1.5 at fast | 2.84 / 1.59 | 5.25 / 2.15 | 2.66 / 1.70 |
 | Coil Q at 5.76 / 7.68 GHz | coil_q ± 0.5 | 11.1 / 10.9 | 10.1 / 9.9 | 12.1 / 11.8 |
-| Odd-mode differential amplitude at code 3 (V) | ≥ 0.5 at slow | 0.73 | 0.60 | 0.82 |
-| G_on over Gm - GL in the unwanted mode, odd / even | ≥ 1.5 at fast | 2.89 / 1.60 | 5.43 / 2.18 | 2.70 / 1.72 |
-| Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 2.01 / 1.98 | 1.55 / 1.51 | 2.47 / 2.45 |
-| Divider sweep, 4.9 to 8.3 GHz, failed points | 0 | 0 | 0 | 0 |
-| PFD reset pulse (ps) | ≤ 100 | 84 | 115 | 61 |
 | vref (V) | 0.5 ± 2% | 0.500 | 0.498 | 0.501 |
 | vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.003 / 0.997 | 1.001 / 0.992 | 1.003 / 0.999 |
-| vdd10 ripple for 20 mV at 1 MHz on the supply (mV) | ≤ 0.4 at slow | 0.27 | 0.16 | 0.37 |
+| Divider chain delay against vdd10, tank to fb (ps/V) | 300 | -1176 | -1448 | -868 |
 
-The correction ratio compares the change of vctrl over the ten cycles, averaged over whole oscillator
-cycles, with the model's prediction from the same filter voltages, phase error and oscillator offset.
-In even mode at typical both changes are about 0.15 mV, because the oscillator's offset and the step
-nearly cancel, so that ratio is poorly conditioned.
+The divider chain's own sensitivity is far above the plan's 300 ps/V, but the prescalers are shared by
+the feedback and the output clocks, so inside the loop bandwidth most of it cancels: the model takes the
+output's deviation as the output path's change less the closed-loop transfer times the feedback path's.
 
-Plots of the tuning curves and of the settling runs at typical are in `doc/plots/`, made by `make plots`
-from the same run. The design review and its findings are in `doc/design_review.rst`, the design
-failures met on the way in `doc/failures/`, and the requirements of the control logic, which is not
-built yet, in `doc/logic.md`.
-
-### Closing the loop one block at a time
-
-The loop was first closed with the behavioural oscillator and dividers (the settling run). The
-transistor dividers and then the transistor oscillator were each swapped in alone, with the same 200 ps
-step and ten reference cycles, before the whole PLL ran on transistors. These runs are made by
-`make swaps` (decks `benches/loop_swap_dividers.sp` and `benches/loop_swap_oscillator.sp`). The
-figures below came from the same code on the block figures of a loop bench run at typical, on the
-schematic, and are not part of CI.
-
-| Swapped in | Count error, odd / even | Correction over the model's, odd / even |
-|---|---|---|
-| transistor dividers, behavioural oscillator | 0 / 0 | 1.05 / 1.06 |
-| transistor oscillator, behavioural dividers | 0 / 0 | 1.12 / 0.89 |
-| everything on transistors (ten-cycle run) | 0 / 0 | 1.09 / 0.76 |
+Plots of the tuning curves, the settling runs and the phase noise by source at typical are in
+`doc/plots/`, made by `make plots` from the runs of a sign-off. The design review, with the findings of
+the plan's review and of the first closed loop, is in `doc/design_review.rst`, the design failures met on
+the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the noise estimate in
+`doc/noise.md`.
 
 ## Using the project
 
-You need the tools of this machine's image (ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`)
-and the sign-off command `signoff`, which the project uses but does not contain. Only a run whose last
-line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in
+You need the tools of this machine's image (ngspice 45, OpenVAF, Icarus Verilog, Verilator, Yosys, the
+IHP SG13G2 kit under `PDK_ROOT`), Python with NumPy, SciPy, Matplotlib, pytest and cocotb, and the
+sign-off command `signoff`, which the project uses but does not contain. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in
 `signoff/pending`, each with its reason.
 
-Run the typical-corner lock runs and make the plots in `doc/plots/`:
+| Command | What it runs |
+|---|---|
+| `make check` | unit tests, logic lint and synthesis, and the whole sign-off (what `.ci/run` calls) |
+| `make test` | unit tests of the measurement code, the fits and the model (needs ngspice) |
+| `make lint` | Verilator lint and Yosys synthesis of the control logic |
+| `make logic` | the logic bench alone |
+| `make bench BENCH=cp CORNER=slow` | one block bench alone at one corner, with CI's models and netlists |
+| `make sim BENCH=mode CORNER=fast` | one bench of the sign-off configuration at one corner |
+| `make loop CORNER=tt` | the loop bench at one corner |
+| `make lock` | the loop and model benches at typical, then the plots |
+| `make plots` | the plots in `doc/plots/` from the last typical runs |
+| `make swaps` | the loop with one block at a time on transistors (not in CI) |
 
-    make lock
+### CI time
 
-Run the tests, then the whole sign-off on every configuration (this is what `.ci/run` calls):
-
-    make check
-
-`.ci/run` installs what it uses and then runs `make check`. In a fresh clone on this machine's 8 cores
-it took 1171 s (about 20 minutes), of which the sign-off's bench `loop` took 1164 s for the three
-corners side by side. Each corner runs at most three simulations at once, so on 2 cores expect about
-three times as long.
-
-`make swaps` repeats the loop with one block at a time on transistors, on the models and netlists of
-the last `make lock`. It is not part of CI.
+CI is planned for 30 minutes and must never pass 60, and it does not meet that yet. In the fresh-clone run
+above on 8 cores, with the three corners, the ten mismatch samples and every bench side by side, the
+model bench took about 50 minutes at each corner (its tuning bench alone 33 minutes under that load), the
+mode, divider-chain and logic benches finished within 20 minutes, and the loop bench had not finished
+its settling runs at typical and slow after 51 minutes. Run alone at typical on a lightly loaded
+machine, the loop bench took about 34 minutes and the model bench about 23 minutes. The loop bench now
+starts its four lock runs at once and has a 90-minute limit, and the model bench 60 minutes, so that a
+loaded machine does not time them out. Expect the whole run to take over an hour on 8 cores, and about
+three times as long on 2. This stands in `signoff/pending` as `ci_time`.
 
 ## Repository
 
@@ -108,9 +135,10 @@ the last `make lock`. It is not part of CI.
 |---|---|
 | circuits/ | one subcircuit a file for each block, the coil model, and the oscillator and PLL levels in `levels/` |
 | behavioural/ | the Verilog-A oscillator and the XSPICE dividers of the settling run |
-| benches/ | one ngspice deck for each block, and the two lock decks |
-| model/ | the loop's phase-domain model |
-| scripts/ | gm/ID tables, the block characterisation and lock runs, measurements and plots |
+| benches/ | one ngspice deck for each block, the lock decks, and the mode, pushing, noise and supply decks |
+| model/ | the phase-domain model: loop, noise, supply and lock sequence |
+| rtl/ | the control logic in SystemVerilog |
+| scripts/ | gm/ID tables, the block, lock and model runs, measurements and plots |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
-| doc/ | the design review, the gm/ID tables guide, failure notes and plots |
-| tests/ | unit tests of the measurement code and the model |
+| doc/ | the design review, the logic and noise guides, the gm/ID tables guide, failure notes and plots |
+| tests/ | unit tests, the logic bench (`tests/logic/`), generated test cases and the planted faults |
