@@ -165,7 +165,7 @@ Findings
      - 2 pF of vctrl decoupling in each core, and the tuning bench drives the filter's input so that vctrl
        has its real network. The megohm bias nodes start at their settled value.
      - Tuning bench corrections under 0.24%. Open-loop pre-runs of the ten-cycle run: the oscillator sits
-       LOCK_OFFSET from the tuning fit.
+       between -7.6 and +2.8 MHz (0.1%) from the tuning fit, against 0.2%.
    * - L4
      - The ten-cycle run started before the oscillator had settled, fitted its model offset from the judged
        cycles, and checked only the divide ratio.
@@ -173,7 +173,9 @@ Findings
      - An open-loop pre-run at the oscillator's own lock voltage gives the start and any offset, the step
        is at least 1 mV of model correction, each cycle is compared with the model, and reference and
        feedback edges are counted for slips.
-     - Ten-cycle runs: LOCK_L4.
+     - Ten-cycle runs at every corner (hand runs on the sign-off run's block figures): count error 0, no
+       slip, model correction 8 to 17 mV with the step's sign, correction ratio 0.92 to 1.29. The largest
+       per-cycle difference from the model is 1.8 to 3.7 ps in odd mode and 28 to 35 ps in even mode.
    * - L5
      - At slow the first CML divider failed above 8.30 GHz at the real tank swing, while code 2 reached
        8.45 GHz near the pump's upper compliance.

@@ -35,7 +35,11 @@ that run's own block figures, netlists and headers at each corner, as the loop b
 
 | Row | Limit | Source | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-LOCK_ROWS
+| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | schematic, settling run | 13.0 / 11.0 | 3.0 / 4.1 | 14.2 / 13.0 |
+| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | schematic and model | 0.4 / 1.1 | 1.7 / 2.4 | 1.6 / 1.1 |
+| Ten-cycle run, count error, odd / even (cycles) | 0 | schematic, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |
+| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | schematic and model | 1.20 / 1.00 | 1.29 / 1.07 | 1.16 / 0.92 |
+| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | schematic, ten-cycle run | 18.1 / 15.4 | 16.4 / 13.8 | 20.3 / 17.5 |
 | Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 229 | 194 | 287 |
 | Mode start-up rejection, worst case (dB) | ≥ 20 | schematic, bench mode | 64.2 | 62.8 | 65.1 |
 | Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | schematic, bench mode | 41.4 | | |
@@ -56,6 +60,12 @@ flow rows are not built yet. Random jitter and phase noise are estimates: ngspic
 analysis and its devices are silent in transient, so they come from impulse-sensitivity runs, .noise at
 the cycle's bias points and the loop model. The reference is assumed at -140 dBc/Hz at 10 kHz falling to
 a -155 dBc/Hz floor. `doc/noise.md` describes the estimate.
+
+In the ten-cycle runs the model's correction is 14 to 17 mV in odd mode and 8 to 15 mV in even mode, with
+the step's sign, and no reference or feedback edge slipped. The largest difference of one cycle's phase
+error from the model is 1.8 to 3.7 ps in odd mode and 28 to 35 ps in even mode. The even-mode runs start
+further from the filter's rest (up to 7 mV at typical, where the step came out at 446 ps), which the
+model follows in vctrl but not cycle by cycle.
 
 ### Plan targets
 
