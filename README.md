@@ -133,8 +133,9 @@ CI is planned for 30 minutes and must never pass 60, and it does not meet that y
 above on 8 cores, with the three corners, the ten mismatch samples and every bench side by side, the
 model bench took about 50 minutes at each corner (its tuning bench alone 33 minutes under that load), the
 mode, divider-chain and logic benches finished within 20 minutes, and the loop bench had not finished
-its settling runs at typical and slow after 51 minutes. Run alone at typical on a lightly loaded
-machine, the loop bench took about 34 minutes and the model bench about 23 minutes. The loop bench now
+its settling runs at typical and slow after 51 minutes. Run at typical beside other simulations
+(load about 8), the loop bench took about 34 minutes, and the model bench about 23 minutes. The lock
+runs of all three corners side by side (twelve simulations) took 26 minutes. The loop bench now
 starts its four lock runs at once and has a 90-minute limit, and the model bench 60 minutes, so that a
 loaded machine does not time them out. Expect the whole run to take over an hour on 8 cores, and about
 three times as long on 2. This stands in `signoff/pending` as `ci_time`.
