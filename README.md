@@ -136,8 +136,9 @@ mode, divider-chain and logic benches finished within 20 minutes, and the loop b
 its settling runs at typical and slow after 51 minutes. Run at typical beside other simulations
 (load about 8), the loop bench took about 34 minutes, and the model bench about 23 minutes. The lock
 runs of all three corners side by side (twelve simulations) took 26 minutes. The loop bench now
-starts its four lock runs at once and has a 90-minute limit, and the model bench 60 minutes, so that a
-loaded machine does not time them out. Expect the whole run to take over an hour on 8 cores, and about
+starts its four lock runs at once, and the loop and model benches have 90-minute limits and the mode,
+divider-chain and logic benches 20 minutes (they took 4 to 8 minutes under that load), so that a loaded
+machine does not time them out. Expect the whole run to take over an hour on 8 cores, and about
 three times as long on 2. This stands in `signoff/pending` as `ci_time`.
 
 ## Repository
