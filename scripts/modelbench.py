@@ -10,15 +10,10 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from scripts.fits import fit_modes  # noqa: E402
-from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, run_block,  # noqa: E402
-                           run_parallel, setting_from)
+from scripts.noise_runs import noise_figures  # noqa: E402
+from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, print_figures,  # noqa: E402
+                           run_block, run_parallel, setting_from)
 from scripts.supply_runs import INDEPENDENT_DECKS, independent_jobs, spur_run, supply_figures  # noqa: E402
-
-try:
-    from scripts.noise_runs import noise_figures  # noqa: E402
-except ImportError as missing:
-    noise_figures = None
-    NOISE_MISSING = str(missing)
 
 ROWS = ("odd_jitter_ps", "even_jitter_ps", "odd_spur_dbc", "even_spur_dbc", "odd_ripple_jitter_ps",
         "even_ripple_jitter_ps", "odd_pm_deg", "even_pm_deg", "odd_overlap_pct", "odd_lock_time_us",
@@ -53,27 +48,21 @@ def model_bench(setting):
 
     # Run the spur deck and the noise decks, which need the fitted lock voltages, side by side.
     say(f"spur and noise decks started at {setting.corner}")
-    if noise_figures is None:
-        late = run_parallel([("cp_spur", spur_run, (setting, fitted))])
-        noise = None, f"the noise runs cannot be imported ({NOISE_MISSING})"
-    else:
-        late = run_parallel([("cp_spur", spur_run, (setting, fitted)),
-                             ("noise", guarded_noise, (setting, blocks, fitted))])
-        noise = late["noise"]
+    late = run_parallel([("cp_spur", spur_run, (setting, fitted)),
+                         ("noise", guarded_noise, (setting, blocks, fitted))])
     runs["cp_spur"] = late["cp_spur"]
 
     # supply, spur, margin, overlap and lock time
     figures, failures = supply_figures(setting, blocks, fitted, runs)
 
     # noise and figure of merit
-    noise_printed, noise_failure = noise
+    noise_printed, noise_failure = late["noise"]
     if noise_failure:
         failures.append(noise_failure)
     else:
         figures |= noise_printed
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    print_figures(figures)
     failures += [f"no {name} was made" for name in ROWS if name not in figures]
     for failure in failures:
         say(f"unmade figure: {failure}")
