@@ -1,4 +1,11 @@
 // Spremo behavioural oscillator
+//
+// The phase is integrated, not the waveform: node p holds the phase in cycles less f0*t, so it stays a few
+// cycles at most and the solver's relative tolerances act on a small number. The output is a cosine of
+// f0*t + V(p). The trapezoidal rule integrates the slowly moving frequency exactly enough at any step,
+// so the run needs only enough steps a cycle for the divider's slicer to see every crossing, where a
+// harmonic oscillator built from ddt() needed 50 to hold its frequency and amplitude.
+// OpenVAF mis-compiles idtmod and cross, so the phase is a node with a ddt() and no modulo is taken.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -6,7 +13,7 @@
 module spremo_vco_va(vctrl, outp, outn);
     inout vctrl, outp, outn;
     electrical vctrl, outp, outn;
-    electrical x, y;
+    electrical p;
 
     parameter real v0 = 0.55 from [0:inf);
     parameter real f0 = 5.76e9 from (0:inf);
@@ -16,12 +23,10 @@ module spremo_vco_va(vctrl, outp, outn);
     parameter real amp = 0.8 from (0:inf);
     parameter real phase = 0.0;
     parameter real rout = 50.0 from (0:inf);
-    // Amplitude settles about 0.6% high at 50 trap steps a cycle, whatever this rate, because of the step.
-    parameter real regulation = 0.005 from [0:0.1];
     parameter real leak = 0.0;
     parameter real cin = 0.0 from [0:inf);
 
-    real d, f, w, w0, r2;
+    real d, f, cycles;
 
     analog begin
         // tuning fit
@@ -30,24 +35,21 @@ module spremo_vco_va(vctrl, outp, outn);
 
         // Keep the frequency above a tenth of f0 so a fit driven far outside its window cannot stop the oscillator.
         f = max(f, 0.1*f0);
-        w = `M_TWO_PI*f;
-        w0 = `M_TWO_PI*f0;
 
-        // Force the start state in the operating point. analysis("static") is false in the transient's own operating point under OSDI, so the time is tested instead.
+        // Hold the phase at zero in the operating point. analysis("static") is false in the transient's own
+        // operating point under OSDI, so the time is tested instead.
         if ($abstime <= 0.0) begin
-            I(x) <+ V(x) - cos(phase*`M_PI/180.0);
-            I(y) <+ V(y) + sin(phase*`M_PI/180.0);
+            I(p) <+ V(p);
         end else begin
-            r2 = V(x)*V(x) + V(y)*V(y);
-            I(x) <+ ddt(V(x))/w0 - (w/w0)*V(y) - regulation*(w/w0)*(1.0 - r2)*V(x);
-            I(y) <+ ddt(V(y))/w0 + (w/w0)*V(x) - regulation*(w/w0)*(1.0 - r2)*V(y);
+            I(p) <+ (ddt(V(p)) - (f - f0))/f0;
         end
+        cycles = f0*$abstime + V(p) + phase/360.0;
 
         // Load the control node as the varactor gates do, with their capacitance and their gate current.
         I(vctrl) <+ cin*ddt(V(vctrl)) - leak;
 
         // differential outputs
-        I(outp) <+ (V(outp) - 0.5*amp*V(x))/rout;
-        I(outn) <+ (V(outn) + 0.5*amp*V(x))/rout;
+        I(outp) <+ (V(outp) - 0.5*amp*cos(`M_TWO_PI*cycles))/rout;
+        I(outn) <+ (V(outn) + 0.5*amp*cos(`M_TWO_PI*cycles))/rout;
     end
 endmodule

@@ -5,8 +5,9 @@ Spremo behavioural oscillator and divider check
 * tuning fit and divider settings
 .param osc_v0=0.55 osc_f0=5.76e9 osc_k1=518e6 osc_k2=0 osc_k3=0 osc_amp=0.8
 .param div_ratio=24 div_delay=150p
+.param steps=20
 .param vctrl_a=0.45 vctrl_b=0.65
-.param step_max={1/(50*1.1*osc_f0)}
+.param step_max={1/(steps*1.1*osc_f0)}
 .csparam div_ratio={div_ratio}
 .csparam fit_a={osc_f0 + osc_k1*(vctrl_a-osc_v0) + osc_k2*(vctrl_a-osc_v0)**2 + osc_k3*(vctrl_a-osc_v0)**3}
 .csparam fit_b={osc_f0 + osc_k1*(vctrl_b-osc_v0) + osc_k2*(vctrl_b-osc_v0)**2 + osc_k3*(vctrl_b-osc_v0)**3}

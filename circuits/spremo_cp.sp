@@ -31,7 +31,7 @@ xsua out upb spa vdd12 sg13_lv_pmos w=6.57u l=0.13u ng=18 $ 0.365u finger per un
 xsub out upb spb vdd12 sg13_lv_pmos w=5.11u l=0.13u ng=14
 xsuda dump up spa vdd12 sg13_lv_pmos w=6.57u l=0.13u ng=18
 xsudb dump up spb vdd12 sg13_lv_pmos w=5.11u l=0.13u ng=14
-xsda out dn sna vss sg13_lv_nmos w=3.96u l=0.13u ng=18 $ 0.22u finger per unit, under 0.2 V drop with out at 0.80 V at slow
+xsda out dn sna vss sg13_lv_nmos w=3.96u l=0.13u ng=18 $ 0.22u finger per unit, 0.09 V drop with out at 0.30 V at slow, but it saturates near the top of the window (0.45 V drop at 0.80 V)
 xsdb out dn snb vss sg13_lv_nmos w=3.08u l=0.13u ng=14
 xsdda dump dnb sna vss sg13_lv_nmos w=3.96u l=0.13u ng=18
 xsddb dump dnb snb vss sg13_lv_nmos w=3.08u l=0.13u ng=14

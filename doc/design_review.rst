@@ -206,7 +206,12 @@ Findings
      - minor
      - A steep current into an RC node forces a time point at the counting crossing.
      - Settling run at typical with 50 and 100 steps a cycle: 31.16 and 30.90 ps (0.27 ps apart, hand run of
-       a 0.2 µs run).
+       a 0.2 µs run). The behavioural oscillator now integrates its phase, so that its frequency no longer
+       depends on the step (the former harmonic oscillator ran 0.13% slow at 50 steps, which the start run
+       scaled out). Hand runs of the 0.6 µs odd-mode settling run at typical on the deck and fits of the
+       CI run on cf6365c: 13.01 ps with the former oscillator at 50 steps, 12.93 ps with the new one at 40
+       steps and 13.87 ps at 20 steps (largest difference of a cycle's error from the former run 0.73 and
+       1.10 ps). The settling run keeps 40 steps a cycle, at 78% of the former CPU time.
    * - L9
      - No wire load on vctrl, cpout, up and down, or the second divider's outputs.
      - minor

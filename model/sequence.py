@@ -118,7 +118,11 @@ def settle_time(loop, cycles):
     return float(max(times))
 
 
-def lock_time(loop, frequencies, starts, cycles=1200):
+# Simulate settling for 20 us, the lock-time limit, so that a slow loop still gives a figure to judge.
+SETTLE_CYCLES = 4800
+
+
+def lock_time(loop, frequencies, starts, cycles=SETTLE_CYCLES):
     """Time from enable until `locked` rises, with the search, the loop and the detector in turn.
 
     loop is tuned at the code that the tuning bench chose; frequencies are every code's frequency at

@@ -28,6 +28,11 @@ STEPS_PER_CYCLE = 50
 SETTLE_S = 0.6e-6
 SETTLED_CYCLES = 20
 
+# The behavioural oscillator integrates its phase, so its frequency holds at any step. The divider's slicer
+# still fires on the first time point after a crossing: at 20 steps a cycle the settling figure at typical
+# moved 0.9 ps against 40 steps, and at 40 it lay within 0.1 ps of the former oscillator at 50.
+SETTLE_STEPS_PER_CYCLE = 40
+
 # Ten-cycle and swap runs
 TEN_CYCLES = 10
 LEAD_CYCLES = 3
@@ -62,7 +67,7 @@ def nudges_of(voltage):
 
 # Settling run
 
-def settling_run(setting, mode, fitted, steps=STEPS_PER_CYCLE, length=SETTLE_S):
+def settling_run(setting, mode, fitted, steps=SETTLE_STEPS_PER_CYCLE, length=SETTLE_S):
     """Behavioural oscillator and dividers around the transistor loop, stepped by 200 ps."""
     loop = fitted.loop
     deck = bench_text("loop_settle")

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +39,8 @@ def model_bench(setting):
     A failed simulation raises. A row whose figure the model cannot make, such as a search that fails,
     is named and left unprinted, so that the row itself fails and the others are still judged.
     """
+    start = time.monotonic()
+
     # Run the block benches and the decks that need no fit in one pool.
     say(f"block benches and supply decks started at {setting.corner}")
     jobs = [(name, run_block, (setting, name)) for name in BLOCK_BENCHES] + independent_jobs(setting)
@@ -66,6 +69,7 @@ def model_bench(setting):
     failures += [f"no {name} was made" for name in ROWS if name not in figures]
     for failure in failures:
         say(f"unmade figure: {failure}")
+    say(f"model bench finished at {setting.corner} in {time.monotonic() - start:.0f} s")
     return failures
 
 
