@@ -38,139 +38,52 @@ let cin_diff_ff = 1e15*imag(current/drive)/(2*pi*5.76e9)
 let cin_diff_ff = real(cin_diff_ff)
 print cin_diff_ff
 
-* divide 4.9e+09 Hz over 200 input cycles
-alter @vdrive_p[sin] = [ 0 0.3 4.9e+09 ]
-alter @vdrive_n[sin] = [ 0 -0.3 4.9e+09 ]
-tran 4.082p 48.9796n
-let half = v(half_p)-v(half_n)
-let quarter = v(quarter_p)-v(quarter_n)
-meas tran half_first_4g9 when half=0 rise=1 td=4.0816n
-meas tran half_last_4g9 when half=0 rise=101 td=4.0816n
-meas tran quarter_first_4g9 when quarter=0 rise=1 td=4.0816n
-meas tran quarter_last_4g9 when quarter=0 rise=51 td=4.0816n
-let div1_ratio_4g9 = (half_last_4g9-half_first_4g9)*4.9e+09/100
-let div2_ratio_4g9 = (quarter_last_4g9-quarter_first_4g9)*4.9e+09/100
-let div_ok_4g9 = (abs(div1_ratio_4g9-2) lt 0.005)*(abs(div2_ratio_4g9-2) lt 0.005)
-print div1_ratio_4g9
-print div2_ratio_4g9
-let error_div1_4g9 = abs(div1_ratio_4g9-2)
-let error_div2_4g9 = abs(div2_ratio_4g9-2)
-set error_div1_4g9 = $&error_div1_4g9
-set error_div2_4g9 = $&error_div2_4g9
-set ok_4g9 = $&div_ok_4g9
-
-* divide 5.76e+09 Hz over 200 input cycles
-alter @vdrive_p[sin] = [ 0 0.3 5.76e+09 ]
-alter @vdrive_n[sin] = [ 0 -0.3 5.76e+09 ]
-tran 3.472p 41.6667n
-let half = v(half_p)-v(half_n)
-let quarter = v(quarter_p)-v(quarter_n)
-meas tran half_first_5g76 when half=0 rise=1 td=3.4722n
-meas tran half_last_5g76 when half=0 rise=101 td=3.4722n
-meas tran quarter_first_5g76 when quarter=0 rise=1 td=3.4722n
-meas tran quarter_last_5g76 when quarter=0 rise=51 td=3.4722n
-let div1_ratio_5g76 = (half_last_5g76-half_first_5g76)*5.76e+09/100
-let div2_ratio_5g76 = (quarter_last_5g76-quarter_first_5g76)*5.76e+09/100
-let div_ok_5g76 = (abs(div1_ratio_5g76-2) lt 0.005)*(abs(div2_ratio_5g76-2) lt 0.005)
-print div1_ratio_5g76
-print div2_ratio_5g76
-let error_div1_5g76 = abs(div1_ratio_5g76-2)
-let error_div2_5g76 = abs(div2_ratio_5g76-2)
-set error_div1_5g76 = $&error_div1_5g76
-set error_div2_5g76 = $&error_div2_5g76
-set ok_5g76 = $&div_ok_5g76
-
-* divide 7.68e+09 Hz over 200 input cycles
-alter @vdrive_p[sin] = [ 0 0.3 7.68e+09 ]
-alter @vdrive_n[sin] = [ 0 -0.3 7.68e+09 ]
-tran 2.604p 31.2500n
-let half = v(half_p)-v(half_n)
-let quarter = v(quarter_p)-v(quarter_n)
-meas tran half_first_7g68 when half=0 rise=1 td=2.6042n
-meas tran half_last_7g68 when half=0 rise=101 td=2.6042n
-meas tran quarter_first_7g68 when quarter=0 rise=1 td=2.6042n
-meas tran quarter_last_7g68 when quarter=0 rise=51 td=2.6042n
-let div1_ratio_7g68 = (half_last_7g68-half_first_7g68)*7.68e+09/100
-let div2_ratio_7g68 = (quarter_last_7g68-quarter_first_7g68)*7.68e+09/100
-let div_ok_7g68 = (abs(div1_ratio_7g68-2) lt 0.005)*(abs(div2_ratio_7g68-2) lt 0.005)
-print div1_ratio_7g68
-print div2_ratio_7g68
-let error_div1_7g68 = abs(div1_ratio_7g68-2)
-let error_div2_7g68 = abs(div2_ratio_7g68-2)
-set error_div1_7g68 = $&error_div1_7g68
-set error_div2_7g68 = $&error_div2_7g68
-set ok_7g68 = $&div_ok_7g68
-
-* divide 8.45e+09 Hz over 200 input cycles
-alter @vdrive_p[sin] = [ 0 0.3 8.45e+09 ]
-alter @vdrive_n[sin] = [ 0 -0.3 8.45e+09 ]
-tran 2.367p 28.4024n
-let half = v(half_p)-v(half_n)
-let quarter = v(quarter_p)-v(quarter_n)
-meas tran half_first_8g45 when half=0 rise=1 td=2.3669n
-meas tran half_last_8g45 when half=0 rise=101 td=2.3669n
-meas tran quarter_first_8g45 when quarter=0 rise=1 td=2.3669n
-meas tran quarter_last_8g45 when quarter=0 rise=51 td=2.3669n
-let div1_ratio_8g45 = (half_last_8g45-half_first_8g45)*8.45e+09/100
-let div2_ratio_8g45 = (quarter_last_8g45-quarter_first_8g45)*8.45e+09/100
-let div_ok_8g45 = (abs(div1_ratio_8g45-2) lt 0.005)*(abs(div2_ratio_8g45-2) lt 0.005)
-print div1_ratio_8g45
-print div2_ratio_8g45
-let error_div1_8g45 = abs(div1_ratio_8g45-2)
-let error_div2_8g45 = abs(div2_ratio_8g45-2)
-set error_div1_8g45 = $&error_div1_8g45
-set error_div2_8g45 = $&error_div2_8g45
-set ok_8g45 = $&div_ok_8g45
-
-* divide 9.1e+09 Hz over 200 input cycles
-alter @vdrive_p[sin] = [ 0 0.3 9.1e+09 ]
-alter @vdrive_n[sin] = [ 0 -0.3 9.1e+09 ]
-tran 2.198p 26.3736n
-let half = v(half_p)-v(half_n)
-let quarter = v(quarter_p)-v(quarter_n)
-meas tran half_first_9g1 when half=0 rise=1 td=2.1978n
-meas tran half_last_9g1 when half=0 rise=101 td=2.1978n
-meas tran quarter_first_9g1 when quarter=0 rise=1 td=2.1978n
-meas tran quarter_last_9g1 when quarter=0 rise=51 td=2.1978n
-let div1_ratio_9g1 = (half_last_9g1-half_first_9g1)*9.1e+09/100
-let div2_ratio_9g1 = (quarter_last_9g1-quarter_first_9g1)*9.1e+09/100
-let div_ok_9g1 = (abs(div1_ratio_9g1-2) lt 0.005)*(abs(div2_ratio_9g1-2) lt 0.005)
-print div1_ratio_9g1
-print div2_ratio_9g1
-let error_div1_9g1 = abs(div1_ratio_9g1-2)
-let error_div2_9g1 = abs(div2_ratio_9g1-2)
-set error_div1_9g1 = $&error_div1_9g1
-set error_div2_9g1 = $&error_div2_9g1
-set ok_9g1 = $&div_ok_9g1
-
-* divide 9.6e+09 Hz over 200 input cycles
-alter @vdrive_p[sin] = [ 0 0.3 9.6e+09 ]
-alter @vdrive_n[sin] = [ 0 -0.3 9.6e+09 ]
-tran 2.083p 25.0000n
-let half = v(half_p)-v(half_n)
-let quarter = v(quarter_p)-v(quarter_n)
-meas tran half_first_9g6 when half=0 rise=1 td=2.0833n
-meas tran half_last_9g6 when half=0 rise=101 td=2.0833n
-meas tran quarter_first_9g6 when quarter=0 rise=1 td=2.0833n
-meas tran quarter_last_9g6 when quarter=0 rise=51 td=2.0833n
-let div1_ratio_9g6 = (half_last_9g6-half_first_9g6)*9.6e+09/100
-let div2_ratio_9g6 = (quarter_last_9g6-quarter_first_9g6)*9.6e+09/100
-let div_ok_9g6 = (abs(div1_ratio_9g6-2) lt 0.005)*(abs(div2_ratio_9g6-2) lt 0.005)
-print div1_ratio_9g6
-print div2_ratio_9g6
-let error_div1_9g6 = abs(div1_ratio_9g6-2)
-let error_div2_9g6 = abs(div2_ratio_9g6-2)
-set error_div1_9g6 = $&error_div1_9g6
-set error_div2_9g6 = $&error_div2_9g6
-set ok_9g6 = $&div_ok_9g6
+* divide each frequency over 60 input cycles after 20
+* A divider that fails at its speed limit misses or adds input cycles within a few periods, so 30 periods
+* of the first divider and 15 of the second, each with a 0.005 tolerance on the ratio, catch one slip.
+* At slow the second divider was still starting after 10 input cycles, so the count starts after 20.
+setplot const
+save v(half_p) v(half_n) v(quarter_p) v(quarter_n)
+compose frequencies values 4.9e9 5.76e9 7.68e9 8.45e9 9.1e9 9.6e9
+set labels = ( "4g9" "5g76" "7g68" "8g45" "9g1" "9g6" )
+let index = 0
+set ratio_errors = ( )
+set ok_flags = ( )
+foreach label $labels
+  let frequency = frequencies[index]
+  let tstep = 1/(50*frequency)
+  let tsettle = 20/frequency
+  let tstop = 86/frequency
+  alter @vdrive_p[sin] = [ 0 0.3 $&frequency ]
+  alter @vdrive_n[sin] = [ 0 -0.3 $&frequency ]
+  tran $&tstep $&tstop
+  let half = v(half_p)-v(half_n)
+  let quarter = v(quarter_p)-v(quarter_n)
+  meas tran half_first when half=0 rise=1 td=$&tsettle
+  meas tran half_last when half=0 rise=31 td=$&tsettle
+  meas tran quarter_first when quarter=0 rise=1 td=$&tsettle
+  meas tran quarter_last when quarter=0 rise=16 td=$&tsettle
+  let div1_ratio = (half_last-half_first)*frequency/30
+  let div2_ratio = (quarter_last-quarter_first)*frequency/30
+  let error_div1 = abs(div1_ratio-2)
+  let error_div2 = abs(div2_ratio-2)
+  let div_ok = (error_div1 lt 0.005)*(error_div2 lt 0.005)
+  echo "div1_ratio_$label = $&div1_ratio"
+  echo "div2_ratio_$label = $&div2_ratio"
+  set ratio_errors = ( $ratio_errors $&error_div1 $&error_div2 )
+  set ok_flags = ( $ok_flags $&div_ok )
+  setplot const
+  let index = index + 1
+end
 
 * keep the worst case
-* Each tran starts a new plot, so the ratios are carried as variables. A failed measure leaves its variable unset and the worst case unprinted.
-compose ratio_errors values $error_div1_4g9 $error_div2_4g9 $error_div1_5g76 $error_div2_5g76 $error_div1_7g68 $error_div2_7g68 $error_div1_8g45 $error_div2_8g45 $error_div1_9g1 $error_div2_9g1 $error_div1_9g6 $error_div2_9g6
-compose ok_flags values $ok_4g9 $ok_5g76 $ok_7g68 $ok_8g45 $ok_9g1 $ok_9g6
-let div_ratio_err_max = vecmax(ratio_errors)
-let div_fail_count = length(ok_flags)-length(ok_flags)*mean(ok_flags)
-let div_fmax_checked_ghz = 9.6
+* Each tran starts a new plot, so the ratios are carried as variables. A failed measure leaves no vector
+* in its plot, so no ratio is made from an old value.
+compose ratio_list values $ratio_errors
+compose ok_list values $ok_flags
+let div_ratio_err_max = vecmax(ratio_list)
+let div_fail_count = length(ok_list)-length(ok_list)*mean(ok_list)
+let div_fmax_checked_ghz = vecmax(frequencies)/1e9
 print div_fail_count
 print div_ratio_err_max
 print div_fmax_checked_ghz

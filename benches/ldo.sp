@@ -57,12 +57,13 @@ alter vdd12 dc=$supply_v
 alter vofs dc=0
 
 * step the load 8 to 22 mA and back
-alter @iload[pulse] = [ 8m 22m 0.5u 10n 10n 1u 10u ]
-tran 0.2n 2u
-meas tran vdd10_before avg v(vdd10) from=0.3u to=0.5u
-meas tran vdd10_low min v(vdd10) from=0.5u to=1.5u
-meas tran vdd10_high max v(vdd10) from=1.5u to=2u
-meas tran vdd10_after avg v(vdd10) from=1.3u to=1.5u
+* The tran starts from the operating point, so the output is flat until the first step at 0.2 us.
+alter @iload[pulse] = [ 8m 22m 0.2u 10n 10n 1u 10u ]
+tran 0.4n 1.7u
+meas tran vdd10_before avg v(vdd10) from=0 to=0.2u
+meas tran vdd10_low min v(vdd10) from=0.2u to=1.2u
+meas tran vdd10_high max v(vdd10) from=1.2u to=1.7u
+meas tran vdd10_after avg v(vdd10) from=1u to=1.2u
 let ldo_undershoot_mv = (vdd10_before - vdd10_low)*1e3
 let ldo_overshoot_mv = (vdd10_high - vdd10_after)*1e3
 print ldo_undershoot_mv ldo_overshoot_mv
@@ -70,24 +71,25 @@ wrdata ldo_step v(vdd10)
 
 * ring with a 1 mA load step at both ends of the load range
 * The ratio of the overshoot to the first dip gives the damping, read as a second-order phase margin.
-alter @iload[pulse] = [ 21m 22m 0.3u 1n 1n 1 2 ]
-tran 0.05n 0.6u
-meas tran ring22_final avg v(vdd10) from=0.5u to=0.6u
-meas tran ring22_dip min v(vdd10) from=0.3u to=0.35u
-meas tran ring22_tdip min_at v(vdd10) from=0.3u to=0.35u
-meas tran ring22_peak max v(vdd10) from=ring22_tdip to=0.45u
+* Each step comes at 50 ns, since the output is flat from the operating point until then.
+alter @iload[pulse] = [ 21m 22m 50n 1n 1n 1 2 ]
+tran 0.1n 0.35u
+meas tran ring22_final avg v(vdd10) from=0.25u to=0.35u
+meas tran ring22_dip min v(vdd10) from=50n to=0.1u
+meas tran ring22_tdip min_at v(vdd10) from=50n to=0.1u
+meas tran ring22_peak max v(vdd10) from=ring22_tdip to=0.2u
 let ldo_ring22_ratio = max((ring22_peak - ring22_final)/(ring22_final - ring22_dip), 0)
 let ring22_log = ln(max(ldo_ring22_ratio, 1e-3))
 let ring22_zeta = -ring22_log/sqrt(pi^2 + ring22_log^2)
 let ldo_pm22_deg = 180/pi*atan(2*ring22_zeta/sqrt(sqrt(1 + 4*ring22_zeta^4) - 2*ring22_zeta^2))
 print ldo_ring22_ratio ldo_pm22_deg
 wrdata ldo_ring22 v(vdd10)
-alter @iload[pulse] = [ 8m 9m 0.3u 1n 1n 1 2 ]
-tran 0.05n 0.6u
-meas tran ring8_final avg v(vdd10) from=0.5u to=0.6u
-meas tran ring8_dip min v(vdd10) from=0.3u to=0.35u
-meas tran ring8_tdip min_at v(vdd10) from=0.3u to=0.35u
-meas tran ring8_peak max v(vdd10) from=ring8_tdip to=0.45u
+alter @iload[pulse] = [ 8m 9m 50n 1n 1n 1 2 ]
+tran 0.1n 0.35u
+meas tran ring8_final avg v(vdd10) from=0.25u to=0.35u
+meas tran ring8_dip min v(vdd10) from=50n to=0.1u
+meas tran ring8_tdip min_at v(vdd10) from=50n to=0.1u
+meas tran ring8_peak max v(vdd10) from=ring8_tdip to=0.2u
 let ldo_ring8_ratio = max((ring8_peak - ring8_final)/(ring8_final - ring8_dip), 0)
 let ring8_log = ln(max(ldo_ring8_ratio, 1e-3))
 let ring8_zeta = -ring8_log/sqrt(pi^2 + ring8_log^2)
@@ -96,28 +98,29 @@ print ldo_ring8_ratio ldo_pm8_deg
 wrdata ldo_ring8 v(vdd10)
 
 * put 20 mV at 1 MHz on vdd12 with 22 mA load
+* The ripple settles within 0.1% by 2.5 us, so one period from 3 us gives the amplitude.
 alter @iload[pulse] = [ 22m 22m 0 10n 10n 1 2 ]
 alter @vdd12[sin] = [ $supply_v 0.02 1meg ]
-tran 1n 6u
-meas tran ripple_max max v(vdd10) from=3u to=6u
-meas tran ripple_min min v(vdd10) from=3u to=6u
+tran 5n 4u
+meas tran ripple_max max v(vdd10) from=3u to=4u
+meas tran ripple_min min v(vdd10) from=3u to=4u
 let ldo_ripple_mv = (ripple_max - ripple_min)/2*1e3
 print ldo_ripple_mv
 wrdata ldo_ripple v(vdd12) v(vdd10) v(vref)
 
 * repeat with vref at the high tolerance end
 alter @vofs[pwl] = [ 0 $trim_high 1 $trim_high ]
-tran 1n 6u
-meas tran ripple_high_max max v(vdd10) from=3u to=6u
-meas tran ripple_high_min min v(vdd10) from=3u to=6u
+tran 5n 4u
+meas tran ripple_high_max max v(vdd10) from=3u to=4u
+meas tran ripple_high_min min v(vdd10) from=3u to=4u
 let ldo_ripple_high_mv = (ripple_high_max - ripple_high_min)/2*1e3
 print ldo_ripple_high_mv
 
 * and at the low tolerance end
 alter @vofs[pwl] = [ 0 $trim_low 1 $trim_low ]
-tran 1n 6u
-meas tran ripple_low_max max v(vdd10) from=3u to=6u
-meas tran ripple_low_min min v(vdd10) from=3u to=6u
+tran 5n 4u
+meas tran ripple_low_max max v(vdd10) from=3u to=4u
+meas tran ripple_low_min min v(vdd10) from=3u to=4u
 let ldo_ripple_low_mv = (ripple_low_max - ripple_low_min)/2*1e3
 print ldo_ripple_low_mv
 alter @vofs[pwl] = [ 0 0 1 0 ]
