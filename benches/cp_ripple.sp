@@ -51,10 +51,14 @@ foreach setting 0 1
       let offset_v = 0.02*$sign
       alterparam offset = $&offset_v
       reset
-      tran 2p 13.2n 0 4p
+      save i(vout)
+      tran 2p 42.4n 0 4p
 
-      * take the third reference cycle, whose charge has settled
-      meas tran charge integ i(vout) from=9.0n to=13.1667n
+      * take the tenth reference cycle, whose charge has settled
+      * The pump's loops ring for about 40 ns once the detector starts, and the half-difference moved by
+      * up to 0.07 fC from the third cycle to the tenth (tt, odd mode, 0.73 V) but by less than 0.006 fC
+      * from the tenth to the twelfth at tt and slow.
+      meas tran charge integ i(vout) from=38.1667n to=42.3333n
       let const.difference = const.difference + $sign*charge
       let const.total = const.total + charge
     end

@@ -38,8 +38,8 @@ xcin vctrl 0 cap_cmim w={sqrt(cin/1.5e-15)*1e-6} l={sqrt(cin/1.5e-15)*1e-6}
 set noaskquit
 let period = 4.1666667e-9
 let omega = 2*pi/period
-let first = 1e-9 + 20*period
-let last = 1e-9 + 26*period
+let first = 1e-9 + 8*period
+let last = 1e-9 + 10*period
 let middle = (first + last)/2
 let second = first + period
 let final = last - period
@@ -52,26 +52,28 @@ foreach setting 0 1
   end
   alterparam even = $setting
   reset
+  save v(vctrl)
 
-  * settle 20 reference cycles and keep 6
-  * The step limit is the pump benches' 4 ps, because at 20 ps the charge per cycle is 0.5 fC off.
-  tran 1p 110n 0 4p
+  * settle 8 reference cycles and keep 2
+  * The ripple over the ninth and tenth cycles is within 0.7% of that over cycles 21 to 26 at tt and
+  * slow. The step limit is the pump benches' 4 ps, because at 20 ps the charge per cycle is 0.5 fC off.
+  tran 1p 42.7n 0 4p
 
-  * remove the drift of vctrl from the line through the first and last cycle means
+  * remove the mean and drift of vctrl by the line through the first and last cycle means
+  * The line must take out the mean as well, because 0.55 V left in the products below
+  * spoils their integrals through the window edges by more than the ripple.
   meas tran mean_first avg v(vctrl) from=$&first to=$&second
   meas tran mean_last avg v(vctrl) from=$&final to=$&last
-  let slope = (mean_last - mean_first)/(5*period)
-  let flat = v(vctrl) - slope*(time - middle)
+  let slope = (mean_last - mean_first)/period
+  let flat = v(vctrl) - (mean_first + mean_last)/2 - slope*(time - middle)
 
-  * take the reference-frequency component over the six cycles
+  * take the reference-frequency component over both cycles
   let in_phase = flat*sin(omega*time)
   let quadrature = flat*cos(omega*time)
   meas tran ripple_sin integ in_phase from=$&first to=$&last
   meas tran ripple_cos integ quadrature from=$&first to=$&last
-  let ripple_uv = 2/(6*period)*sqrt(ripple_sin^2 + ripple_cos^2)*1e6
-  let drift_mv_per_us = slope*1e-3
+  let ripple_uv = 1/period*sqrt(ripple_sin^2 + ripple_cos^2)*1e6
   echo "cp_spur_vctrl_uv_{$mode} = $&ripple_uv"
-  echo "cp_spur_drift_mv_per_us_{$mode} = $&drift_mv_per_us"
 end
 .endc
 .end

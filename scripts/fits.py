@@ -19,8 +19,10 @@ CONTROL_WINDOW = (0.30, 0.80)
 # The block benches that the fits read, longest first so that the worker pool ends them together.
 FIT_BENCHES = ("vco_tune", "cp", "pfd", "div_chain", "vco_cin", "lf_ac")
 
-# The fits read only the target code's window of the tuning sweep and the chain's delay at nominal supply.
-FIT_OVERRIDES = {"vco_tune": {"vco_scope": 0}, "div_chain": {"chain_scope": 0}}
+# The fits read only the target code's window of the tuning sweep, the pump's currents, the charge per
+# cycle around lock and the chain's delay at nominal supply.
+FIT_OVERRIDES = {"vco_tune": {"vco_scope": 0}, "cp": {"cp_scope": 0}, "pfd": {"pfd_scope": 0},
+                 "div_chain": {"chain_scope": 0}}
 
 
 @dataclass(frozen=True)

@@ -12,8 +12,8 @@ if str(ROOT) not in sys.path:
 
 from scripts.fits import fit_modes  # noqa: E402
 from scripts.noise_runs import noise_figures  # noqa: E402
-from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, print_figures,  # noqa: E402
-                           run_block, run_parallel, setting_from)
+from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, block_figures,  # noqa: E402
+                           print_figures, run_block, run_parallel, setting_from)
 from scripts.supply_runs import INDEPENDENT_DECKS, independent_jobs, spur_run, supply_figures  # noqa: E402
 
 ROWS = ("odd_jitter_ps", "even_jitter_ps", "odd_spur_dbc", "even_spur_dbc", "odd_ripple_jitter_ps",
@@ -48,6 +48,7 @@ def model_bench(setting):
     blocks = {name: results[name] for name in BLOCK_BENCHES}
     runs = {name: results[name] for name in INDEPENDENT_DECKS}
     fitted = fit_modes(blocks)
+    print_figures(block_figures(blocks))
 
     # Run the spur deck and the noise decks, which need the fitted lock voltages, side by side.
     say(f"spur and noise decks started at {setting.corner}")

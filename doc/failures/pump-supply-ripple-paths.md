@@ -33,3 +33,5 @@ The sizing trials below were run in the same deck with the full ripple. None low
 | whole PFD on vdd10 | +0.441 | +0.596 |
 
 Removing any one of the large terms makes the other end of the window worse, because the terms partly cancel today. The flattest result came from the PFD output drivers and both replica switches on one common quiet supply (-0.101 fC at 0.37 V, -0.007 fC at 0.73 V), which no rail of the macro provides: vdd10 at 1.0 V would leave the nmos switches with too little gate drive at the top of the window. The sizes were left unchanged.
+
+These trials used the third reference cycle, which the deck then took. The tenth cycle, which it takes now, reads 0.183 fC at 0.73 V at slow in odd mode, against 0.202 fC, so the paths and their balance are as described.
