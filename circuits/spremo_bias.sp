@@ -9,13 +9,25 @@ xmeninvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * constant-gm core, PMOS beta multiplier with K = 4
 * The loop sets gm = 1/R in xmp1, so an oscillator PMOS fed from these currents keeps its gm over corners
 * to the spread of rppd (plus and minus 10%).
-xmp1 pg pg vdd12 vdd12 sg13_lv_pmos w=24u l=1u ng=12      ; 11 uA near weak inversion, which holds core gm at fast within 1.25 times slow
-xmp2 nd pg ps vdd12 sg13_lv_pmos w=96u l=1u ng=48         ; K = 4 times xmp1
-xrgm vdd12 ps vss rppd w=0.5u l=14.5u                     ; 7.5 kohm sets 10 uA at tt
-xmn1 nd nd vss vss sg13_lv_nmos w=4u l=1u ng=2            ; 10 uA diode, gm/ID about 14, nmos table L=1.0
-xmn2 pg nd vss vss sg13_lv_nmos w=4u l=1u ng=2            ; matches xmn1
+xmp1 pgm pg vdd12 vdd12 sg13_lv_pmos w=24u l=1u ng=12     ; 7.6 uA at tt near weak inversion, which holds core gm at fast within 1.25 times slow
+xmp2 psm pg ps vdd12 sg13_lv_pmos w=96u l=1u ng=48        ; K = 4 times xmp1
+xrgm vdd12 ps vss rppd w=0.5u l=14.5u                     ; 7.5 kohm sets 7.6 uA at tt
+xmn1 ndm nd vss vss sg13_lv_nmos w=4u l=1u ng=2           ; 7.6 uA diode, gm/ID about 14 at tt, nmos table L=1.0
+xmn2 pgn nd vss vss sg13_lv_nmos w=4u l=1u ng=2           ; matches xmn1
 xcpg vdd12 pg cap_cmim w=18u l=18u                        ; 0.5 pF keeps pg on vdd12 at high frequency
 xcnd nd vss cap_cmim w=18u l=18u                          ; 0.5 pF decouples the sink gates
+
+* cascodes on both mirrors of the core
+* Without them xmn2 and xmp2 take every change of vdd12 across their drains, and xmn2 alone then moved
+* the loop's current, and every sink, by about 30% a volt. Each pair is self-biased by its own branch
+* current through a resistor, as in the oscillator reference.
+xmp1c pg pc pgm vdd12 sg13_lv_pmos w=24u l=1u ng=12       ; as xmp1, so the pair keeps its ratio
+xmp2c na pc psm vdd12 sg13_lv_pmos w=96u l=1u ng=48
+xrpc pg pc vss rppd w=0.5u l=51u                          ; 26 kohm, 0.23 V at slow, leaves xmp1 and xmp2 0.21 V at slow and 0.13 V at slowcold
+xmn1c nd na ndm vss sg13_lv_nmos w=4u l=1u ng=2           ; as xmn1
+xmn2c pc na pgn vss sg13_lv_nmos w=4u l=1u ng=2
+xrnc na nd vss rppd w=0.5u l=48u                          ; 25 kohm, 0.22 V at slow, puts xmn1 and xmn2 at 0.2 V, near the oscillator sinks
+xcna na vss cap_cmim w=18u l=18u                          ; 0.5 pF holds the cascode gates
 
 * start the constant-gm core
 xmsu1p su1 en_b vdd12 vdd12 sg13_lv_pmos w=0.15u l=10u ng=1   ; weak pull-up, under 0.5 uA
@@ -27,6 +39,7 @@ xmsu1off su1 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmoffpg pg en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 xmoffps ps en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 xmoffnd nd en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmoffna na en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * bandgap core, 4 uA a branch
 * vref = R3 (VBE/R1 + VT ln 8/R0), a ratio of rppd resistors, so the resistor corners cancel.
@@ -87,17 +100,23 @@ xmsu2off su2 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * disable the bandgap
 xmoffbg bg en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
-* sink outputs, copies of xmn1 (10 uA in 4 um)
-xmkldo isnk_ldo nd vss vss sg13_lv_nmos w=3.9u l=1u ng=2  ; 10 uA into the regulator diode at vdd12 - 0.6 V
-xmkcp isnk_cp nd vss vss sg13_lv_nmos w=9.5u l=1u ng=5    ; 25 uA into the pump diode at 0.68 V
-xmkva isnk_vco_a nd vss vss sg13_lv_nmos w=23.6u l=1u ng=10  ; 50 uA at the 0.22 V the oscillator reference leaves
-xmkvb isnk_vco_b nd vss vss sg13_lv_nmos w=23.6u l=1u ng=10  ; 50 uA
+* sink outputs, copies of xmn1 (7.6 uA in 4 um at tt)
+* Leave the regulator and pump sinks without cascodes. Both blocks were balanced against vdd12 ripple
+* with these currents rising with vdd12, and with cascodes the pump's charge under ripple at slow grew by
+* 25 to 39% and the regulator's vdd10 ripple at 1 MHz by a quarter. The oscillator sinks sit at 0.15 to
+* 0.25 V and have no room for a cascode.
+xmkldo isnk_ldo nd vss vss sg13_lv_nmos w=4.1u l=1u ng=2  ; 10 uA into the regulator diode at vdd12 - 0.6 V
+xmkcp isnk_cp nd vss vss sg13_lv_nmos w=10u l=1u ng=5    ; 25 uA into the pump diode at 0.68 V
+xmkva isnk_vco_a nd vss vss sg13_lv_nmos w=24.8u l=1u ng=10  ; 50 uA at the 0.2 V the oscillator reference leaves at tt
+xmkvb isnk_vco_b nd vss vss sg13_lv_nmos w=24.8u l=1u ng=10  ; 50 uA
 
 * source output reference, a copy of xmn1 into a degenerated diode
 * Degenerate every source output by 0.15 V, because a bare wide mirror with its gate at 0 V drives
 * milliamps into the consumer diodes and sends Newton's first steps far enough to stop the operating point.
-xmko po nd vss vss sg13_lv_nmos w=3.9u l=1u ng=2          ; 10 uA, as xmkldo
-xmpo po po pos vdd12 sg13_lv_pmos w=24u l=1u ng=12        ; 10 uA diode at the density of xmp1
+* Cascode its sink, which otherwise takes every change of vdd12 across its drain.
+xmko sko nd vss vss sg13_lv_nmos w=5u l=1u ng=2           ; 10 uA at tt
+xmkoc po na sko vss sg13_lv_nmos w=5u l=1u ng=2
+xmpo po po pos vdd12 sg13_lv_pmos w=24u l=1u ng=12        ; 10 uA diode
 xrpo vdd12 pos vss rppd w=0.5u l=28.8u                    ; 15 kohm, 0.15 V at 10 uA
 xcpo vdd12 po cap_cmim w=18u l=18u                        ; 0.5 pF keeps po on vdd12 at high frequency
 
