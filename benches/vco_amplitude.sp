@@ -37,6 +37,7 @@ foreach mode 0 1
   end
   alterparam mode=$mode
   reset
+  save v(ap) v(an) v(bp) v(bn) i(vsupply)
   tran $&tstep 12n 0 $&tstep
 
   * Measure the settled swing of both tanks

@@ -32,7 +32,9 @@ istart_b bn bp pulse(0 {1m*(2*mode-1)} 10p 10p 10p 30p)
 .param kick_period={(kick_cycles + kick_step/kicks)/fguess}
 ikick an ap pulse(0 {kick_charge/10p} {kick_start} 4p 4p 6p {kick_period})
 
-.param tstep={1/(200*fguess)}
+* Take 80 steps a cycle instead of 200. Against 200 steps, runs in both modes at typical and slow
+* moved the effective sensitivity by 0.75% at most, the period by 0.05% and the swing by 1 mV.
+.param tstep={1/(80*fguess)}
 .param tstop={kick_start + (kicks - 0.01)*kick_period}
 .csparam tstep={tstep}
 .csparam tstop={tstop}

@@ -76,6 +76,9 @@ ikick_a an ap pulse(0 {preset_odd*(1-mode)+preset_even*mode} 10p 10p 10p 30p 1)
 ikick_b bn bp pulse(0 {preset_odd*(mode-1)+preset_even*mode} 10p 10p 10p 30p 1)
 .option method=trap
 
+* Go straight to gmin stepping, since the direct operating-point iteration never converges on the balanced tanks
+.option noopiter
+
 .control
 setplot const
 let tstart = 2.5e-9
@@ -110,8 +113,8 @@ foreach mode 0 1
     set prefix = even
     let ftarget = 7.68e9
   end
+  let frequency = 0*vector(8) - 1
   let tstep = 1/(50*ftarget)
-  let tstop = tstart + 1.15*(cycles + 1)/ftarget
   let search_stop = tstart + 1.15*(search_cycles + 1)/ftarget
   echo "push: $prefix mode"
 
@@ -160,6 +163,12 @@ foreach mode 0 1
   else
     echo "error: the code search failed in $prefix mode, so the runs below are not at the lock point"
   end
+
+  * Stop each supply case 1.5 periods after its counted cycles at 0.97 times the code's estimate
+  * The estimate follows the same 1/f^2 line, within a few tenths of a percent, and the supply steps move
+  * the frequency by less than that.
+  let fcode = 1/sqrt(base + slope*best)
+  let tstop = tstart + (cycles + 1.5)/(0.97*fcode)
 
   * Find the quiet channel nodes for each supply
   * Index 8*supply + node runs over vdd10 and vdd12, then the main and the low slices of ap, an, bp, bn.
@@ -221,6 +230,9 @@ foreach mode 0 1
   * Step each supply down and up from its own operating point
   * Cases 0 and 1 force vdd10 through 1 mohm with the regulator off, cases 2 and 3 step vdd12 into
   * the bias and the regulator, and cases 4 to 7 repeat them with the quiet nodes held.
+  * Cases 2 and 3 run only to their operating point while cases 6 and 7 run, because their own
+  * frequencies give nothing but the DC pushing from vdd12, which no figure uses.
+  let const.plain_vdd12 = 0
   foreach case 0 1 2 3 4 5 6 7
     setplot const
     let number = $case
@@ -231,6 +243,7 @@ foreach mode 0 1
     let index = 8*supply
     let count = held_count[supply]
     let any_held = (count + 1 - abs(count - 1))/2
+    let point_only = (1 - fast)*supply*any_held
     if fast*(1 - any_held) = 0
       alterparam mode=$mode
       alterparam code=$&best
@@ -267,34 +280,41 @@ foreach mode 0 1
         let index = index + 1
       end
       save v(ap) v(an) v(vdd10) v(vref) i(vmeter_a) i(vmeter_b) i(vmeter_div) i(vmeter_dummy)
-      tran $&tstep $&tstop 0 $&tstep
-      let vd = v(ap)-v(an)
-      let ta = -1
-      let tb = -1
-      meas tran ta when vd=0 rise=1 td=$&tstart > /dev/null
-      meas tran tb when vd=0 rise=$&cycles td=$&tstart > /dev/null
-      if tb > ta
-        let const.frequency[number] = (cycles-1)/(tb-ta)
-      else
-        echo "error: no oscillation in supply case $case, $prefix mode"
-      end
 
       * Keep the operating point of the vdd12 cases
       if number = 2
-        let const.low_vdd10 = v(vdd10)[0]
-        let const.low_vref = v(vref)[0]
-        let const.low_sink_a = i(vmeter_a)[0]
-        let const.low_sink_b = i(vmeter_b)[0]
-        let const.low_div = i(vmeter_div)[0]
-        let const.low_dummy = i(vmeter_dummy)[0]
+        op
+        let const.low_vdd10 = v(vdd10)
+        let const.low_vref = v(vref)
+        let const.low_sink_a = i(vmeter_a)
+        let const.low_sink_b = i(vmeter_b)
+        let const.low_div = i(vmeter_div)
+        let const.low_dummy = i(vmeter_dummy)
       end
       if number = 3
-        let const.high_vdd10 = v(vdd10)[0]
-        let const.high_vref = v(vref)[0]
-        let const.high_sink_a = i(vmeter_a)[0]
-        let const.high_sink_b = i(vmeter_b)[0]
-        let const.high_div = i(vmeter_div)[0]
-        let const.high_dummy = i(vmeter_dummy)[0]
+        op
+        let const.high_vdd10 = v(vdd10)
+        let const.high_vref = v(vref)
+        let const.high_sink_a = i(vmeter_a)
+        let const.high_sink_b = i(vmeter_b)
+        let const.high_div = i(vmeter_div)
+        let const.high_dummy = i(vmeter_dummy)
+      end
+      if point_only = 0
+        tran $&tstep $&tstop 0 $&tstep
+        let vd = v(ap)-v(an)
+        let ta = -1
+        let tb = -1
+        meas tran ta when vd=0 rise=1 td=$&tstart > /dev/null
+        meas tran tb when vd=0 rise=$&cycles td=$&tstart > /dev/null
+        if tb > ta
+          let const.frequency[number] = (cycles-1)/(tb-ta)
+        else
+          echo "error: no oscillation in supply case $case, $prefix mode"
+        end
+        if number = 2
+          let const.plain_vdd12 = 1
+        end
       end
     else
       let const.frequency[number] = frequency[base_case]
@@ -303,7 +323,7 @@ foreach mode 0 1
 
   * Report the pushing figures
   setplot const
-  if vecmin(frequency) > 0
+  if (frequency[0] + frequency[1] - abs(frequency[0] - frequency[1]))/2 > 0
     let nominal_ghz = (frequency[0] + frequency[1])/2e9
     echo "{$prefix}_push_freq_ghz = $&nominal_ghz"
   end
@@ -313,11 +333,14 @@ foreach mode 0 1
     let supply = names - 2*floor(names/2)
     let span = 2*v10_step*(1 - supply) + 2*v12_step*supply
     let lower = (frequency[first] + frequency[first+1] - abs(frequency[first] - frequency[first+1]))/2
+    let skipped = (1 - plain_vdd12)*(1 - abs(names - 1))
     if lower > 0
       let push = (frequency[first+1] - frequency[first])/span/1e6
       echo "{$prefix}_push_{$figure}_mhz_per_v = $&push"
     else
-      echo "error: {$prefix}_push_{$figure} has a case without oscillation, so it is not printed"
+      if skipped = 0
+        echo "error: {$prefix}_push_{$figure} has a case without oscillation, so it is not printed"
+      end
     end
     let names = names + 1
   end

@@ -1,7 +1,7 @@
 Oscillator tuning over mode, bank code and control voltage
 .include circuits/levels/vco.sp
 
-.param mode=0 code=3 vtune=0.55 kick=1m
+.param mode=0 code=3 vtune=0.55 kick_odd=12m kick_even=8m
 
 * Sweep every code with vco_scope=1, or only the target code's window with vco_scope=0
 .param vco_scope=1
@@ -28,10 +28,16 @@ xdummy vdd10 0 divbias_b bp bn divp_b divn_b spremo_cml_div2
 idivbias_a vdd10 divbias_a 50u
 idivbias_b vdd10 divbias_b 50u
 
-* Kick both tanks in the selected mode's pattern, 40 fC each
-ikick_a an ap pulse(0 {kick} 10p 10p 10p 30p)
-ikick_b bn bp pulse(0 {kick*(2*mode-1)} 10p 10p 10p 30p)
+* Preset both tanks in the selected mode's pattern
+* The kick (480 fC odd, 320 fC even) leaves the tanks at about 0.55 V, below their settled swing,
+* and brings the oscillator to full swing about 1.5 ns sooner than a 40 fC kick, so every window
+* below starts 1.5 ns earlier than it would after a small kick and sees the same settling.
+ikick_a an ap pulse(0 {kick_odd*(1-mode)+kick_even*mode} 10p 10p 10p 30p)
+ikick_b bn bp pulse(0 {kick_odd*(mode-1)+kick_even*mode} 10p 10p 10p 30p)
 .option method=trap
+
+* Go straight to gmin stepping, since the direct operating-point iteration never converges on the balanced tanks
+.option noopiter
 
 .control
 setplot const
@@ -54,9 +60,15 @@ let amp_min = 10
 let amp_max = 0
 let shift_max = 0
 let ripple_max = 0
-let tstop = 6.5e-9
-let tstart = 3.5e-9
-let tamp = 4.5e-9
+let tstart = 2e-9
+let tamp = 3e-9
+let cycles = 10
+let count_rise = cycles + 1
+
+* Count six cycles from 1 ns for the code pick, which needs its frequencies only to round to a code
+let pick_start = 1e-9
+let pick_cycles = 6
+let pick_rise = pick_cycles + 1
 
 foreach mode 0 1
   setplot const
@@ -73,22 +85,25 @@ foreach mode 0 1
   let window_shift_max = 0
 
   * Pick the code nearest the target, taking 1/f^2 as linear in code at mid window
+  * Only codes 0 and 7 run, and fmid holds exactly those two.
   let fmid = vector(2)
   let index = 0
+  let tstop = pick_start + (pick_cycles + 1.5)/(0.85*ftarget)
   foreach code 0 7
     alterparam mode=$mode
     alterparam code=$code
     alterparam vtune=0.55
     reset
+    save v(ap) v(an)
     tran $&tstep $&tstop 0 $&tstep
     let vd = v(ap)-v(an)
     let ta = -1
     let tb = -1
-    meas tran ta when vd=0 rise=1 td=$&tstart > /dev/null
-    meas tran tb when vd=0 rise=13 td=$&tstart > /dev/null
+    meas tran ta when vd=0 rise=1 td=$&pick_start > /dev/null
+    meas tran tb when vd=0 rise=$&pick_rise td=$&pick_start > /dev/null
     let fr = 0
     if tb > ta
-      let fr = 12/(tb-ta)/1e9
+      let fr = pick_cycles/(tb-ta)/1e9
     end
     let const.fmid[const.index] = fr
     let const.index = const.index + 1
@@ -135,6 +150,10 @@ foreach mode 0 1
       end
     end
     let count = 0
+
+    * Estimate the code's frequency at mid window from the pick's 1/f^2 line
+    let fcode = 1e9/sqrt(base + slope*c)
+    let flower = 0.9*fcode
     foreach vlabel $vlist
       let vt = $vlabel/100
       alterparam mode=$mode
@@ -142,22 +161,39 @@ foreach mode 0 1
       alterparam vtune=$&vt
       reset
 
-      * Keep the varactor gate conduction, which reset drops from the save list
-      save all
+      * Stop 1.5 periods after the counted cycles at a frequency below the point's own
+      * The first point of a code takes 0.9 times the mid-window estimate, which covers the fall to
+      * 0.30 V, and every later point the frequency of the point below it, since the frequency rises with vctrl.
+      let const.tstop = tstart + (cycles + 1.5)/flower
+
+      * Save the measured nodes and the varactor gate conduction
+      save v(ap) v(an) v(vctrl) i(vtune) v(xvco.xcore_a.tail)
       foreach core a b
         foreach slice p1 n1 p3 n3
-          save @n.xvco.xcore_{$core}.xvar_{$slice}.nsg13_lv_pmos[ige]
+          save v(xvco.xcore_{$core}.var{$slice}) @n.xvco.xcore_{$core}.xvar_{$slice}.nsg13_lv_pmos[ige]
         end
       end
+      foreach bit 0 1 2
+        save v(xvco.xswitch.bankp_a$bit) v(xvco.xswitch.bankn_a$bit) v(xvco.xswitch.gate_band$bit)
+      end
+      foreach branch 0 1 2 3
+        save v(xvco.xswitch.dampx$branch) v(xvco.xswitch.dampy$branch)
+      end
+      save v(xvco.xswitch.gate_damp_odd) v(xvco.xswitch.gate_damp_even)
       tran $&tstep $&tstop 0 $&tstep
       let vd = v(ap)-v(an)
       let ta = -1
       let tb = -1
       meas tran ta when vd=0 rise=1 td=$&tstart > /dev/null
-      meas tran tb when vd=0 rise=13 td=$&tstart > /dev/null
+      meas tran tb when vd=0 rise=$&count_rise td=$&tstart > /dev/null
       let fr = 0
       if tb > ta
-        let fr = 12/(tb-ta)/1e9
+        let fr = cycles/(tb-ta)/1e9
+      end
+      if fr > 0
+        let const.flower = 0.995*fr*1e9
+      else
+        let const.flower = 0.9*fcode
       end
       let amp = -1
       meas tran amp max vd from=$&tamp to=$&tstop > /dev/null

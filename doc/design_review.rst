@@ -182,8 +182,12 @@ Findings
      - serious
      - The first divider's hold pairs are halved, so it divides to 9.6 GHz.
      - Divider sweep at 0.3 V a side, below every corner's swing, to 9.6 GHz: no failed point at any corner.
-       The highest frequency at vctrl 1.0 V is 9.24 GHz (slow, even, code 0). A loop start from vctrl at
-       the rail was not run.
+       The highest frequency at vctrl 1.0 V is 9.24 GHz (slow, even, code 0). Loop start from the rail,
+       hand run of the ten-cycle deck at slow in even mode at code 3 (the slow target code) with every
+       filter node started at 1.0 V and the reference running for 150 ns: the transistor oscillator ran
+       at 8.31 GHz, all 37 feedback periods held exactly 32 cycles, the detector saw 38 feedback edges
+       against 36 reference edges, and vctrl fell to 0.74 V and the C1 node from 1.000 to 0.981 V. The
+       run was not continued to lock.
    * - L6
      - CI failed: the loop bench passed its limit at every corner, because each 1 µs settling run took 19
        to 27 minutes.
