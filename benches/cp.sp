@@ -121,8 +121,8 @@ if scope = 1
     let gd = real(db(hd/(1 - hd)))
     let hb = v(xcps.vrep)/v(outs)
     let gb = real(db(hb/(1 - hb)))
-    echo "cp_replica_gain_db_{$code} = $&gd"
-    echo "cp_bias_loop_gain_db_{$code} = $&gb"
+    echo "cp_dump_loop_gain_db_{$code} = $&gd"
+    echo "cp_replica_loop_gain_db_{$code} = $&gb"
   end
 
   * integrate the output charge over the second cycle at zero phase error

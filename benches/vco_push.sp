@@ -232,7 +232,8 @@ foreach mode 0 1
   * the bias and the regulator, and cases 4 to 7 repeat them with the quiet nodes held.
   * Cases 2 and 3 run only to their operating point while cases 6 and 7 run, because their own
   * frequencies give nothing but the DC pushing from vdd12, which no figure uses.
-  let const.plain_vdd12 = 0
+  setplot const
+  let plain_vdd12 = 0
   foreach case 0 1 2 3 4 5 6 7
     setplot const
     let number = $case
