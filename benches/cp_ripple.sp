@@ -1,6 +1,9 @@
 Pump and PFD charge under supply ripple
 
 .param even=0 vhold=0.55 offset=0 tref=4.1666667n
+* ripple_mode 0 or 1 runs only the odd or the even mode, so that the two can run side by side
+.param ripple_mode=-1
+.csparam ripple_mode={ripple_mode}
 
 * supplies, vdd12 moved to the ripple's peak or trough
 vsup vdd12 0 {vdd+offset}
@@ -42,31 +45,40 @@ foreach setting 0 1
   end
   alterparam even = $setting
   foreach vlabel 037 055 073
-    let vc = $vlabel/100
-    alterparam vhold = $&vc
     setplot const
-    let difference = 0
-    let total = 0
-    foreach sign 1 -1
-      let offset_v = 0.02*$sign
-      alterparam offset = $&offset_v
-      reset
-      save i(vout)
-      tran 2p 42.4n 0 4p
-
-      * take the tenth reference cycle, whose charge has settled
-      * The pump's loops ring for about 40 ns once the detector starts, and the half-difference moved by
-      * up to 0.07 fC from the third cycle to the tenth (tt, odd mode, 0.73 V) but by less than 0.006 fC
-      * from the tenth to the twelfth at tt and slow.
-      meas tran charge integ i(vout) from=38.1667n to=42.3333n
-      let const.difference = const.difference + $sign*charge
-      let const.total = const.total + charge
+    let selected = 1
+    if ripple_mode > -0.5
+      if ripple_mode <> $setting
+        let selected = 0
+      end
     end
-    setplot const
-    let ripple_fc = difference/2*1e15
-    let mean_fc = total/2*1e15
-    echo "cp_ripple_fc_{$mode}_v{$vlabel} = $&ripple_fc"
-    echo "cp_ripple_mean_fc_{$mode}_v{$vlabel} = $&mean_fc"
+    if selected > 0.5
+      let vc = $vlabel/100
+      alterparam vhold = $&vc
+      setplot const
+      let difference = 0
+      let total = 0
+      foreach sign 1 -1
+        let offset_v = 0.02*$sign
+        alterparam offset = $&offset_v
+        reset
+        save i(vout)
+        tran 2p 42.4n 0 4p
+
+        * take the tenth reference cycle, whose charge has settled
+        * The pump's loops ring for about 40 ns once the detector starts, and the half-difference moved by
+        * up to 0.07 fC from the third cycle to the tenth (tt, odd mode, 0.73 V) but by less than 0.006 fC
+        * from the tenth to the twelfth at tt and slow.
+        meas tran charge integ i(vout) from=38.1667n to=42.3333n
+        let const.difference = const.difference + $sign*charge
+        let const.total = const.total + charge
+      end
+      setplot const
+      let ripple_fc = difference/2*1e15
+      let mean_fc = total/2*1e15
+      echo "cp_ripple_fc_{$mode}_v{$vlabel} = $&ripple_fc"
+      echo "cp_ripple_mean_fc_{$mode}_v{$vlabel} = $&mean_fc"
+    end
   end
 end
 .endc

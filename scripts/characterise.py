@@ -53,6 +53,8 @@ def main():
     arguments = parser.parse_args()
     setting = setting_from(parser, arguments)
 
+    if arguments.bench == "model":
+        os.nice(importlib.import_module("scripts.modelbench").MODEL_NICENESS)
     try:
         block = os.environ.get(BLOCK_VARIABLE)
         if block:

@@ -2,6 +2,7 @@
 """Spremo model bench"""
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -14,11 +15,17 @@ from scripts.fits import fit_modes  # noqa: E402
 from scripts.noise_runs import noise_figures  # noqa: E402
 from scripts.spice import (BLOCK_BENCHES, SimulationFailed, add_corner_options, block_figures,  # noqa: E402
                            print_figures, run_block, run_parallel, setting_from)
-from scripts.supply_runs import INDEPENDENT_DECKS, independent_jobs, spur_run, supply_figures  # noqa: E402
+from scripts.supply_runs import RIPPLE_PARTS, independent_jobs, independent_runs, spur_run, supply_figures  # noqa: E402
 
 ROWS = ("odd_jitter_ps", "even_jitter_ps", "odd_spur_dbc", "even_spur_dbc", "odd_ripple_jitter_ps",
         "even_ripple_jitter_ps", "odd_pm_deg", "even_pm_deg", "odd_overlap_pct", "odd_lock_time_us",
         "even_lock_time_us", "odd_fom_db", "even_fom_db")
+
+
+# Run the model bench's first pool wide and below the loop bench's priority. Under CI the loop bench's
+# settling runs are the longest path, and a lone model bench, as a planted fault runs it, then fills the machine.
+MODEL_WORKERS = 8
+MODEL_NICENESS = 10
 
 
 def say(text):
@@ -44,9 +51,9 @@ def model_bench(setting):
     # Run the block benches and the decks that need no fit in one pool.
     say(f"block benches and supply decks started at {setting.corner}")
     jobs = [(name, run_block, (setting, name)) for name in BLOCK_BENCHES] + independent_jobs(setting)
-    results = run_parallel(jobs)
+    results = run_parallel(jobs, workers=MODEL_WORKERS)
     blocks = {name: results[name] for name in BLOCK_BENCHES}
-    runs = {name: results[name] for name in INDEPENDENT_DECKS}
+    runs = independent_runs(results)
     fitted = fit_modes(blocks)
     print_figures(block_figures(blocks))
 
@@ -80,6 +87,7 @@ def main():
     arguments = parser.parse_args()
     setting = setting_from(parser, arguments)
 
+    os.nice(MODEL_NICENESS)
     try:
         model_bench(setting)
     except (SimulationFailed, ValueError, KeyError, OSError) as failure:

@@ -134,10 +134,26 @@ def guarded_deck(setting, name, deck, overrides=None):
 # Decks that need nothing from the block benches, so they can share the block benches' pool.
 INDEPENDENT_DECKS = ("vco_push", "cp_ripple", "supply_start")
 
+# The pump ripple deck runs once a mode, side by side, since it is the longest of the pool.
+RIPPLE_PARTS = {"cp_ripple_odd": {"ripple_mode": 0}, "cp_ripple_even": {"ripple_mode": 1}}
+
 
 def independent_jobs(setting):
-    """Jobs for the pushing, pump ripple and start decks, keyed by deck name."""
-    return [(name, guarded_deck, (setting, name, name)) for name in INDEPENDENT_DECKS]
+    """Jobs for the pushing, start and pump ripple decks, the last in one part a mode."""
+    jobs = [(name, guarded_deck, (setting, name, name)) for name in INDEPENDENT_DECKS if name != "cp_ripple"]
+    return jobs + [(part, guarded_deck, (setting, part, "cp_ripple", overrides)) for part, overrides in RIPPLE_PARTS.items()]
+
+
+def independent_runs(results):
+    """The results of the independent jobs by deck name, with the pump ripple parts joined."""
+    runs = {name: results[name] for name in INDEPENDENT_DECKS if name != "cp_ripple"}
+    parts = [results[part] for part in RIPPLE_PARTS]
+    reasons = [reason for _, reason in parts if reason]
+    if reasons:
+        runs["cp_ripple"] = (None, "; ".join(reasons))
+    else:
+        runs["cp_ripple"] = ({name: value for figures, _ in parts for name, value in figures.items()}, None)
+    return runs
 
 
 def spur_run(setting, fitted):
@@ -150,7 +166,8 @@ def spur_run(setting, fitted):
 def extra_runs(setting, fitted):
     """The start, spur, pump ripple and pushing decks, each run once at this corner."""
     jobs = independent_jobs(setting) + [("cp_spur", spur_run, (setting, fitted))]
-    return run_parallel(jobs)
+    results = run_parallel(jobs)
+    return independent_runs(results) | {"cp_spur": results["cp_spur"]}
 
 
 def attempt(failures, name, function, *arguments):

@@ -241,8 +241,9 @@ def test_model_bench_fails_on_any_missing_row(monkeypatch, capsys):
     print("checking that the model bench names every row it could not make")
     from scripts import modelbench
     made = {name: 1.0 for name in modelbench.ROWS if name != "odd_spur_dbc"}
-    pool = {name: {} for name in (*modelbench.BLOCK_BENCHES, *modelbench.INDEPENDENT_DECKS)}
-    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs: {key: pool.get(key) for key, _, _ in jobs}
+    pool = {name: {} for name in modelbench.BLOCK_BENCHES}
+    pool |= {name: ({}, None) for name in ("vco_push", "supply_start", *modelbench.RIPPLE_PARTS)}
+    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs, workers=3: {key: pool.get(key) for key, _, _ in jobs}
                         | {"noise": (made, None), "cp_spur": ({}, None)})
     monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
     monkeypatch.setattr(modelbench, "supply_figures",
@@ -261,7 +262,8 @@ def test_model_bench_fails_on_any_missing_row(monkeypatch, capsys):
 def test_model_bench_reports_a_failed_noise_run(monkeypatch, capsys):
     print("checking that a failed noise run fails the model bench")
     from scripts import modelbench
-    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs: {key: {} for key, _, _ in jobs}
+    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs, workers=3: {key: {} if key in modelbench.BLOCK_BENCHES else ({}, None)
+                                                            for key, _, _ in jobs}
                         | {"noise": (None, "noise: no oscillation"), "cp_spur": ({}, None)})
     monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
     supplied = {name: 1.0 for name in modelbench.ROWS if "jitter_ps" not in name and "fom" not in name}
@@ -270,3 +272,18 @@ def test_model_bench_reports_a_failed_noise_run(monkeypatch, capsys):
     failures = modelbench.model_bench(SimpleNamespace(corner="tt"))
     assert failures[0] == "noise: no oscillation"
     assert "no odd_jitter_ps was made" in failures and "no even_fom_db was made" in failures
+
+
+def test_ripple_parts_join_or_fail():
+    print("checking that the pump ripple deck's two mode parts are joined, and that a failed part fails the deck")
+    from scripts import supply_runs
+    results = {"vco_push": ({"odd_push_code": 4.0}, None), "supply_start": ({"start_ldo_settle_ns": 1900.0}, None),
+               "cp_ripple_odd": ({"cp_ripple_fc_odd_v037": -0.17}, None),
+               "cp_ripple_even": ({"cp_ripple_fc_even_v037": -0.13}, None)}
+    runs = supply_runs.independent_runs(results)
+    assert runs["cp_ripple"] == ({"cp_ripple_fc_odd_v037": -0.17, "cp_ripple_fc_even_v037": -0.13}, None)
+    assert runs["vco_push"] == results["vco_push"]
+
+    results["cp_ripple_even"] = (None, "cp_ripple_even: ngspice error")
+    figures, reason = supply_runs.independent_runs(results)["cp_ripple"]
+    assert figures is None and "cp_ripple_even" in reason
