@@ -84,9 +84,10 @@ Findings
      - serious
      - Both terms budgeted, reset delay of at most 100 ps, replica loop gain of at least 20 dB at 1 MHz,
        first inverter of both PFD input buffers on vdd10.
-     - Pump ripple deck (``benches/cp_ripple.sp``) in the model: the net charge moves 0.20 and 0.19 fC a
-       cycle at slow, 0.68 and 1.13 ps of the ripple row's 2.17 and 3.08 ps (model). The reset pulse is
-       183 ps at slow and the replica gain 16.0 dB at slow, 0.80 V. Not met, listed.
+     - Pump ripple deck (``benches/cp_ripple.sp``, tenth reference cycle) in the model: the net charge
+       moves 0.18 and 0.17 fC a cycle at slow, 0.66 and 1.04 ps of the ripple row's 1.00 and 1.49 ps
+       (model). The reset pulse is 183 ps at slow and the replica gain 16.0 dB at slow, 0.80 V. Not met,
+       listed (see Unmet rows).
    * - R9
      - Search and acquisition drive the oscillator past the range the dividers were sized for, and a
        divider that drops edges makes the search run away.
@@ -115,9 +116,12 @@ Findings
      - serious
      - Simulate bias, LDO and oscillator together with ripple on vdd12 and feed the frequency deviation to
        the model.
-     - Pushing bench (``benches/vco_push.sp``) with the real bias and LDO: 5.6/1.4 MHz/V at typical and
-       8.0/14.3 MHz/V at slow above the bias filter's corner, from core sinks that move 20 to 31%/V. That
-       gives 1.19 and 1.58 ps of the ripple row at slow (model). Not met, listed (``review_bias_ripple``).
+     - Pushing bench (``benches/vco_push.sp``) with the real bias and LDO: the core sinks moved 20 to
+       31%/V of vdd12, because the bias's constant-gm core had no cascodes, which gave 8.0/14.3 MHz/V at
+       slow and 1.19 and 1.58 ps of the ripple row. With self-biased cascodes on that core and a 16 kΩ,
+       25 pF filter on each core's tail gate, the sinks move 1.9 to 4.4%/V and the oscillator 1.5/1.6 MHz/V
+       at slow (hand runs), 0.03 and 0.06 ps of the ripple row at slow (model). The pushing bench steps
+       the supplies at DC, so it does not credit the tail filter at 1 MHz.
    * - S3
      - A band calibrated at one temperature extreme can leave the window at the other.
      - serious
@@ -154,8 +158,8 @@ Findings
      - Each slice is biased through megohm rppd into 7.5 to 15 pF (poles near 2 and 9 kHz), with a 100 kΩ
        segment at the channel node.
      - Model: bias resistors -130.6 dBc/Hz at 1 MHz in odd mode at typical against -117.7 dBc/Hz from the
-       core and tank, FoM 183.5 and 182.4 dB at typical. Pushing bench: above the filter's corner vdd10
-       still pushes -6/-51 MHz/V at typical, 65/116 at slow and -41/-95 at fast, against 15 MHz/V, through
+       core and tank, FoM 185.0 and 182.4 dB at typical. Pushing bench: above the filter's corner vdd10
+       still pushes -2/-45 MHz/V at typical, 68/118 at slow and -35/-87 at fast, against 15 MHz/V, through
        the damping-switch gate drive and the tail; five attempts are recorded in the failure note. Listed
        (``review_bias_ripple``).
    * - L3
@@ -192,10 +196,15 @@ Findings
      - CI failed: the loop bench passed its limit at every corner, because each 1 µs settling run took 19
        to 27 minutes.
      - serious
-     - The loop bench runs only the block benches its fits need, with the tuning sweep cut to the target
-       code's window, and starts its four lock runs at once. The settling run lasts 0.6 µs, because the
-       filter zero's tail leaves 19.7 ps at 0.5 µs in odd mode (model).
-     - Not met: the fresh-clone run took over an hour (README, CI time), listed (``ci_time``).
+     - The loop bench runs only the block benches its fits need, each cut to the figures the fits read,
+       and starts its four lock runs at once. The settling run lasts 0.6 µs, because the filter zero's
+       tail leaves 19.7 ps at 0.5 µs in odd mode (model), and its oscillator integrates its phase (L8).
+       Every block deck was cut to between a half and a third of its CPU time where its figures allowed,
+       and the model bench runs its first pool eight wide below the loop bench's priority.
+     - Fresh-clone runs on 8 cores: 3302 s before the cuts, 3444 s on 2e405e9 (with the third fault, the
+       model bench alone for 891 s at its end), and 2893 s on 390bc37, which schedules the model bench's runs
+       eight wide below the loop bench's priority (faults 489 s). Not met against the 30-minute aim, listed
+       (``ci_time``).
    * - L7
      - A failed ngspice measure still gave figures, no check held the lock voltage to the window, and most
        one-line slips in the characterisation code passed the tests.
@@ -230,6 +239,53 @@ Findings
        divider, and the chain's runs start from initial conditions.
      - Row ``divider_chain_slow_cold`` of the project's configuration: both modes divide correctly at ss,
        1.14 V, -40 °C. The loop bench was not run at slow and cold in this work.
+
+Unmet rows
+----------
+
+Supply ripple (rows ``supply_ripple_odd`` and ``supply_ripple_even``, at most 0.5 ps peak for 20 mV at
+1 MHz on vdd12, judged at slow). The model adds four terms, each from its own bench at the corner: the
+pump and PFD's net charge per cycle (``benches/cp_ripple.sp``), the oscillator's pushing from vdd12 and
+from the regulator's output ripple (``benches/vco_push.sp`` and ``benches/ldo.sp``), and the divider
+delays (``benches/div_chain.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 22 22
+
+   * - Attempt
+     - Change
+     - Run
+     - Odd / even at slow (ps)
+   * - 1
+     - The design as first built: pump and PFD on vdd12, constant-gm bias without cascodes.
+     - Fresh-clone run of cf6365c, model bench (model; the run was stopped before its loop bench ended)
+     - 2.17 / 3.08 (pump 0.68 / 1.13, vdd12 pushing 1.19 / 1.58)
+   * - 2
+     - Pump and PFD resized against the ripple: pump sources, diode and tails 1.5 times wider, sinks
+       1.5 times wider, output, dump and replica switches twice as wide, the pump diode's decoupling
+       4 pF, the PFD's reset path and then the whole PFD on vdd10. The best trial (PMOS sources, diode
+       and tails 1.5 times wider) moved the worse end of the window from 0.202 to 0.189 fC of net charge,
+       against about 0.045 fC needed, and the others left it between 0.195 and 0.596 fC, so none was kept
+       (the failure note on the pump's supply-ripple paths gives each trial).
+     - Hand runs of the pump ripple deck at slow, odd mode (third reference cycle)
+     - not run through the model (pump charge 0.189 fC at best against 0.202 fC)
+   * - 3
+     - Self-biased cascodes on the bias's constant-gm core and a 16 kΩ, 25 pF filter on each
+       oscillator core's tail gate, so that the oscillator's sink currents no longer follow vdd12.
+     - Fresh-clone CI run of 2e405e9 (model)
+     - 1.00 / 1.49 (pump 0.66 / 1.04, vdd10 pushing 0.16 / 0.20, dividers 0.15 / 0.19, vdd12
+       pushing 0.03 / 0.06)
+
+The remaining term is the pump and PFD's net charge. Split runs of the pump ripple deck, with groups of
+devices on a second supply that carries no ripple, show it as the sum of terms of 0.1 to 0.4 fC of
+opposite sign: the PFD's pulses shorten by 6.7 ps (up) and 4.5 ps (down) per 20 mV, the pump current
+follows the bias sink by 1.4 to 1.7% per 20 mV, and near the top of the window the NMOS output switches
+saturate, so their sinks' drains follow vdd12. The flattest split put the PFD's output drivers and both
+replica switches on one quiet rail (-0.101 and -0.007 fC at the window's ends), and no rail of the macro
+can serve: vdd10 at 1.0 V leaves the NMOS switches too little gate drive, a second regulator has no
+headroom at 1.14 V, and an RC rail would need a pole near 100 kHz at the PFD's current. With the present
+supply plan the rows are out of reach, and they stand in ``signoff/pending`` with these figures.
 
 Crossings
 ---------

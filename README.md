@@ -24,48 +24,48 @@ unrelated clock families with both coils at work.
 ## Results
 
 The figures below come from one run of `signoff run signoff/spremo.toml` by `.ci/run` in a fresh clone
-on this machine (8 cores), on the schematic (transistors, no extracted layout), unless a row says
-otherwise. Rows marked *model* come from the phase-domain model fed by that run's block simulations at
-the same corner. That run was stopped after 51 minutes, once the model, mode, divider-chain and logic
-benches had finished, because its loop bench had only just started its even-mode settling runs at
-typical and slow and could not have finished them within its then 60-minute limit (see CI time below). The lock rows therefore come from the same lock-run code run by hand on
-that run's own block figures, netlists and headers at each corner, as the loop bench runs it.
+of commit 2e405e9 on this machine (8 cores), on the schematic (transistors, no extracted layout), unless a
+row says otherwise. It ended `SIGNOFF OPEN` with 32 of 39 spec items met and all three planted faults caught,
+in 3444 s. Rows marked *model* come from the phase-domain model fed by that run's block simulations at
+the same corner. The next commit changed only how the model bench schedules its runs (see CI time below).
 
 ### Rows of the specification
 
 | Row | Limit | Source | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | schematic, settling run | 13.0 / 11.0 | 3.0 / 4.1 | 14.2 / 13.0 |
-| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | schematic and model | 0.4 / 1.1 | 1.7 / 2.4 | 1.6 / 1.1 |
+| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | schematic, settling run | 12.7 / 11.0 | 2.8 / 3.7 | 14.5 / 12.7 |
+| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | schematic and model | 0.4 / 1.0 | 2.5 / 3.1 | 0.6 / 1.2 |
 | Ten-cycle run, count error, odd / even (cycles) | 0 | schematic, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |
-| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | schematic and model | 1.20 / 1.00 | 1.29 / 1.07 | 1.16 / 0.92 |
-| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | schematic, ten-cycle run | 18.1 / 15.4 | 16.4 / 13.8 | 20.3 / 17.5 |
-| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 229 | 194 | 287 |
-| Mode start-up rejection, worst case (dB) | ≥ 20 | schematic, bench mode | 64.2 | 62.8 | 65.1 |
-| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | schematic, bench mode | 41.4 | | |
-| Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | schematic, bench mode | 0.69 | 0.58 | 0.77 |
-| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model | 0.52 / 0.74 | 0.50 / 0.68 | 0.50 / 0.79 |
-| Reference spur, odd / even (dBc) | ≤ -42 at slow | model | -75.6 / -73.3 | -79.4 / -75.4 | -73.2 / -72.2 |
-| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model | 1.66 / 1.15 | **2.17 / 3.08** | 1.33 / 2.95 |
-| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.2 / 63.6 | 61.7 / 60.4 | 62.6 / 64.6 |
+| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | schematic and model | 1.18 / 0.99 | 1.02 / 1.06 | 1.13 / 0.92 |
+| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | schematic, ten-cycle run | 18.0 / 15.4 | 16.7 / 14.0 | 19.5 / 16.8 |
+| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 232 | 194 | 289 |
+| Mode start-up rejection, worst case (dB) | ≥ 20 | schematic, bench mode | 64.1 | 62.7 | 65.0 |
+| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | schematic, bench mode | 45.4 | | |
+| Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | schematic, bench mode | 0.70 | 0.59 | 0.75 |
+| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model | 0.50 / 0.73 | 0.50 / 0.66 | 0.50 / 0.79 |
+| Reference spur, odd / even (dBc) | ≤ -42 at slow | model | -76.3 / -75.3 | -81.0 / -77.5 | -74.3 / -74.4 |
+| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model | 0.85 / 1.26 | **1.00 / 1.49** | 0.82 / 1.25 |
+| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.1 / 63.6 | 61.8 / 60.3 | 62.7 / 64.6 |
 | Lock time from enable, odd / even (µs) | ≤ 20 at slow | model | 16.6 / 16.4 | 16.8 / 16.7 | 16.3 / 16.2 |
-| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 183.5 / 182.4 | 182.8 / 179.7 | 184.9 / 184.1 |
+| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 185.0 / 182.4 | 181.1 / 179.7 | 184.8 / 184.1 |
 | Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 | | |
 | Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain | | 0 | |
 
-The supply-ripple rows are not met (bold) and stand in `signoff/pending`. At slow the largest terms are
-the pump and PFD's net charge under the ripple (0.68 / 1.13 ps), through the reset overlap that grew to
-183 ps, and the oscillator's pushing from vdd12 through the bias currents (1.19 / 1.58 ps). The OpenROAD
-flow rows are not built yet. Random jitter and phase noise are estimates: ngspice has no periodic noise
+The supply-ripple rows are not met (bold) and stand in `signoff/pending`. At slow the pump and PFD's net
+charge under the ripple gives 0.66 / 1.04 ps of the 1.00 / 1.49 ps, the oscillator's pushing from vdd10
+0.16 / 0.20 ps, the dividers 0.15 / 0.19 ps and the oscillator's pushing from vdd12 0.03 / 0.06 ps, since
+the bias's constant-gm core is cascoded and each core's tail gate filtered. Three attempts and their
+analysis are in `doc/design_review.rst` (Unmet rows). The OpenROAD flow rows are not built yet. Random jitter and phase noise are estimates: ngspice has no periodic noise
 analysis and its devices are silent in transient, so they come from impulse-sensitivity runs, .noise at
 the cycle's bias points and the loop model. The reference is assumed at -140 dBc/Hz at 10 kHz falling to
 a -155 dBc/Hz floor. `doc/noise.md` describes the estimate.
 
-In the ten-cycle runs the model's correction is 14 to 17 mV in odd mode and 8 to 15 mV in even mode, with
+In the ten-cycle runs the model's correction is 14 to 19 mV in odd mode and 7 to 14 mV in even mode, with
 the step's sign, and no reference or feedback edge slipped. The largest difference of one cycle's phase
-error from the model is 1.8 to 3.7 ps in odd mode and 28 to 35 ps in even mode. The even-mode runs start
-further from the filter's rest (up to 7 mV at typical, where the step came out at 446 ps), which the
-model follows in vctrl but not cycle by cycle.
+error from the model is 1.9 to 2.6 ps in odd mode at typical and fast, and 30 to 37 ps in even mode. At
+slow in odd mode the run started with vctrl 49 mV below the oscillator's own lock voltage, so the phase
+had drifted to -694 ps by the stepped edge. The correction still matched the model (ratio 1.02), but one
+cycle's error differed from it by up to 107 ps.
 
 ### Plan targets
 
@@ -74,7 +74,7 @@ benches that the model bench ran in the same sign-off run (schematic), except wh
 
 | Figure | Plan | Typical | Slow | Fast |
 |---|---|---|---|---|
-| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.18 / 1.19 | 1.13 / 1.15 | 1.22 / 1.24 |
+| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.17 / 1.19 | 1.13 / 1.15 | 1.22 / 1.24 |
 | PFD reset pulse (ps) | ≤ 100 | **135** | **183** | 98 |
 | Pump current, odd / even (µA) | Icp·Kvco/N equal in both modes | 294 / 165 | 290 / 163 | 299 / 168 |
 | Pump up/down mismatch over the window (%) | ≤ 3 | 0.10 | 0.37 | 0.13 |
@@ -82,26 +82,28 @@ benches that the model bench ran in the same sign-off run (schematic), except wh
 | Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) | | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
 | Oscillator load on vctrl at 0.55 V (pF) | | 5.47 | 5.83 | 5.20 |
 | Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 3 / 4 | 2 / 3 | 5 / 4 |
-| Kvco window mean, odd / even (MHz/V) | | 617 / 1503 | 588 / 1528 | 641 / 1535 |
-| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.55 to 1.24 | 0.57 to 1.27 | 0.57 to 1.23 |
-| Oscillator pushing from vdd10 above the bias filter, odd / even (MHz/V) | ≤ 15 | -6 / **-51** | **65 / 116** | **-41 / -95** |
+| Kvco window mean, odd / even (MHz/V) | | 622 / 1507 | 586 / 1532 | 645 / 1536 |
+| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.56 to 1.24 | 0.57 to 1.25 | 0.57 to 1.23 |
+| Oscillator pushing from vdd10 above the bias filter, odd / even (MHz/V) | ≤ 15 | -2 / **-45** | **68 / 118** | **-35 / -87** |
 | Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 9.19 | 9.24 | 9.07 |
 | Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 | 0 | 0 |
-| Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.42 | 0.50 |
-| Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.73 | 0.60 | 0.82 |
+| Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.41 | 0.49 |
+| Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.72 | 0.59 | 0.81 |
+| Odd-mode differential amplitude at code 7, vctrl 0.30 V, the lowest (V) | ≥ 0.5 at slow | 0.68 | 0.52 | 0.78 |
 | Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 2.02 / 1.99 | 1.56 / 1.52 | 2.49 / 2.46 |
 | G_on over Gm - GL in the unwanted mode, odd / even | ≥ 1.5 at fast | 2.84 / 1.59 | 5.25 / 2.15 | 2.66 / 1.70 |
 | Coil Q at 5.76 / 7.68 GHz | coil_q ± 0.5 | 11.1 / 10.9 | 10.1 / 9.9 | 12.1 / 11.8 |
 | vref (V) | 0.5 ± 2% | 0.500 | 0.498 | 0.501 |
-| vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.003 / 0.997 | 1.001 / 0.992 | 1.003 / 0.999 |
-| Divider chain delay against vdd10, tank to fb (ps/V) | 300 | -1176 | -1448 | -868 |
+| vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.003 / 0.997 | 1.001 / 0.993 | 1.003 / 0.999 |
+| Divider chain delay against vdd10, tank to fb (ps/V) | 300 | -1184 | -1495 | -871 |
 
 The divider chain's own sensitivity is far above the plan's 300 ps/V, but the prescalers are shared by
 the feedback and the output clocks, so inside the loop bandwidth most of it cancels: the model takes the
 output's deviation as the output path's change less the closed-loop transfer times the feedback path's.
 
 Plots of the tuning curves, the settling runs and the phase noise by source at typical are in
-`doc/plots/`, made by `make plots` from the runs of a sign-off. The design review, with the findings of
+`doc/plots/`, made by `make plots` from the runs of a sign-off (the committed ones from the typical runs of
+the fresh-clone run of 2e405e9). The design review, with the findings of
 the plan's review and of the first closed loop, is in `doc/design_review.rst`, the design failures met on
 the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the noise estimate in
 `doc/noise.md`.
@@ -129,17 +131,17 @@ sign-off command `signoff`, which the project uses but does not contain. Only a 
 
 ### CI time
 
-CI is planned for 30 minutes and must never pass 60, and it does not meet that yet. In the fresh-clone run
-above on 8 cores, with the three corners, the ten mismatch samples and every bench side by side, the
-model bench took about 50 minutes at each corner (its tuning bench alone 33 minutes under that load), the
-mode, divider-chain and logic benches finished within 20 minutes, and the loop bench had not finished
-its settling runs at typical and slow after 51 minutes. Run at typical beside other simulations
-(load about 8), the loop bench took about 34 minutes, and the model bench about 23 minutes. The lock
-runs of all three corners side by side (twelve simulations) took 26 minutes. The loop bench now
-starts its four lock runs at once, and the loop and model benches have 90-minute limits and the mode,
-divider-chain and logic benches 20 minutes (they took 4 to 8 minutes under that load), so that a loaded
-machine does not time them out. Expect the whole run to take over an hour on 8 cores, and about
-three times as long on 2. This stands in `signoff/pending` as `ci_time`.
+CI is planned for 30 minutes and must never pass 60, and it does not meet the plan yet. The fresh-clone run
+of 2e405e9 on 8 cores took 3444 s. The unit tests and lint took about 2 minutes. The sign-off's benches
+ran side by side for 2463 s: the loop bench took 2415 to 2460 s at each corner (its even-mode settling
+run alone about 2050 s under that load), the model bench 2203 to 2219 s, each mode-bench run 3 to 5
+minutes, the divider chain at slow and cold 157 s and the logic bench 326 s. The three planted faults ran
+after them for 891 s, most of it the model bench at slow for the filter fault, alone on the machine with
+three workers. The next commit runs the model bench's first pool eight wide, below the loop bench's
+priority, and the pump ripple deck as one run a mode. Its fresh-clone run on 8 cores took 2893 s, with
+the same figures in every row: the benches ran for 2303 s and the faults for 489 s. Every bench
+finishes within half of its limit (loop and model 90 minutes, the others 20). Expect about 50
+minutes on 8 cores and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
 
 ## Repository
 

@@ -76,53 +76,42 @@ white floor. The CML stages and the TSPC divider are not included.
 
 ## Results
 
-The figures below come from one run of `scripts/noise_runs.py` at each corner on this machine, on the
-schematic, with the pushing from `vco_noise`'s own 10 mV step (the pushing bench's figures take its
-place once it prints them). These runs used the oscillator core whose four large varactor slices were
-biased from vdd10 through 19.4 kΩ, and the pump at 147 µA (odd) and 83 µA (even), both since changed,
-and a 0.5 µA current into each bias node (about 10 mV). Jitter is in ps rms from 10 kHz to 100 MHz.
+The figures below come from the model bench of the fresh-clone CI run of 2e405e9, on the schematic, at the
+band code that the search picks and the lock voltage of the tuning fit. Jitter is in ps rms from 10 kHz
+to 100 MHz, and the total is the root sum of squares.
 
 | Source | Budget | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|---|
-| Oscillator core and tank | 0.3 with the next row | 0.048 | 0.060 | 0.056 | 0.083 |
-| Varactor bias resistors | | 0.109 | 0.192 | 0.115 | 0.203 |
-| Regulator and bias through the pushing | 0.3 | 2.73 | 4.82 | 2.65 | 4.84 |
-| Pump and PFD | 0.2 | 0.300 | 0.297 | 0.454 | 0.428 |
-| Filter resistors | 0.2 | 0.163 | 0.290 | 0.186 | 0.321 |
-| Reference (assumed) | 0.3 | 0.042 | 0.042 | 0.041 | 0.040 |
-| Dividers (converter only) | 0.1 | 0.070 | 0.070 | 0.083 | 0.082 |
-| Total | 1.5 | 2.76 | 4.84 | 2.70 | 4.87 |
-| Total without the regulator term | | 0.37 | 0.47 | 0.52 | 0.59 |
+| Oscillator core and tank | 0.3 with the next row | 0.038 | 0.060 | 0.061 | 0.083 |
+| Varactor bias resistors | | 0.008 | 0.014 | 0.008 | 0.014 |
+| Regulator and bias through the pushing | 0.3 | 0.338 | 0.614 | 0.185 | 0.458 |
+| Pump and PFD | 0.2 | 0.351 | 0.340 | 0.439 | 0.420 |
+| Filter resistors | 0.2 | 0.093 | 0.163 | 0.105 | 0.190 |
+| Reference (assumed) | 0.3 | 0.039 | 0.039 | 0.040 | 0.040 |
+| Dividers (converter only) | 0.1 | 0.068 | 0.067 | 0.082 | 0.083 |
+| Total | 1.5 | 0.504 | 0.727 | 0.500 | 0.662 |
 
 | Oscillator state and figure | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|
-| Band code, vctrl (V) | 3, 0.559 | 3, 0.564 | 1, 0.538 | 2, 0.493 |
-| Frequency (GHz), differential amplitude (V) | 5.765, 0.737 | 7.689, 0.714 | 5.766, 0.681 | 7.683, 0.636 |
-| Power from vdd10 (mW) | 8.53 | 5.99 | 8.49 | 6.02 |
-| L at 1 MHz, core and tank (dBc/Hz) | -117.3 | -113.0 | -115.7 | -110.0 |
-| L at 1 MHz, bias resistors (dBc/Hz) | -106.3 | -99.0 | -105.3 | -98.2 |
-| FoM at 1 MHz (dB, stretch row 176) | 171.9 | 168.7 | 170.8 | 167.8 |
-| Pushing from vdd10, DC and above the bias nodes' corner (MHz/V) | -904, -49 | -2115, -114 | -852, -20 | -1959, -71 |
+| Band code | 3 | 4 | 2 | 3 |
+| Differential amplitude (V) | 0.737 | 0.675 | 0.625 | 0.598 |
+| Power from vdd10 (mW) | 8.34 | 5.97 | 8.26 | 5.82 |
+| L at 1 MHz, free-running core and tank (dBc/Hz) | -119.2 | -112.8 | -115.2 | -109.8 |
+| L at 1 MHz, free-running bias resistors (dBc/Hz) | -130.5 | -123.1 | -130.1 | -122.7 |
+| L at 1 MHz at the output in the loop, total (dBc/Hz) | -102.4 | -95.9 | -104.3 | -98.2 |
+| FoM at 1 MHz (dB, stretch row 176) | 185.0 | 182.4 | 181.1 | 179.7 |
+| Pushing from vdd10, DC and above the bias nodes' corner (MHz/V) | -768, -89 | -1807, -212 | -708, -50 | -1717, -175 |
 
-The regulator term dominates because the varactor bias nodes hang from vdd10 (design review finding
-L2). The regulator's output noise is 250 nV/√Hz at 1 MHz at typical. With 15 MHz/V of pushing at every
-offset the same noise would give 0.05 ps (odd) and 0.04 ps (even) at typical and slow, and with the
-fast pushing alone (49 and 114 MHz/V at typical) 0.17 and 0.30 ps. The varactor bias resistors keep the
-FoM 11 to 14 dB below what the core and tank alone would give. The pump term is over its allotment at
-both corners, and so is the filter's in even mode.
-
-One run at fast with the present core (main slices fed from vdd10 through 4.9 MΩ, low slices from a
-0.8 V tap) and the present pump gave 0.71 ps (odd) and 0.91 ps (even) in all, with the bias resistors
-at -130.6 and -123.7 dBc/Hz at 1 MHz, an FoM of 184.9 and 184.1 dB, the regulator term at 0.39 and
-0.68 ps and the pump term at 0.59 and 0.57 ps. Its fast pushing (-104 and -234 MHz/V) counts the low
-slices' tap as unfiltered, which overstates the regulator term above 9 kHz.
+The regulator term is over its allotment in even mode and the pump term at both corners, but the total
+stays within the row. The regulator term comes from the pushing above the varactor bias nodes' corner,
+which the damping-switch gate drive on vdd10 carries (design review finding L2). The phase noise by
+source at typical is plotted in `doc/plots/phase_noise_tt.png`.
 
 Doubling the kick to 20 fC changed no kick's sensitivity by more than 0.01 rad/pC at typical in odd
 mode, so the kicks are small enough to be linear. Every run kept all 24 kicks.
 
-Run times with one simulation at a time, typical / slow: `vco_isf` 190 / 202 s (odd) and 202 / 207 s
-(even), `vco_noise` 30 / 30 s and 38 / 37 s, `div_noise` 70 / 48 s, `cp_noise` and `ldo_noise` about
-1 s each.
+`vco_isf` runs at 80 steps a cycle: against 200 steps it moved the effective sensitivity by 0.8% at
+most and the hold voltages by 1.1 mV (hand runs at typical and slow).
 
 ## Limits of the estimate
 
