@@ -8,16 +8,39 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build loop bench sim lock plots swaps test lint logic check signoff clean
+.PHONY: all build layout extract layout-plot loop bench sim lock plots swaps test lint logic check signoff clean
 
 all: build
 
 # behavioural oscillator
-build: $(OSDI)
+build: $(OSDI) $(EXTRACTED)
 
 $(OSDI): behavioural/spremo_vco_va.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# tank switch layout, drawn from the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_GDS := build/gds/spremo_tank_switch.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/spremo_tank_switch.py
+	PDK=ihp-sg13g2 $(LAYOUT_PYTHON) layout/spremo_tank_switch.py --out $@
+
+# picture of the layout for the documents
+layout-plot: $(LAYOUT_GDS)
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_GDS) doc/plots/spremo_tank_switch_layout.png --width 560
+
+# its extraction with the parallel fingers joined, which both configurations simulate
+# Magic gives one device a finger, which made the oscillator decks three times slower.
+EXTRACTED := build/extracted/spremo_tank_switch.merged.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_GDS) circuits/spremo_tank_switch.sp scripts/merge_fingers.py
+	signoff extract signoff/spremo_tank_switch.toml spremo_tank_switch
+	$(PYTHON) scripts/merge_fingers.py build/extracted/spremo_tank_switch.spice $@
 
 # the loop bench at one corner, with the models and netlists of CI
 loop: build
@@ -75,6 +98,7 @@ logic:
 check: build test lint signoff
 
 signoff: build
+	signoff run signoff/spremo_tank_switch.toml
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -23,8 +23,12 @@ xinv_band2b_p gate_band2 bandoff2 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_band2b_n gate_band2 bandoff2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Odd-mode coupling, 418 fF from A to B on each side
-xcouple_p ap bp cap_cmim w=16.7u l=16.7u
-xcouple_n an bn cap_cmim w=16.7u l=16.7u
+* Each coupling capacitor is split in two halves with opposite plates on each tank, so that both tanks
+* carry the same bottom-plate load.
+xcouple_p1 ap bp cap_cmim w=8.35u l=16.7u
+xcouple_p2 bp ap cap_cmim w=8.35u l=16.7u
+xcouple_n1 an bn cap_cmim w=8.35u l=16.7u
+xcouple_n2 bn an cap_cmim w=8.35u l=16.7u
 
 * Damping switch bias at 0.45 V
 * The switch nodes follow about 0.95 of the tank swing, so 0.45 V keeps every junction within 0.1 V of ground at 0.5 V swing.
@@ -33,32 +37,33 @@ xdamp_ladder_bottom dampbias vss vss rppd w=0.5u l=17u
 xdamp_decouple dampbias vss cap_cmim w=25u l=25u
 
 * Damping branch A+ to B+, on in even mode
+* Every branch capacitor has its top plate on the tank, so that the tanks see no bottom plate.
 xdamp0_ca ap dampx0 cap_cmim w=36.5u l=36.5u
 xdamp0_rx dampx0 dampbias vss rppd w=0.5u l=38u
-xdamp0_sw dampx0 gate_damp_odd dampy0 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp0_sw dampx0 gate_damp_odd dampy0 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2)
 xdamp0_ry dampy0 dampbias vss rppd w=0.5u l=38u
-xdamp0_cb dampy0 bp cap_cmim w=36.5u l=36.5u
+xdamp0_cb bp dampy0 cap_cmim w=36.5u l=36.5u
 
 * Damping branch A- to B-, on in even mode
 xdamp1_ca an dampx1 cap_cmim w=36.5u l=36.5u
 xdamp1_rx dampx1 dampbias vss rppd w=0.5u l=38u
-xdamp1_sw dampx1 gate_damp_odd dampy1 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp1_sw dampx1 gate_damp_odd dampy1 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ as xdamp0_sw
 xdamp1_ry dampy1 dampbias vss rppd w=0.5u l=38u
-xdamp1_cb dampy1 bn cap_cmim w=36.5u l=36.5u
+xdamp1_cb bn dampy1 cap_cmim w=36.5u l=36.5u
 
 * Damping branch A+ to B-, on in odd mode
 xdamp2_ca ap dampx2 cap_cmim w=36.5u l=36.5u
 xdamp2_rx dampx2 dampbias vss rppd w=0.5u l=38u
-xdamp2_sw dampx2 gate_damp_even dampy2 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp2_sw dampx2 gate_damp_even dampy2 vss sg13_lv_nmos w=130u l=0.13u ng=65   $ 185 ohm, 1.3 times wider, because the even mode it damps sits near 8 GHz where the coil loses least
 xdamp2_ry dampy2 dampbias vss rppd w=0.5u l=38u
-xdamp2_cb dampy2 bn cap_cmim w=36.5u l=36.5u
+xdamp2_cb bn dampy2 cap_cmim w=36.5u l=36.5u
 
 * Damping branch A- to B+, on in odd mode
 xdamp3_ca an dampx3 cap_cmim w=36.5u l=36.5u
 xdamp3_rx dampx3 dampbias vss rppd w=0.5u l=38u
-xdamp3_sw dampx3 gate_damp_even dampy3 vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 240 ohm at 0.55 V drive at tt (nmos table L=0.13, |VDS| 0.2), G_on 1.7 times Gm - GL at fast
+xdamp3_sw dampx3 gate_damp_even dampy3 vss sg13_lv_nmos w=130u l=0.13u ng=65   $ as xdamp2_sw
 xdamp3_ry dampy3 dampbias vss rppd w=0.5u l=38u
-xdamp3_cb dampy3 bp cap_cmim w=36.5u l=36.5u
+xdamp3_cb bp dampy3 cap_cmim w=36.5u l=36.5u
 
 * Bank switch nodes sit at 0 V when on and 0.5 V when off, half of bandoff through two equal resistors.
 * The bank switches are wide for their capacitors, because at slow and code 7 their loss

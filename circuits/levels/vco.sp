@@ -13,10 +13,4 @@ xcore_b vdd10 vss en isnk_b mode_even vctrl bp bn spremo_vco_core
 * Mode switches and bank
 xswitch vdd10 vss mode_even band0 band1 band2 ap an bp bn spremo_tank_switch
 
-* Tank routing, wire estimate
-cw_ap ap vss 8f
-cw_an an vss 8f
-cw_bp bp vss 8f
-cw_bn bn vss 8f
-
 .ends
