@@ -12,13 +12,6 @@ MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
 all: build
 
-# behavioural oscillator
-build: $(OSDI) $(EXTRACTED)
-
-$(OSDI): behavioural/spremo_vco_va.va
-	mkdir -p $(dir $@)
-	openvaf $< -o $@
-
 # tank switch layout, drawn from the kit's PCells
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_GDS := build/gds/spremo_tank_switch.gds
@@ -39,8 +32,16 @@ EXTRACTED := build/extracted/spremo_tank_switch.merged.spice
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT_GDS) circuits/spremo_tank_switch.sp scripts/merge_fingers.py
-	signoff extract signoff/spremo_tank_switch.toml spremo_tank_switch
-	$(PYTHON) scripts/merge_fingers.py build/extracted/spremo_tank_switch.spice $@
+	signoff extract -D extraction= signoff/spremo_tank_switch.toml spremo_tank_switch --to build/extracted/magic
+	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/spremo_tank_switch.spice $@
+
+# everything the sign-off simulates
+build: $(OSDI) $(EXTRACTED)
+
+# behavioural oscillator
+$(OSDI): behavioural/spremo_vco_va.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the loop bench at one corner, with the models and netlists of CI
 loop: build

@@ -185,11 +185,13 @@ class Fet:
 
 
 # Floor plan
-# Tank A lies left of x = 0 and tank B is its mirror image. The p bus (TopMetal2) runs outside the n bus
-# (TopMetal1, twice as wide for the same resistance), so that every stub to either bus is TopMetal2.
-P_BUS = (-96.0, -90.0)
-N_BUS = (-88.0, -76.0)
-CAP_EDGE = -72.0          # outer edge of every tank capacitor
+# Tank A lies left of x = 0 and tank B is its mirror image. Both buses of a tank are TopMetal2 of one
+# width. A stub to the outer p bus passes under the n bus on TopMetal1, and every n stub carries the same
+# TopMetal1 piece under the p bus, so that both sides of a tank see the same load.
+P_BUS = (-96.0, -88.0)
+N_BUS = (-86.0, -78.0)
+UNDERPASS = (-95.5, -73.0)
+CAP_EDGE = -70.0          # outer edge of every tank capacitor
 STUB_WIDTH = 6.0
 
 # centre spines on Metal4, one a net, with the drivers' outputs under their own spine
@@ -266,21 +268,31 @@ class Switch:
         self.d.place(name, x0, y)
         return (x0, y, x1, y + (size if height is None else height))
 
+    def landing(self, node, inner, y0, y1):
+        """TopMetal2 from inner (tank A's coordinate) to the node's bus, with its TopMetal1 piece."""
+        d = self.d
+        side = -1 if node[0] == "a" else 1
+        end = N_BUS[1] + 2.0 if node[1] == "p" else (N_BUS[0] + N_BUS[1]) / 2
+        stub = mirror(end, inner, side)
+        d.box(METAL[7], stub[0], y0, stub[1], y1)
+        underpass = mirror(*UNDERPASS, side)
+        d.box(METAL[6], underpass[0], y0, underpass[1], y1)
+        joint = mirror(N_BUS[1] + 2.0, UNDERPASS[1], side)
+        d.vias(6, joint[0], y0, joint[1], y1)
+        if node[1] == "p":
+            bus = mirror(UNDERPASS[0], P_BUS[1], side)
+            d.vias(6, bus[0], y0, bus[1], y1)
+        self.taps[node].append((y0 + y1) / 2)
+
     def top_stub(self, node, rectangle, centre_y, width=STUB_WIDTH):
         """Join a capacitor's top plate to its tank bus by a TopMetal2 stub."""
         x0, y0, x1, y1 = rectangle
         side = -1 if node[0] == "a" else 1
         half = min(width, y1 - y0 - 1.0) / 2
-        inner = x0 + 5.0 if side < 0 else x1 - 5.0
-        outer_edge = P_BUS[0] if node[1] == "p" else N_BUS[0]
-        bus_end = outer_edge if side < 0 else -outer_edge
-        self.d.box(METAL[7], bus_end, centre_y - half, inner, centre_y + half)
         plate = (x0 + 0.3, x0 + 5.0) if side < 0 else (x1 - 5.0, x1 - 0.3)
         self.d.vias(6, plate[0], centre_y - half, plate[1], centre_y + half)
-        if node[1] == "n":
-            bus = mirror(*N_BUS, side)
-            self.d.vias(6, bus[0], centre_y - half, bus[1], centre_y + half)
-        self.taps[node].append(centre_y)
+        inner = x0 + 5.0 if side < 0 else -(x1 - 5.0)
+        self.landing(node, inner, centre_y - half, centre_y + half)
 
     def bottom_riser(self, x, y):
         """From a Metal5 plate extension at (x, y) up to a 2 um TopMetal2 pad."""
@@ -352,7 +364,7 @@ class Switch:
         plate = side_length + 1.2
         band_y = y + plate + 1.0
         cp_y = band_y + band_height + 1.0 + 0.6
-        unit_left = -70.0
+        unit_left = CAP_EDGE + 2.0
         resistor_right = -12.5
         resistor_left = resistor_right - RESISTOR_LENGTH
 
@@ -380,11 +392,11 @@ class Switch:
                 x0, x1 = span(unit_left, unit_left + 6.42)
                 fet = Fet(d, "bank_unit", 12, 2.0, x0, unit_y)
                 if side < 0:
-                    fet.comb(1.5, 0.5, even_extent=-72.0, odd_extent=-61.8)
+                    fet.comb(1.5, 0.5, even_extent=CAP_EDGE, odd_extent=CAP_EDGE + 10.2)
                 else:
-                    fet.comb(0.5, 1.5, even_extent=72.0, odd_extent=61.8)
+                    fet.comb(0.5, 1.5, even_extent=-CAP_EDGE, odd_extent=-CAP_EDGE - 10.2)
                 strap = fet.gate_bar(below=True)
-                gate = span(-61.2, -60.6)
+                gate = span(CAP_EDGE + 10.8, CAP_EDGE + 11.4)
                 d.box(METAL[1], min(strap[0], gate[0]), strap[1], max(strap[2], gate[1]), strap[3])
                 d.stack(1, 3, gate[0], unit_y - 0.6, gate[1], unit_y - 0.06)
                 strips.append(unit_y)
@@ -395,17 +407,17 @@ class Switch:
                 # unit nodes up to the plates' Metal5
                 even = 1.5 if side < 0 else 0.5
                 odd = 0.5 if side < 0 else 1.5
-                p_riser = span(-72.0, -70.8)
-                n_riser = span(-63.0, -61.8)
+                p_riser = span(CAP_EDGE, CAP_EDGE + 1.2)
+                n_riser = span(CAP_EDGE + 9.0, CAP_EDGE + 10.2)
                 d.stack(2, 5, p_riser[0], unit_y + even - 0.4, p_riser[1], unit_y + even + 0.4)
                 d.stack(2, 5, n_riser[0], unit_y + odd - 0.4, n_riser[1], unit_y + odd + 0.4)
 
             top_unit = strips[-1]
-            p_riser = span(-72.0, -70.8)
-            n_riser = span(-63.0, -61.8)
+            p_riser = span(CAP_EDGE, CAP_EDGE + 1.2)
+            n_riser = span(CAP_EDGE + 9.0, CAP_EDGE + 10.2)
             d.box(METAL[5], p_riser[0], strips[0] + 0.6, p_riser[1], cp_bottom + 0.5)
             d.box(METAL[5], n_riser[0], cn_top - 1.5, n_riser[1], top_unit + 1.4)
-            gate = span(-61.2, -60.6)
+            gate = span(CAP_EDGE + 10.8, CAP_EDGE + 11.4)
             d.box(METAL[3], gate[0], strips[0] - 0.6, gate[1], top_unit - 0.06)
 
             # unit ties joined on Metal1 and taken to vss
@@ -466,13 +478,8 @@ class Switch:
             tab = mirror(CAP_EDGE + width - 0.5, CAP_EDGE + width + 4.4, side)
             d.box(METAL[5], tab[0], strap_y - 1.2, tab[1], strap_y + 1.2)
             self.bottom_riser(x, strap_y)
-            far_bus = P_BUS if bottom_node[1] == "p" else N_BUS
-            end = -far_bus[0] if side < 0 else far_bus[0]
-            d.box(METAL[7], min(x, end), strap_y - 1.2, max(x, end), strap_y + 1.2)
-            if bottom_node[1] == "n":
-                bus = mirror(*N_BUS, -side)
-                d.vias(6, bus[0], strap_y - 1.2, bus[1], strap_y + 1.2)
-            self.taps[bottom_node].append(strap_y)
+            d.box(METAL[7], -abs(x), strap_y - 1.2, abs(x), strap_y + 1.2)
+            self.landing(bottom_node, -abs(x), strap_y - 1.2, strap_y + 1.2)
         return y + height + 1.2 + 1.4
 
     # Gate drivers and the damping bias
@@ -608,10 +615,10 @@ def draw(folder):
         p_bus = mirror(*P_BUS, side)
         n_bus = mirror(*N_BUS, side)
         drawing.box(METAL[7], p_bus[0], bottom, p_bus[1], top - 1.0)
-        drawing.box(METAL[6], n_bus[0], bottom, n_bus[1], top - 1.0)
+        drawing.box(METAL[7], n_bus[0], bottom, n_bus[1], top - 1.0)
         middle = (bottom + top) / 2
         drawing.port(p_node, 7, p_bus[0], middle - 3.0, p_bus[1], middle + 3.0)
-        drawing.port(n_node, 6, n_bus[0], middle - 3.0, n_bus[1], middle + 3.0)
+        drawing.port(n_node, 7, n_bus[0], middle - 3.0, n_bus[1], middle + 3.0)
     return drawing
 
 
