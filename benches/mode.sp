@@ -2,7 +2,7 @@ Oscillator mode start-up from preset states
 .include circuits/levels/vco.sp
 
 .param first=0 code=3 tswitch=5n seed=1m
-.param preset_odd=6.3m preset_even=3.4m
+.param preset_odd=7.5m preset_even=4.0m
 
 * Supplies, bias and controls
 vsupply vdd10 0 1.0
@@ -27,8 +27,9 @@ xvco vdd10 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spre
 xdivider vdd10 0 isrc_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 isrc_b bp bn divp_b divn_b spremo_cml_div2
 
-* Preset 0.3 V differential on both tanks in the first mode's pattern
-* The preset charge is the mode capacitance (955 fF odd, 537 fF even) times 0.3 V over a 40 ps pulse.
+* Preset about 0.26 V differential on both tanks in the first mode's pattern
+* The preset charge is the mode capacitance with the 0.673 nH coil (1134 fF odd, 638 fF even) times
+* about 0.26 V over a 40 ps pulse.
 ipreset_a an ap pulse(0 {preset_odd*(1-first)+preset_even*first} 10p 10p 10p 30p 1)
 ipreset_b bn bp pulse(0 {preset_odd*(first-1)+preset_even*first} 10p 10p 10p 30p 1)
 

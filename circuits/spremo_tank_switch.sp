@@ -22,13 +22,13 @@ xinv_band2a_n bandoff2 band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xinv_band2b_p gate_band2 bandoff2 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_band2b_n gate_band2 bandoff2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* Odd-mode coupling, 418 fF from A to B on each side
+* Odd-mode coupling, 511 fF from A to B on each side
 * Each coupling capacitor is split in two halves with opposite plates on each tank, so that both tanks
 * carry the same bottom-plate load.
-xcouple_p1 ap bp cap_cmim w=8.35u l=16.7u
-xcouple_p2 bp ap cap_cmim w=8.35u l=16.7u
-xcouple_n1 an bn cap_cmim w=8.35u l=16.7u
-xcouple_n2 bn an cap_cmim w=8.35u l=16.7u
+xcouple_p1 ap bp cap_cmim w=10.2u l=16.7u
+xcouple_p2 bp ap cap_cmim w=10.2u l=16.7u
+xcouple_n1 an bn cap_cmim w=10.2u l=16.7u
+xcouple_n2 bn an cap_cmim w=10.2u l=16.7u
 
 * Damping switch bias at 0.45 V
 * The switch nodes follow about 0.95 of the tank swing, so 0.45 V keeps every junction within 0.1 V of ground at 0.5 V swing.

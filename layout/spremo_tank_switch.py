@@ -185,12 +185,11 @@ class Fet:
 
 
 # Floor plan
-# Tank A lies left of x = 0 and tank B is its mirror image. Both buses of a tank are TopMetal2 of one
-# width. A stub to the outer p bus passes under the n bus on TopMetal1, and every n stub carries the same
-# TopMetal1 piece under the p bus, so that both sides of a tank see the same load.
-P_BUS = (-96.0, -88.0)
-N_BUS = (-86.0, -78.0)
-UNDERPASS = (-95.5, -73.0)
+# Tank A lies left of x = 0 and tank B is its mirror image. Each tank's capacitors stand in one column
+# between its two TopMetal2 buses, p outside and n inside, so that no stub crosses the other bus and
+# both sides of a tank see stubs of the same kind.
+P_BUS = (-80.0, -72.0)
+N_BUS = (-32.0, -24.0)
 CAP_EDGE = -70.0          # outer edge of every tank capacitor
 STUB_WIDTH = 6.0
 
@@ -211,7 +210,7 @@ SPINES["vss"] = 11.3
 BANK_SIDE = [6.73, 9.52, 13.47]          # cap_cmim per side, bits 0 to 2
 BANK_UNITS = [1, 2, 4]                   # 24 um, 12-finger switch units in parallel
 DAMP_SIDE = 36.5
-COUPLE_SIZE = (8.35, 16.7)               # half of each 16.7 um square coupling capacitor
+COUPLE_SIZE = (10.2, 16.7)               # half of each coupling capacitor
 RESISTOR_LENGTH = 38.0
 
 
@@ -268,31 +267,21 @@ class Switch:
         self.d.place(name, x0, y)
         return (x0, y, x1, y + (size if height is None else height))
 
-    def landing(self, node, inner, y0, y1):
-        """TopMetal2 from inner (tank A's coordinate) to the node's bus, with its TopMetal1 piece."""
-        d = self.d
-        side = -1 if node[0] == "a" else 1
-        end = N_BUS[1] + 2.0 if node[1] == "p" else (N_BUS[0] + N_BUS[1]) / 2
-        stub = mirror(end, inner, side)
-        d.box(METAL[7], stub[0], y0, stub[1], y1)
-        underpass = mirror(*UNDERPASS, side)
-        d.box(METAL[6], underpass[0], y0, underpass[1], y1)
-        joint = mirror(N_BUS[1] + 2.0, UNDERPASS[1], side)
-        d.vias(6, joint[0], y0, joint[1], y1)
-        if node[1] == "p":
-            bus = mirror(UNDERPASS[0], P_BUS[1], side)
-            d.vias(6, bus[0], y0, bus[1], y1)
-        self.taps[node].append((y0 + y1) / 2)
-
     def top_stub(self, node, rectangle, centre_y, width=STUB_WIDTH):
-        """Join a capacitor's top plate to its tank bus by a TopMetal2 stub."""
+        """Join a capacitor's top plate to its tank bus by a TopMetal2 stub from the plate's near side."""
         x0, y0, x1, y1 = rectangle
         side = -1 if node[0] == "a" else 1
         half = min(width, y1 - y0 - 1.0) / 2
-        plate = (x0 + 0.3, x0 + 5.0) if side < 0 else (x1 - 5.0, x1 - 0.3)
+        outer = node[1] == "p"
+        if side < 0:
+            plate = (x0 + 0.3, x0 + 5.0) if outer else (x1 - 5.0, x1 - 0.3)
+        else:
+            plate = (x1 - 5.0, x1 - 0.3) if outer else (x0 + 0.3, x0 + 5.0)
         self.d.vias(6, plate[0], centre_y - half, plate[1], centre_y + half)
-        inner = x0 + 5.0 if side < 0 else -(x1 - 5.0)
-        self.landing(node, inner, centre_y - half, centre_y + half)
+        bus = mirror(*(P_BUS if outer else N_BUS), side)
+        middle = (bus[0] + bus[1]) / 2
+        self.d.box(METAL[7], min(middle, *plate), centre_y - half, max(middle, *plate), centre_y + half)
+        self.taps[node].append(centre_y)
 
     def bottom_riser(self, x, y):
         """From a Metal5 plate extension at (x, y) up to a 2 um TopMetal2 pad."""
@@ -464,8 +453,8 @@ class Switch:
     def couple_row(self, y, first, second):
         """Two halves of one coupling capacitor, each with its top plate on the other tank.
 
-        Each half's bottom plate rises to a TopMetal2 strap that runs across the cell to the far tank's
-        bus, over the other half, whose top plate is the same node.
+        Each half's bottom plate rises to a TopMetal1 strap that runs across the cell, under the n buses,
+        to the far tank's bus.
         """
         d = self.d
         width, height = COUPLE_SIZE
@@ -474,12 +463,26 @@ class Switch:
                                                      (1, second, first, base + height - 2.0)):
             rectangle = self.cap("couple_cap", side, CAP_EDGE, base, width, height)
             self.top_stub(top_node, rectangle, base + height / 2, width=3.0)
-            x = CAP_EDGE + width + 3.2 if side < 0 else -(CAP_EDGE + width + 3.2)
+            x = abs(CAP_EDGE + width + 3.2)
             tab = mirror(CAP_EDGE + width - 0.5, CAP_EDGE + width + 4.4, side)
             d.box(METAL[5], tab[0], strap_y - 1.2, tab[1], strap_y + 1.2)
-            self.bottom_riser(x, strap_y)
-            d.box(METAL[7], -abs(x), strap_y - 1.2, abs(x), strap_y + 1.2)
-            self.landing(bottom_node, -abs(x), strap_y - 1.2, strap_y + 1.2)
+            self.bottom_riser(side * x, strap_y)
+
+            # strap on TopMetal1, up to TopMetal2 short of the far half's plate or into the far n bus
+            far = -side
+            if bottom_node[1] == "p":
+                end = far * (x - 3.0)
+                d.box(METAL[6], min(side * x, end), strap_y - 1.2, max(side * x, end), strap_y + 1.2)
+                joint = sorted((end, end - far * 3.0))
+                d.vias(6, joint[0], strap_y - 1.2, joint[1], strap_y + 1.2)
+                bus = mirror(*P_BUS, far)
+                middle = (bus[0] + bus[1]) / 2
+                d.box(METAL[7], min(joint[0], middle), strap_y - 1.2, max(joint[1], middle), strap_y + 1.2)
+            else:
+                bus = mirror(*N_BUS, far)
+                d.box(METAL[6], min(side * x, *bus), strap_y - 1.2, max(side * x, *bus), strap_y + 1.2)
+                d.vias(6, bus[0], strap_y - 1.2, bus[1], strap_y + 1.2)
+            self.taps[bottom_node].append(strap_y)
         return y + height + 1.2 + 1.4
 
     # Gate drivers and the damping bias
