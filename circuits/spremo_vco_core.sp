@@ -20,14 +20,15 @@ xtail_hold gtail vdd10 cap_cmim w=129u l=129u         $ 25 pF to vdd10, so the m
 xcas_pass ibias en gcas vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcas_off gcas en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 
-* Tail, 56 units always on for 2.8 mA
-* The tail carries 4 mA in odd mode, not 5 mA, because at 5 mA a tank node swings 0.62 V at fast, code 0.
-xtail_mirror tailmid gtail vdd10 vdd10 sg13_lv_pmos w=448u l=0.5u ng=112   $ gm/ID 4.4 at slow, see pmos table L=0.5, |VDS| 0.2
-xtail_cascode tail gcas tailmid vdd10 sg13_lv_pmos w=448u l=0.2u ng=112    $ gm/ID 7.5 at slow, see pmos table L=0.2, |VDS| 0.2
+* Tail, 67 units always on for 3.35 mA
+* The tail currents are 1.19 times those of the first 0.8 nH coil, so that the current times the tank's
+* parallel resistance, and with it the swing, stays where it was (at most 0.5 V on a tank node at fast).
+xtail_mirror tailmid gtail vdd10 vdd10 sg13_lv_pmos w=536u l=0.5u ng=134   $ gm/ID 4.4 at slow, see pmos table L=0.5, |VDS| 0.2
+xtail_cascode tail gcas tailmid vdd10 sg13_lv_pmos w=536u l=0.2u ng=134    $ gm/ID 7.5 at slow, see pmos table L=0.2, |VDS| 0.2
 
-* Tail, 24 more units in odd mode for 4 mA
-xodd_mirror oddmid gtail vdd10 vdd10 sg13_lv_pmos w=192u l=0.5u ng=48
-xodd_cascode tail gcasodd oddmid vdd10 sg13_lv_pmos w=192u l=0.2u ng=48
+* Tail, 29 more units in odd mode for 4.8 mA
+xodd_mirror oddmid gtail vdd10 vdd10 sg13_lv_pmos w=232u l=0.5u ng=58
+xodd_cascode tail gcasodd oddmid vdd10 sg13_lv_pmos w=232u l=0.2u ng=58
 
 * Switch the odd-mode cascode gate
 xmode_inv_p modeodd mode_even vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1

@@ -110,15 +110,21 @@ the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the 
 
 ## Using the project
 
-You need the tools of this machine's image (ngspice 45, OpenVAF, Icarus Verilog, Verilator, Yosys, the
-IHP SG13G2 kit under `PDK_ROOT`), Python with NumPy, SciPy, Matplotlib, pytest and cocotb, and the
-sign-off command `signoff`, which the project uses but does not contain. Only a run whose last line reads
+You need the tools of this machine's image (ngspice 45, OpenVAF, Icarus Verilog, Verilator, Yosys,
+Magic, netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`), Python with NumPy, SciPy, Matplotlib, pytest
+and cocotb, a Python with KLayout's module and gdstk for the layout (`PYTHON_EXE`, or set
+`LAYOUT_PYTHON`), and the sign-off command `signoff`, which the project uses but does not contain. Two
+configurations are signed off: `signoff/spremo_tank_switch.toml` (kind analog, the drawn tank switch
+alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose last line reads
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in
 `signoff/pending`, each with its reason.
 
 | Command | What it runs |
 |---|---|
-| `make check` | unit tests, logic lint and synthesis, and the whole sign-off (what `.ci/run` calls) |
+| `make check` | unit tests, logic lint and synthesis, and both sign-offs (what `.ci/run` calls) |
+| `make layout` | the tank switch's GDS in `build/gds/`, drawn from the kit's PCells |
+| `make extract` | Magic's extraction of the tank switch with its parallel fingers joined, in `build/extracted/` |
+| `make layout-plot` | the layout picture in `doc/plots/` from the GDS |
 | `make test` | unit tests of the measurement code, the fits and the model (needs ngspice) |
 | `make lint` | Verilator lint and Yosys synthesis of the control logic |
 | `make logic` | the logic bench alone |
@@ -153,6 +159,7 @@ minutes on 8 cores and about three times as long on 2. This stands in `signoff/p
 | model/ | the phase-domain model: loop, noise, supply and lock sequence |
 | rtl/ | the control logic in SystemVerilog |
 | scripts/ | gm/ID tables, the block, lock and model runs, measurements and plots |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items |
+| layout/ | the gdstk script that draws the tank switch |
+| signoff/ | the two sign-off configurations, their locked limits and the list of open items |
 | doc/ | the design review, the logic and noise guides, the gm/ID tables guide, failure notes and plots |
 | tests/ | unit tests, the logic bench (`tests/logic/`), generated test cases and the planted faults |
