@@ -5,7 +5,7 @@ Spremo loop with transistor dividers
 .param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0 cin=0
 .param v_start=0.55 ref_delay=2n vdd10_load=100 cp_on=1 tstop=50n tstep=3.4p tsave=0 pre_run=0
 * The lock runs start the filter nodes low by what the growing swing pushes onto them through the varactors.
-.param shift_in=0 shift_ctrl=0 shift_c1=0 lead_cycles=1 ref_step=0
+.param shift_in=0 shift_ctrl=0 shift_c1=0 lead_cycles=1 ref_step=0 first_edge=0 ref_first=0
 .csparam pre_run={pre_run}
 
 * supplies and settings
@@ -17,7 +17,8 @@ vcpen cp_en 0 {cp_on*vdd}
 
 * reference through its driver's impedance
 * It runs lead_cycles edges from ref_delay, then jumps ahead by ref_step and runs on.
-vref_lead refsource refjump pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6} {lead_cycles})
+vref_first refsource refsum pulse(0 {first_edge*vdd} {ref_first} 40p 40p {(ref_delay-ref_first)/2-40p} 1 1)
+vref_lead refsum refjump pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6} {lead_cycles})
 vref_step refjump 0 pulse(0 {vdd} {ref_delay+lead_cycles/240e6-ref_step} 40p 40p {0.5/240e6-40p} {1/240e6})
 rref refsource ref 200
 

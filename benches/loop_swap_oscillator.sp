@@ -7,7 +7,7 @@ Spremo loop with the transistor oscillator
 .param mode_even=0 icp_even=0 band=3 ratio=24 div_delay=600p
 .param v_start=0.55 ref_delay=2n vdd10_load=1k cp_on=1 tstop=50n tstep=3.4p kick=1m tsave=0 pre_run=0
 * The lock runs start the filter nodes low by what the growing swing pushes onto them through the varactors.
-.param shift_in=0 shift_ctrl=0 shift_c1=0 lead_cycles=1 ref_step=0
+.param shift_in=0 shift_ctrl=0 shift_c1=0 lead_cycles=1 ref_step=0 first_edge=0 ref_first=0
 .csparam pre_run={pre_run}
 
 * supplies and settings
@@ -22,7 +22,8 @@ vcpen cp_en 0 {cp_on*vdd}
 
 * reference through its driver's impedance
 * It runs lead_cycles edges from ref_delay, then jumps ahead by ref_step and runs on.
-vref_lead refsource refjump pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6} {lead_cycles})
+vref_first refsource refsum pulse(0 {first_edge*vdd} {ref_first} 40p 40p {(ref_delay-ref_first)/2-40p} 1 1)
+vref_lead refsum refjump pulse(0 {vdd} {ref_delay} 40p 40p {0.5/240e6-40p} {1/240e6} {lead_cycles})
 vref_step refjump 0 pulse(0 {vdd} {ref_delay+lead_cycles/240e6-ref_step} 40p 40p {0.5/240e6-40p} {1/240e6})
 rref refsource ref 200
 

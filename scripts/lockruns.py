@@ -40,6 +40,8 @@ AVERAGED_CYCLES = 5
 TEN_CYCLE_STEPS_S = (200e-12, 300e-12, 400e-12, 600e-12, 800e-12)
 LEAST_CORRECTION_V = 1e-3
 PRE_RUN_S = 10e-9
+FIRST_EDGE_RUN_S = 8e-9
+SECOND_EDGE_RUN_S = 6e-9
 PRE_RECORD_CYCLES = 12
 
 
@@ -128,6 +130,7 @@ class Settled:
     offset: float
     shifts: dict
     first_fb: float
+    steady_fb: float = 0.0
 
 
 def record_edges(data, nodes, cycles):
@@ -171,19 +174,45 @@ def filter_shifts(data, nodes, v_start, lf):
     return {"shift_ctrl": charge / lf.c3, "shift_in": 0.0, "shift_c1": 0.0}
 
 
+def feedback_edge(path, nodes, after):
+    """The first rising feedback edge of a run's record after a given time."""
+    data = measure.read_raw(path)
+    fb_edges = measure.crossings(data["time"], data[nodes["fb"]], 0.5, "rise")
+    fb_edges = fb_edges[fb_edges > after]
+    if len(fb_edges) == 0:
+        raise SimulationFailed(f"run {path.parent.name} gave no feedback edge after {1e9 * after:.2f} ns")
+    return float(fb_edges[0])
+
+
 def open_loop_run(setting, mode, fitted, bench, name, params, nodes):
-    """The oscillator's own lock voltage, its first feedback edge and the filter's start offsets.
+    """The oscillator's own lock voltage, the filter's start offsets and the feedback's first two edges.
 
     One open-loop run with the pump off starts from the operating point at the fitted lock voltage. The
     oscillator's bias nodes sit behind filters whose operating point is already their settled value, so
     the run's last cycles give the frequency that the loop will see.
+
+    The divider chain's start depends on the smallest change of the operating point, the pump's enable
+    among them, and its first feedback period is often short or long. Two short runs that start exactly
+    as the lock run will, pump on, give its first feedback edge and then, with a reference edge at the
+    first, its second.
     """
     v_start = float(fitted.loop.lock_voltage())
     pre = params | {"cp_on": 0, "ref_delay": 1.0, "tstop": PRE_RUN_S, "tsave": 0, "pre_run": 1}
     _, folder = run_deck(setting, f"{name}_open", bench_text(bench), pre | {"v_start": v_start},
                          nudges=nudges_of(v_start))
     data, settled = open_loop_state(folder / "open.raw", mode, fitted, nodes)
-    return replace(settled, shifts=filter_shifts(data, nodes, v_start, fitted.loop.filter))
+    shifts = filter_shifts(data, nodes, v_start, fitted.loop.filter)
+
+    start = params | shifts | {"v_start": settled.lock, "tstep": time_step(mode), "cp_on": 1, "ref_delay": 1.0,
+                               "tsave": 0, "pre_run": 1}
+    _, folder = run_deck(setting, f"{name}_first", bench_text(bench), start | {"tstop": FIRST_EDGE_RUN_S},
+                         nudges=nudges_of(settled.lock))
+    first_fb = feedback_edge(folder / "open.raw", nodes, 0.0)
+    second = start | {"tstop": first_fb + SECOND_EDGE_RUN_S, "first_edge": 1,
+                      "ref_first": first_fb - REFERENCE_EDGE_S}
+    _, folder = run_deck(setting, f"{name}_second", bench_text(bench), second, nudges=nudges_of(settled.lock))
+    steady_fb = feedback_edge(folder / "open.raw", nodes, first_fb + 0.5e-9)
+    return replace(settled, shifts=shifts, first_fb=first_fb, steady_fb=steady_fb)
 
 
 # Ten-cycle runs
@@ -206,12 +235,14 @@ def stepped_run(setting, mode, fitted, bench, name, params, nodes, settled):
     step = ten_cycle_step(model, settled.lock)
     params = params | settled.shifts | {"v_start": settled.lock, "tstep": time_step(mode), "tsave": 0, "pre_run": 0}
 
-    # Track the open-loop run's feedback edges while the swing and the filter settle, then step the reference
-    # ahead. The pump is on from the operating point, and the reference's first edge comes with the first
-    # feedback edge, so the phase detector never starts on a lone feedback edge.
-    first_ref = settled.first_fb + LEAD_CYCLES * period - step
-    run = params | {"tstop": first_ref + TEN_CYCLES * period + 1.5e-9, "ref_delay": settled.first_fb - REFERENCE_EDGE_S,
-                    "lead_cycles": LEAD_CYCLES, "ref_step": step}
+    # Track the feedback edges of the two short runs while the swing and the filter settle, then step the
+    # reference ahead. The pump is on from the operating point. One reference edge comes with the first
+    # feedback edge, so the phase detector never starts on a lone feedback edge, and the train starts with
+    # the second.
+    first_ref = settled.steady_fb + LEAD_CYCLES * period - step
+    run = params | {"tstop": first_ref + TEN_CYCLES * period + 1.5e-9,
+                    "ref_delay": settled.steady_fb - REFERENCE_EDGE_S, "first_edge": 1,
+                    "ref_first": settled.first_fb - REFERENCE_EDGE_S, "lead_cycles": LEAD_CYCLES, "ref_step": step}
     _, folder = run_deck(setting, name, deck, run, nudges=nudges_of(settled.lock))
     figures = ten_cycle_figures(setting, mode, model, folder / "run.dat", first_ref, nodes)
     return figures | {"own_lock_v": settled.lock, "tuning_offset_mhz": 1e-6 * settled.offset,

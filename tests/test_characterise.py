@@ -398,3 +398,33 @@ def test_filter_shift_takes_back_the_charge_at_the_end_of_the_record():
     del data["v(xpll.vctrl)"]
     with pytest.raises(spice.SimulationFailed):
         lockruns.filter_shifts(data, lockruns.TOP_NODES, 0.56, lf)
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
+        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_feedback_edge_after_a_given_time(tmp_path):
+    t = np.linspace(0, 12e-9, 12001)
+    path = tmp_path / "open.raw"
+    write_raw(path, {"time": t, "v(xpll.fb)": clock(t, [3.9e-9, 8.06e-9], 1.0)})
+    first = lockruns.feedback_edge(path, lockruns.TOP_NODES, 0.0)
+    second = lockruns.feedback_edge(path, lockruns.TOP_NODES, first + 0.5e-9)
+    assert 1e12 * first == pytest.approx(3900.0, abs=2.0)
+    assert 1e12 * second == pytest.approx(8060.0, abs=2.0)
+    with pytest.raises(spice.SimulationFailed):
+        lockruns.feedback_edge(path, lockruns.TOP_NODES, second + 0.5e-9)
+
+
+def test_feedback_edge_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lockruns.feedback_edge(tmp_path / "open.raw", lockruns.TOP_NODES, 0.0)
