@@ -46,7 +46,8 @@ def tuning_plot(run, out):
         axis.set_xlabel("vctrl (V)")
         axis.set_ylabel("frequency (GHz)")
         axis.legend(fontsize=7)
-    figure.suptitle("Oscillator tuning, schematic, typical corner (scripts/plots.py from the model bench)", fontsize=9)
+    figure.suptitle("Oscillator tuning, transistors with the extracted tank switch, typical corner\n"
+                    "(scripts/plots.py from the model bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "tuning_tt.png")
     plt.close(figure)
