@@ -212,8 +212,9 @@ Findings
        and the model bench runs its first pool eight wide below the loop bench's priority.
      - Fresh-clone runs on 8 cores: 3302 s before the cuts, 3444 s on 2e405e9 (with the third fault, the
        model bench alone for 891 s at its end), and 2893 s on 390bc37, which schedules the model bench's runs
-       eight wide below the loop bench's priority (faults 489 s). Not met against the 30-minute aim, listed
-       (``ci_time``).
+       eight wide below the loop bench's priority (faults 489 s). With the extracted tank switch and the
+       ten-cycle runs' short pre-runs, the run of 7ccd713 took 4009 s (benches 3095 s, faults 798 s).
+       Not met against the 30-minute aim, listed (``ci_time``).
    * - L7
      - A failed ngspice measure still gave figures, no check held the lock voltage to the window, and most
        one-line slips in the characterisation code passed the tests.
