@@ -159,7 +159,7 @@ CI is planned for 30 minutes and must never pass 60, and it does not meet the pl
 7ccd713 on 8 cores took 4009 s. The unit tests, lint and the layout with its extraction took about 3
 minutes, and the tank switch's sign-off about a minute. The benches of `signoff/spremo.toml` ran side by side for
 3095 s: the loop bench took 2374 to 2524 s at each corner, since each ten-cycle run now has three short
-runs before it, and the model bench about 3300 s. The four planted faults ran after them for 798 s,
+runs before it, and the model bench 3071 to 3089 s. The four planted faults ran after them for 798 s,
 most of it the model bench at slow for the filter fault. The loop and model benches have 120 minutes each,
 because the model bench passed half of the 90 minutes they had before. Expect about 70 minutes on 8 cores
 and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
