@@ -65,7 +65,6 @@ class Drawing:
     def __init__(self, devices):
         self.cell = gdstk.Cell(CELL)
         self.devices = devices
-        self.used = set()
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -73,7 +72,6 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def place(self, name, x, y, rotation=0.0, x_reflection=False):
-        self.used.add(name)
         self.cell.add(gdstk.Reference(self.devices[name], (snap(x), snap(y)), rotation=rotation,
                                       x_reflection=x_reflection))
 
@@ -257,7 +255,6 @@ class Switch:
 
     def __init__(self, drawing):
         self.d = drawing
-        self.taps = {"ap": [], "an": [], "bp": [], "bn": []}
 
     # Tank capacitors
 
@@ -281,7 +278,6 @@ class Switch:
         bus = mirror(*(P_BUS if outer else N_BUS), side)
         middle = (bus[0] + bus[1]) / 2
         self.d.box(METAL[7], min(middle, *plate), centre_y - half, max(middle, *plate), centre_y + half)
-        self.taps[node].append(centre_y)
 
     def bottom_riser(self, x, y):
         """From a Metal5 plate extension at (x, y) up to a 2 um TopMetal2 pad."""
@@ -482,7 +478,6 @@ class Switch:
                 bus = mirror(*N_BUS, far)
                 d.box(METAL[6], min(side * x, *bus), strap_y - 1.2, max(side * x, *bus), strap_y + 1.2)
                 d.vias(6, bus[0], strap_y - 1.2, bus[1], strap_y + 1.2)
-            self.taps[bottom_node].append(strap_y)
         return y + height + 1.2 + 1.4
 
     # Gate drivers and the damping bias
