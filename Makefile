@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop bench sim lock plots swaps test lint logic check signoff clean
+.PHONY: all build layout extract layout-plot loop bench blocks sim lock plots swaps test lint logic check signoff clean
 
 all: build
 
@@ -56,6 +56,15 @@ bench: build
 	@cat $(SIM_RUN)/$(CORNER)/command.log
 	@! grep -q "simulation failed" $(SIM_RUN)/$(CORNER)/command.log
 	@grep -q " = " $(SIM_RUN)/$(CORNER)/command.log
+
+# every block bench whole at one corner, for the plan-target table, for example make blocks CORNER=slow
+# The sign-off runs only the benches and scopes that its rows read at each corner, so this target keeps the
+# rest: bias, coil_ac, tank_switch_ac, div_sweep and outbuf feed no row. Its log is kept in build/blocks/.
+BLOCK_LIST := vco_tune,div_chain,cp,pfd,ldo,vco_amplitude,div_sweep,bias,outbuf,tank_switch_ac,coil_ac,vco_cin,lf_ac
+blocks: build
+	mkdir -p build/blocks
+	$(MAKE) --no-print-directory bench BENCH=$(BLOCK_LIST) CORNER=$(CORNER)
+	cp $(SIM_RUN)/$(CORNER)/command.log build/blocks/$(CORNER).log
 
 # one bench of the configuration at one corner, for example make sim BENCH=mode CORNER=fast
 sim: build

@@ -26,7 +26,8 @@ BENCHES = {
 # Benches whose unmade figures fail only their own rows, so the run still ends well.
 ROW_FAILURES_ONLY = ("model",)
 
-# Set SPREMO_BLOCK to a block bench's name to run that bench alone in place of any other.
+# Set SPREMO_BLOCK to a block bench's name, or to several separated by commas, to run them alone in
+# place of any other bench.
 BLOCK_VARIABLE = "SPREMO_BLOCK"
 
 
@@ -34,11 +35,14 @@ def blocks_bench(setting):
     print_figures(block_figures(characterise_blocks(setting)))
 
 
-def single_block(setting, name):
-    if name not in BLOCK_BENCHES:
-        raise SimulationFailed(f"{BLOCK_VARIABLE}={name} names no block bench: choose from {', '.join(BLOCK_BENCHES)}")
-    say(f"{BLOCK_VARIABLE} is set, so only the block bench {name} runs")
-    print_figures(block_figures(characterise_blocks(setting, [name])))
+def single_block(setting, names):
+    """The named block benches alone, given as one name or a comma-separated list."""
+    chosen = [name.strip() for name in names.split(",") if name.strip()]
+    unknown = [name for name in chosen if name not in BLOCK_BENCHES]
+    if unknown or not chosen:
+        raise SimulationFailed(f"{BLOCK_VARIABLE}={names} names no block bench: choose from {', '.join(BLOCK_BENCHES)}")
+    say(f"{BLOCK_VARIABLE} is set, so only the block benches {', '.join(chosen)} run")
+    print_figures(block_figures(characterise_blocks(setting, chosen)))
 
 
 def bench_function(name):

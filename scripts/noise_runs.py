@@ -141,13 +141,16 @@ def oscillator(setting, mode, fitted):
     }
 
 
-def bench_pushing(blocks, mode):
-    """Pushing from vdd10 at DC and above the bias nodes' corner (Hz/V) from the pushing bench, if it ran."""
-    printed = blocks.get("vco_push", {})
-    names = (f"{mode.name}_push_vdd10_mhz_per_v", f"{mode.name}_push_vdd10_fast_mhz_per_v")
-    if not all(name in printed for name in names):
+def bench_pushing(pushing, mode):
+    """Pushing from vdd10 at DC and above the bias nodes' corner (Hz/V) from the pushing bench's figures.
+
+    None stands for no pushing run, and then the noise deck's own vdd10 step serves. A pushing run that
+    lacks either figure fails.
+    """
+    if pushing is None:
         return None
-    return tuple(1e6 * figure(printed, name) for name in names)
+    names = (f"{mode.name}_push_vdd10_mhz_per_v", f"{mode.name}_push_vdd10_fast_mhz_per_v")
+    return tuple(1e6 * figure(pushing, name) for name in names)
 
 
 def oscillator_spectra(osc, offsets, pushing=None):
@@ -260,8 +263,11 @@ def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, bench_push=Non
     return {f"{mode.name}_{name}": value for name, value in figures.items()}
 
 
-def noise_figures(setting, blocks, fitted):
-    """Jitter and FoM estimates of both modes, by source, from the noise decks at this corner."""
+def noise_figures(setting, blocks, fitted, pushing=None):
+    """Jitter and FoM estimates of both modes, by source, from the noise decks at this corner.
+
+    pushing holds the pushing bench's figures, or None where it was not run.
+    """
     jobs = [("ldo", regulator, (setting,)), ("divider", dividers, (setting,))]
     for mode in MODES:
         jobs.append((("oscillator", mode.name), oscillator, (setting, mode, fitted[mode.name])))
@@ -272,7 +278,7 @@ def noise_figures(setting, blocks, fitted):
     for mode in MODES:
         figures |= mode_estimate(setting, mode, fitted[mode.name], results[("oscillator", mode.name)],
                                  results[("pump", mode.name)], results["ldo"], results["divider"],
-                                 bench_pushing(blocks, mode))
+                                 bench_pushing(pushing, mode))
     return figures
 
 

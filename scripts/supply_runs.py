@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 from model import loop as loopmodel  # noqa: E402
 from model import sequence, supply  # noqa: E402
 from scripts.fits import WINDOW_LABELS, label_volts  # noqa: E402
-from scripts.spice import SimulationFailed, bench_text, figure, run_deck, run_parallel  # noqa: E402
+from scripts.spice import SimulationFailed, bench_text, figure, run_deck  # noqa: E402
 
 MODES = ("odd", "even")
 FREQUENCY_HZ = {"odd": 5.76e9, "even": 7.68e9}
@@ -131,23 +131,34 @@ def guarded_deck(setting, name, deck, overrides=None):
         return None, f"{name}: {failure}"
 
 
-# Decks that need nothing from the block benches, so they can share the block benches' pool.
-INDEPENDENT_DECKS = ("vco_push", "cp_ripple", "supply_start")
-
-# The pump ripple deck runs once a mode, side by side, since it is the longest of the pool.
+# Decks that need nothing from the block benches, so they can share the block benches' pool, by the
+# figure group that reads them. The pump ripple deck runs once a mode, side by side, since it is the
+# longest of the pool.
 RIPPLE_PARTS = {"cp_ripple_odd": {"ripple_mode": 0}, "cp_ripple_even": {"ripple_mode": 1}}
+DECK_GROUPS = {"vco_push": ("ripple", "noise"), "supply_start": ("lock_time",), "cp_ripple": ("ripple",)}
 
 
-def independent_jobs(setting):
-    """Jobs for the pushing, start and pump ripple decks, the last in one part a mode."""
-    jobs = [(name, guarded_deck, (setting, name, name)) for name in INDEPENDENT_DECKS if name != "cp_ripple"]
-    return jobs + [(part, guarded_deck, (setting, part, "cp_ripple", overrides)) for part, overrides in RIPPLE_PARTS.items()]
+def independent_jobs(setting, groups):
+    """Jobs for the pushing, start and pump ripple decks that the figure groups read."""
+    jobs = []
+    for name, readers in DECK_GROUPS.items():
+        if not set(readers) & set(groups):
+            continue
+        if name == "cp_ripple":
+            jobs += [(part, guarded_deck, (setting, part, name, overrides)) for part, overrides in RIPPLE_PARTS.items()]
+        else:
+            jobs.append((name, guarded_deck, (setting, name, name)))
+    return jobs
 
 
 def independent_runs(results):
     """The results of the independent jobs by deck name, with the pump ripple parts joined."""
-    runs = {name: results[name] for name in INDEPENDENT_DECKS if name != "cp_ripple"}
-    parts = [results[part] for part in RIPPLE_PARTS]
+    runs = {name: results[name] for name in DECK_GROUPS if name in results}
+    parts = [results[part] for part in RIPPLE_PARTS if part in results]
+    if not parts:
+        return runs
+    if len(parts) != len(RIPPLE_PARTS):
+        raise SimulationFailed("the pump ripple deck ran in only one mode")
     reasons = [reason for _, reason in parts if reason]
     if reasons:
         runs["cp_ripple"] = (None, "; ".join(reasons))
@@ -163,13 +174,6 @@ def spur_run(setting, fitted):
     return guarded_deck(setting, "cp_spur", "cp_spur", spur)
 
 
-def extra_runs(setting, fitted):
-    """The start, spur, pump ripple and pushing decks, each run once at this corner."""
-    jobs = independent_jobs(setting) + [("cp_spur", spur_run, (setting, fitted))]
-    results = run_parallel(jobs)
-    return independent_runs(results) | {"cp_spur": results["cp_spur"]}
-
-
 def attempt(failures, name, function, *arguments):
     """Run one figure group, recording a model failure instead of stopping the others.
 
@@ -183,33 +187,36 @@ def attempt(failures, name, function, *arguments):
         return {}
 
 
-def supply_figures(setting, blocks, fitted, runs=None):
-    """Phase margin, overlap, spur, ripple and lock time at this corner, and the failures met on the way.
+def run_figures(runs, name):
+    """One deck's figures from the runs, failing where it failed or was never run."""
+    if name not in runs:
+        raise SimulationFailed(f"the {name} deck was not run")
+    figures, reason = runs[name]
+    if reason:
+        raise SimulationFailed(reason)
+    return figures
 
-    runs holds the results of the start, spur, pump ripple and pushing decks where they were run
-    already; they are run here otherwise.
+
+def supply_figures(blocks, fitted, runs, groups):
+    """The margin, overlap, spur, ripple and lock-time figures of the given groups, and the failures met.
+
+    runs holds the results of the start, spur, pump ripple and pushing decks that the groups read.
     """
     failures = []
-    figures = attempt(failures, "overlap", overlap_figures, blocks)
-    for mode in MODES:
-        figures |= attempt(failures, f"{mode} phase margin", margin_figures, blocks, fitted[mode], mode)
-
-    # start, spur, pump ripple and pushing decks
-    if runs is None:
-        say(f"extra decks started at {setting.corner}")
-        runs = extra_runs(setting, fitted)
-    for name, (_, reason) in runs.items():
-        if reason:
-            raise SimulationFailed(reason)
-    start, spur, ripple, pushing = (runs[name][0] for name in ("supply_start", "cp_spur", "cp_ripple", "vco_push"))
-    if start is not None:
+    figures = {}
+    if "overlap" in groups:
+        figures |= attempt(failures, "overlap", overlap_figures, blocks)
+    if "lock_time" in groups:
+        start = run_figures(runs, "supply_start")
         figures |= {name: value for name, value in start.items() if name.startswith("start_")}
     for mode in MODES:
-        if start is not None:
+        if "margin" in groups:
+            figures |= attempt(failures, f"{mode} phase margin", margin_figures, blocks, fitted[mode], mode)
+        if "lock_time" in groups:
             figures |= attempt(failures, f"{mode} lock time", lock_figures, blocks, fitted[mode], mode, start)
-        if spur is not None:
-            figures |= attempt(failures, f"{mode} spur", spur_figures, spur, fitted[mode], mode)
-        if ripple is not None and pushing is not None:
+        if "spur" in groups:
+            figures |= attempt(failures, f"{mode} spur", spur_figures, run_figures(runs, "cp_spur"), fitted[mode], mode)
+        if "ripple" in groups:
             figures |= attempt(failures, f"{mode} supply ripple", ripple_figures, blocks, fitted[mode], mode,
-                               ripple, pushing)
+                               run_figures(runs, "cp_ripple"), run_figures(runs, "vco_push"))
     return figures, failures

@@ -149,6 +149,20 @@ def test_every_bench_resolves_to_a_function():
 def test_unknown_single_block_fails(rc_setting):
     with pytest.raises(spice.SimulationFailed, match="nokit_bench"):
         characterise.single_block(rc_setting, "nokit_bench")
+    with pytest.raises(spice.SimulationFailed, match="nokit_bench"):
+        characterise.single_block(rc_setting, "bias,nokit_bench")
+    with pytest.raises(spice.SimulationFailed):
+        characterise.single_block(rc_setting, " , ")
+
+
+def test_block_list_runs_each_named_bench(rc_setting, monkeypatch, capsys):
+    print("checking that a comma-separated block list runs exactly those benches")
+    ran = []
+    monkeypatch.setattr(characterise, "characterise_blocks",
+                        lambda setting, names: ran.extend(names) or {name: {"x": 1.0} for name in names})
+    characterise.single_block(rc_setting, "bias, coil_ac")
+    assert ran == ["bias", "coil_ac"]
+    assert "bias_x = 1" in capsys.readouterr().out
 
 
 def test_block_figures_carry_their_bench_name():

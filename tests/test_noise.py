@@ -213,13 +213,17 @@ def test_bias_resistors_share_the_node_gain():
     assert 1e-6 * bench[0].real == pytest.approx(-12.0, abs=1e-6)
 
 
-def test_pushing_bench_used_only_when_complete():
+def test_pushing_bench_figures_are_read_or_fail():
+    print("checking that the pushing bench's figures are read in Hz/V, and that a partial run fails")
     runs = runner()
-    mode = runs.MODES[0]
-    assert runs.bench_pushing({}, mode) is None
-    assert runs.bench_pushing({"vco_push": {"odd_push_vdd10_mhz_per_v": -15.0}}, mode) is None
-    both = {"vco_push": {"odd_push_vdd10_mhz_per_v": -15.0, "odd_push_vdd10_fast_mhz_per_v": -12.0}}
-    assert runs.bench_pushing(both, mode) == (pytest.approx(-15e6), pytest.approx(-12e6))
+    odd, even = runs.MODES
+    assert runs.bench_pushing(None, odd) is None
+    figures = {"odd_push_vdd10_mhz_per_v": -15.0, "odd_push_vdd10_fast_mhz_per_v": -12.0,
+               "even_push_vdd10_mhz_per_v": -40.0, "even_push_vdd10_fast_mhz_per_v": -31.0}
+    assert runs.bench_pushing(figures, odd) == (pytest.approx(-15e6, abs=1), pytest.approx(-12e6, abs=1))
+    assert runs.bench_pushing(figures, even) == (pytest.approx(-40e6, abs=1), pytest.approx(-31e6, abs=1))
+    with pytest.raises(runs.SimulationFailed):
+        runs.bench_pushing({"odd_push_vdd10_mhz_per_v": -15.0}, odd)
 
 
 def write_kicked(path, frequency, sensitivity):

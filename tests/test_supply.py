@@ -237,41 +237,145 @@ def test_ripple_figures_fail_on_a_missing_path():
 
 # Model bench
 
+def fake_pool(modelbench, monkeypatch, calls, noise=None, cp_spur=({}, None)):
+    """Replace the model bench's simulations with canned results, recording each job's key and arguments."""
+    push = {"odd_push_vdd10_mhz_per_v": -15.0, "odd_push_vdd10_fast_mhz_per_v": -12.0}
+
+    def pool(jobs, workers=3):
+        results = {}
+        for key, function, arguments in jobs:
+            calls[key] = arguments
+            if key == "noise":
+                results[key] = noise if noise is not None else function(*arguments)
+            elif key == "cp_spur":
+                results[key] = cp_spur
+            elif key == "vco_push":
+                results[key] = (push, None)
+            elif key in ("supply_start", *modelbench_ripple_parts()):
+                results[key] = ({}, None)
+            else:
+                results[key] = {}
+        return results
+
+    monkeypatch.setattr(modelbench, "run_parallel", pool)
+    monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
+    return push
+
+
+def modelbench_ripple_parts():
+    from scripts import supply_runs
+    return tuple(supply_runs.RIPPLE_PARTS)
+
+
+def test_corner_rows_follow_the_locked_limits():
+    print("checking that each corner's model rows come from the locked limits")
+    from scripts import modelbench
+    fast = modelbench.corner_rows("fast")
+    assert set(fast) == {"odd_overlap_pct", "odd_pm_deg", "even_pm_deg"}
+    tt = modelbench.corner_rows("tt")
+    assert {"odd_crossover_lock_mhz", "even_crossover_lock_mhz", "odd_fom_db"} <= set(tt)
+    assert "odd_jitter_ps" not in tt
+    slow = modelbench.corner_rows("slow")
+    assert {"odd_jitter_ps", "even_ripple_jitter_ps", "odd_spur_dbc", "even_lock_time_us"} <= set(slow)
+    assert "odd_crossover_lock_mhz" not in slow
+    assert modelbench.groups_of(fast) == {"margin", "overlap"}
+    assert modelbench.groups_of(tt) == {"margin", "overlap", "noise"}
+    assert modelbench.groups_of(slow) == set(modelbench.GROUPS)
+    with pytest.raises(ValueError):
+        modelbench.corner_rows("nocorner")
+
+
+def test_corner_rows_of_a_garbled_limits_file_fail(tmp_path):
+    print("checking that a limits file without the corner, or unreadable, fails")
+    from scripts import modelbench
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "x"\nfigure = "model.odd_unknown"\n')
+    with pytest.raises(ValueError):
+        modelbench.groups_of(modelbench.corner_rows("tt", limits))
+    limits.write_text("[[corner]\nname = tt")
+    with pytest.raises(ValueError):
+        modelbench.corner_rows("tt", limits)
+    with pytest.raises(OSError):
+        modelbench.corner_rows("tt", tmp_path / "missing.toml")
+
+
+def test_block_plan_runs_whole_benches_only_where_a_group_reads_them():
+    print("checking which block benches each corner's groups run, and at what scope")
+    from scripts import modelbench
+    from scripts.fits import FIT_BENCHES, FIT_OVERRIDES
+    fast = modelbench.block_plan({"margin"})
+    assert set(fast) == set(FIT_BENCHES)
+    assert fast["vco_tune"] == FIT_OVERRIDES["vco_tune"] and fast["div_chain"] == FIT_OVERRIDES["div_chain"]
+    overlap = modelbench.block_plan({"margin", "overlap"})
+    assert overlap["vco_tune"] is None and overlap["div_chain"] == FIT_OVERRIDES["div_chain"]
+    slow = modelbench.block_plan(set(modelbench.GROUPS))
+    assert set(slow) == set(FIT_BENCHES) | {"ldo", "vco_amplitude"}
+    assert slow["div_chain"] is None and slow["vco_tune"] is None and slow["cp"] == FIT_OVERRIDES["cp"]
+
+
 def test_model_bench_fails_on_any_missing_row(monkeypatch, capsys):
     print("checking that the model bench names every row it could not make")
     from scripts import modelbench
-    made = {name: 1.0 for name in modelbench.ROWS if name != "odd_spur_dbc"}
-    pool = {name: {} for name in modelbench.BLOCK_BENCHES}
-    pool |= {name: ({}, None) for name in ("vco_push", "supply_start", *modelbench.RIPPLE_PARTS)}
-    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs, workers=3: {key: pool.get(key) for key, _, _ in jobs}
-                        | {"noise": (made, None), "cp_spur": ({}, None)})
-    monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
-    monkeypatch.setattr(modelbench, "supply_figures",
-                        lambda setting, blocks, fitted, runs: ({}, ["cp_spur: no deck"]))
-    setting = SimpleNamespace(corner="tt")
+    calls = {}
+    fake_pool(modelbench, monkeypatch, calls)
+    rows = modelbench.corner_rows("slow")
+    made = {name: 1.0 for name in rows if name != "odd_spur_dbc"}
+    monkeypatch.setattr(modelbench, "noise_figures", lambda setting, blocks, fitted, pushing: {})
+    monkeypatch.setattr(modelbench, "supply_figures", lambda blocks, fitted, runs, groups: (made, ["cp_spur: no deck"]))
+    setting = SimpleNamespace(corner="slow")
     failures = modelbench.model_bench(setting)
     printed = capsys.readouterr().out
     assert "odd_jitter_ps = 1" in printed
     assert failures == ["cp_spur: no deck", "no odd_spur_dbc was made"]
 
     monkeypatch.setattr(modelbench, "supply_figures",
-                        lambda setting, blocks, fitted, runs: ({"odd_spur_dbc": -70.0}, []))
+                        lambda blocks, fitted, runs, groups: ({name: 1.0 for name in rows}, []))
     assert modelbench.model_bench(setting) == []
+
+
+def test_model_bench_runs_only_the_decks_of_its_corner(monkeypatch):
+    print("checking that the fast corner runs no noise, spur, ripple or start deck")
+    from scripts import modelbench
+    calls = {}
+    fake_pool(modelbench, monkeypatch, calls)
+    rows = modelbench.corner_rows("fast")
+    monkeypatch.setattr(modelbench, "supply_figures",
+                        lambda blocks, fitted, runs, groups: ({name: 1.0 for name in rows}, []))
+    assert modelbench.model_bench(SimpleNamespace(corner="fast")) == []
+    assert set(calls) == set(modelbench.block_plan({"margin", "overlap"}))
+
+
+def test_model_bench_passes_the_pushing_run_to_the_noise_estimate(monkeypatch):
+    print("checking that the noise estimate receives the pushing bench's own figures")
+    from scripts import modelbench
+    calls = {}
+    push = fake_pool(modelbench, monkeypatch, calls)
+    received = {}
+
+    def noise(setting, blocks, fitted, pushing):
+        received["pushing"] = pushing
+        return {"odd_fom_db": 180.0, "even_fom_db": 180.0}
+
+    monkeypatch.setattr(modelbench, "noise_figures", noise)
+    rows = [name for name in modelbench.corner_rows("tt") if "fom" not in name]
+    monkeypatch.setattr(modelbench, "supply_figures",
+                        lambda blocks, fitted, runs, groups: ({name: 1.0 for name in rows}, []))
+    assert modelbench.model_bench(SimpleNamespace(corner="tt")) == []
+    assert received["pushing"] is push
+    assert "vco_push" in calls and "cp_spur" not in calls
 
 
 def test_model_bench_reports_a_failed_noise_run(monkeypatch, capsys):
     print("checking that a failed noise run fails the model bench")
     from scripts import modelbench
-    monkeypatch.setattr(modelbench, "run_parallel", lambda jobs, workers=3: {key: {} if key in modelbench.BLOCK_BENCHES else ({}, None)
-                                                            for key, _, _ in jobs}
-                        | {"noise": (None, "noise: no oscillation"), "cp_spur": ({}, None)})
-    monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
-    supplied = {name: 1.0 for name in modelbench.ROWS if "jitter_ps" not in name and "fom" not in name}
+    fake_pool(modelbench, monkeypatch, {}, noise=(None, "noise: no oscillation"))
+    rows = modelbench.corner_rows("slow")
+    supplied = {name: 1.0 for name in rows if "jitter_ps" not in name and "fom" not in name}
     supplied |= {"odd_ripple_jitter_ps": 0.1, "even_ripple_jitter_ps": 0.1}
-    monkeypatch.setattr(modelbench, "supply_figures", lambda setting, blocks, fitted, runs: (supplied, []))
-    failures = modelbench.model_bench(SimpleNamespace(corner="tt"))
+    monkeypatch.setattr(modelbench, "supply_figures", lambda blocks, fitted, runs, groups: (supplied, []))
+    failures = modelbench.model_bench(SimpleNamespace(corner="slow"))
     assert failures[0] == "noise: no oscillation"
-    assert "no odd_jitter_ps was made" in failures and "no even_fom_db was made" in failures
+    assert "no odd_jitter_ps was made" in failures and "no even_jitter_ps was made" in failures
 
 
 def test_ripple_parts_join_or_fail():
@@ -287,3 +391,26 @@ def test_ripple_parts_join_or_fail():
     results["cp_ripple_even"] = (None, "cp_ripple_even: ngspice error")
     figures, reason = supply_runs.independent_runs(results)["cp_ripple"]
     assert figures is None and "cp_ripple_even" in reason
+
+    del results["cp_ripple_even"]
+    with pytest.raises(supply_runs.SimulationFailed):
+        supply_runs.independent_runs(results)
+
+
+def test_independent_jobs_follow_the_groups():
+    print("checking that the pushing, start and ripple decks run only for the groups that read them")
+    from scripts import supply_runs
+    setting = SimpleNamespace(corner="tt")
+    assert [key for key, _, _ in supply_runs.independent_jobs(setting, {"margin", "overlap"})] == []
+    assert [key for key, _, _ in supply_runs.independent_jobs(setting, {"margin", "noise"})] == ["vco_push"]
+    assert ([key for key, _, _ in supply_runs.independent_jobs(setting, {"ripple", "lock_time"})]
+            == ["vco_push", "supply_start", "cp_ripple_odd", "cp_ripple_even"])
+
+
+def test_supply_figures_fail_on_a_deck_that_was_not_run():
+    print("checking that a group whose deck did not run fails")
+    from scripts import supply_runs
+    with pytest.raises(supply_runs.SimulationFailed):
+        supply_runs.supply_figures({}, {}, {}, {"spur"})
+    with pytest.raises(supply_runs.SimulationFailed):
+        supply_runs.supply_figures({}, {}, {"cp_spur": (None, "cp_spur: ngspice error")}, {"spur"})
