@@ -105,11 +105,19 @@ logic:
 	$(PYTHON) tests/logic/run.py
 
 # what continuous integration runs
-check: build test lint signoff
+check:
+	@for target in build test lint signoff; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$target || exit 1; \
+	  echo "check: make $$target took $$(( $$(date +%s) - start )) s"; \
+	done
 
 signoff: build
-	signoff run signoff/spremo_tank_switch.toml
-	signoff run $(CONFIG)
+	@for config in signoff/spremo_tank_switch.toml $(CONFIG); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
