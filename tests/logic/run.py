@@ -95,10 +95,10 @@ def main(argv=None):
     failures = sum(1 for check in checks if not check["passed"]) + crashed
     if crashed:
         print(f"{crashed} of {cases} cases stopped on an error, each counted as a failure")
-    print(f"run time {time.time() - started:.0f} s\n")
     print(f"failures = {failures}")
     print(f"checks = {len(checks)}")
     print(f"unknown_outputs = {unknown}")
+    print(f"wall_s = {time.time() - started:.0f}")
     return 0
 
 
