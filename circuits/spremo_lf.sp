@@ -3,7 +3,7 @@
 .subckt spremo_lf in vctrl vss
 
 * zero resistor R1, 1.9 kOhm at typical
-xr1 in mid vss rppd w=2u l=14.3u $ 260 ohm/sq times 7.15 sq plus two 17.5 ohm heads, 3 MHz crossover at the odd lock point at tt
+xr1 in mid vss rppd w=2u l=14.3u $ 260 ohm/sq times 7.15 sq plus two 17.5 ohm heads, zero at 0.42 MHz with C1, crossover at lock 2.9 MHz odd and 3.1 MHz even at tt
 
 * integrating capacitor C1, 200 pF at typical, eight equal plates
 * C1 is sized against the whole shunt capacitance at the pump node, C2 plus the oscillator's 5.5 pF on
@@ -18,11 +18,12 @@ xc1g mid vss cap_cmim w=129.1u l=129.1u
 xc1h mid vss cap_cmim w=129.1u l=129.1u
 
 * ripple capacitor C2, 2.5 pF at typical
-xc2 in vss cap_cmim w=40.8u l=40.8u $ C1/C2 = 80, so C1 is 25 times the shunt capacitance with the oscillator load
+xc2 in vss cap_cmim w=40.8u l=40.8u $ C1/C2 = 80, so C1 is 25 times the shunt capacitance with the oscillator load, second pole near 10.5 MHz at tt
 
-* third pole near 280 MHz with the oscillator load
+* third pole near 0.92 GHz with the oscillator load
 * Nearly all of C3 is the oscillator's own decoupling and varactor load, 5.5 pF at 0.55 V and tt, so the
-* filter adds only a small plate and R3 must be placed again whenever that load changes.
+* filter adds only a small plate and R3 must be placed again whenever that load changes. R3 and that load
+* alone have their corner at 280 MHz, but C2 sits in series with the load, which moves the pole up.
 xr3 in vctrl vss rppd w=4u l=1.3u $ 100 ohm, kept small because the oscillator load on vctrl acts as part of C2 below the pole
 xc3 vctrl vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 

@@ -54,7 +54,7 @@ xrs2n rst dy vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
 * the pulse end depend on the pulse length and raises the gain near lock.
 xux1n ux uy vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ fan-out about 2, ux reaches the rail at every corner
 xux1p ux uy vdd12 vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
-xux2n upb ux vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fast turn-on of the output switches, 8 um of pmos gate
+xux2n upb ux vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fast turn-on of the output switches, 14.2 um of pmos gate
 xux2p upb ux vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ slow turn-off, about half the pull-down strength
 xutn uy vdd12 uz vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ pass gate matches the delay of the first inverter
 xutp uy vss uz vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
@@ -65,7 +65,7 @@ xux3p up uz vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 $ slow turn-off, after th
 xdx1n dx dy vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 xdx1p dx dy vdd12 vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
 xdx2n dnb dx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slow turn-off of the dump switches
-xdx2p dnb dx vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on, 4.8 um of nmos gate
+xdx2p dnb dx vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on, 8.6 um of nmos gate
 xdtn dy vdd12 dz vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 xdtp dy vss dz vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
 xdx3n dn dz vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ slow turn-off, so dnb rises first, trimmed on the pfd bench at tt and fast
