@@ -134,8 +134,10 @@ charge_w1_v1        =  6.0e-15 from=  1.6e-09 to=  2.05e-09
 
 def test_parse_figures_reads_measure_lines():
     figures = parse_figures(LOG + "Note: no figure here\n")
-    assert figures == {"fall_w1_v1": pytest.approx(1.2e-10), "rise_w1_v1": pytest.approx(0.9e-10),
-                       "charge_w1_v1": pytest.approx(6.0e-15)}
+    assert sorted(figures) == ["charge_w1_v1", "fall_w1_v1", "rise_w1_v1"]
+    assert 1e12 * figures["fall_w1_v1"] == pytest.approx(120.0, abs=1e-6)
+    assert 1e12 * figures["rise_w1_v1"] == pytest.approx(90.0, abs=1e-6)
+    assert 1e15 * figures["charge_w1_v1"] == pytest.approx(6.0, abs=1e-6)
 
 
 def test_delay_rows_separate_rise_and_fall(monkeypatch):

@@ -161,7 +161,7 @@ def test_phase_errors_without_edges():
 @pytest.mark.parametrize("tail", [[5e-12, -7e-12], [-7e-12, 5e-12]])
 def test_settle_phase_picks_largest(tail):
     errors = np.concatenate(([200e-12, -150e-12], np.full(18, 1e-12), tail))
-    assert measure.settle_phase(errors) == pytest.approx(7e-12)
+    assert 1e12 * measure.settle_phase(errors) == pytest.approx(7.0, abs=1e-9)
 
 
 def test_settle_phase_needs_twenty_cycles():
@@ -394,8 +394,40 @@ def test_cycle_mean_removes_ripple_at_the_oscillator_frequency():
     assert mean == pytest.approx(0.55 + 2e6 * 0.5 * (window[0] + window[-1]), abs=2e-4)
 
 
+@pytest.mark.parametrize("cycles", [10, 3])
+def test_cycle_mean_of_a_ramp_is_its_value_at_the_window_centre(cycles):
+    # A steep ramp moves 17 mV a cycle, so a window one cycle short or late misses by 8.7 mV.
+    period = 1 / 5.76e9
+    slope = 1e8
+    edges = np.arange(31) * period
+    t = np.linspace(0, 30 * period, 30001)
+    v = 0.4 + slope * t
+    mean = measure.cycle_mean(t, v, edges, edges[20], cycles)
+    expected = 0.4 + slope * (20 - 0.5 * cycles) * period
+    print(f"{cycles} cycles: mean {1e3 * mean:.4f} mV, expected {1e3 * expected:.4f} mV")
+    assert 1e3 * mean == pytest.approx(1e3 * expected, abs=1e-3)
+
+    # an end between edges takes the last edge before it
+    between = measure.cycle_mean(t, v, edges, edges[20] + 0.6 * period, cycles)
+    assert 1e3 * between == pytest.approx(1e3 * expected, abs=1e-3)
+
+
+def test_cycle_mean_weights_unequal_cycles_by_their_length():
+    # Two cycles of 1 and 3 ns at 0 V and 1 V average to 0.75 V, not to the 0.5 V of a mean of cycle means.
+    edges = np.array([0.0, 1e-9, 4e-9])
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.where(t < 1e-9, 0.0, 1.0)
+    assert measure.cycle_mean(t, v, edges, 4e-9, 2) == pytest.approx(0.75, abs=2e-3)
+
+
 def test_cycle_mean_needs_enough_cycles():
     t = np.linspace(0, 1e-9, 1001)
     edges = np.array([0.2e-9, 0.4e-9])
     with pytest.raises(ValueError):
         measure.cycle_mean(t, np.ones_like(t), edges, 0.9e-9, 5)
+
+    # exactly one edge more than the cycles is enough
+    edges = np.array([0.1e-9, 0.3e-9, 0.5e-9])
+    assert measure.cycle_mean(t, 1e9 * t, edges, 0.9e-9, 2) == pytest.approx(0.3, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.cycle_mean(t, 1e9 * t, edges, 0.9e-9, 3)

@@ -145,7 +145,7 @@ def test_small_step_matches_sampled_linear_loop(mode):
     pll = mode()
     errors, _ = loop.phase_step_response(pll, 5e-12, 240)
     linear = loop.sampled_phase_step(pll, 5e-12, 240)
-    assert errors[0] == pytest.approx(5e-12, rel=1e-6)
+    assert 1e12 * errors[0] == pytest.approx(5.0, abs=1e-6)
     assert np.max(np.abs(errors - linear)) < 0.01 * 5e-12
 
 
@@ -179,10 +179,10 @@ def test_pump_mismatch_sets_static_offset():
     # Up 3% strong with a 100 ps reset: dn must stay on longer by 100 ps x 6/200.
     pll = odd_mode(icp_up=206e-6, icp_down=200e-6, reset=100e-12)
     errors, _ = loop.phase_step_response(pll, 0.0, 600)
-    assert errors[-1] == pytest.approx(-100e-12 * 6 / 200, rel=0.05)
+    assert 1e12 * errors[-1] == pytest.approx(-100 * 6 / 200, abs=0.15)
     swapped = odd_mode(icp_up=200e-6, icp_down=206e-6, reset=100e-12)
     errors, _ = loop.phase_step_response(swapped, 0.0, 600)
-    assert errors[-1] == pytest.approx(100e-12 * 6 / 206, rel=0.05)
+    assert 1e12 * errors[-1] == pytest.approx(100 * 6 / 206, abs=0.15)
 
 
 # ten-cycle correction
@@ -252,6 +252,54 @@ def test_steeper_curve_near_zero_speeds_the_small_step():
     assert faster[6] < plain[6]
 
 
+def test_pulse_charge_known_answer():
+    # up 210 uA and down 190 uA with an 80 ps reset, in fC
+    pump = odd_mode(icp_up=210e-6, icp_down=190e-6, reset=80e-12)
+    assert 1e15 * loop.pulse_charge(pump, 50e-12) == pytest.approx(210 * 0.13 - 190 * 0.08, abs=1e-9)
+    assert 1e15 * loop.pulse_charge(pump, -50e-12) == pytest.approx(210 * 0.08 - 190 * 0.13, abs=1e-9)
+    assert 1e15 * loop.pulse_charge(pump, 0.0) == pytest.approx((210 - 190) * 0.08, abs=1e-9)
+
+
+def one_sided_curve(side):
+    """Charge curve of a pump twice as strong on the given side of zero error."""
+    icp = odd_mode().icp
+    charges = np.where(np.sign(ERRORS) == side, 2 * icp * ERRORS, icp * ERRORS)
+    return odd_mode(charge_errors=tuple(ERRORS), charges=tuple(charges))
+
+
+def test_charge_correction_known_answer_on_both_sides():
+    # twice the down charge when feedback leads, in fC
+    leading = one_sided_curve(-1)
+    assert 1e15 * loop.charge_correction(leading, -50e-12) == pytest.approx(-10.0, abs=1e-9)
+    assert 1e15 * loop.charge_correction(leading, 50e-12) == pytest.approx(0.0, abs=1e-9)
+    assert 1e15 * loop.charge_correction(leading, -30e-12) == pytest.approx(-6.0, abs=1e-9)
+
+    # the end of the curve holds beyond it
+    assert 1e15 * loop.charge_correction(leading, -500e-12) == pytest.approx(-80.0, abs=1e-9)
+
+    # twice the up charge when feedback lags
+    lagging = one_sided_curve(1)
+    assert 1e15 * loop.charge_correction(lagging, 50e-12) == pytest.approx(10.0, abs=1e-9)
+    assert 1e15 * loop.charge_correction(lagging, -50e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("step", [-60e-12, 60e-12])
+def test_one_sided_charge_curve_acts_as_that_side_of_the_pump(step):
+    # A curve twice as steep on the step's side is a pump with that current doubled. The plain pump
+    # stays 21 ps away, so the correction taken from the wrong side of the curve cannot pass.
+    side = np.sign(step)
+    icp = odd_mode().icp
+    curve = one_sided_curve(side)
+    pump = odd_mode(icp_up=2 * icp if side > 0 else icp, icp_down=2 * icp if side < 0 else icp)
+    measured = loop.phase_step_response(curve, step, 30)[0]
+    expected = loop.phase_step_response(pump, step, 30)[0]
+    plain = loop.phase_step_response(odd_mode(), step, 30)[0]
+    print(f"step {1e12 * step:+.0f} ps: largest difference {1e12 * np.max(np.abs(measured - expected)):.3f} ps, "
+          f"from the plain pump {1e12 * np.max(np.abs(measured - plain)):.1f} ps")
+    assert np.allclose(1e12 * measured, 1e12 * expected, rtol=0, atol=0.2)
+    assert np.max(np.abs(1e12 * (measured - plain))) > 10
+
+
 @pytest.mark.parametrize("leak", [1e-6, -1e-6])
 def test_leak_into_vctrl_sets_offset_of_same_sign(leak):
     # The pump must take back the leak's charge every cycle, Icp e = -leak T, so a leak that adds charge makes fb lead.
@@ -265,7 +313,7 @@ def test_leak_charges_the_filter():
     lf = FILTER
     dynamics = loop.FilterDynamics(lf, leak=2e-6)
     z = dynamics.state(np.full(3, 0.5), 0.0, 1e-6)[0] - 0.5
-    assert lf.c1 * z[0] + lf.c2 * z[1] + lf.c3 * z[2] == pytest.approx(2e-6 * 1e-6, rel=1e-6)
+    assert 1e15 * (lf.c1 * z[0] + lf.c2 * z[1] + lf.c3 * z[2]) == pytest.approx(2000.0, abs=2e-3)
     assert z[2] > z[1] > z[0] > 0
 
 

@@ -17,7 +17,7 @@ def odd_loop():
 
 def test_dbc_and_back():
     assert noise.dbc(1e-12) == pytest.approx(-120.0, abs=1e-9)
-    assert noise.from_dbc(-155.0) == pytest.approx(10**-15.5, rel=1e-12)
+    assert np.isclose(noise.from_dbc(-155.0), 10**-15.5, rtol=1e-12, atol=0)
 
 
 def test_dbc_rejects_zero_and_nan():
@@ -164,9 +164,9 @@ def test_output_terms_scale_each_source():
 
     # Far above the loop bandwidth a vctrl noise acts as on a free oscillator.
     free = noise.frequency_noise(880e6, 1e-16, 1e8)
-    assert terms["filter"][1] == pytest.approx(free * noise.oscillator_transfer(loop, 1e8), rel=1e-9)
-    assert terms["pump"][0] == pytest.approx(0.5 * 1e-22 * (2 * np.pi * 24 / 150e-6) ** 2, rel=0.01)
-    assert terms["reference"][0] == pytest.approx(576e-15, rel=0.01)
+    assert np.isclose(terms["filter"][1], free * noise.oscillator_transfer(loop, 1e8), rtol=1e-9, atol=0)
+    assert np.isclose(terms["pump"][0], 0.5 * 1e-22 * (2 * np.pi * 24 / 150e-6) ** 2, rtol=0.01, atol=0)
+    assert np.isclose(terms["reference"][0], 576e-15, rtol=0.01, atol=0)
     with pytest.raises(ValueError):
         noise.output_terms(loop, frequency, {"mystery": np.ones(2)})
 
@@ -200,8 +200,8 @@ def test_bias_resistors_share_the_node_gain():
     runs = runner()
     offsets = np.array([1e6])
     core, bias, pushing = runs.oscillator_spectra(free_oscillator(-850e6, 1.0), offsets)
-    assert bias[0] == pytest.approx((850e6) ** 2 * 1e-16 / (8 * 1e12), rel=1e-9)
-    assert core[0] == pytest.approx(50 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert np.isclose(bias[0], (850e6) ** 2 * 1e-16 / (8 * 1e12), rtol=1e-9, atol=0)
+    assert np.isclose(core[0], 50 / (2 * (2 * np.pi * 1e6) ** 2), rtol=1e-9, atol=0)
     assert 1e-6 * pushing[0].real == pytest.approx(-900.0, abs=1e-6)
 
     # above the bias nodes' corner only the fast part is left
@@ -279,7 +279,7 @@ def test_white_switching_noise_folds_to_the_edge_jitter():
     density = np.full_like(frequency, 1e-16)
     jitter = np.sqrt(1e-16 * (1e10 - 1e4)) / slope
     folded = noise.switching_phase_noise(frequency, density, slope, 240e6, np.array([1e5, 1e7]))
-    assert np.allclose(folded, noise.edge_phase_noise(jitter, 240e6), rtol=1e-3)
+    assert np.allclose(folded, noise.edge_phase_noise(jitter, 240e6), rtol=1e-3, atol=0)
 
     # slow noise stays at its own offset
     slow = np.where(frequency < 1e6, 1e-12, 1e-20)
@@ -313,3 +313,33 @@ def test_plot_reader_rejects_a_missing_column(tmp_path):
                     + ",".join(["1e5"] + ["nan"] * 8) + "\n")
     with pytest.raises(ValueError):
         plot_noise.read_spectra(path)
+
+
+def test_divider_run_gives_slope_jitter_and_spectrum(tmp_path, monkeypatch):
+    runs = runner()
+    frequency = np.logspace(3, 10, 8)
+    with open(tmp_path / "div_noise.dat", "w") as handle:
+        handle.write(" frequency div_density\n")
+        np.savetxt(handle, np.column_stack([frequency, 2e-16 * np.ones_like(frequency)]), fmt="%.12e")
+    printed = {"div_slope_v_per_ps": 0.004, "div_noise_rms_mv": 0.6}
+    monkeypatch.setattr(runs, "timed_run", lambda setting, name, bench, overrides: (printed, tmp_path, 1.0))
+    divider = runs.dividers(None)
+
+    # 4 mV/ps and 0.6 mV give 150 fs on each edge
+    assert 1e-9 * divider["slope"] == pytest.approx(4.0, abs=1e-12)
+    assert 1e15 * divider["jitter"] == pytest.approx(150.0, abs=1e-9)
+    assert np.array_equal(divider["spectrum"][0], frequency)
+    assert np.allclose(divider["spectrum"][1], 2e-16, rtol=1e-12, atol=0)
+
+    # Its white floor above half the reference rate folds in, twice over for the two sidebands.
+    offsets = np.array([1e6])
+    folded = noise.switching_phase_noise(*divider["spectrum"], divider["slope"], 240e6, offsets)
+    timing = 2e-16 / divider["slope"] ** 2
+    fold = 2e-16 * (1e10 - 120e6) / divider["slope"] ** 2
+    expected = 0.5 * (2 * np.pi * 240e6) ** 2 * (timing + 2 * fold / 240e6)
+    assert np.allclose(folded, expected, rtol=1e-9, atol=0)
+
+    # a slope that is not positive fails
+    printed["div_slope_v_per_ps"] = 0.0
+    with pytest.raises(runs.SimulationFailed):
+        runs.dividers(None)
