@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop bench sim lock plots swaps test lint logic check signoff clean
+.PHONY: all build layout extract layout-plot loop bench sim lock plots swaps test lint logic tuning-tables check signoff clean
 
 all: build
 
@@ -94,6 +94,33 @@ lint:
 # the logic bench alone
 logic:
 	$(PYTHON) tests/logic/run.py
+
+# the logic bench's oscillator tables, from the tuning bench at each corner and at the far temperature
+# for the drift, with each table's band codes compared with the bench's; make -j2 runs two benches at once
+# The loop rows go unmeasured, so signoff's verdict is dropped and the generator reads the bench's own log.
+TUNING_DIR := build/tuning
+TUNING_AT_tt := --corner tt
+TUNING_AT_slow := --corner slow
+TUNING_AT_fast := --corner fast
+TUNING_AT_slowcold := --corner slow --at temp=-40
+TUNING_AT_fasthot := --corner fast --at temp=125
+TUNING_LOGS := $(foreach run,tt slow fast slowcold fasthot,$(TUNING_DIR)/$(run).log)
+
+tuning-tables: $(TUNING_LOGS)
+	status=0; \
+	$(PYTHON) scripts/tuning_table.py $(TUNING_DIR)/tt.log tt || status=1; \
+	$(PYTHON) scripts/tuning_table.py $(TUNING_DIR)/slow.log slow \
+	  --drift-log $(TUNING_DIR)/slowcold.log --drift-corner slowcold || status=1; \
+	$(PYTHON) scripts/tuning_table.py $(TUNING_DIR)/fast.log fast \
+	  --drift-log $(TUNING_DIR)/fasthot.log --drift-corner fasthot || status=1; \
+	exit $$status
+
+$(TUNING_DIR)/%.log: build
+	mkdir -p $(TUNING_DIR)
+	rm -f $@
+	-SPREMO_BLOCK=vco_tune signoff sim $(CONFIG) loop $(TUNING_AT_$*) --out $(TUNING_DIR)/$* > $(TUNING_DIR)/$*.signoff.log 2>&1
+	@! grep -h "simulation failed" $(TUNING_DIR)/$*/spec/loop/*/command.log
+	cp $(TUNING_DIR)/$*/spec/loop/*/vco_tune/run.log $@
 
 # what continuous integration runs
 check: build test lint signoff

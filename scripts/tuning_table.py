@@ -3,9 +3,14 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from scripts.spice import SimulationFailed, read_log  # noqa: E402
 
 CORNER_TEMPERATURES = {"tt": 27.0, "slow": 125.0, "fast": -40.0, "slowcold": -40.0, "fasthot": 125.0}
 MODES = ("odd", "even")
@@ -13,7 +18,8 @@ CODES = range(8)
 GRID_CODES = (0, 3, 7)
 GRID_LABELS = ("030", "055", "080")
 WINDOW_LABELS = ("030", "035", "040", "045", "050", "055", "060", "065", "070", "075", "080")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+TARGET_GHZ = {"odd": 5.76, "even": 7.68}
+HOLD_LABEL = "055"
 HEADER = "mode,code,vctrl_v,freq_ghz,source,drift_ppm_per_k,corner,temperature_c"
 
 
@@ -22,20 +28,11 @@ class TableError(Exception):
 
 
 def read_figures(path):
-    """Return every `name = number` figure of a run log."""
-    text = Path(path).read_text()
-    figures = {}
-    for line in text.splitlines():
-        if re.match(r"^\s*error", line, re.IGNORECASE):
-            raise TableError(f"{path}: the run reports an error: {line.strip()}")
-        match = FIGURE.match(line)
-        if match:
-            name, value = match.groups()
-            try:
-                figures[name] = float(value)
-            except ValueError as exc:
-                raise TableError(f"{path}: unparsed figure line: {line.strip()}") from exc
-    return figures
+    """Return every `name = number` figure of a run log, which fails on any error or failed measure."""
+    try:
+        return read_log(Path(path).read_text(), str(path))
+    except SimulationFailed as exc:
+        raise TableError(str(exc)) from None
 
 
 def frequency(figures, name, path):
@@ -120,6 +117,28 @@ def drift_by_mode(points, other_points, temperature, other_temperature):
     return drift
 
 
+def nearest_codes(rows):
+    """Code of each mode whose frequency at mid window is nearest the mode's target, as the band search picks."""
+    nearest = {}
+    for mode in MODES:
+        held = {code: freq for m, code, vctrl, freq, _ in rows if m == mode and f"{round(100 * vctrl):03d}" == HOLD_LABEL}
+        nearest[mode] = min(held, key=lambda code: abs(held[code] - TARGET_GHZ[mode]))
+    return nearest
+
+
+def compare_codes(rows, targets, corner):
+    """Print the table's nearest code beside the bench's target code and return the modes that differ."""
+    nearest = nearest_codes(rows)
+    differ = []
+    for mode in MODES:
+        verdict = "agree" if nearest[mode] == targets[mode] else "DIFFER"
+        print(f"corner {corner}, {mode} mode: tuning bench target code {targets[mode]}, "
+              f"table's nearest code at 0.55 V {nearest[mode]}, {verdict}")
+        if verdict != "agree":
+            differ.append(mode)
+    return differ
+
+
 def write_table(path, rows, corner, temperature, drift, drift_corner):
     source = f"corner {corner}"
     if drift_corner:
@@ -171,6 +190,13 @@ def main(argv=None):
 
     write_table(output, rows, args.corner, temperature, drift, args.drift_corner)
     print(f"wrote {len(rows)} rows to {output}")
+
+    # Compare the written table's band codes with the bench's
+    differ = compare_codes(rows, targets, args.corner)
+    if differ:
+        print(f"tuning_table: the table's nearest code differs from the bench's in {' and '.join(differ)} mode",
+              file=sys.stderr)
+        return 2
     return 0
 
 
