@@ -97,6 +97,7 @@ logic:
 
 # the logic bench's oscillator tables, from the tuning bench at each corner and at the far temperature
 # for the drift, with each table's band codes compared with the bench's; make -j2 runs two benches at once
+# A bench log is remade when a circuit, the bench or its runner changes, and make -B tuning-tables remakes all.
 # The loop rows go unmeasured, so signoff's verdict is dropped and the generator reads the bench's own log.
 TUNING_DIR := build/tuning
 TUNING_AT_tt := --corner tt
@@ -106,7 +107,7 @@ TUNING_AT_slowcold := --corner slow --at temp=-40
 TUNING_AT_fasthot := --corner fast --at temp=125
 TUNING_LOGS := $(foreach run,tt slow fast slowcold fasthot,$(TUNING_DIR)/$(run).log)
 
-tuning-tables: $(TUNING_LOGS)
+tuning-tables: $(TUNING_LOGS) scripts/tuning_table.py
 	status=0; \
 	$(PYTHON) scripts/tuning_table.py $(TUNING_DIR)/tt.log tt || status=1; \
 	$(PYTHON) scripts/tuning_table.py $(TUNING_DIR)/slow.log slow \
@@ -115,7 +116,10 @@ tuning-tables: $(TUNING_LOGS)
 	  --drift-log $(TUNING_DIR)/fasthot.log --drift-corner fasthot || status=1; \
 	exit $$status
 
-$(TUNING_DIR)/%.log: build
+TUNING_INPUTS := $(OSDI) $(EXTRACTED) $(wildcard circuits/*.sp circuits/levels/*.sp) benches/vco_tune.sp \
+  scripts/spice.py scripts/characterise.py $(CONFIG)
+
+$(TUNING_DIR)/%.log: $(TUNING_INPUTS)
 	mkdir -p $(TUNING_DIR)
 	rm -f $@
 	-SPREMO_BLOCK=vco_tune signoff sim $(CONFIG) loop $(TUNING_AT_$*) --out $(TUNING_DIR)/$* > $(TUNING_DIR)/$*.signoff.log 2>&1
