@@ -49,6 +49,8 @@ class Bench:
         self.oscillator_alive = True
         self.events = []
         self.worst_locked_error = 0.0
+        self.temperatures = []
+        self.last_path = None
         self.results = os.environ.get("LOGIC_RESULTS")
         dut._log.info(f"case {case} starts on the {corner} tuning table")
 
@@ -315,9 +317,12 @@ async def search(dut, corner, mode):
     low, _ = await bench.read(COUNT_LOW)
     high, _ = await bench.read(COUNT_HIGH)
     count = (high << 8) | low
-    partner = bench.last_path[3]
-    expected = bench.loop.window_count(mode_name(mode), partner, CLOCK_HZ)
-    bench.check(abs(count - expected) < 1.5, f"last count {count} against the model's {expected:.2f} at code {partner}")
+    if bench.last_path is None or len(bench.last_path) < 4:
+        bench.check(False, f"last count {count}: no whole search to compare it with")
+    else:
+        partner = bench.last_path[3]
+        expected = bench.loop.window_count(mode_name(mode), partner, CLOCK_HZ)
+        bench.check(abs(count - expected) < 1.5, f"last count {count} against the model's {expected:.2f} at code {partner}")
     bench.check(bench.worst_locked_error < 1e-3,
                 f"largest error while locked {bench.worst_locked_error * 100:.4f} %")
     bench.done()
@@ -490,6 +495,7 @@ async def ramp(bench, start_c, end_c, duration_us, steps=400):
     for index in range(1, steps + 1):
         await bench.hold(duration_us / steps)
         bench.loop.temperature = start_c + (end_c - start_c) * index / steps
+        bench.temperatures.append((now_fs(), bench.loop.temperature))
 
 
 @cocotb.test()
@@ -533,9 +539,25 @@ async def temperature_ramp(dut, variant):
         bench.check(band != first_band or not leaves,
                     f"band moves from {first_band} to {band} in {searches} searches, and the first band's"
                     f" lock voltage ends at {goal:.3f} V")
-        bench.check(int(dut.locked.value) == 1, f"locked at {end_c:g} C")
-        goal = loop.lock_voltage(mode, band)
-        bench.check(loop.table.low < goal < loop.table.high, f"lock voltage {goal:.3f} V at the end lies inside the window")
+
+        # Accept cal_fail only where the last search found the target over half a step past the extreme code
+        if int(dut.cal_fail.value) == 1:
+            extreme, neighbour = (0, 1) if falling_frequency else (7, 6)
+            failed = max((time for time, value in bench.changes("cal_fail", begin) if value == "1"), default=begin)
+            loop.temperature = next((celsius for time, celsius in reversed(bench.temperatures) if time <= failed),
+                                    start_c)
+            edge, inner = (loop.window_count(mode, code, CLOCK_HZ) for code in (extreme, neighbour))
+            beyond = (TARGET_COUNT - edge) * (1 if falling_frequency else -1)
+            step = abs(inner - edge)
+            bench.check(band == extreme and beyond > 0.5 * step - 1.0,
+                        f"cal_fail at code {band}, the search at {loop.temperature:.1f} C finding the target"
+                        f" {beyond:.2f} counts past code {extreme}, whose step is {step:.2f} counts")
+            loop.temperature = end_c
+        else:
+            bench.check(int(dut.locked.value) == 1, f"locked at {end_c:g} C")
+            goal = loop.lock_voltage(mode, band)
+            bench.check(loop.table.low < goal < loop.table.high,
+                        f"lock voltage {goal:.3f} V at the end lies inside the window")
     bench.done()
 
 
