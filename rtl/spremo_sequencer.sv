@@ -66,6 +66,7 @@ module spremo_sequencer (
     logic [9:0] chosen_miss;
     logic [9:0] spread;
     logic       take_partner;
+    logic [2:0] chosen_band;
     logic       miss_too_large;
     logic       restart_now;
 
@@ -93,7 +94,11 @@ module spremo_sequencer (
         take_partner = partner_miss < trial_miss;
         chosen_miss = take_partner ? partner_miss : trial_miss;
         spread = distance(trial_count, result);
-        miss_too_large = {chosen_miss, 1'b0} > {1'b0, spread};
+
+        // Allow one count of quantisation in each of the two windows. Otherwise two neighbouring codes that
+        // read a count apart on one side of the target fail mid-bank, where the window still holds it.
+        chosen_band = take_partner ? band : trial_band;
+        miss_too_large = {chosen_miss, 1'b0} > {1'b0, spread} + 11'd2;
     end
 
     // Restart on a mode change, a request or a loss of lock
@@ -246,7 +251,7 @@ module spremo_sequencer (
                             bit_mask <= bit_mask >> 1;
                             band <= (window_index == 2'd2) ? partner : (decided | (bit_mask >> 1));
                         end else begin
-                            band <= take_partner ? band : trial_band;
+                            band <= chosen_band;
                             searching <= 1'b0;
                             if (miss_too_large) begin
                                 state <= FAIL;
