@@ -16,7 +16,7 @@ from scripts import measure  # noqa: E402
 from scripts.fits import (FIT_BENCHES, FIT_OVERRIDES, MODES, REFERENCE_HZ, fit_figures, fit_modes,  # noqa: E402
                           lock_voltage)
 from scripts.spice import (WORKERS, SimulationFailed, bench_text, block_figures,  # noqa: E402
-                           characterise_blocks, print_figures, run_deck, run_parallel, say)
+                           characterise_blocks, figure, print_figures, run_deck, run_parallel, say)
 
 STEP_S = 200e-12
 OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3, -1e-3, 1.5e-3, -1.5e-3)
@@ -39,11 +39,16 @@ LEAD_CYCLES = 3
 AVERAGED_CYCLES = 5
 TEN_CYCLE_STEPS_S = (200e-12, 300e-12, 400e-12, 600e-12, 800e-12)
 LEAST_CORRECTION_V = 1e-3
-PRE_RUN_S = 10e-9
-FIRST_EDGE_RUN_S = 8e-9
-SECOND_EDGE_RUN_S = 6e-9
-PRE_RECORD_CYCLES = 12
 
+# The reference meets the first three feedback edges, because the divider chain's first period is irregular and
+# the second edge's late reference takes the swing's charge off C2 and C3. The run ends itself after the ten
+# cycles, and its stop time only bounds a run whose chain gives no edge.
+MET_EDGES = 3
+TRIM_EDGE = 2
+TRIM_LIMIT_S = 0.25 / REFERENCE_HZ
+WINDOW_CYCLES = 12
+ONE_START_LIMIT_S = 8e-9 + (MET_EDGES + LEAD_CYCLES + TEN_CYCLES + 2) / REFERENCE_HZ
+PERIOD_AGREEMENT_S = 0.05e-12
 
 def settings_of(mode, code=None):
     values = {"mode_even": mode.even, "icp_even": mode.icp_even, "ratio": mode.ratio, "div_sel_8": mode.div_sel_8}
@@ -120,102 +125,50 @@ def settle_figures(setting, loop, path, first_ref):
     }
 
 
-# Open-loop pre-runs
+# One-start lock runs
 
 @dataclass(frozen=True)
-class Settled:
-    """The oscillator's own state when running open loop at a fixed control voltage."""
+class OwnState:
+    """The oscillator's own frequency and the model's tuning, from whole cycles before the lead edges."""
     tuning: loopmodel.Tuning
-    lock: float
+    period: float
     offset: float
-    shifts: dict
-    first_fb: float
-    steady_fb: float = 0.0
+    vctrl: float
+    lock: float
 
 
-def record_edges(data, nodes, cycles):
-    """The last oscillator rising crossings of a record, cycles + 1 of them."""
+def window_edges(t, osc, first, last, cycles):
+    """The oscillator's rising crossings from first to last, which must span the given whole cycles."""
+    edges = measure.crossings(t, osc, 0.0, "rise")
+    inside = edges[(edges > first - 0.5e-12) & (edges < last + 0.5e-12)]
+    if len(inside) != cycles + 1:
+        raise SimulationFailed(f"the timing window holds {len(inside)} oscillator edges where {cycles + 1} are needed")
+    return inside
+
+
+def own_state(data, mode, fitted, nodes, printed):
+    """Offset from the tuning fit, own period and own lock voltage over the window the run timed itself by.
+
+    The deck times the oscillator over whole cycles before the last feedback edge it meets, with the pump on
+    and the phase detector held idle by the reference edges on the feedback edges, and runs the reference
+    at N times that period. The same window read from the record must give the same period.
+    """
     missing = [nodes[name] for name in ("oscp", "oscn", "vctrl") if nodes[name] not in data]
     if missing:
-        raise SimulationFailed(f"open-loop run saved no {', '.join(missing)}")
-    edges = measure.crossings(data["time"], data[nodes["oscp"]] - data[nodes["oscn"]], 0.0, "rise")
-    if len(edges) < cycles + 1:
-        raise SimulationFailed(f"open-loop run has {len(edges)} oscillator cycles where {cycles + 1} are needed")
-    return edges[-cycles - 1:]
-
-
-def open_loop_state(path, mode, fitted, nodes):
-    """Offset from the tuning fit and own lock voltage over the end of an open-loop run."""
-    data = measure.read_raw(path)
-    edges = record_edges(data, nodes, PRE_RECORD_CYCLES)
-    vctrl = measure.cycle_mean(data["time"], data[nodes["vctrl"]], edges, edges[-1], PRE_RECORD_CYCLES)
-    offset = measure.mean_frequency(edges) - float(fitted.loop.tuning.frequency(vctrl))
+        raise SimulationFailed(f"the lock run saved no {', '.join(missing)}")
+    t = data["time"]
+    osc = data[nodes["oscp"]] - data[nodes["oscn"]]
+    edges = window_edges(t, osc, figure(printed, "window_first"), figure(printed, "window_last"), WINDOW_CYCLES)
+    frequency = measure.mean_frequency(edges)
+    vctrl = measure.cycle_mean(t, data[nodes["vctrl"]], edges, edges[-1], WINDOW_CYCLES)
+    period = mode.ratio / frequency
+    if abs(period - figure(printed, "own_period")) > PERIOD_AGREEMENT_S:
+        raise SimulationFailed(f"the run set a reference period of {1e12 * figure(printed, 'own_period'):.3f} ps "
+                               f"where its record gives {1e12 * period:.3f} ps")
+    offset = frequency - float(fitted.loop.tuning.frequency(vctrl))
     tuning = fitted.loop.tuning.shifted(offset)
-    fb_edges = measure.crossings(data["time"], data[nodes["fb"]], 0.5, "rise")
-    if len(fb_edges) == 0:
-        raise SimulationFailed("open-loop run gave no feedback edge")
-    return data, Settled(tuning=tuning, lock=lock_voltage(tuning, mode), offset=offset, shifts={},
-                         first_fb=float(fb_edges[0]))
+    return OwnState(tuning=tuning, period=period, offset=offset, vctrl=vctrl, lock=lock_voltage(tuning, mode))
 
-
-def filter_shifts(data, nodes, v_start, lf):
-    """Start offsets of the filter nodes that take back the charge the growing swing puts on them.
-
-    With the pump off, the varactor gates push charge onto vctrl as the swing builds up, and it spreads
-    through the filter. The charge is read from the end of an open-loop run, and the lock runs start vctrl
-    that much lower, so that the filter is near rest once the swing is there.
-    """
-    edges = record_edges(data, nodes, PRE_RECORD_CYCLES)
-
-    def rise(node):
-        return measure.cycle_mean(data["time"], data[nodes[node]], edges, edges[-1], PRE_RECORD_CYCLES) - v_start
-
-    charge = lf.c1 * rise("mid") + lf.c2 * rise("cpout") + lf.c3 * rise("vctrl")
-    return {"shift_ctrl": charge / lf.c3, "shift_in": 0.0, "shift_c1": 0.0}
-
-
-def feedback_edge(path, nodes, after):
-    """The first rising feedback edge of a run's record after a given time."""
-    data = measure.read_raw(path)
-    fb_edges = measure.crossings(data["time"], data[nodes["fb"]], 0.5, "rise")
-    fb_edges = fb_edges[fb_edges > after]
-    if len(fb_edges) == 0:
-        raise SimulationFailed(f"run {path.parent.name} gave no feedback edge after {1e9 * after:.2f} ns")
-    return float(fb_edges[0])
-
-
-def open_loop_run(setting, mode, fitted, bench, name, params, nodes):
-    """The oscillator's own lock voltage, the filter's start offsets and the feedback's first two edges.
-
-    One open-loop run with the pump off starts from the operating point at the fitted lock voltage. The
-    oscillator's bias nodes sit behind filters whose operating point is already their settled value, so
-    the run's last cycles give the frequency that the loop will see.
-
-    The divider chain's start depends on the smallest change of the operating point, the pump's enable
-    among them, and its first feedback period is often short or long. Two short runs that start exactly
-    as the lock run will, pump on, give its first feedback edge and then, with a reference edge at the
-    first, its second.
-    """
-    v_start = float(fitted.loop.lock_voltage())
-    pre = params | {"cp_on": 0, "ref_delay": 1.0, "tstop": PRE_RUN_S, "tsave": 0, "pre_run": 1}
-    _, folder = run_deck(setting, f"{name}_open", bench_text(bench), pre | {"v_start": v_start},
-                         nudges=nudges_of(v_start))
-    data, settled = open_loop_state(folder / "open.raw", mode, fitted, nodes)
-    shifts = filter_shifts(data, nodes, v_start, fitted.loop.filter)
-
-    start = params | shifts | {"v_start": settled.lock, "tstep": time_step(mode), "cp_on": 1, "ref_delay": 1.0,
-                               "tsave": 0, "pre_run": 1}
-    _, folder = run_deck(setting, f"{name}_first", bench_text(bench), start | {"tstop": FIRST_EDGE_RUN_S},
-                         nudges=nudges_of(settled.lock))
-    first_fb = feedback_edge(folder / "open.raw", nodes, 0.0)
-    second = start | {"tstop": first_fb + SECOND_EDGE_RUN_S, "first_edge": 1,
-                      "ref_first": first_fb - REFERENCE_EDGE_S}
-    _, folder = run_deck(setting, f"{name}_second", bench_text(bench), second, nudges=nudges_of(settled.lock))
-    steady_fb = feedback_edge(folder / "open.raw", nodes, first_fb + 0.5e-9)
-    return replace(settled, shifts=shifts, first_fb=first_fb, steady_fb=steady_fb)
-
-
-# Ten-cycle runs
 
 def ten_cycle_step(model, v_lock):
     """The smallest phase step whose ten-cycle correction in the model reaches the least correction."""
@@ -227,41 +180,66 @@ def ten_cycle_step(model, v_lock):
                            f"{1e3 * LEAST_CORRECTION_V:.0f} mV in the model")
 
 
-def stepped_run(setting, mode, fitted, bench, name, params, nodes, settled):
-    """Ten reference cycles of a transistor loop, started at its own lock voltage with a phase step."""
-    period = 1 / REFERENCE_HZ
-    deck = bench_text(bench)
-    model = replace(fitted.loop, tuning=settled.tuning)
-    step = ten_cycle_step(model, settled.lock)
-    params = params | settled.shifts | {"v_start": settled.lock, "tstep": time_step(mode), "tsave": 0, "pre_run": 0}
+def one_start_run(setting, mode, fitted, bench, name, params, nodes):
+    """Ten reference cycles of a transistor loop after a phase step, from one start at the fitted lock voltage.
 
-    # Track the feedback edges of the two short runs while the swing and the filter settle, then step the
-    # reference ahead. The pump is on from the operating point. One reference edge comes with the first
-    # feedback edge, so the phase detector never starts on a lone feedback edge, and the train starts with
-    # the second.
-    first_ref = settled.steady_fb + LEAD_CYCLES * period - step
-    run = params | {"tstop": first_ref + TEN_CYCLES * period + 1.5e-9,
-                    "ref_delay": settled.steady_fb - REFERENCE_EDGE_S, "first_edge": 1,
-                    "ref_first": settled.first_fb - REFERENCE_EDGE_S, "lead_cycles": LEAD_CYCLES, "ref_step": step}
-    _, folder = run_deck(setting, name, deck, run, nudges=nudges_of(settled.lock))
-    figures = ten_cycle_figures(setting, mode, model, folder / "run.dat", first_ref, nodes)
-    return figures | {"own_lock_v": settled.lock, "tuning_offset_mhz": 1e-6 * settled.offset,
-                      "start_shift_mv": 1e3 * settled.shifts["shift_ctrl"],
-                      "start_vctrl_offset_mv": 1e3 * (figures["start_vctrl_v"] - settled.lock)}, folder
+    The pump is on from the operating point, and a reference edge meets each of the first feedback edges,
+    so the phase detector never starts on a lone feedback edge and the loop stays open while the swing
+    builds up. One of them comes late by the time the pump needs to take off the filter's fast nodes the
+    charge that the swing pushed onto them, so that the filter is at rest. The deck then times the
+    oscillator over whole cycles, runs lead_cycles reference edges at N times that period from the next
+    feedback edge and steps the reference ahead. The model takes its offset from the same window, never
+    from the judged cycles, and runs at the run's reference period.
+    """
+    v_start = float(fitted.loop.lock_voltage())
+    step = ten_cycle_step(fitted.loop, v_start)
+    lf = fitted.loop.filter
+    run = params | {"v_start": v_start, "tstep": time_step(mode), "tstop": ONE_START_LIMIT_S, "ratio": mode.ratio,
+                    "met_edges": MET_EDGES, "trim_edge": TRIM_EDGE, "lead_cycles": LEAD_CYCLES, "ten_cycles": TEN_CYCLES,
+                    "window_cycles": WINDOW_CYCLES, "ref_step": step, "ref_edge": REFERENCE_EDGE_S, "trim_c2": lf.c2,
+                    "trim_c3": lf.c3, "pump_down": fitted.loop.icp_down, "trim_limit": TRIM_LIMIT_S}
+    printed, folder = run_deck(setting, name, bench_text(bench), run, nudges=nudges_of(v_start))
+    trim = figure(printed, "trim_delay")
+    if trim >= TRIM_LIMIT_S:
+        raise SimulationFailed(f"the filter's start charge in {mode.name} mode needs the reference more than "
+                               f"{1e12 * TRIM_LIMIT_S:.0f} ps late")
+
+    # Read the oscillator's own state and run the model at the run's reference period.
+    path = folder / "run.dat"
+    data = measure.read_wrdata(path, [nodes["vctrl"], nodes["oscp"], nodes["oscn"]])
+    own = own_state(data, mode, fitted, nodes, printed)
+    model = replace(fitted.loop, tuning=own.tuning, fref=1 / own.period)
+    first_ref = figure(printed, "step_delay") + REFERENCE_EDGE_S
+    figures = ten_cycle_figures(setting, mode, model, path, first_ref, nodes)
+    if abs(figures["model_correction_mv"]) < 1e3 * LEAST_CORRECTION_V:
+        raise SimulationFailed(f"the model corrects a {1e12 * step:.0f} ps step in {mode.name} mode by only "
+                               f"{figures['model_correction_mv']:.2f} mV at the run's own state")
+    return figures | {"intended_step_ps": 1e12 * step, "start_trim_ps": 1e12 * trim, "own_lock_v": own.lock, "tuning_offset_mhz": 1e-6 * own.offset,
+                      "reference_offset_ppm": 1e6 * (1 / (own.period * REFERENCE_HZ) - 1),
+                      "start_vctrl_offset_mv": 1e3 * (figures["start_vctrl_v"] - float(model.lock_voltage()))}, folder
 
 
-def ten_cycle_figures(setting, mode, model, path, first_ref, nodes):
-    """Count, slips, phase errors and correction against the model, and power of ten cycles after a step."""
-    period = 1 / REFERENCE_HZ
+def ten_cycle_figures(setting, mode, model, path, first_ref, nodes, lead_cycles=LEAD_CYCLES):
+    """Count, slips, lead and stepped phase errors, correction against the model, and power of ten cycles."""
+    period = model.period
     names = ["v(ref)", "i(vdd12)", *nodes.values()]
     data = measure.read_wrdata(path, names)
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], 0.5 * setting.vdd, "rise")
-    ref_edges = ref_edges[ref_edges > first_ref - 0.5 * period]
-    fb_edges = measure.crossings(t, data[nodes["fb"]], 0.5, "rise")
-    fb_edges = fb_edges[fb_edges > first_ref - 0.5 * period]
+    all_ref_edges = measure.crossings(t, data["v(ref)"], 0.5 * setting.vdd, "rise")
+    all_fb_edges = measure.crossings(t, data[nodes["fb"]], 0.5, "rise")
+    ref_edges = all_ref_edges[all_ref_edges > first_ref - 0.5 * period]
+    fb_edges = all_fb_edges[all_fb_edges > first_ref - 0.5 * period]
     if len(ref_edges) < TEN_CYCLES or len(fb_edges) < TEN_CYCLES + 1:
         raise SimulationFailed(f"ten-cycle run in {mode.name} mode has too few edges")
+
+    # Pair the lead edges with their feedback edges, which must lie within half a period.
+    lead_from = first_ref - (lead_cycles + 0.5) * period
+    lead_ref = all_ref_edges[(all_ref_edges > lead_from) & (all_ref_edges < first_ref - 0.5 * period)]
+    if len(lead_ref) != lead_cycles:
+        raise SimulationFailed(f"ten-cycle run in {mode.name} mode has {len(lead_ref)} lead edges where "
+                               f"{lead_cycles} were run")
+    lead_fb = all_fb_edges[(all_fb_edges > lead_from - 0.5 * period) & (all_fb_edges < first_ref - 0.5 * period)]
+    lead_phase = measure.lead_phase(lead_ref, lead_fb, period)
 
     # count oscillator cycles in each divided cycle, and reference against feedback edges
     osc = data[nodes["oscp"]] - data[nodes["oscn"]]
@@ -297,6 +275,7 @@ def ten_cycle_figures(setting, mode, model, path, first_ref, nodes):
         "correction_sign": float(np.sign(measured) * np.sign(start.error)),
         "correction_mv": 1e3 * measured,
         "model_correction_mv": 1e3 * predicted,
+        "lead_phase_ps": 1e12 * lead_phase,
         "tencycle_step_ps": 1e12 * start.error,
         "tencycle_model_difference_ps": 1e12 * phase_difference,
         "power_mw": 1e3 * power,
@@ -310,11 +289,9 @@ TOP_NODES = {"fb": "v(xpll.fb)", "vctrl": "v(xpll.vctrl)", "cpout": "v(xpll.cpou
 
 
 def ten_cycle_run(setting, mode, fitted):
-    """The whole PLL on transistors for ten reference cycles, started at its own lock voltage."""
-    name = f"tencycle_{mode.name}"
-    params = settings_of(mode, fitted.code)
-    settled = open_loop_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES)
-    return stepped_run(setting, mode, fitted, "loop_tencycle", name, params, TOP_NODES, settled)
+    """The whole PLL on transistors for ten reference cycles after a phase step, from one start."""
+    return one_start_run(setting, mode, fitted, "loop_tencycle", f"tencycle_{mode.name}", settings_of(mode, fitted.code),
+                         TOP_NODES)
 
 
 # Swap runs
@@ -328,12 +305,9 @@ SWAPS = {
 
 
 def swap_run(setting, mode, fitted, bench):
-    """Ten cycles with one behavioural block swapped for its transistors, started at its own lock voltage."""
-    nodes = SWAPS[bench]
-    name = f"{bench[5:]}_{mode.name}"
+    """Ten cycles with one behavioural block swapped for its transistors, from one start."""
     params = settings_of(mode, fitted.code) | oscillator_settings(fitted)
-    settled = open_loop_run(setting, mode, fitted, bench, name, params, nodes)
-    return stepped_run(setting, mode, fitted, bench, name, params, nodes, settled)
+    return one_start_run(setting, mode, fitted, bench, f"{bench[5:]}_{mode.name}", params, SWAPS[bench])
 
 
 # Benches

@@ -177,6 +177,24 @@ def slip_count(ref_edges, fb_edges):
     return int(np.sum(np.abs(counts - 1)))
 
 
+def lead_phase(ref_edges, fb_edges, period):
+    """Largest |fb - ref| over reference edges that must each own exactly one feedback edge within half a period."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) == 0:
+        raise ValueError("no reference edge")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must rise")
+    if not np.isfinite(period) or period <= 0.0:
+        raise ValueError(f"period {period} is not a positive time")
+    errors = []
+    for edge in ref_edges:
+        near = fb_edges[np.abs(fb_edges - edge) < 0.5 * period]
+        if len(near) != 1:
+            raise ValueError(f"{len(near)} feedback edges within half a period of the reference edge at {edge} s")
+        errors.append(near[0] - edge)
+    return float(np.max(np.abs(errors)))
+
 def correction_ratio(measured_delta, model_delta):
     """Measured over modelled change of vctrl, negative when of the wrong sign."""
     if not np.isfinite(model_delta) or model_delta == 0.0:

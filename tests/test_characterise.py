@@ -294,21 +294,33 @@ def odd_loop(**changes):
 START = (0.5497, 0.5503, 0.55)
 
 
-def ten_cycle_waveforms(path, vdd, step, perturbation, correction, supply_ma, drop=None, mode=ODD, lead=0):
-    """A ten-cycle record whose feedback follows the model but for one perturbed cycle."""
+def ten_cycle_waveforms(path, vdd, step, perturbation, correction, supply_ma, drop=None, mode=ODD, lead=3,
+                        lead_errors=None, drop_lead_ref=None, drop_lead_fb=None):
+    """A ten-cycle record whose feedback follows the model but for one perturbed cycle.
+
+    The reference runs lead edges on the feedback's grid, off by lead_errors, and then jumps ahead by step.
+    """
     frequency = mode.ratio * 240e6
     loop = odd_loop(n=mode.ratio, tuning=loopmodel.Tuning(v0=0.55, f0=frequency, k1=2e9, k2=0.0, k3=0.0))
-    first_ref = 3e-9 + lead * PERIOD
+    first_ref = 3e-9 + (lead + 1) * PERIOD
     model_errors = loopmodel.simulate(loop, START[:3], step, 12).errors[:12]
     fb_edges = first_ref + PERIOD * np.arange(12) + model_errors
     fb_edges[4] += perturbation
     if drop is not None:
         fb_edges = np.delete(fb_edges, drop)
     ref_edges = first_ref + PERIOD * np.arange(12)
-    if lead:
-        lead_edges = first_ref - step + PERIOD * np.arange(-lead, 0)
-        ref_edges = np.concatenate((lead_edges, ref_edges))
-        fb_edges = np.concatenate((lead_edges, fb_edges))
+
+    # one met edge and the lead edges before the step
+    grid = first_ref + step + PERIOD * np.arange(-lead - 1, 0)
+    errors = np.zeros(lead + 1) if lead_errors is None else np.concatenate(([0.0], lead_errors))
+    lead_ref, lead_fb = grid - errors, grid
+    if drop_lead_ref is not None:
+        lead_ref = np.delete(lead_ref, 1 + drop_lead_ref)
+    if drop_lead_fb is not None:
+        lead_fb = np.delete(lead_fb, 1 + drop_lead_fb)
+    ref_edges = np.concatenate((lead_ref, ref_edges))
+    fb_edges = np.concatenate((lead_fb, fb_edges))
+
     t = np.arange(0, first_ref + 11.5 * PERIOD, 1 / (50 * frequency))
     osc = 0.4 * np.sin(2 * np.pi * frequency * t)
     vctrl = START[2] + correction * (t > first_ref + 2e-9)
@@ -320,18 +332,21 @@ def ten_cycle_waveforms(path, vdd, step, perturbation, correction, supply_ma, dr
     return loop, first_ref
 
 
-@pytest.mark.parametrize("mode, vdd, supply_ma, step, lead", [(ODD, 1.14, 15.0, 300e-12, 0), (EVEN, 1.26, 12.0, 300e-12, 2),
+@pytest.mark.parametrize("mode, vdd, supply_ma, step, lead", [(ODD, 1.14, 15.0, 300e-12, 1), (EVEN, 1.26, 12.0, 300e-12, 2),
                                                               (ODD, 1.2, 14.0, -400e-12, 3)])
 def test_ten_cycle_figures_known_answer(tmp_path, mode, vdd, supply_ma, step, lead):
     path = tmp_path / "run.dat"
     correction = 2e-3 * np.sign(step)
-    loop, first_ref = ten_cycle_waveforms(path, vdd, step, 3e-12, correction, supply_ma, mode=mode, lead=lead)
+    lead_errors = 1e-12 * np.array([2.0, -6.0, 4.0])[:lead]
+    loop, first_ref = ten_cycle_waveforms(path, vdd, step, 3e-12, correction, supply_ma, mode=mode, lead=lead,
+                                          lead_errors=lead_errors)
     setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, vdd)
-    printed = lockruns.ten_cycle_figures(setting, mode, loop, path, first_ref, lockruns.TOP_NODES)
+    printed = lockruns.ten_cycle_figures(setting, mode, loop, path, first_ref, lockruns.TOP_NODES, lead_cycles=lead)
     predicted = loopmodel.ten_cycle_correction(loop, loopmodel.Start(*START, step))
     assert abs(predicted) > 1e-3
     assert printed["count_error"] == 0
     assert printed["slip_count"] == 0
+    assert printed["lead_phase_ps"] == pytest.approx(1e12 * np.max(np.abs(lead_errors)), abs=0.05)
     assert printed["tencycle_step_ps"] == pytest.approx(1e12 * step, abs=0.05)
     assert printed["tencycle_model_difference_ps"] == pytest.approx(3.0, abs=0.05)
     assert printed["correction_mv"] == pytest.approx(1e3 * correction, abs=1e-6)
@@ -351,6 +366,7 @@ def test_ten_cycle_figures_wrong_way_correction(tmp_path):
     assert printed["correction_sign"] == -1
     assert printed["correction_ratio"] < 0
     assert printed["tencycle_model_difference_ps"] == pytest.approx(0.0, abs=0.05)
+    assert printed["lead_phase_ps"] == pytest.approx(0.0, abs=0.05)
 
 
 @pytest.mark.parametrize("mode", [ODD, EVEN])
@@ -361,6 +377,22 @@ def test_ten_cycle_figures_count_a_dropped_edge(tmp_path, mode):
     printed = lockruns.ten_cycle_figures(setting, mode, loop, path, first_ref, lockruns.TOP_NODES)
     assert printed["count_error"] == mode.ratio
     assert printed["slip_count"] == 1
+
+
+def test_ten_cycle_figures_fail_without_their_lead_edges(tmp_path):
+    path = tmp_path / "run.dat"
+    loop, first_ref = ten_cycle_waveforms(path, 1.2, 300e-12, 0.0, 2e-3, 15.0, drop_lead_ref=1)
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, 1.2)
+    with pytest.raises(spice.SimulationFailed, match="2 lead edges where 3"):
+        lockruns.ten_cycle_figures(setting, ODD, loop, path, first_ref, lockruns.TOP_NODES)
+
+
+def test_ten_cycle_figures_fail_on_a_lead_edge_without_feedback(tmp_path):
+    path = tmp_path / "run.dat"
+    loop, first_ref = ten_cycle_waveforms(path, 1.2, 300e-12, 0.0, 2e-3, 15.0, drop_lead_fb=2)
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, 1.2)
+    with pytest.raises(ValueError, match="0 feedback edges"):
+        lockruns.ten_cycle_figures(setting, ODD, loop, path, first_ref, lockruns.TOP_NODES)
 
 
 @pytest.mark.parametrize("icp", [150e-6, 6e-6])
@@ -381,50 +413,70 @@ def test_ten_cycle_step_fails_on_a_weak_loop():
         lockruns.ten_cycle_step(odd_loop(icp_up=1e-6, icp_down=1e-6), 0.55)
 
 
-def test_filter_shift_takes_back_the_charge_at_the_end_of_the_record():
-    t = np.linspace(0, 10e-9, 20001)
-    swing = np.sin(2 * np.pi * 5.76e9 * t)
-    data = {"time": t, "v(xpll.ap)": 0.3 * swing, "v(xpll.an)": -0.3 * swing,
-            "v(xpll.fb)": clock(t, [4.3e-9], 1.0),
-            "v(xpll.vctrl)": 0.56 + 0.012 * (t > 1e-9) - 0.02 * (t > 5e-9),
-            "v(xpll.cpout)": 0.56 + 0.008 * (t > 1e-9), "v(xpll.xlf.mid)": np.full_like(t, 0.5597)}
-    lf = odd_loop().filter
-    shifts = lockruns.filter_shifts(data, lockruns.TOP_NODES, 0.56, lf)
+# Own state of a one-start run
 
-    # charge in fC: 2.5 pF at -8 mV, 2.9 pF at 8 mV and 145 pF at -0.3 mV
-    charge = 2.5 * -8.0 + 2.9 * 8.0 + 145.0 * -0.3
-    assert 1e3 * shifts["shift_ctrl"] == pytest.approx(charge / 2.5, abs=1e-6)
-    assert shifts["shift_in"] == 0.0 and shifts["shift_c1"] == 0.0
-    del data["v(xpll.vctrl)"]
-    with pytest.raises(spice.SimulationFailed):
-        lockruns.filter_shifts(data, lockruns.TOP_NODES, 0.56, lf)
+def own_record(frequency, vctrl=0.61, ripple=0.02):
+    """Oscillator and control voltage of a run, with ripple at twice the oscillator frequency on vctrl."""
+    t = np.arange(0, 10e-9, 1 / (60 * frequency))
+    swing = np.sin(2 * np.pi * frequency * (t - 0.3e-12))
+    nodes = lockruns.TOP_NODES
+    data = {"time": t, nodes["oscp"]: 0.35 * swing, nodes["oscn"]: -0.35 * swing,
+            nodes["vctrl"]: vctrl + ripple * np.cos(4 * np.pi * frequency * t)}
+    edges = 0.3e-12 + np.arange(1, 200) / frequency
+    window = edges[(edges > 5e-9)][:lockruns.WINDOW_CYCLES + 1]
+    printed = {"window_first": window[0], "window_last": window[-1],
+               "own_period": ODD.ratio * (window[-1] - window[0]) / lockruns.WINDOW_CYCLES}
+    return data, printed
 
 
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
-        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
+def test_own_state_known_answer():
+    # The oscillator runs 3 MHz above a fit of 800 MHz/V through 5.76 GHz at 0.60 V.
+    fitted = fits.fit_modes(synthetic_blocks())["odd"]
+    frequency = 5.768e9 + 3e6
+    data, printed = own_record(frequency)
+    own = lockruns.own_state(data, ODD, fitted, lockruns.TOP_NODES, printed)
+    assert 1e-6 * own.offset == pytest.approx(3.0, abs=1e-3)
+    assert own.vctrl == pytest.approx(0.61, abs=1e-5)
+    assert 1e12 * own.period == pytest.approx(1e12 * 24 / frequency, abs=1e-4)
+    assert 1e3 * own.lock == pytest.approx(600.0 - 3.0 / 0.8, abs=1e-3)
+    assert 1e-9 * float(own.tuning.frequency(0.61)) == pytest.approx(1e-9 * frequency, abs=1e-6)
 
 
-def test_feedback_edge_after_a_given_time(tmp_path):
-    t = np.linspace(0, 12e-9, 12001)
-    path = tmp_path / "open.raw"
-    write_raw(path, {"time": t, "v(xpll.fb)": clock(t, [3.9e-9, 8.06e-9], 1.0)})
-    first = lockruns.feedback_edge(path, lockruns.TOP_NODES, 0.0)
-    second = lockruns.feedback_edge(path, lockruns.TOP_NODES, first + 0.5e-9)
-    assert 1e12 * first == pytest.approx(3900.0, abs=2.0)
-    assert 1e12 * second == pytest.approx(8060.0, abs=2.0)
-    with pytest.raises(spice.SimulationFailed):
-        lockruns.feedback_edge(path, lockruns.TOP_NODES, second + 0.5e-9)
+def test_own_state_fails_when_the_run_set_another_period():
+    fitted = fits.fit_modes(synthetic_blocks())["odd"]
+    data, printed = own_record(5.77e9)
+    printed["own_period"] += 0.2e-12
+    with pytest.raises(spice.SimulationFailed, match="reference period"):
+        lockruns.own_state(data, ODD, fitted, lockruns.TOP_NODES, printed)
 
 
-def test_feedback_edge_of_a_missing_record_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        lockruns.feedback_edge(tmp_path / "open.raw", lockruns.TOP_NODES, 0.0)
+def test_own_state_fails_on_a_window_of_other_length_or_a_missing_record():
+    fitted = fits.fit_modes(synthetic_blocks())["odd"]
+    data, printed = own_record(5.77e9)
+    shorter = printed | {"window_last": printed["window_last"] - 1 / 5.77e9}
+    with pytest.raises(spice.SimulationFailed, match="12 oscillator edges where 13"):
+        lockruns.own_state(data, ODD, fitted, lockruns.TOP_NODES, shorter)
+    with pytest.raises(spice.SimulationFailed, match="own_period"):
+        lockruns.own_state(data, ODD, fitted, lockruns.TOP_NODES, {"window_first": printed["window_first"],
+                                                                    "window_last": printed["window_last"]})
+    del data[lockruns.TOP_NODES["vctrl"]]
+    with pytest.raises(spice.SimulationFailed, match="vctrl"):
+        lockruns.own_state(data, ODD, fitted, lockruns.TOP_NODES, printed)
+
+
+@pytest.mark.parametrize("bench", ["loop_tencycle", *lockruns.SWAPS])
+def test_one_start_decks_declare_what_the_run_sets_and_reads(bench):
+    text = spice.bench_text(bench)
+    declared = set()
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            declared |= {item.split("=")[0] for item in line.split()[1:]}
+    for name in ("v_start", "tstep", "tstop", "ratio", "met_edges", "trim_edge", "lead_cycles", "ten_cycles",
+                 "window_cycles", "ref_step", "ref_edge", "trim_c2", "trim_c3", "pump_down", "trim_limit"):
+        assert name in declared, f"{bench} declares no {name}"
+    printed = [line.split()[1:] for line in text.splitlines() if line.startswith("print ")]
+    for name in ("window_first", "window_last", "trim_delay", "own_period", "step_delay"):
+        assert f"meas tran {name} " in text or any(name in line for line in printed), f"{bench} prints no {name}"
+    nodes = lockruns.SWAPS.get(bench, lockruns.TOP_NODES)
+    for node in nodes.values():
+        assert node in text.split("wrdata run.dat", 1)[1].splitlines()[0], f"{bench} writes no {node}"

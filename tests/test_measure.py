@@ -399,3 +399,45 @@ def test_cycle_mean_needs_enough_cycles():
     edges = np.array([0.2e-9, 0.4e-9])
     with pytest.raises(ValueError):
         measure.cycle_mean(t, np.ones_like(t), edges, 0.9e-9, 5)
+
+
+# lead cycles before a step
+
+def test_lead_phase_known_answer():
+    period = 1 / 240e6
+    ref = 3e-9 + period * np.arange(3)
+    fb = ref + np.array([1.5e-12, -4.0e-12, 2.5e-12])
+    assert 1e12 * measure.lead_phase(ref, fb, period) == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(7.0, -2.0), (-2.0, 7.0), (-7.0, 2.0)])
+def test_lead_phase_picks_worst_in_either_order(order):
+    period = 1 / 240e6
+    ref = 2e-9 + period * np.arange(2)
+    fb = ref + 1e-12 * np.array(order)
+    assert 1e12 * measure.lead_phase(ref, fb, period) == pytest.approx(7.0, abs=1e-6)
+
+
+def test_lead_phase_pairs_each_edge_with_its_own():
+    # Each reference edge takes the feedback edge within half a period of it, never its neighbour's.
+    period = 1 / 240e6
+    ref = 2e-9 + period * np.arange(3)
+    fb = np.concatenate(([1.9e-9], ref[1:] + 3e-12))
+    assert 1e12 * measure.lead_phase(ref, fb, period) == pytest.approx(100.0, abs=1e-6)
+    with pytest.raises(ValueError, match="0 feedback edges"):
+        measure.lead_phase(ref, fb[1:], period)
+
+
+def test_lead_phase_rejects_extra_and_unordered_edges():
+    period = 1 / 240e6
+    ref = 2e-9 + period * np.arange(3)
+    with pytest.raises(ValueError, match="2 feedback edges"):
+        measure.lead_phase(ref, np.sort(np.concatenate((ref, [ref[1] + 1e-9]))), period)
+    with pytest.raises(ValueError, match="rise"):
+        measure.lead_phase(ref[::-1], ref, period)
+    with pytest.raises(ValueError, match="rise"):
+        measure.lead_phase(ref, ref[::-1], period)
+    with pytest.raises(ValueError, match="no reference"):
+        measure.lead_phase([], ref, period)
+    with pytest.raises(ValueError, match="period"):
+        measure.lead_phase(ref, ref, 0.0)
