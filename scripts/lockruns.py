@@ -50,6 +50,7 @@ WINDOW_CYCLES = 12
 ONE_START_LIMIT_S = 8e-9 + (MET_EDGES + LEAD_CYCLES + TEN_CYCLES + 2) / REFERENCE_HZ
 PERIOD_AGREEMENT_S = 0.05e-12
 
+
 def settings_of(mode, code=None):
     values = {"mode_even": mode.even, "icp_even": mode.icp_even, "ratio": mode.ratio, "div_sel_8": mode.div_sel_8}
     if code is not None:
@@ -195,9 +196,10 @@ def one_start_run(setting, mode, fitted, bench, name, params, nodes):
     step = ten_cycle_step(fitted.loop, v_start)
     lf = fitted.loop.filter
     run = params | {"v_start": v_start, "tstep": time_step(mode), "tstop": ONE_START_LIMIT_S, "ratio": mode.ratio,
-                    "met_edges": MET_EDGES, "trim_edge": TRIM_EDGE, "lead_cycles": LEAD_CYCLES, "ten_cycles": TEN_CYCLES,
-                    "window_cycles": WINDOW_CYCLES, "ref_step": step, "ref_edge": REFERENCE_EDGE_S, "trim_c2": lf.c2,
-                    "trim_c3": lf.c3, "pump_down": fitted.loop.icp_down, "trim_limit": TRIM_LIMIT_S}
+                    "met_edges": MET_EDGES, "trim_edge": TRIM_EDGE, "lead_cycles": LEAD_CYCLES,
+                    "ten_cycles": TEN_CYCLES, "window_cycles": WINDOW_CYCLES, "ref_step": step,
+                    "ref_edge": REFERENCE_EDGE_S, "trim_c2": lf.c2, "trim_c3": lf.c3, "pump_down": fitted.loop.icp_down,
+                    "trim_limit": TRIM_LIMIT_S}
     printed, folder = run_deck(setting, name, bench_text(bench), run, nudges=nudges_of(v_start))
     trim = figure(printed, "trim_delay")
     if trim >= TRIM_LIMIT_S:
@@ -214,7 +216,10 @@ def one_start_run(setting, mode, fitted, bench, name, params, nodes):
     if abs(figures["model_correction_mv"]) < 1e3 * LEAST_CORRECTION_V:
         raise SimulationFailed(f"the model corrects a {1e12 * step:.0f} ps step in {mode.name} mode by only "
                                f"{figures['model_correction_mv']:.2f} mV at the run's own state")
-    return figures | {"intended_step_ps": 1e12 * step, "start_trim_ps": 1e12 * trim, "own_lock_v": own.lock, "tuning_offset_mhz": 1e-6 * own.offset,
+
+    # Give vctrl at the step against the lock voltage of the run's own reference period.
+    return figures | {"intended_step_ps": 1e12 * step, "start_trim_ps": 1e12 * trim, "own_lock_v": own.lock,
+                      "tuning_offset_mhz": 1e-6 * own.offset,
                       "reference_offset_ppm": 1e6 * (1 / (own.period * REFERENCE_HZ) - 1),
                       "start_vctrl_offset_mv": 1e3 * (figures["start_vctrl_v"] - float(model.lock_voltage()))}, folder
 
@@ -290,8 +295,8 @@ TOP_NODES = {"fb": "v(xpll.fb)", "vctrl": "v(xpll.vctrl)", "cpout": "v(xpll.cpou
 
 def ten_cycle_run(setting, mode, fitted):
     """The whole PLL on transistors for ten reference cycles after a phase step, from one start."""
-    return one_start_run(setting, mode, fitted, "loop_tencycle", f"tencycle_{mode.name}", settings_of(mode, fitted.code),
-                         TOP_NODES)
+    params = settings_of(mode, fitted.code)
+    return one_start_run(setting, mode, fitted, "loop_tencycle", f"tencycle_{mode.name}", params, TOP_NODES)
 
 
 # Swap runs

@@ -332,7 +332,8 @@ def ten_cycle_waveforms(path, vdd, step, perturbation, correction, supply_ma, dr
     return loop, first_ref
 
 
-@pytest.mark.parametrize("mode, vdd, supply_ma, step, lead", [(ODD, 1.14, 15.0, 300e-12, 1), (EVEN, 1.26, 12.0, 300e-12, 2),
+@pytest.mark.parametrize("mode, vdd, supply_ma, step, lead", [(ODD, 1.14, 15.0, 300e-12, 1),
+                                                              (EVEN, 1.26, 12.0, 300e-12, 2),
                                                               (ODD, 1.2, 14.0, -400e-12, 3)])
 def test_ten_cycle_figures_known_answer(tmp_path, mode, vdd, supply_ma, step, lead):
     path = tmp_path / "run.dat"

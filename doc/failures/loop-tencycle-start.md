@@ -19,3 +19,5 @@ One open-loop run with the pump off now starts from the operating point at the f
 | slips, count error | 0, 0 | 0, 0 |
 
 The correction has the sign of the step in both modes. In even mode the filter was still 4.5 mV from rest at the step and the correction is small, so its ratio to the model's (0.69) is poorly conditioned.
+
+The one-start run has since replaced this chain (see the note on the ten-cycle run that simulated its start four times).
