@@ -9,3 +9,5 @@ A condition that still held when the run resumed stopped it again at the next ti
 After a failed operating point, each `resume` acted as a new `run` and tried the operating point again, and an `if` on the missing time vector counted as false. The script now quits in the else branch of `if length(time) > 1` right after its first run, so the retry with a nudged start voltage follows at once.
 
 An `alter` of a pulse source during the pause took effect on resume, and its new edges were hit as breakpoints. On the test deck the reference crossed mid-swing 20 ps after the altered delay, half its 40 ps rise, as an unaltered source does.
+
+A pause does not move the solution by more than its own tolerance: on a ring oscillator of 69 ps period, stopped at 5 ns and resumed after an `alter`, the 250th rising edge came 0.04 ps later than in the same run without the pause.
