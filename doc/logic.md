@@ -60,9 +60,12 @@ other code of the pair that brackets the target (code 6 when the approximation e
 whose count lies nearer 240 is kept. A tie keeps the third window's code. vctrl_hold then falls and the
 loop closes.
 
-If the kept code misses 240 by more than half the difference between the two counts of the last pair,
-calibration stops with cal_fail. When the count falls steadily with the code, this can only happen at
-code 0 or 7. After cal_fail, vctrl_hold stays high, locked stays low and the band stays at the kept code
+If twice the kept code's miss from 240 exceeds the difference between the two counts of the last pair by
+more than two counts, calibration stops with cal_fail. The two counts allow one count of quantisation in
+each window, because two neighbouring codes near the target can otherwise read a count apart on the same
+side of it and fail a search in the middle of the bank. When the count falls steadily with the code,
+cal_fail therefore rises only at code 0 or 7, when the target lies more than half a step plus one count
+beyond it. After cal_fail, vctrl_hold stays high, locked stays low and the band stays at the kept code
 until a recalibration request, a mode change or a new enable. A dead oscillator counts zero in every
 window and also ends in cal_fail.
 
@@ -114,6 +117,8 @@ Run every case with
 
     python3 tests/logic/run.py
 
+or with `make logic`, which runs the same script.
+
 It first runs a reset test, a plain SystemVerilog testbench (`tests/logic/reset_test.sv`) in Icarus that
 samples every output bit at eight points: in reset with the clocks stopped and running, after release
 with en low, after enabling, again in reset while running, and after release with fb_cal stopped. Any
@@ -128,12 +133,15 @@ the cases whose cocotb name matches (for example `--case slip`). The build goes 
 
 The model (`tests/logic/oscillator.py`) takes the oscillator frequency against mode, band code and vctrl
 from a tuning table `tests/cases/tuning_CORNER.csv`. The table is written by `scripts/tuning_table.py`
-from the run log of `benches/vco_tune.sp` at that corner (the sign-off keeps it as `vco_tune/run.log` in
-the corner's folder):
+from the run log of `benches/vco_tune.sp` at that corner. `make tuning-tables` runs the tuning bench at
+tt, slow and fast, and runs slow again at -40 °C (slowcold) and fast again at 125 °C (fasthot) with every
+other setting of the corner unchanged. It then writes the three tables with
 
     python3 scripts/tuning_table.py LOG tt
     python3 scripts/tuning_table.py LOG slow --drift-log LOG_SLOWCOLD --drift-corner slowcold
     python3 scripts/tuning_table.py LOG fast --drift-log LOG_FASTHOT --drift-corner fasthot
+
+and fails when a table's nearest code at 0.55 V differs from the target code that the tuning bench printed.
 
 The tuning bench measures codes 0, 3 and 7 at 0.30, 0.55 and 0.80 V, and the code nearest the target at
 eleven points over the window. The table holds every code at those eleven points. Codes that were not
@@ -152,7 +160,8 @@ that the loop does not correct, stop the oscillator and set the temperature.
 
 ### Cases
 
-The counts below include one check in each case that the case ran to the end.
+The counts below come from the run of `make logic` on commit 0a2cbcc and include one check in each case
+that the case ran to the end.
 
 | Case | What it does | Checks |
 |---|---|---|
@@ -163,7 +172,7 @@ The counts below include one check in each case that the case ran to the end.
 | mode_change | odd to even by the pin while locked, then back to odd by the register, with the enables held high | 39 |
 | loss_recal | oscillator stepped down by 3%, so locked falls, a new search moves the band and the loop locks | 25 |
 | slip_recal_off | AUTO_RECAL clear and a sustained 0.1% slip, so locked falls within 17 µs and stays low for 150 µs and after the slip ends, LOST reads back, then a request locks | 29 |
-| ramp_stress_up, ramp_stress_down | -40 to 125 °C and back at -300 ppm/K from a calibration 0.45 of a step off on the worse side, so the band must follow, and locked is never high more than 0.2% off frequency | 15 each |
+| ramp_stress_up, ramp_stress_down | -40 to 125 °C and back at -300 ppm/K from a calibration 0.45 of a step off on the worse side, so the band must follow, locked is never high more than 0.2% off frequency, and the ramp ends locked inside the window or, past the extreme code, in cal_fail | 15 each |
 | ramp_stress_recal_off | the rising ramp with AUTO_RECAL clear, so locked falls and stays low | 14 |
 | ramp_measured_slow, ramp_measured_fast | the rising ramp with the measured drift of the slow and fast tables | 15 each |
 | spi_phase | start of sclk swept over 12 phases of clk_120 at 20 MHz, SCRATCH written and every register read back, sdo steady for 5 ns before each sampling edge | 85 |
@@ -172,33 +181,47 @@ The counts below include one check in each case that the case ran to the end.
 
 The temperature ramps last 800 µs, which is far faster than any real ramp. The frequency error that
 builds up before locked falls grows with the square root of the ramp rate, so the 0.2% allowed here
-covers the compressed ramp and a real ramp leaves far less. The stress drift of -300 ppm/K moves odd
-mode by about 2.7 bank steps over the range and forces new searches in both directions. It is a
-stimulus of the bench, not a measured figure.
+covers the compressed ramp and a real ramp leaves far less. The stress drift of -300 ppm/K moves the
+frequency by 4.95% over the range. The model's odd-mode steps at 0.55 V on the tt table listed under
+Results are 2.6 to 3.1 counts (2.87 counts, or 1.2%, on average), so the ramp moves odd mode by about
+4.1 bank steps, forces new searches in both directions and carries the target past code 0 at 0.55 V on
+the way up. The stress drift is a stimulus of the bench, not a measured figure.
+
+A ramp must end locked with the lock voltage inside the window. The bench accepts cal_fail at the end
+instead only at the extreme code in the direction of the drift, and only when the target lay more than
+half a step less one count past that code at the temperature where cal_fail rose. In the run of
+`make logic` on commit 0a2cbcc, the rising ramp moved the band from code 3 to code 0 in two searches and
+stayed locked at code 0 up to 125 °C, ending at 0.781 V. The falling ramp moved the band from code 3 to
+code 7 in two searches and ended at 0.466 V.
 
 ### Results
 
-These results come from one run of `python3 tests/logic/run.py` on this machine with Icarus 13 and
-cocotb 2.1, on one core, around tables made from the tuning bench on the schematic at tt, slow and fast.
+These results come from the run of `make logic` on commit 0a2cbcc, with Icarus 13 and cocotb 2.1
+running one simulation at a time. It is a logic simulation around the oscillator model, with the tables that one run of
+`make -j2 tuning-tables` made from the schematic tuning bench with the extracted tank switch, on the
+circuits of commit 49a2e82. The row with the planted fault comes from one run of
+`python3 tests/logic/run.py` in a copy of commit 0a2cbcc with the fault applied.
 
 | Logic | failures | checks | unknown_outputs | Run time |
 |---|---|---|---|---|
-| as in `rtl/` | 0 | 498 | 0 | 209 s |
-| with the planted fault below | 4 | 498 | 0 | 205 s |
+| as in `rtl/` | 0 | 498 | 0 | 138 s |
+| with the planted fault below | 4 | 498 | 0 | 157 s |
 
-The drift in the tables comes from the same tuning bench at slow against slowcold and at fast against
-fasthot. The fast pair also differs in supply (1.26 V against 1.14 V), which in that bench reaches only
-the enable, mode and band inputs, because the oscillator runs from a fixed 1.0 V source. The tt table
-carries no drift.
+The tables of that tuning run are listed below. The drift of the slow and fast tables comes from the same
+corner at the other end of the temperature range, so each pair differs in temperature alone. The tt
+table carries no drift. The target codes, the agreement of every table's nearest codes with them and the
+ranges over the grid are as recorded for that run in Test cases.
 
-| Table | Odd mode drift (ppm/K) | Even mode drift (ppm/K) |
-|---|---|---|
-| slow | -68.9 (-121.5 to -32.2 over the grid) | -116.5 (-198.8 to -24.7) |
-| fast | -63.9 (-102.1 to -9.9) | -97.1 (-159.3 to -1.6) |
+| Table | Run | Target code, odd / even | Odd mode drift (ppm/K) | Even mode drift (ppm/K) |
+|---|---|---|---|---|
+| tt | tt, 27 °C | 4 / 4 | | |
+| slow | slow, 125 °C, against -40 °C | 1 / 4 | -46.8 (-77.3 to -21.9 over the grid) | -95.3 (-140.8 to -43.8) |
+| fast | fast, -40 °C, against 125 °C | 6 / 5 | -50.2 (-71.9 to -19.6) | -79.9 (-112.0 to -20.8) |
 
-The drift depends strongly on vctrl and the model takes its mean. With that mean, an odd-mode band
-calibrated at -40 °C 0.45 of a step off held the loop up to 125 °C without a new search, and the lock
-voltage of the first band ended at 0.682 V on the slow table and 0.571 V on the fast table (model).
+The drift depends strongly on vctrl and the model takes its mean. With that mean, in the run of
+`make logic` on commit 0a2cbcc, an odd-mode band calibrated at -40 °C 0.45 of a step off held the loop up
+to 125 °C without a new search, and the lock voltage of the first band ended at 0.688 V on the slow table
+and 0.679 V on the fast table.
 
 ### Planted fault
 
@@ -209,9 +232,9 @@ Apply it to a copy of the project, never to the work tree, and run the bench the
     patch -p1 < tests/faults/logic_lock_after_slip.patch
     python3 tests/logic/run.py
 
-The slip case then fails three checks (locked rises nine times during the slip, LOST is never read, and
-locked is high after the slip ends), and the ramp with AUTO_RECAL clear finds locked high 0.8% off
-frequency.
+In the run with the fault on commit 0a2cbcc, the slip case fails three checks (locked rises nine times
+during the slip, STATUS never reads LOST, and locked is high after the slip ends), and the ramp with
+AUTO_RECAL clear finds locked high 0.8% off frequency.
 
 ## Lint and synthesis
 
@@ -227,9 +250,9 @@ Read and synthesise with Yosys and the kit's standard cells:
       abc -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
       opt_clean; check -assert; stat -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
-Both commands were run on the logic as it stands. Verilator 5.046 reports no warning. Yosys 0.69 maps
-the logic to 1035 cells, 194 of them flops (sg13g2_dfrbpq_1), with 17,655 µm² of cell area from the
-typical library, and `check -assert` finds no problem. For timing, note that clk_120 comes from a flop
+Both commands were run on commit 0a2cbcc. Verilator 5.046 reports no warning. Yosys 0.69 maps the logic
+to 1045 cells, 194 of them flops (sg13g2_dfrbpq_1), with 17,757 µm² of cell area from the typical
+library, and `check -assert` finds no problem. For timing, note that clk_120 comes from a flop
 clocked by ref_clk and that fb_cal is asynchronous to both. Every path from fb_cal into clk_120 ends in a
 synchroniser except the window count, which is sampled only while it is at rest, so the two domains can
 be declared asynchronous to each other.
