@@ -506,7 +506,7 @@ async def temperature_ramp(dut, variant):
     bench = Bench(dut, f"ramp_{variant}", corner)
     loop = bench.loop
     if not variant.startswith("measured"):
-        # Drift of 300 ppm/K moves odd mode by about 2.7 bank steps over the range
+        # Drift of 300 ppm/K moves odd mode by about 4.1 of today's bank steps over the range
         loop.drift_override = -300.0
     drift = loop.drift_override if loop.drift_override is not None else loop.table.drift[mode]
     rising = variant != "stress_down"

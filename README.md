@@ -147,6 +147,8 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 | `make lint` | Verilator lint and Yosys synthesis of the control logic |
 | `make logic` | the logic bench alone |
 | `make bench BENCH=cp CORNER=slow` | one block bench alone at one corner, with CI's models and netlists |
+| `make blocks CORNER=slow` | every block bench whole at one corner, for the plan targets (not in CI), log in `build/blocks/` |
+| `make tuning-tables` | the logic bench's oscillator tables from the tuning bench at each corner, with their band codes checked against it (not in CI) |
 | `make sim BENCH=mode CORNER=fast` | one bench of the sign-off configuration at one corner |
 | `make loop CORNER=tt` | the loop bench at one corner |
 | `make lock` | the loop and model benches at typical, then the plots |
