@@ -32,3 +32,18 @@ csharp sharp 0 1p
 rsharp sharp 0 1
 
 .ends spremo_div_behav
+
+* Divider on the oscillator's divided phase: the edge follows each rising zero crossing of div by delay.
+* The oscillator bounds the time step ahead of each such crossing, so the slicer fires within its resolution.
+.subckt spremo_div_phase div out delay=150p vhigh=1.0 trise=20p
+
+* sample the divided phase
+* The slicer carries the whole delay, and the output ramp's midpoint lands half an edge after the event.
+aslice [div] [divided] slice
+.model slice adc_bridge(in_low=0 in_high=0 rise_delay={delay-trise/2} fall_delay={delay-trise/2})
+
+* drive the analog output
+adrive [divided] [out] drive
+.model drive dac_bridge(out_low=0 out_high={vhigh} out_undef={vhigh/2} t_rise={trise} t_fall={trise})
+
+.ends spremo_div_phase

@@ -6,13 +6,18 @@
 // so the run needs only enough steps a cycle for the divider's slicer to see every crossing, where a
 // harmonic oscillator built from ddt() needed 50 to hold its frequency and amplitude.
 // OpenVAF mis-compiles idtmod and cross, so the phase is a node with a ddt() and no modulo is taken.
+//
+// The output div is a unit sine of the phase divided by ratio, rising through zero on the oscillator's
+// counted rising crossings, so a divider built on it needs no time step shorter than a fraction of the
+// divided cycle. The first counted crossing is number ((ratio - count0) mod ratio) + 1, as in the
+// XSPICE divider. Decks that leave div unconnected get the oscillator alone.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module spremo_vco_va(vctrl, outp, outn);
-    inout vctrl, outp, outn;
-    electrical vctrl, outp, outn;
+module spremo_vco_va(vctrl, outp, outn, div);
+    inout vctrl, outp, outn, div;
+    electrical vctrl, outp, outn, div;
     electrical p;
 
     parameter real v0 = 0.55 from [0:inf);
@@ -25,8 +30,14 @@ module spremo_vco_va(vctrl, outp, outn);
     parameter real rout = 50.0 from (0:inf);
     parameter real leak = 0.0;
     parameter real cin = 0.0 from [0:inf);
+    parameter integer ratio = 24 from [1:inf);
+    parameter integer count0 = 0 from [0:inf);
+    parameter real resolution = 0.1e-12 from (0:inf);
+    parameter real fine_from = 0.0;
+    parameter real fine_to = 0.0;
+    parameter real fine_step = 1.0 from (0:inf);
 
-    real d, f, cycles;
+    real d, f, cycles, counted, angle, rate, elapsed, bound;
 
     analog begin
         // tuning fit
@@ -51,5 +62,31 @@ module spremo_vco_va(vctrl, outp, outn);
         // differential outputs
         I(outp) <+ (V(outp) - 0.5*amp*cos(`M_TWO_PI*cycles))/rout;
         I(outn) <+ (V(outn) + 0.5*amp*cos(`M_TWO_PI*cycles))/rout;
+
+        // divided phase
+        // A rising crossing of the outputs falls at a cycle count of k + 0.75.
+        counted = (ratio - count0) % ratio + 0.75;
+        angle = `M_TWO_PI*(cycles - counted)/ratio;
+        I(div) <+ (V(div) - sin(angle))/rout;
+
+        // Halve the time step towards each rising crossing of div, down to the resolution, because an
+        // XSPICE slicer on div fires only at the first time point after the crossing.
+        rate = `M_TWO_PI*f/ratio;
+        elapsed = atan2(sin(angle), cos(angle))/rate;
+        bound = 1.0;
+        if (elapsed < 0.0 && cos(angle) > 0.0) begin
+            bound = max(resolution, -0.5*elapsed);
+        end
+
+        // Hold the step at fine_step from fine_from to fine_to after each counted crossing, where the deck
+        // places the phase detector's and pump's pulses. There the step control alone let the settled phase
+        // error drift by about 0.8 ps, which halving the coarse step did not show.
+        if (elapsed >= 0.0 && elapsed < fine_from) begin
+            bound = min(bound, max(fine_step, fine_from - elapsed));
+        end
+        if (elapsed >= fine_from && elapsed <= fine_to) begin
+            bound = min(bound, fine_step);
+        end
+        $bound_step(bound);
     end
 endmodule

@@ -1,12 +1,12 @@
 Spremo settling run
-* Behavioural oscillator and dividers around the transistor PFD, pump, filter, bias and regulator.
+* Behavioural oscillator and divided-phase divider around the transistor PFD, pump, filter, bias and regulator.
 
 .include behavioural/dividers.sp
 
 .param mode_even=0 icp_even=0 ratio=24
 .param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0 cin=0
 .param div_delay=400p count0=1 v_start=0.55 ref_delay=2n
-.param vdd10_load=60 cp_on=1 tstop=0.5u tstep=3.4p record_oscillator=0
+.param vdd10_load=60 cp_on=1 tstop=0.7u tstep=20p fine_step=4p record_oscillator=0
 .csparam record_oscillator={record_oscillator}
 
 * supplies and settings
@@ -38,10 +38,12 @@ xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
 xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
-* behavioural oscillator and dividers
-nvco vctrl oscp oscn vcofit
+* behavioural oscillator and divider
+* The oscillator holds the step at fine_step from 300 ps before each feedback edge to 700 ps after it.
+nvco vctrl oscp oscn div vcofit
 .model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp} leak={leak} cin={cin}
-xdiv oscp oscn fb spremo_div_behav ratio={ratio} delay={div_delay} vhigh=1.0 trise=40p count0={count0}
++ ratio={ratio} count0={count0} fine_from={div_delay-300p} fine_to={div_delay+700p} fine_step={fine_step}
+xdiv div fb spremo_div_phase delay={div_delay} vhigh=1.0 trise=40p
 cw_fb fb 0 5f
 
 * wire estimates as in the PLL top

@@ -66,6 +66,12 @@ class Tuning:
         """The same curve moved by offset in frequency."""
         return replace(self, f0=self.f0 + offset)
 
+    def gain_scaled(self, factor, vctrl):
+        """The curve with its gain multiplied by factor everywhere and its frequency at vctrl kept."""
+        held = float(self.frequency(vctrl))
+        return replace(self, f0=held + factor * (self.f0 - held), k1=self.k1 * factor, k2=self.k2 * factor,
+                       k3=self.k3 * factor)
+
 
 @dataclass(frozen=True)
 class Loop:
@@ -91,6 +97,11 @@ class Loop:
 
     def lock_voltage(self):
         return self.tuning.voltage_for(self.n * self.fref)
+
+    def pump_scaled(self, factor):
+        """The same loop with both pump currents and the measured charges multiplied by factor."""
+        return replace(self, icp_up=self.icp_up * factor, icp_down=self.icp_down * factor,
+                       charges=tuple(factor * charge for charge in self.charges))
 
 
 # Linear loop

@@ -23,15 +23,20 @@ OPERATING_POINT_NUDGES = (0.5e-3, -0.5e-3, 1e-3, -1e-3, 1.5e-3, -1.5e-3)
 REFERENCE_EDGE_S = 20e-12
 STEPS_PER_CYCLE = 50
 
-# Keep the settling run at 0.5 us, because the filter zero (R1 C1, about 0.38 us) leaves a slow tail. At typical
-# the last 20 cycles of a 0.4 us run still reached 25.0 ps (odd) and 20.3 ps (even).
-SETTLE_S = 0.6e-6
+# Settling run
+# The filter zero (R1 C1, 280 to 380 ns over the corners) leaves a slow tail, so the run's length comes from
+# the model: the last 20 cycles must stay 4 ps inside the 20 ps row with the oscillator gain at 0.9 of its
+# fit and the run's own static offset added.
+SETTLE_S = 0.7e-6
 SETTLED_CYCLES = 20
+SETTLE_LIMIT_S = 20e-12
+SLOW_GAIN = 0.9
 
-# The behavioural oscillator integrates its phase, so its frequency holds at any step. The divider's slicer
-# still fires on the first time point after a crossing: at 20 steps a cycle the settling figure at typical
-# moved 0.9 ps against 40 steps, and at 40 it lay within 0.1 ps of the former oscillator at 50.
-SETTLE_STEPS_PER_CYCLE = 40
+# The oscillator gives its phase divided by the ratio, so the feedback edge needs no oscillator cycle
+# resolved and the coarse step follows the reference cycle. Around each feedback edge, and in the short start
+# run that measures the oscillator's own frequency, the step stays at 40 a cycle of the oscillator.
+SETTLE_STEPS_PER_CYCLE = 200
+FINE_STEPS_PER_CYCLE = 40
 
 # Ten-cycle and swap runs
 TEN_CYCLES = 10
@@ -69,16 +74,22 @@ def nudges_of(voltage):
 
 # Settling run
 
-def settling_run(setting, mode, fitted, steps=SETTLE_STEPS_PER_CYCLE, length=SETTLE_S):
-    """Behavioural oscillator and dividers around the transistor loop, stepped by 200 ps."""
+def settling_run(setting, mode, fitted, steps=SETTLE_STEPS_PER_CYCLE, fine=FINE_STEPS_PER_CYCLE, length=SETTLE_S):
+    """Behavioural oscillator and divider around the transistor loop, stepped by 200 ps.
+
+    steps is the number of time steps a reference cycle, and fine the number an oscillator cycle around
+    each feedback edge.
+    """
     loop = fitted.loop
     deck = bench_text("loop_settle")
     v_start = float(loop.lock_voltage())
     period = 1 / REFERENCE_HZ
-    params = settings_of(mode) | oscillator_settings(fitted) | {"v_start": v_start, "tstep": time_step(mode, steps)}
+    params = settings_of(mode) | oscillator_settings(fitted) | {"v_start": v_start, "tstep": period / steps,
+                                                                "fine_step": time_step(mode, fine)}
 
     # Find the first feedback edge and the oscillator's simulated frequency with the pump off and no reference.
-    pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period, "record_oscillator": 1}
+    pre = params | {"cp_on": 0, "ref_delay": 20e-9, "tstop": 2 * period, "record_oscillator": 1,
+                    "tstep": time_step(mode, fine)}
     _, folder = run_deck(setting, f"settle_{mode.name}_start", deck, pre, nudges=nudges_of(v_start))
     data = measure.read_wrdata(folder / "settle.dat", ["v(fb)", "v(oscp)", "v(oscn)"])
     fb_edges = measure.crossings(data["time"], data["v(fb)"], 0.5, "rise")
@@ -99,7 +110,7 @@ def settling_run(setting, mode, fitted, steps=SETTLE_STEPS_PER_CYCLE, length=SET
 
 
 def settle_figures(setting, loop, path, first_ref):
-    """Final phase error of a settling run, and its largest difference from the model."""
+    """Final phase error of a settling run, its largest difference from the model, and its margin."""
     data = measure.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "v(cpout)", "v(xlf.mid)"])
     t = data["time"]
     errors = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], 0.5 * setting.vdd, 0.5)
@@ -112,12 +123,43 @@ def settle_figures(setting, loop, path, first_ref):
     model_errors = loopmodel.simulate(loop, z_start, errors[0], len(errors) + 1).errors[:len(errors)]
     np.savetxt(path.parent / "comparison.csv", np.column_stack([np.arange(len(errors)), 1e12 * errors, 1e12 * model_errors]),
                delimiter=",", header="cycle,measured_ps,model_ps", comments="", fmt=["%d", "%.4f", "%.4f"])
+
+    # Take the run's static offset as its mean departure from the model over the last 20 cycles, because
+    # the model already carries the offset of the measured charge curve and the leak, and at the run's end
+    # the mean error itself is mostly the tail that the model figure counts.
+    slow = model_settle_phase(loop, len(errors))
+    offset = float(np.mean(errors[-SETTLED_CYCLES:] - model_errors[-SETTLED_CYCLES:]))
     return {
         "settle_phase_ps": 1e12 * measure.settle_phase(errors, SETTLED_CYCLES),
         "settle_step_ps": 1e12 * errors[0],
         "model_error_pct": measure.model_error_pct(errors, model_errors, errors[0]),
         "settle_vctrl_v": float(np.mean(data["v(vctrl)"][t > t[-1] - 20e-9])),
+        "settle_offset_ps": 1e12 * offset,
+        "settle_model_slow_gain_ps": 1e12 * slow,
+        "settle_margin_ps": 1e12 * settle_margin(slow, offset),
     }
+
+
+def model_settle_phase(loop, cycles, gain=SLOW_GAIN, pump=1.0):
+    """The model's largest phase error over the last 20 of `cycles` after the 200 ps step from lock.
+
+    gain scales the oscillator gain about the lock voltage and pump scales the pump's current and charges.
+    """
+    if cycles < 2 * SETTLED_CYCLES:
+        raise ValueError(f"{cycles} reference cycles where {2 * SETTLED_CYCLES} are needed")
+    lock = float(loop.lock_voltage())
+    changed = replace(loop.pump_scaled(pump), tuning=loop.tuning.gain_scaled(gain, lock))
+    errors = loopmodel.simulate(changed, np.full(3, lock), STEP_S, cycles + 1).errors[:cycles]
+    if len(errors) < cycles:
+        raise ValueError(f"the model gave {len(errors)} of {cycles} feedback edges")
+    return measure.settle_phase(errors, SETTLED_CYCLES)
+
+
+def settle_margin(model_phase, offset):
+    """The row's limit less the model's settling figure and the run's static offset of either sign."""
+    if not (np.isfinite(model_phase) and np.isfinite(offset)) or model_phase < 0:
+        raise ValueError(f"settling figure {model_phase} or offset {offset} is not usable")
+    return SETTLE_LIMIT_S - model_phase - abs(offset)
 
 
 # Open-loop pre-runs

@@ -282,6 +282,59 @@ def test_settle_figures_known_answer(tmp_path):
     expected = 100 * np.max(np.abs(errors - model)) / errors[0]
     assert printed["model_error_pct"] == pytest.approx(expected, abs=0.05)
 
+    # offset from the model over the last 20 cycles, ten of them 3 ps early, and the margin left beside it
+    offset = 1e12 * np.mean(errors[-20:] - model[-20:])
+    assert 1e12 * np.mean(errors[-20:]) == pytest.approx(200 * np.mean(np.exp(-np.arange(40, 60) / 6.0)) - 1.5, abs=1e-6)
+    assert printed["settle_offset_ps"] == pytest.approx(offset, abs=1e-6)
+    slow = 1e12 * lockruns.model_settle_phase(loop, cycles)
+    assert printed["settle_model_slow_gain_ps"] == pytest.approx(slow, abs=1e-6)
+    assert printed["settle_margin_ps"] == pytest.approx(20.0 - slow - abs(offset), abs=1e-6)
+
+
+def test_settle_figures_missing_vector_fails(tmp_path):
+    t = np.arange(0, 60 * PERIOD, 2e-12)
+    path = write_wrdata(tmp_path / "settle.dat", {"time": t, "v(ref)": t, "v(fb)": t, "v(vctrl)": t, "v(cpout)": t})
+    setting = spice.Setting("tt", Path("h"), Path("n"), tmp_path, 1.2)
+    with pytest.raises(KeyError, match="xlf.mid"):
+        lockruns.settle_figures(setting, odd_loop(), path, 2e-9)
+
+
+def test_model_settle_phase_scales_gain_about_lock():
+    loop = odd_loop(leak=0.0)
+    cycles = 140
+    nominal = lockruns.model_settle_phase(loop, cycles, gain=1.0)
+    slow = lockruns.model_settle_phase(loop, cycles)
+    print(f"model settling figure {1e12 * nominal:.2f} ps at the fitted gain, {1e12 * slow:.2f} ps at 0.9 of it")
+
+    # By hand: the linear fit locks at v0, so 0.9 of the gain is 0.9 of k1 with f0 kept.
+    by_hand = replace(loop, tuning=loopmodel.Tuning(v0=0.55, f0=5.76e9, k1=0.9 * 880e6, k2=0.0, k3=0.0))
+    errors = loopmodel.simulate(by_hand, np.full(3, 0.55), 200e-12, cycles + 1).errors[:cycles]
+    assert 1e12 * slow == pytest.approx(1e12 * np.max(np.abs(errors[-20:])), abs=1e-6)
+
+    # less gain leaves more of the tail, and only the product of gain and pump counts
+    assert 1e12 * (slow - nominal) > 1.0
+    assert 1e12 * lockruns.model_settle_phase(loop, cycles, gain=0.9, pump=1 / 0.9) == pytest.approx(1e12 * nominal, abs=1e-3)
+    assert 1e12 * (lockruns.model_settle_phase(loop, cycles, gain=1.0, pump=1.22) - nominal) < -1.0
+
+
+def test_model_settle_phase_needs_forty_cycles():
+    with pytest.raises(ValueError, match="39"):
+        lockruns.model_settle_phase(odd_loop(), 39)
+
+
+@pytest.mark.parametrize("offset", [3.5e-12, -3.5e-12])
+def test_settle_margin_takes_either_offset(offset):
+    assert 1e12 * lockruns.settle_margin(11.0e-12, offset) == pytest.approx(5.5, abs=1e-9)
+
+
+def test_settle_margin_refuses_unusable_figures():
+    with pytest.raises(ValueError):
+        lockruns.settle_margin(np.nan, 1e-12)
+    with pytest.raises(ValueError):
+        lockruns.settle_margin(-1e-12, 1e-12)
+    with pytest.raises(ValueError):
+        lockruns.settle_margin(5e-12, np.inf)
+
 
 def odd_loop(**changes):
     loop = loopmodel.Loop(n=24, icp_up=150e-6, icp_down=140e-6, reset=80e-12, leak=-0.5e-6,

@@ -302,6 +302,33 @@ def test_tuning_scaled_and_shifted():
     assert tuning.shifted(-40e6).gain(0.7) == pytest.approx(tuning.gain(0.7), abs=1.0)
 
 
+def test_tuning_gain_scaled_about_a_voltage():
+    tuning = loop.Tuning(v0=0.55, f0=5.70e9, k1=518e6, k2=-200e6, k3=-400e6)
+    slow = tuning.gain_scaled(0.9, 0.62)
+    print(f"gain at 0.62 V {tuning.gain(0.62) / 1e6:.1f} MHz/V scaled to {slow.gain(0.62) / 1e6:.1f} MHz/V")
+
+    # frequency held at the voltage, gain scaled everywhere
+    assert slow.frequency(0.62) == pytest.approx(tuning.frequency(0.62), abs=1.0)
+    for vctrl in (0.3, 0.55, 0.8):
+        assert slow.gain(vctrl) == pytest.approx(0.9 * tuning.gain(vctrl), abs=1e3)
+        deviation = tuning.frequency(vctrl) - tuning.frequency(0.62)
+        assert slow.frequency(vctrl) - slow.frequency(0.62) == pytest.approx(0.9 * deviation, abs=1.0)
+
+
+def test_pump_scaled_scales_currents_and_charges():
+    pll = odd_mode(icp_up=210e-6, icp_down=190e-6, charge_errors=(-10e-12, 0.0, 10e-12),
+                   charges=(-2.2e-15, 0.1e-15, 2.0e-15))
+    larger = pll.pump_scaled(1.22)
+    assert 1e6 * larger.icp_up == pytest.approx(1.22 * 210, abs=1e-6)
+    assert 1e6 * larger.icp_down == pytest.approx(1.22 * 190, abs=1e-6)
+    assert np.array(larger.charges) * 1e15 == pytest.approx([-2.684, 0.122, 2.44], abs=1e-9)
+    assert larger.charge_errors == pll.charge_errors
+
+    # the correction to the ideal pulses scales with the pump
+    correction = loop.charge_correction(pll, 4e-12)
+    assert 1e15 * loop.charge_correction(larger, 4e-12) == pytest.approx(1.22e15 * correction, abs=1e-6)
+
+
 def test_model_has_no_default_values():
     with pytest.raises(TypeError):
         loop.Filter()
