@@ -6,11 +6,6 @@
 // so the run needs only enough steps a cycle for the divider's slicer to see every crossing, where a
 // harmonic oscillator built from ddt() needed 50 to hold its frequency and amplitude.
 // OpenVAF mis-compiles idtmod and cross, so the phase is a node with a ddt() and no modulo is taken.
-//
-// The output div is a unit sine of the phase divided by ratio, rising through zero on the oscillator's
-// counted rising crossings, so a divider built on it needs no time step shorter than a fraction of the
-// divided cycle. The first counted crossing is number ((ratio - count0) mod ratio) + 1, as in the
-// XSPICE divider. Decks that leave div unconnected get the oscillator alone.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -64,7 +59,8 @@ module spremo_vco_va(vctrl, outp, outn, div);
         I(outn) <+ (V(outn) + 0.5*amp*cos(`M_TWO_PI*cycles))/rout;
 
         // divided phase
-        // A rising crossing of the outputs falls at a cycle count of k + 0.75.
+        // div rises through zero on every counted rising crossing of the outputs, which fall at cycle counts
+        // of k + 0.75. The first is number ((ratio - count0) mod ratio) + 1, as the XSPICE divider counts.
         counted = (ratio - count0) % ratio + 0.75;
         angle = `M_TWO_PI*(cycles - counted)/ratio;
         I(div) <+ (V(div) - sin(angle))/rout;
@@ -79,8 +75,8 @@ module spremo_vco_va(vctrl, outp, outn, div);
         end
 
         // Hold the step at fine_step from fine_from to fine_to after each counted crossing, where the deck
-        // places the phase detector's and pump's pulses. There the step control alone let the settled phase
-        // error drift by about 0.8 ps, which halving the coarse step did not show.
+        // places the phase detector's and pump's pulses. There the step control alone moved the settled phase
+        // error by up to 1 ps, which halving the coarse step did not show.
         if (elapsed >= 0.0 && elapsed < fine_from) begin
             bound = min(bound, max(fine_step, fine_from - elapsed));
         end

@@ -24,9 +24,10 @@ REFERENCE_EDGE_S = 20e-12
 STEPS_PER_CYCLE = 50
 
 # Settling run
-# The filter zero (R1 C1, 280 to 380 ns over the corners) leaves a slow tail, so the run's length comes from
-# the model: the last 20 cycles must stay 4 ps inside the 20 ps row with the oscillator gain at 0.9 of its
-# fit and the run's own static offset added.
+# The filter zero (R1 C1, 300 to 460 ns over the corners) leaves a slow tail, so the length comes from the
+# model. With the oscillator gain at 0.9 of its fit, the model's last 20 cycles and the run's static offset
+# must stay 4 ps inside the 20 ps row at every corner: 0.7 us leaves 4.5 ps at typical in odd mode, and
+# 0.675 us too little.
 SETTLE_S = 0.7e-6
 SETTLED_CYCLES = 20
 SETTLE_LIMIT_S = 20e-12
