@@ -260,8 +260,5 @@ if scope = 1
   let chain_wrong_modes = length(modes_ok)*(1-mean(modes_ok))
   print chain_wrong_modes
 end
-
-* wall time, read by the sign-off's post step
-rusage elapsed
 .endc
 .end

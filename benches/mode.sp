@@ -109,9 +109,6 @@ end
 setplot const
 echo "rejection_db = $&worst_rejection"
 echo "amplitude_v = $&worst_amplitude"
-
-* wall time, read by the sign-off's post step
-rusage elapsed
 .endc
 
 .end

@@ -2,32 +2,27 @@
 """Spremo deck wall time"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)\s*$")
 
+def wall_seconds(folder):
+    """Seconds from the writing of a run's deck to the last line of its log.
 
-def elapsed_seconds(log):
-    """The wall time that ngspice's `rusage elapsed` printed last in a run log."""
-    values = []
-    for line in log.splitlines():
-        match = ELAPSED.match(line)
-        if match:
-            try:
-                values.append(float(match[1]))
-            except ValueError:
-                raise ValueError(f"garbled elapsed-time line {line.strip()!r}") from None
-    if not values:
-        raise ValueError("the run log holds no elapsed time")
-    return values[-1]
+    ngspice's own `rusage` prints the elapsed time only with every other resource, and not at all once
+    the constant plot is current, so the files' times are read instead.
+    """
+    deck, log = Path(folder) / "run.sp", Path(folder) / "run.log"
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{log} is older than {deck}")
+    return seconds
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        seconds = elapsed_seconds((folder / "run.log").read_text())
+        seconds = wall_seconds(folder)
     except (OSError, ValueError) as failure:
         print(f"deck_time: {failure}", file=sys.stderr)
         return 1

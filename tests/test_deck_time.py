@@ -1,5 +1,6 @@
 """Spremo deck wall time tests"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,25 +13,37 @@ sys.path.insert(0, str(ROOT))
 from scripts import deck_time  # noqa: E402
 
 
-def test_elapsed_time_is_the_last_printed():
-    print("checking that the last elapsed time of a log is read in seconds")
-    log = "Total analysis time (seconds) = 3.5\nTotal elapsed time (seconds) = 12.25 \nx = 1\n" \
-          "Total elapsed time (seconds) = 40.5\n"
-    assert deck_time.elapsed_seconds(log) == pytest.approx(40.5, abs=1e-9)
-    assert deck_time.elapsed_seconds("Total elapsed time (seconds) = 7\n") == pytest.approx(7.0, abs=1e-9)
+def run_folder(folder, deck_time_s, log_time_s):
+    (folder / "run.sp").write_text("title\n.end\n")
+    (folder / "run.log").write_text("x = 1\n")
+    os.utime(folder / "run.sp", (deck_time_s, deck_time_s))
+    os.utime(folder / "run.log", (log_time_s, log_time_s))
 
 
-@pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = 3.5\n", "Total elapsed time (seconds) = 1.2.3\n"])
-def test_missing_or_garbled_elapsed_time_fails(log):
-    print("checking that a log without a readable elapsed time fails")
+def test_wall_time_runs_from_deck_to_log(tmp_path):
+    print("checking that the wall time runs from the deck's writing to the log's last line")
+    run_folder(tmp_path, 1000.0, 1123.5)
+    assert deck_time.wall_seconds(tmp_path) == pytest.approx(123.5, abs=1e-3)
+
+
+def test_log_older_than_deck_fails(tmp_path):
+    print("checking that a log older than its deck fails, as a swapped pair would")
+    run_folder(tmp_path, 1123.5, 1000.0)
     with pytest.raises(ValueError):
-        deck_time.elapsed_seconds(log)
+        deck_time.wall_seconds(tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    print("checking that a folder without a log fails")
+    (tmp_path / "run.sp").write_text("title\n.end\n")
+    with pytest.raises(OSError):
+        deck_time.wall_seconds(tmp_path)
 
 
 def test_script_prints_the_figure_or_fails(tmp_path):
     print("checking the script against a run folder with and without a log")
     script = ROOT / "scripts" / "deck_time.py"
-    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 95.6\n")
+    run_folder(tmp_path, 1000.0, 1095.6)
     done = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     assert done.returncode == 0 and done.stdout.strip() == "wall_s = 96"
