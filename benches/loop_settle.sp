@@ -6,7 +6,7 @@ Spremo settling run
 .param mode_even=0 icp_even=0 ratio=24
 .param f0=5.76e9 v0=0.55 k1=518e6 k2=0 k3=0 amp=0.8 leak=0 cin=0
 .param div_delay=400p count0=1 v_start=0.55 ref_delay=2n
-.param vdd10_load=60 cp_on=1 tstop=0.7u tstep=20p fine_step=4p record_oscillator=0
+.param vdd10_load=60 cp_on=1 tstop=0.6u tstep=20p fine_step=4p record_oscillator=0
 .csparam record_oscillator={record_oscillator}
 
 * supplies and settings
