@@ -27,7 +27,7 @@ module spremo_vco_va(vctrl, outp, outn, div);
     parameter real cin = 0.0 from [0:inf);
     parameter integer ratio = 24 from [1:inf);
     parameter integer count0 = 0 from [0:inf);
-    parameter real resolution = 0.1e-12 from (0:inf);
+    parameter real resolution = 0.0 from [0:inf);
     parameter real fine_from = 0.0;
     parameter real fine_to = 0.0;
     parameter real fine_step = 1.0 from (0:inf);
@@ -66,11 +66,12 @@ module spremo_vco_va(vctrl, outp, outn, div);
         I(div) <+ (V(div) - sin(angle))/rout;
 
         // Halve the time step towards each rising crossing of div, down to the resolution, because an
-        // XSPICE slicer on div fires only at the first time point after the crossing.
+        // XSPICE slicer on div fires only at the first time point after the crossing. A resolution of zero
+        // leaves the step alone, for decks that count the outputs instead.
         rate = `M_TWO_PI*f/ratio;
         elapsed = atan2(sin(angle), cos(angle))/rate;
         bound = 1.0;
-        if (elapsed < 0.0 && cos(angle) > 0.0) begin
+        if (resolution > 0.0 && elapsed < 0.0 && cos(angle) > 0.0) begin
             bound = max(resolution, -0.5*elapsed);
         end
 

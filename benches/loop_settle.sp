@@ -42,7 +42,8 @@ xlf cpout vctrl 0 spremo_lf
 * The oscillator holds the step at fine_step from 300 ps before each feedback edge to 700 ps after it.
 nvco vctrl oscp oscn div vcofit
 .model vcofit spremo_vco_va v0={v0} f0={f0} k1={k1} k2={k2} k3={k3} amp={amp} leak={leak} cin={cin}
-+ ratio={ratio} count0={count0} fine_from={div_delay-300p} fine_to={div_delay+700p} fine_step={fine_step}
++ ratio={ratio} count0={count0} resolution=0.1p fine_from={div_delay-300p} fine_to={div_delay+700p}
++ fine_step={fine_step}
 xdiv div fb spremo_div_phase delay={div_delay} vhigh=1.0 trise=40p
 cw_fb fb 0 5f
 

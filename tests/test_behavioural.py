@@ -71,7 +71,7 @@ DIVIDED_DECK = """Spremo divided-phase divider check
 vtune vctrl 0 {vctrl}
 nosc vctrl tp tn div vco
 .model vco spremo_vco_va v0=0.55 f0=5.76e9 k1=518e6 amp=0.8 ratio={ratio} count0={count0}
-+ fine_from={fine_from} fine_to={fine_to} fine_step={fine_step}
++ resolution=0.1p fine_from={fine_from} fine_to={fine_to} fine_step={fine_step}
 xdivider div fb spremo_div_phase delay=400p vhigh=1.0 trise=40p
 cw_fb fb 0 5f
 .options method=trap
