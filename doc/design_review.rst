@@ -408,16 +408,24 @@ delays (``benches/div_chain.sp``).
      - Fresh-clone CI run of 2e405e9 (model)
      - 1.00 / 1.49 (pump 0.66 / 1.04, vdd10 pushing 0.16 / 0.20, dividers 0.15 / 0.19, vdd12
        pushing 0.03 / 0.06)
+   * - 4
+     - The pump's unit widened 1.22 times for the 3 MHz crossover (E1). The net charge under the ripple
+       grew from 0.18 / 0.17 to 0.25 / 0.22 fC, more than the pump current, so the pump term did not fall
+       (0.67 / 1.05 ps before). The wider loop takes more of the vdd10 pushing and divider terms. The
+       extracted tank switch had moved the rows to 1.01 / 1.64 ps before this change.
+     - Sign-off run of e93a32c (model)
+     - 0.98 / 1.57 (pump 0.69 / 1.07, vdd10 pushing 0.14 / 0.26, dividers 0.14 / 0.19, vdd12
+       pushing 0.006 / 0.06)
 
 The remaining term is the pump and PFD's net charge. Split runs of the pump ripple deck, with groups of
 devices on a second supply that carries no ripple, show it as the sum of terms of 0.1 to 0.4 fC of
 opposite sign: the PFD's pulses shorten by 6.7 ps (up) and 4.5 ps (down) per 20 mV, the pump current
 follows the bias sink by 1.4 to 1.7% per 20 mV, and near the top of the window the NMOS output switches
 saturate, so their sinks' drains follow vdd12. The flattest split put the PFD's output drivers and both
-replica switches on one quiet rail (-0.101 and -0.007 fC at the window's ends), and no rail of the macro
-can serve: vdd10 at 1.0 V leaves the NMOS switches too little gate drive, a second regulator has no
-headroom at 1.14 V, and an RC rail would need a pole near 100 kHz at the PFD's current. With the present
-supply plan the rows are out of reach, and they stand in ``signoff/pending`` with these figures.
+replica switches on one quiet rail (-0.101 and -0.007 fC at the window's ends). vdd10 at 1.0 V leaves the
+NMOS switches too little gate drive, and an RC rail would need a pole near 100 kHz at the PFD's current.
+A small regulated rail of their own, beside the main regulator, is not built yet. The rows stand in
+``signoff/pending`` with these figures.
 
 Crossings
 ---------

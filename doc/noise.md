@@ -7,8 +7,9 @@ device noise at points where the circuit is held still, and then passed through 
 
 ## Running it
 
-The model bench calls `noise_figures(setting, blocks, fitted)` in `scripts/noise_runs.py`. You can also
-run it by hand at one corner:
+The model bench calls `noise_figures(setting, blocks, fitted, pushing)` in `scripts/noise_runs.py` at
+the corners whose rows read it (typical for the FoM and slow for the jitter), with the pushing bench's
+figures from the same run. You can also run it by hand at one corner:
 
     python3 scripts/noise_runs.py --corner tt --header HEADER --netlist CELLS --dir FOLDER --vdd 1.2
 
@@ -16,7 +17,8 @@ It runs the block benches that the loop fit needs, unless you give `--blocks FOL
 earlier run, then the noise decks, each in its own subfolder of FOLDER. Set `SPICE_USERINIT_DIR` to a
 folder holding the kit's spiceinit as `.spiceinit`, and `SPREMO_WORKERS=1` to run one simulation at a
 time. It writes `noise_odd.csv` and `noise_even.csv` (phase noise by source at the output, in dBc/Hz),
-which `scripts/plot_noise.py FOLDER` draws.
+which `scripts/plot_noise.py FOLDER` draws. Run by hand it has no pushing run, so the regulator term
+takes the noise deck's own vdd10 step and the run prints `push_from_bench = 0`.
 
 ## Sources
 
@@ -24,7 +26,7 @@ which `scripts/plot_noise.py FOLDER` draws.
 |---|---|---|
 | Oscillator core and tank | `vco_isf`, `vco_noise` | L(f) of the free oscillator, high-passed by the loop |
 | Varactor bias resistors | `vco_noise` | bias node noise times the node's frequency sensitivity, high-passed |
-| Regulator and bias | `ldo_noise`, `vco_noise` | vdd10 noise times the pushing, high-passed |
+| Regulator and bias | `ldo_noise`, `vco_push` | vdd10 noise times the pushing bench's pushing, high-passed |
 | Pump and PFD | `cp_noise` | output noise current times the on-time, low-passed with gain 2πN/Icp |
 | Filter resistors | `cp_noise` | noise on vctrl with the loop open, times Kvco/f, high-passed |
 | Dividers | `div_noise` | converter switching-node noise over its slope, low-passed with gain N |

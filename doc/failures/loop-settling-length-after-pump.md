@@ -15,4 +15,7 @@ The length was sized again from the same model, fed by that run's loop fits and 
 | 0.60 | 5.1 | fast, odd |
 | 0.70 | 8.9 | fast, odd |
 
-The run now lasts 0.6 us. The loop bench prints the margin of every run as `settle_margin_ps`.
+The run now lasts 0.6 us. The model with the former pump's fits and both pump currents scaled by 1.22 had
+put fast at 3.9 ps at 0.6 us. The measured fits of the wider pump give more, because its charge slope and
+static offsets are not a plain scaling of the former ones. The loop bench prints the margin of every run
+as `settle_margin_ps`.

@@ -54,3 +54,7 @@ The table gives the least margin over both modes at each corner, from the model 
 | 0.75 | 1.22 times | 8.88 (odd) | 17.62 (odd) | 9.00 (odd) |
 
 With today's pump the run needs 0.7 µs, where typical keeps 4.5 ps in odd mode, and 0.675 µs leaves 3.4 ps. SETTLE_S is therefore 0.7 µs, up from 0.6 µs. With the pump 1.22 times larger the model needs 0.625 µs, and at 0.6 µs fast would keep only 3.86 ps in odd mode, so the run stays above 0.6 µs after that change too. Those margins use the offsets measured with today's pump, which the larger pump may move. For each mode the loop bench prints the model figure as settle_model_slow_gain_ps, the offset as settle_offset_ps and the margin as settle_margin_ps.
+
+The pump was then widened, and the length was sized again from the loop fits of the wider pump rather
+than from this scaled model: 0.6 µs keeps 5.1 ps at fast in odd mode on those fits (see the note on the
+settling run sized with the former pump).
