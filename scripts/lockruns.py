@@ -372,8 +372,8 @@ def loop_bench(setting):
     for mode in MODES:
         print_figures(fit_figures(fitted[mode.name]), f"{mode.name}_")
 
-    # Start all four lock runs at once, since the even-mode settling run is the longest and would
-    # otherwise wait for a worker.
+    # Start all four lock runs at once, since the ten-cycle runs are the longest and would otherwise wait
+    # for a worker.
     jobs = [(("tencycle", mode.name), ten_cycle_run, (setting, mode, fitted[mode.name])) for mode in MODES]
     jobs += [(("settle", mode.name), settling_run, (setting, mode, fitted[mode.name])) for mode in MODES]
     results = run_parallel(jobs, workers=max(WORKERS, len(jobs)))
