@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone, by
 working concrete cases through it by hand and reporting each fault with its failing case (R1 to R11). A
-second reading of the plan added the cases S1 to S5, and a reading of the first closed loop's netlists,
-benches and waveforms added L1 to L10. The table keeps each finding, the fix that the plan or the design
+second reading of the plan added the cases S1 to S5, a reading of the first closed loop's netlists,
+benches and waveforms added L1 to L10, and a reading of the loop with the extracted tank switch added E1
+to E10 and H1 to H6 (see Extracted loop). The table keeps each finding, the fix that the plan or the design
 carries, and the test or run that covers it, with its result.
 
 Unless a row says otherwise, a result comes from the fresh-clone run of ``signoff run
@@ -371,6 +372,149 @@ The settling error grew because Kvco fell with the smaller coil and the larger f
 mean 511 MHz/V in odd mode at typical, against 622 MHz/V), so the loop pulls in more slowly. The mode
 rejection fell with the damping margin, whose Gm - GL grew with the tails. The reference spur, the logic
 rows and the divider chain at slow and cold did not move by more than 1.5 dB or at all.
+
+Extracted loop
+--------------
+
+A reading of the loop with the extracted tank switch (netlists, benches, code and plots), a timed
+fresh-clone CI run and simulations outside the project's benches added the cases E1 to E10 and H1 to H6.
+Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a32c described in the README
+(schematic blocks around the extracted tank switch, or the model fed by that run's block benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - E1
+     - The pump was not rescaled when Kvco fell with the coil, so the model's crossover at lock was
+       2.41 / 2.58 MHz at typical against 3 MHz, and the settling figure was mostly the R1 C1 tail of a
+       run lengthened until it passed.
+     - serious
+     - The pump's repeated unit is 1.22 times wider (8.9 um sources, 3.56 um sinks, 0.445 and 0.27 um
+       switch fingers, the replica's units with them), 356 / 200 uA with the 18 + 14 split kept. The
+       settling run's length is set from the model at 0.9 of the oscillator gain with 4 ps of margin:
+       0.6 us (``doc/failures/loop-settling-length-after-pump.md``).
+     - Rows ``loop_bandwidth_odd`` and ``loop_bandwidth_even``: 2.90 / 3.11 MHz at typical (model). Worst
+       phase margin over the window 63.5 / 63.0, 61.0 / 60.3 and 62.8 / 64.6° at typical, slow and fast.
+       The loop bench prints each settling run's margin (``settle_margin_ps``): 5.9 / 7.9, 17.2 / 18.3 and 4.9 / 5.5 ps at typical, slow and fast (odd / even),
+       with settling figures of 11.7 / 10.7, 1.6 / 2.5 and 13.4 / 12.1 ps. Pump bench
+       at slow after the change: mismatch 0.42%, dump loop gain 19.7 dB and replica loop gain 15.3 dB at
+       0.80 V (both under 20 dB, listed), static offset +6.7 / +7.5 ps, hold-release kick 10.5 mV
+       (``make blocks`` and hand runs of ``benches/cp_hold.sp``).
+   * - E2
+     - CI took 4009 s with the loop and model benches at 120 minutes, the model bench ran every deck at
+       every corner, five block benches fed no row, the ten-cycle run simulated its start three times, and
+       the filter fault was caught by 6.5% on the slow lock time.
+     - serious
+     - The model bench runs at each corner only the decks that the locked rows at that corner read. The
+       bias, coil, tank-switch .ac, divider-sweep and output-buffer benches left CI for ``make blocks``.
+       The ten-cycle run starts once (``doc/failures/loop-tencycle-three-starts.md``). The settling run's
+       oscillator gives its divided phase, so the step follows the reference cycle with a fine window at
+       each feedback edge. The filter fault fails the odd-mode loop bandwidth at typical (about 1.1 MHz
+       against 2.7 MHz in the model). The loop and model benches have 40 minutes again.
+     - Wall times of every bench at every corner in the README (CI time), from the fresh-clone run of
+       e93a32c: 2303 s in all, loop bench 1135 to 1160 s, model bench 1428 to 1579 s (over half of its
+       40 minutes, since it runs below the loop bench's priority), faults 601 s, with the filter fault
+       caught at 1.15 MHz. Not met against the 30-minute aim, listed (``ci_time``).
+   * - E3
+     - The supply-ripple rows are missed and their three recorded attempts are not all real attempts.
+     - serious
+     - Open. The pump change is one more attempt: 0.98 / 1.57 ps at slow (model), against 1.01 / 1.64 ps
+       before it (see Unmet rows).
+     - Model bench at slow.
+   * - E4
+     - vdd10 tunes the oscillator through the damping switches' gate drive and bias.
+     - serious
+     - Open. The damping-switch drive has not been changed yet.
+     - Pushing bench: above the bias filter -22.9 / +164.8 MHz/V in even mode at typical and slow
+       (model bench's noise figures), against 15 MHz/V (``review_bias_ripple``).
+   * - E5
+     - At ss, 1.14 V, -40 °C the oscillator does not leave even mode, and Gm/GL is 1.47 at slow.
+     - serious
+     - Open, with H1.
+     - Listed (``corner_crossings``, ``vco_start_margin_slow``).
+   * - E6
+     - Three one-line slips survived the unit tests: ``cycle_mean`` one cycle short, the charge
+       correction's sign when feedback leads, and the folded divider noise halved.
+     - serious
+     - Known-answer tests on a ramp, on a one-sided charge curve in both directions and on the divider
+       noise with no absolute tolerance. Eleven comparisons of small values lost a tolerance that could
+       never fail (``doc/failures/tests-surviving-mutations.md``).
+     - Fifteen one-line changes to those functions, the three slips among them, each applied alone, each
+       made a unit test fail.
+   * - E7
+     - The noise estimate never received the pushing bench's figures, so the regulator term used the
+       noise deck's own step.
+     - moderate
+     - The model bench passes the pushing run to the noise estimate, and a pushing run that lacks a
+       figure fails.
+     - Unit test ``test_model_bench_passes_the_pushing_run_to_the_noise_estimate``. With the bench's
+       pushing the regulator term at slow is 0.21 / 0.41 ps (odd / even) and the jitter 0.48 / 0.60 ps,
+       against 0.44 / 0.54 ps before.
+   * - E8
+     - The logic bench's oscillator tables came from an older oscillator, whose band codes at fast were
+       4 / 3 against 6 / 5.
+     - moderate
+     - ``make tuning-tables`` runs the tuning bench at each corner and at the far temperature, writes the
+       tables and compares their band codes with the bench's. On the new tables one search failed
+       mid-bank on a count of quantisation, so the sequencer now allows a count in each of its last two
+       windows (``doc/failures/logic-cal-fail-mid-bank.md``).
+     - ``make tuning-tables`` on the circuits of 49a2e82: codes 4 / 4, 1 / 4 and 6 / 5 in both the tables
+       and the bench (``tests/cases/README.md``). Logic bench: 0 failures of 498 checks, and the planted
+       logic fault gives 4 failures.
+   * - E9
+     - The ten-cycle run printed no figure for its lead cycles or its intended step, and in even mode
+       each cycle differed from the model by 31 to 36 ps.
+     - moderate
+     - The run prints ``lead_phase_ps`` and ``intended_step_ps``. The even-mode difference came from the
+       model's oscillator offset, taken from a run with the pump disabled: the pump's enable moves the
+       even-mode oscillator by about 7 MHz. The one-start run times the oscillator with the pump on
+       (``doc/failures/loop-tencycle-even-model-offset.md``).
+     - Ten-cycle runs: lead cycles within 4.4 ps of lock, intended step 200 ps and measured 196.7 to
+       198.6 ps, largest difference of a cycle from the model 1.6 to 9.6 ps at every corner (1.6 / 9.2 ps in
+       even mode at typical / slow), correction over the model's 1.08 to 1.28.
+   * - E10
+     - A placeholder in the README, a noise guide from an older run, and stale comments and pending lines.
+     - moderate
+     - The README, ``doc/noise.md`` and the pending list quote the fresh-clone CI run of e93a32c and the
+       fresh-clone run; the filter, pump and pair comments give today's figures.
+     - Reading of the README, ``doc/`` and ``signoff/pending`` against that run.
+   * - H1
+     - At ss, 1.14 V, -40 °C an even-to-odd switch leaves the even mode running (-15.2 dB).
+     - serious
+     - Open: more damping of the even mode where Gm - GL is largest, by the damping-switch drive.
+     - Listed (``corner_crossings``).
+   * - H2
+     - Even mode at code 7 ends at 0.447 V at slow, and the mode bench runs code 3 only.
+     - moderate
+     - Open.
+     - Listed (``corner_crossings``).
+   * - H3
+     - From vctrl at the pump's top the loop pulls out about 0.06 mV/ns, slower than the pump allows, and
+       the operating point with the pump on failed there.
+     - moderate
+     - Open.
+     - Listed (``corner_crossings``).
+   * - H4
+     - A tank node swings about 0.535 V at ff, 1.14 V, 125 °C.
+     - moderate
+     - Open.
+     - Listed (``vco_node_swing_fast``, ``corner_crossings``).
+   * - H5
+     - The model leaves out the bias's tail-current noise through the tail pushing.
+     - moderate
+     - Open. The FoM rows (stretch) are printed without that term.
+     - Listed (``review_tail_noise``).
+   * - H6
+     - At ff, 1.14 V, 125 °C the model agrees with the transistors within 14.2 / 13.0% of the step only.
+     - moderate
+     - Open.
+     - Listed (``corner_crossings``).
 
 Unmet rows
 ----------

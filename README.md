@@ -23,51 +23,61 @@ unrelated clock families with both coils at work.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit a0f1c44 on this machine (8
-cores), which ran `signoff run` on both configurations, and the run of the next commit, 7ccd713, gave the
-same value in every row. In the run of 7ccd713 `signoff/spremo_tank_switch.toml` ended `SIGNOFF PASS` and
-`signoff/spremo.toml` ended `SIGNOFF OPEN` with 32 of 39 spec items met, every failure on the pending list,
-and all four planted faults caught, in 4009 s. In the run of a0f1c44 the filter fault was not caught by
-the jitter row it named, and 7ccd713 aims it at the lock time. Every bench of `signoff/spremo.toml`
-simulates the tank switch from its extracted layout and every other block from its schematic, so a
-*transistors* figure below is schematic blocks around the extracted tank switch. Rows marked *model* come
-from the phase-domain model fed by that run's block simulations at the same corner.
+The figures below come from one run of `.ci/run` in a fresh clone of commit e93a32c on this machine (8
+cores, empty HOME, CI=true), which ran `signoff run` on both configurations.
+`signoff/spremo_tank_switch.toml` ended `SIGNOFF PASS` with its layout fault caught, and
+`signoff/spremo.toml` ended `SIGNOFF OPEN` with 34 of 41 spec items met, every failure on the pending
+list, and all three of its planted faults caught. Every bench of `signoff/spremo.toml` simulates the tank
+switch from its extracted layout and every other block from its schematic, so a *transistors* figure
+below is schematic blocks around the extracted tank switch. Rows marked *model* come from the
+phase-domain model fed by that run's block simulations at the same corner. The model bench runs, at each
+corner, only the decks that the rows at that corner read, so a model row has figures only at its own
+corners.
 
 ### Rows of the specification
 
 | Row | Limit | Source | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 17.0 / 15.0 | 6.1 / 3.1 | 18.1 / 17.0 |
-| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.8 / 0.6 | 3.2 / 1.8 | 0.6 / 1.2 |
+| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 11.7 / 10.7 | 1.6 / 2.5 | 13.4 / 12.1 |
+| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.8 / 0.6 | 3.5 / 1.8 | 0.6 / 1.3 |
 | Ten-cycle run, count error, odd / even (cycles) | 0 | transistors, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |
-| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.16 / 0.95 | 1.32 / 1.06 | 1.12 / 0.92 |
-| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 20.0 / 16.7 | 18.3 / 15.2 | 21.5 / 18.0 |
+| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.13 / 1.12 | 1.28 / 1.21 | 1.09 / 1.08 |
+| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 20.1 / 16.7 |  |  |
+| Loop bandwidth, crossover at the lock point, odd / even (MHz) | 2.7 to 3.3 at typical | model | 2.90 / 3.11 |  |  |
 | Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 253 | 215 | 314 |
 | Mode start-up rejection, worst case (dB) | ≥ 20 | transistors, bench mode | 53.3 | 53.4 | 52.5 |
-| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 44.0 | | |
+| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 44.0 |  |  |
 | Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | transistors, bench mode | 0.72 | 0.60 | 0.79 |
-| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model | 0.42 / 0.64 | 0.44 / 0.54 | 0.44 / 0.74 |
-| Reference spur, odd / even (dBc) | ≤ -42 at slow | model | -78.6 / -76.5 | -82.1 / -78.8 | -76.0 / -76.3 |
-| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model | 0.85 / 1.23 | **1.01 / 1.64** | 0.87 / 1.23 |
-| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.4 / 64.6 | 63.3 / 62.8 | 60.6 / 64.2 |
-| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model | 16.5 / 16.6 | 16.7 / 16.8 | 16.3 / 16.3 |
-| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 183.6 / 183.0 | 182.3 / 179.9 | 185.4 / 184.8 |
-| Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 | | |
-| Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain | | 0 | |
-| Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | DAMPTT | DAMPSLOW | DAMPFAST |
+| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.48 / 0.60 |  |
+| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -82.0 / -77.1 |  |
+| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.98 / 1.57** |  |
+| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.5 / 63.0 | 61.0 / 60.3 | 62.8 / 64.6 |
+| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model |  | 16.7 / 16.8 |  |
+| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 183.6 / 183.0 |  |  |
+| Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 |  |  |
+| Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain |  | 0 |  |
+| Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | 1.63 | 2.00 | 1.79 |
 
 The supply-ripple rows are not met (bold) and stand in `signoff/pending`. At slow the pump and PFD's net
-charge under the ripple gives 0.67 / 1.05 ps of the 1.01 / 1.64 ps, the oscillator's pushing from vdd10
-0.17 / 0.32 ps, the dividers 0.17 / 0.20 ps and the oscillator's pushing from vdd12 0.01 / 0.07 ps.
-Three attempts and their analysis are in `doc/design_review.rst` (Unmet rows). The OpenROAD flow rows are
+charge under the ripple gives 0.69 / 1.07 ps of the 0.98 / 1.57 ps, the oscillator's pushing from vdd10
+0.14 / 0.26 ps, the dividers 0.14 / 0.19 ps and the oscillator's pushing from vdd12 0.006 / 0.06 ps.
+Four attempts and their analysis are in `doc/design_review.rst` (Unmet rows). The OpenROAD flow rows are
 not built yet. Random jitter and phase noise are estimates: ngspice has no periodic noise analysis and its
 devices are silent in transient, so they come from impulse-sensitivity runs, .noise at the cycle's bias
 points and the loop model. The reference is assumed at -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz
-floor. `doc/noise.md` describes the estimate.
+floor. `doc/noise.md` describes the estimate, and it does not yet include the bias's tail-current noise
+through the tail pushing (`review_tail_noise` in `signoff/pending`).
 
-In the ten-cycle runs the model's correction is 18 to 22 mV in odd mode and 8 to 16 mV in even mode, with
-the step's sign, and no reference or feedback edge slipped. The largest difference of one cycle's phase
-error from the model is 1.5 to 4.9 ps in odd mode and 31 to 36 ps in even mode.
+The settling run lasts 0.6 µs, the length at which the model, with the oscillator gain at 0.9 of its fit,
+keeps its last 20 cycles and the run's static offset at least 4 ps inside the row at every corner. The
+loop bench prints that margin for each run: 5.9 / 7.9, 17.2 / 18.3 and 4.9 / 5.5 ps (odd / even at typical, slow and fast).
+
+The ten-cycle run starts once. Its pump is on from the operating point, the reference meets the first
+three feedback edges, the oscillator is timed over 12 whole cycles before the third, and three lead cycles
+run at N times that period before the reference steps 200 ps ahead. The reference therefore runs up to
+577 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 4.4 ps,
+the model's correction is 11 to 22 mV with the step's sign, no edge slipped, and the largest difference of one cycle's
+phase error from the model is 1.6 to 9.6 ps.
 
 ### Tank switch layout
 
@@ -87,24 +97,28 @@ moved.
 
 ### Plan targets
 
-These are the plan's targets for the blocks, not rows of the specification. Each comes from the block
-benches that the model bench ran in the same sign-off run, with the tank switch extracted.
+These are the plan's targets for the blocks, not rows of the specification. Each comes from `make blocks`
+at that corner, which runs every block bench whole on the circuits of e93a32c (schematic blocks around the
+extracted tank switch), except the pushing, which comes from the model bench's noise figures in the
+fresh-clone run above. A missed target is in bold and stands in `signoff/pending`.
 
 | Figure | Plan | Typical | Slow | Fast |
 |---|---|---|---|---|
-| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.17 / 1.19 | 1.13 / 1.15 | **1.22 / 1.24** |
-| PFD reset pulse (ps) | ≤ 100 | **135** | **183** | 98 |
-| Pump current, odd / even (µA) | Icp·Kvco/N equal in both modes | 294 / 165 | 290 / 163 | 298 / 167 |
-| Pump up/down mismatch over the window (%) | ≤ 3 | 0.10 | 0.37 | 0.13 |
-| Pump replica loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 24.0 | **16.0** | 26.0 |
-| Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) | | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
-| Oscillator load on vctrl at 0.55 V (pF) | | 5.47 | 5.83 | 5.20 |
+| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.19 / **1.21** | 1.14 / 1.16 | **1.25 / 1.28** |
+| PFD reset pulse (ps) | ≤ 100 | **136** | **184** | 99 |
+| PFD and pump static offset, odd / even (ps) |  | -2.2 / -1.3 | 6.7 / 7.5 | -4.5 / -3.2 |
+| Pump current at 0.55 V, odd / even (µA) | Icp·Kvco/N equal in both modes | 354 / 199 | 350 / 197 | 359 / 202 |
+| Pump up/down mismatch over the window, worst (%) | ≤ 3 | 0.12 | 0.42 | 0.15 |
+| Pump replica loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 23.3 | **15.3** | 25.2 |
+| Pump dump loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 22.9 | **19.7** | 25.9 |
+| Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) |  | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
+| Oscillator load on vctrl at 0.55 V (pF) |  | 5.47 | 5.83 | 5.20 |
 | Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 4 / 4 | 1 / 4 | 6 / 5 |
-| Kvco window mean, odd / even (MHz/V) | | 511 / 1301 | 506 / 1256 | 538 / 1272 |
+| Kvco window mean, odd / even (MHz/V) |  | 511 / 1301 | 506 / 1256 | 538 / 1272 |
 | Kvco over its window mean, least and most | 0.5 to 1.7 | 0.55 to 1.23 | 0.55 to 1.25 | 0.56 to 1.21 |
-| Oscillator pushing from vdd10 above the bias filter, odd / even (MHz/V) | ≤ 15 | **-49 / -154** | **-21 / -98** | **-72 / -181** |
+| Oscillator pushing from vdd10 above the bias filter, odd / even (MHz/V) | ≤ 15 | 3 / **-23** | **60 / 165** | not run |
 | Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 9.01 | 9.03 | 8.93 |
-| Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 | 0 | 0 |
+| Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 of 12 | 0 of 12 | 0 of 12 |
 | Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.41 | **0.51** |
 | Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.76 | 0.61 | 0.87 |
 | Odd-mode differential amplitude at code 7, vctrl 0.30 V, the lowest (V) | ≥ 0.5 at slow | 0.70 | 0.51 | 0.81 |
@@ -113,7 +127,7 @@ benches that the model bench ran in the same sign-off run, with the tank switch 
 | Coil Q at 5.76 / 7.68 GHz | coil_q ± 0.5 | 11.2 / 10.9 | 10.2 / 10.0 | 12.2 / 11.9 |
 | vref (V) | 0.5 ± 2% | 0.500 | 0.498 | 0.501 |
 | vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.003 / 0.997 | 1.001 / 0.993 | 1.003 / 0.999 |
-| Divider chain delay against vdd10, tank to fb (ps/V) | 300 | -1184 | -1495 | -871 |
+| Divider chain delay against vdd10, tank to fb, odd / even (ps/V) | 300 | -1184 / -1213 | -1495 / -1429 | -871 / -873 |
 
 The divider chain's own sensitivity is far above the plan's 300 ps/V, but the prescalers are shared by
 the feedback and the output clocks, so inside the loop bandwidth most of it cancels: the model takes the
@@ -121,10 +135,20 @@ output's deviation as the output path's change less the closed-loop transfer tim
 
 Plots of the tuning curves, the settling runs and the phase noise by source at typical are in
 `doc/plots/`, made by `make plots` from the runs of a sign-off (the committed ones from the typical runs of
-the fresh-clone run described above), and the layout picture by `make layout-plot`. The design review, with the findings of
-the plan's review and of the first closed loop, is in `doc/design_review.rst`, the design failures met on
+the fresh-clone run described above), and the layout picture by `make layout-plot`. The design review,
+with the findings of the plan's review, of the first closed loop and of the extracted loop, is in
+`doc/design_review.rst`, the design failures met on
 the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the noise estimate in
 `doc/noise.md`.
+
+## Getting started
+
+On a fresh machine of this image, from the root of a clone, the first command installs what the project
+imports, runs the loop and model benches at typical and draws the plots into `doc/plots/` (LOCKTIME),
+and the second runs what CI runs, the unit tests, the logic's lint and synthesis and both sign-offs:
+
+    bash .ci/install && make lock
+    bash .ci/run
 
 ## Using the project
 
@@ -157,14 +181,29 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 
 ### CI time
 
-CI is planned for 30 minutes and must never pass 60, and it does not meet the plan. The fresh-clone run of
-7ccd713 on 8 cores took 4009 s. The unit tests, lint and the layout with its extraction took about 3
-minutes, and the tank switch's sign-off about a minute. The benches of `signoff/spremo.toml` ran side by side for
-3095 s: the loop bench took 2374 to 2524 s at each corner, since each ten-cycle run now has three short
-runs before it, and the model bench 3071 to 3089 s. The four planted faults ran after them for 798 s,
-most of it the model bench at slow for the filter fault. The loop and model benches have 120 minutes each,
-because the model bench passed half of the 90 minutes they had before. Expect about 70 minutes on 8 cores
-and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
+CI is planned for 30 minutes and must never pass 60. The fresh-clone run of e93a32c on 8 cores, with
+at most two other simulations beside it in its first ten minutes, took 2303 s (38.4 minutes), 8.4 minutes over the plan. The unit tests took
+74 s, the build, lint and the tank switch's sign-off 30 s together, and `signoff run signoff/spremo.toml`
+2187 s: 1584 s for its benches, which run side by side, and 601 s for the three planted faults after them.
+The loop and model benches have 40 minutes each, and the mode, divider-chain and logic benches 20.
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| loop (fits, both settling runs, both ten-cycle runs) | 1135 s | 1160 s | 1137 s |
+| model (the decks that the corner's rows read) | 1547 s | 1579 s | 1428 s |
+| mode, nominal | 166 s | 170 s | 188 s |
+| mode, ten mismatch samples at typical | 99 to 266 s | | |
+| divchain at ss, 1.14 V, -40 °C | | 55 s | |
+| logic (no corner) | 144 s | | |
+| filter fault, model at typical | 593 s | | |
+| switch-port fault, mode | 112 s | 114 s | 123 s |
+| logic fault | 185 s | | |
+
+The model bench runs below the loop bench's priority, so it waits while the loop benches run and took
+more than half of its 40 minutes at every corner. Every other bench finished within half of its limit.
+The benches use about 11,000 s of processor time in all, the loop benches about 2,000 s a corner, so on 8
+cores they cannot end much before 1,400 s however they are ordered. Expect about 40 minutes on 8 cores and
+about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
 
 ## Repository
 

@@ -78,35 +78,38 @@ white floor. The CML stages and the TSPC divider are not included.
 
 ## Results
 
-The figures below come from the model bench of the fresh-clone CI run of 2e405e9, on the schematic, at the
-band code that the search picks and the lock voltage of the tuning fit. Jitter is in ps rms from 10 kHz
-to 100 MHz, and the total is the root sum of squares.
+The figures below come from the model bench of the fresh-clone CI run of e93a32c described in the README
+(schematic blocks around the extracted tank switch), at the band code that the search picks and the lock
+voltage of the tuning fit. Jitter is in ps rms from 10 kHz to 100 MHz, and the total is the root sum of
+squares. The model bench makes the noise estimate only at typical (for the FoM) and at slow (for the
+jitter rows).
 
 | Source | Budget | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|---|
-| Oscillator core and tank | 0.3 with the next row | 0.038 | 0.060 | 0.061 | 0.083 |
-| Varactor bias resistors | | 0.008 | 0.014 | 0.008 | 0.014 |
-| Regulator and bias through the pushing | 0.3 | 0.338 | 0.614 | 0.185 | 0.458 |
-| Pump and PFD | 0.2 | 0.351 | 0.340 | 0.439 | 0.420 |
-| Filter resistors | 0.2 | 0.093 | 0.163 | 0.105 | 0.190 |
-| Reference (assumed) | 0.3 | 0.039 | 0.039 | 0.040 | 0.040 |
-| Dividers (converter only) | 0.1 | 0.068 | 0.067 | 0.082 | 0.083 |
-| Total | 1.5 | 0.504 | 0.727 | 0.500 | 0.662 |
+| Oscillator core and tank | 0.3 with the next row | 0.042 | 0.051 | 0.048 | 0.072 |
+| Varactor bias resistors |  | 0.007 | 0.012 | 0.007 | 0.012 |
+| Regulator and bias through the pushing | 0.3 | 0.021 | 0.070 | 0.215 | 0.413 |
+| Pump and PFD | 0.2 | 0.315 | 0.309 | 0.404 | 0.390 |
+| Filter resistors | 0.2 | 0.074 | 0.136 | 0.088 | 0.162 |
+| Reference (assumed) | 0.3 | 0.038 | 0.039 | 0.040 | 0.041 |
+| Dividers (converter only) | 0.1 | 0.067 | 0.068 | 0.083 | 0.084 |
+| Total | 1.5 | 0.336 | 0.357 | 0.477 | 0.602 |
 
 | Oscillator state and figure | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|
-| Band code | 3 | 4 | 2 | 3 |
-| Differential amplitude (V) | 0.737 | 0.675 | 0.625 | 0.598 |
-| Power from vdd10 (mW) | 8.34 | 5.97 | 8.26 | 5.82 |
-| L at 1 MHz, free-running core and tank (dBc/Hz) | -119.2 | -112.8 | -115.2 | -109.8 |
-| L at 1 MHz, free-running bias resistors (dBc/Hz) | -130.5 | -123.1 | -130.1 | -122.7 |
-| L at 1 MHz at the output in the loop, total (dBc/Hz) | -102.4 | -95.9 | -104.3 | -98.2 |
-| FoM at 1 MHz (dB, stretch row 176) | 185.0 | 182.4 | 181.1 | 179.7 |
-| Pushing from vdd10, DC and above the bias nodes' corner (MHz/V) | -768, -89 | -1807, -212 | -708, -50 | -1717, -175 |
+| Band code | 4 | 4 | 1 | 4 |
+| Differential amplitude (V) | 0.736 | 0.711 | 0.678 | 0.565 |
+| Power from vdd10 (mW) | 10.06 | 7.10 | 9.76 | 6.98 |
+| L at 1 MHz, free-running core and tank (dBc/Hz) | -118.6 | -114.2 | -117.1 | -110.9 |
+| L at 1 MHz, free-running bias resistors (dBc/Hz) | -132.6 | -124.8 | -131.8 | -123.6 |
+| L at 1 MHz at the output in the loop, total (dBc/Hz) | -107.7 | -104.7 | -104.4 | -99.1 |
+| FoM at 1 MHz (dB, stretch row 176) | 183.6 | 183.0 | 182.3 | 179.9 |
+| Pushing from vdd10, DC and above the bias nodes' corner (MHz/V) | -598, 3 | -1495, -23 | -537, 60 | -1348, 165 |
 
-The regulator term is over its allotment in even mode and the pump term at both corners, but the total
-stays within the row. The regulator term comes from the pushing above the varactor bias nodes' corner,
-which the damping-switch gate drive on vdd10 carries (design review finding L2). The phase noise by
+The pump term is over its allotment at both corners, and the regulator term at slow in even mode, but the
+total stays within the row. The regulator term takes the pushing bench's pushing above the varactor bias
+nodes' corner, which the damping-switch gate drive on vdd10 carries (design review findings L2 and E4).
+The bias's tail-current noise through the tail pushing is not in the estimate yet. The phase noise by
 source at typical is plotted in `doc/plots/phase_noise_tt.png`.
 
 Doubling the kick to 20 fC changed no kick's sensitivity by more than 0.01 rad/pC at typical in odd
