@@ -37,7 +37,7 @@ let c1 = ctotal - c2
 let c2 = c2 - c1/(1 + (w*r1*c1)^2)
 let c1 = ctotal - c2
 * The pole is that of R3 with the filter's own C3. In the PLL the oscillator load on vctrl (vco_cin
-* bench) adds to C3 and puts the pole near 280 MHz at tt.
+* bench) adds to C3, and with C2 in series with that load the pole lies near 0.92 GHz at tt.
 let pole3 = 1/(2*pi*r3*c3)
 
 * report in ohm, pF and MHz

@@ -38,7 +38,7 @@ xodd_off gcasodd modeodd vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 xodd_disable gcasodd en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Cross-coupled pair, bulk on the tail so that no drain junction sees the full swing
-xpair_p tp tn tail tail sg13_lv_pmos w=96u l=0.13u ng=48   $ gm/ID 6.4 at slow for 2 mA, see pmos table L=0.13; at the 4.8 mA odd tail with the 0.673 nH coil Gm over GL is 1.47 at slow (CI run of a0f1c44), under 1.5
+xpair_p tp tn tail tail sg13_lv_pmos w=96u l=0.13u ng=48   $ gm/ID 6.4 at slow for 2 mA, see pmos table L=0.13; at the 4.8 mA odd tail with the 0.673 nH coil Gm over GL is 1.47 at slow (make blocks on the circuits of e93a32c), under 1.5
 xpair_n tn tp tail tail sg13_lv_pmos w=96u l=0.13u ng=48
 
 * Decouple vctrl at the core
