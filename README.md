@@ -144,8 +144,9 @@ the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the 
 ## Getting started
 
 On a fresh machine of this image, from the root of a clone, the first command installs what the project
-imports, runs the loop and model benches at typical and draws the plots into `doc/plots/` (LOCKTIME),
-and the second runs what CI runs, the unit tests, the logic's lint and synthesis and both sign-offs:
+imports, runs the loop and model benches at typical and draws the plots into `doc/plots/` (1258 s on 8
+cores in a fresh clone of 991c518 with an empty HOME), and the second runs what CI runs, the unit tests,
+the logic's lint and synthesis and both sign-offs (2303 s, see CI time):
 
     bash .ci/install && make lock
     bash .ci/run
