@@ -60,7 +60,7 @@ bench: build
 # every block bench whole at one corner, for the plan-target table, for example make blocks CORNER=slow
 # The sign-off runs only the benches and scopes that its rows read at each corner, so this target keeps the
 # rest: bias, coil_ac, tank_switch_ac, div_sweep and outbuf feed no row. Its log is kept in build/blocks/.
-BLOCK_LIST := vco_tune,div_chain,cp,pfd,ldo,vco_amplitude,div_sweep,bias,outbuf,tank_switch_ac,coil_ac,vco_cin,lf_ac
+BLOCK_LIST = $(shell $(PYTHON) -c 'from scripts.spice import BLOCK_BENCHES; print(",".join(BLOCK_BENCHES))')
 blocks: build
 	mkdir -p build/blocks
 	$(MAKE) --no-print-directory bench BENCH=$(BLOCK_LIST) CORNER=$(CORNER)

@@ -195,6 +195,7 @@ def lead_phase(ref_edges, fb_edges, period):
         errors.append(near[0] - edge)
     return float(np.max(np.abs(errors)))
 
+
 def correction_ratio(measured_delta, model_delta):
     """Measured over modelled change of vctrl, negative when of the wrong sign."""
     if not np.isfinite(model_delta) or model_delta == 0.0:

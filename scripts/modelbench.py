@@ -32,7 +32,7 @@ GROUPS = {
 }
 
 # Run the model bench's first pool wide and below the loop bench's priority. Under CI the loop bench's
-# settling runs are the longest path, and a lone model bench, as a planted fault runs it, then fills the machine.
+# ten-cycle runs are the longest path, and a lone model bench, as a planted fault runs it, then fills the machine.
 MODEL_WORKERS = 8
 MODEL_NICENESS = 10
 
