@@ -5,6 +5,7 @@ Mode damping against core gain
 
 * Supplies, bias and controls at mid window and code 3
 vsupply vdd10 0 1.0
+vdd12 vdd12 0 {vdd}
 vmode mode_even 0 {vdd*modesel}
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
@@ -19,7 +20,7 @@ vswitch_ap sap 0 dc 0 ac 0.5
 vswitch_an san 0 dc 0 ac -0.5
 vswitch_bp sbp 0 dc 0 ac {0.5*pattern}
 vswitch_bn sbn 0 dc 0 ac {-0.5*pattern}
-xswitch vdd10 0 mode_even band0 band1 band2 sap san sbp sbn spremo_tank_switch
+xswitch vdd10 vdd12 0 vdd12 mode_even band0 band1 band2 sap san sbp sbn spremo_tank_switch
 
 vcore_p cp 0 dc 0 ac 0.5
 vcore_n cn 0 dc 0 ac -0.5

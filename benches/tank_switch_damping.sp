@@ -28,7 +28,7 @@ vswitch_ap sap 0 dc 0 ac 0.5
 vswitch_an san 0 dc 0 ac -0.5
 vswitch_bp sbp 0 dc 0 ac {0.5-modesel}
 vswitch_bn sbn 0 dc 0 ac {modesel-0.5}
-xswitch vdd10 0 mode_even band0 band1 band2 sap san sbp sbn spremo_tank_switch
+xswitch vdd10 vdd12 0 en mode_even band0 band1 band2 sap san sbp sbn spremo_tank_switch
 
 vcore_p cp 0 dc 0 ac 0.5
 vcore_n cn 0 dc 0 ac -0.5

@@ -1,14 +1,35 @@
 * Tank switch and bank
 
-.subckt spremo_tank_switch vdd10 vss mode_even band0 band1 band2 ap an bp bn
+.subckt spremo_tank_switch vdd10 vdd12 vss en mode_even band0 band1 band2 ap an bp bn
 
-* Gate drivers on vdd10
-xinv_mode1_p gate_damp_even mode_even vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+* Filter vdd12 into the damping gate rail
+* An on damping switch needs about 0.7 V of gate drive at ss and -40 C, more than vdd10 gives, and its
+* gate capacitance retunes both tanks by about -200 MHz/V in even mode. The mode drivers draw no
+* static current, so the rail sits behind 2 Mohm and a thick-oxide reservoir that leaks nothing,
+* a 1.6 kHz pole that leaves 20 mV of vdd12 ripple at 1 MHz at about 30 uV on the gates.
+* While the oscillator is off the bypass holds the rail at vdd12, so it is charged at enable.
+xgate_filter vdd12 gaterail vss rppd w=0.5u l=48u b=79      $ 2.0 Mohm, gate leakage drops it about 0.13 V at ff and 125 C, where the switches need least drive
+xgate_bypass gaterail en vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
+xgate_hold0 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10   $ 5 pF each, 4 fF/um2 in inversion; 50 pF keeps the droop at a mode change near 10 mV
+xgate_hold1 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold2 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold3 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold4 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold5 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold6 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold7 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold8 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+xgate_hold9 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
+
+* Mode drivers on the gate rail
+xinv_mode1_p gate_damp_even mode_even gaterail gaterail sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_mode1_n gate_damp_even mode_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xinv_mode2_p modebuf mode_even vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_mode2_p modebuf mode_even gaterail gaterail sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_mode2_n modebuf mode_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xinv_mode3_p gate_damp_odd modebuf vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
+xinv_mode3_p gate_damp_odd modebuf gaterail gaterail sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_mode3_n gate_damp_odd modebuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Bank drivers on vdd10
 xinv_band0a_p bandoff0 band0 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_band0a_n bandoff0 band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xinv_band0b_p gate_band0 bandoff0 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1
@@ -32,9 +53,12 @@ xcouple_n2 bn an cap_cmim w=10.2u l=16.7u
 
 * Damping switch bias at 0.45 V
 * The switch nodes follow about 0.95 of the tank swing, so 0.45 V keeps every junction within 0.1 V of ground at 0.5 V swing.
-xdamp_ladder_top vdd10 dampbias vss rppd w=0.5u l=21u
-xdamp_ladder_bottom dampbias vss vss rppd w=0.5u l=17u
-xdamp_decouple dampbias vss cap_cmim w=25u l=25u
+* The ladder's tap is filtered behind its own resistor, because the switch nodes draw no current and
+* the ladder's 50 uA would drop across a filter in series with it.
+xdamp_ladder_top vdd10 damptap vss rppd w=0.5u l=21u
+xdamp_ladder_bottom damptap vss vss rppd w=0.5u l=17u
+xdamp_filter damptap dampbias vss rppd w=0.5u l=63.5u b=9   $ 340 kohm
+xdamp_hold dampbias vss cap_cmim w=82u l=82u                 $ 10 pF, a 47 kHz pole
 
 * Damping branch A+ to B+, on in even mode
 * Every branch capacitor has its top plate on the tank, so that the tanks see no bottom plate.
