@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop bench blocks sim lock plots swaps test lint logic tuning-tables check signoff clean
+.PHONY: all build layout extract layout-plot loop bench blocks sim mode-cold-samples lock plots swaps test lint logic tuning-tables check signoff clean
 
 all: build
 
@@ -70,6 +70,16 @@ blocks: build
 sim: build
 	@test -n "$(BENCH)" || { echo "make sim needs BENCH=name, one of the benches in $(CONFIG)"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the mode bench and its ten mismatch samples at ss, 1.14 V and -40 C, recorded in doc/design_review.rst
+# The sign-off runs this crossing's nominal case alone. The log of each run is kept in build/mode_cold/.
+mode-cold-samples: build
+	mkdir -p build
+	-signoff sim $(CONFIG) mode --corner slow --at temp=-40 --samples 10 --out build/mode_cold > build/mode_cold.log 2>&1
+	@! grep -h "simulation failed" build/mode_cold/spec/mode/*/command.log build/mode_cold/spec/mode/*/run.log 2>/dev/null
+	@for run in build/mode_cold/spec/mode/*/; do \
+	  echo "$$run: $$(grep -h '^rejection_db = \|^amplitude_v = ' $$run/run.log | tr '\n' ' ')"; \
+	done
 
 # typical-corner lock and model runs and their plots
 # signoff sim judges every model row at typical, although the model bench runs the decks of the slow-only

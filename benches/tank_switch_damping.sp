@@ -75,13 +75,14 @@ foreach modesel 0 1
   destroy
 
   * Sweep every bank code
-  * The resonance lies between 5.2 and 8.4 GHz at tt, slow and fast, well inside the 4 to 11 GHz sweep.
+  * The unselected resonance lies between 4.4 and 8.4 GHz at tt, slow and fast, inside the 3 to 11 GHz sweep,
+  * since a switch that is on pulls its mode down through the branch capacitors.
   * The branches below are nested rather than left with continue, because ngspice 45 leaves the whole
   * foreach on a continue inside an if.
   foreach code 0 1 2 3 4 5 6 7
     alterparam code=$code
     reset
-    ac lin 141 4g 11g
+    ac lin 161 3g 11g
 
     * Split the differential admittance by part
     let ysw = -(vswitch_ap#branch - vswitch_an#branch)/2
@@ -105,7 +106,7 @@ foreach modesel 0 1
       let k = k + 1
     end
     if found < 0
-      echo "error: mode_even $modesel code $code: no resonance of tank A between 4 and 11 GHz"
+      echo "error: mode_even $modesel code $code: no resonance of tank A between 3 and 11 GHz"
       let const.failed = const.failed + 1
     else
 

@@ -3,6 +3,7 @@ Oscillator pushing from vdd10 and vdd12
 
 .param mode=0 code=3 regulated=0 v10=1.0 v12={vdd} rforce=1m ac10=0 ac12=0
 .param rhold_ap3=1e12 rhold_ap1=1e12 rhold_an3=1e12 rhold_an1=1e12 rhold_bp3=1e12 rhold_bp1=1e12 rhold_bn3=1e12 rhold_bn1=1e12
+.param rhold_rail=1e12 rhold_bias=1e12
 .param preset_odd=6.3m preset_even=3.4m
 
 * Supplies
@@ -40,8 +41,8 @@ xvco vdd10 vdd12 0 vdd12 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an b
 xdivider vdd10 0 isrc_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 isrc_b bp bn divp_b divn_b spremo_cml_div2
 
-* Holders for the varactor channel nodes
-* A channel node whose 1 MHz response, taken relative to vdd10, is below a tenth of its DC response
+* Holders for the varactor channels and the damping switch drive
+* A filtered node whose 1 MHz response, taken relative to vdd10, is below a tenth of its DC response
 * is held at its nominal operating point in the fast cases, so that only paths above its filter
 * corner act. The response is taken relative to vdd10 because the regulator passes far more vdd12
 * ripple at 1 MHz than at DC. Each holder reaches its node through 1 mH, which fixes the DC value
@@ -70,6 +71,12 @@ lhold_bn3 choke_bn3 xvco.xcore_b.varn3 1m
 vhold_bn1 hold_bn1 0 0
 rhold_bn1 hold_bn1 choke_bn1 {rhold_bn1}
 lhold_bn1 choke_bn1 xvco.xcore_b.varn1 1m
+vhold_rail hold_rail 0 0
+rhold_rail hold_rail choke_rail {rhold_rail}
+lhold_rail choke_rail xvco.xswitch.gaterail 1m
+vhold_bias hold_bias 0 0
+rhold_bias hold_bias choke_bias {rhold_bias}
+lhold_bias choke_bias xvco.xswitch.dampbias 1m
 
 * Preset about 0.3 V on both tanks in the selected mode's pattern
 ikick_a an ap pulse(0 {preset_odd*(1-mode)+preset_even*mode} 10p 10p 10p 30p 1)
@@ -81,6 +88,7 @@ ikick_b bn bp pulse(0 {preset_odd*(mode-1)+preset_even*mode} 10p 10p 10p 30p 1)
 
 .control
 setplot const
+set held_paths = ( xvco.xcore_a.varp3 xvco.xcore_a.varn3 xvco.xcore_b.varp3 xvco.xcore_b.varn3 xvco.xcore_a.varp1 xvco.xcore_a.varn1 xvco.xcore_b.varp1 xvco.xcore_b.varn1 xvco.xswitch.gaterail xvco.xswitch.dampbias )
 let tstart = 2.5e-9
 let cycles = 30
 let search_cycles = 10
@@ -88,8 +96,8 @@ let v10_step = 0.005
 let v12_step = 0.02
 let v12 = 0
 let frequency = 0*vector(8) - 1
-let nominal = vector(16)
-let held = vector(16)
+let nominal = vector(20)
+let held = vector(20)
 let held_count = vector(2)
 let ratio = 0
 let nominal_ghz = 0
@@ -130,7 +138,7 @@ foreach mode 0 1
     alterparam v12=$&v12
     alterparam ac10=0
     alterparam ac12=0
-    foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1
+    foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1 rail bias
       alterparam rhold_{$node}=1e12
     end
     reset
@@ -170,8 +178,9 @@ foreach mode 0 1
   let fcode = 1/sqrt(base + slope*best)
   let tstop = tstart + (cycles + 1.5)/(0.97*fcode)
 
-  * Find the quiet channel nodes for each supply
-  * Index 8*supply + node runs over vdd10 and vdd12, then the main and the low slices of ap, an, bp, bn.
+  * Find the quiet filtered nodes for each supply
+  * Index 10*supply + node runs over vdd10 and vdd12, then the main and the low slices of ap, an, bp, bn,
+  * the damping gate rail and the damping switch bias.
   foreach supply 0 1
     setplot const
     alterparam mode=$mode
@@ -189,41 +198,33 @@ foreach mode 0 1
     end
     alterparam v10=1.0
     alterparam v12=$&v12
-    foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1
+    foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1 rail bias
       alterparam rhold_{$node}=1e12
     end
     reset
     op
-    let const.index = 8*$supply
-    foreach slice 3 1
-      foreach core a b
-        foreach side p n
-          let const.nominal[const.index] = v(xvco.xcore_{$core}.var{$side}{$slice})
-          let const.index = const.index + 1
-        end
-      end
+    let const.index = 10*$supply
+    foreach path $held_paths
+      let const.nominal[const.index] = v($path)
+      let const.index = const.index + 1
     end
     ac dec 1 1 1e6
-    let const.index = 8*$supply
+    let const.index = 10*$supply
     let const.held_count[$supply] = 0
-    foreach slice 3 1
-      foreach core a b
-        foreach side p n
-          let response = mag(v(xvco.xcore_{$core}.var{$side}{$slice}))
-          let rail_response = mag(v(vdd10))
-          let const.ratio = (response[6]/rail_response[6])/(response[0]/rail_response[0] + 1e-30)
-          let const.held[const.index] = 0
+    foreach path $held_paths
+      let response = mag(v($path))
+      let rail_response = mag(v(vdd10))
+      let const.ratio = (response[6]/rail_response[6])/(response[0]/rail_response[0] + 1e-30)
+      let const.held[const.index] = 0
 
-          * Skip a node that the supply does not reach, such as one this core does not have
-          if response[0] > 1e-4
-            if ratio < 0.1
-              let const.held[const.index] = 1
-              let const.held_count[$supply] = held_count[$supply] + 1
-            end
-          end
-          let const.index = const.index + 1
+      * Skip a node that the supply does not reach, such as one this core does not have
+      if response[0] > 1e-4
+        if ratio < 0.1
+          let const.held[const.index] = 1
+          let const.held_count[$supply] = held_count[$supply] + 1
         end
       end
+      let const.index = const.index + 1
     end
   end
 
@@ -241,7 +242,7 @@ foreach mode 0 1
     let supply = floor(base_case/2)
     let fast = floor(number/4)
     let step_sign = 2*(base_case - 2*supply) - 1
-    let index = 8*supply
+    let index = 10*supply
     let count = held_count[supply]
     let any_held = (count + 1 - abs(count - 1))/2
     let point_only = (1 - fast)*supply*any_held
@@ -263,7 +264,7 @@ foreach mode 0 1
         alterparam v10=1.0
         alterparam v12=$&v12_case
       end
-      foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1
+      foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1 rail bias
         if fast*held[index] = 1
           alterparam rhold_{$node}=1m
         else
@@ -274,8 +275,8 @@ foreach mode 0 1
       reset
 
       * Set the holders after reset, which restores their netlist values
-      let index = 8*supply
-      foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1
+      let index = 10*supply
+      foreach node ap3 an3 bp3 bn3 ap1 an1 bp1 bn1 rail bias
         let hold_v = nominal[index]
         alter vhold_{$node} dc=$&hold_v
         let index = index + 1
@@ -354,7 +355,7 @@ foreach mode 0 1
     let count = held_count[$supply]
     echo "{$prefix}_held_{$rail}_nodes = $&count"
     if count = 0
-      echo "note: no channel node sits behind a pole far below 1 MHz from $rail, so nothing is held and the fast figure repeats the DC one"
+      echo "note: no filtered node sits behind a pole far below 1 MHz from $rail, so nothing is held and the fast figure repeats the DC one"
     end
   end
 

@@ -10,7 +10,7 @@
 * While the oscillator is off the bypass holds the rail at vdd12, so it is charged at enable.
 xgate_filter vdd12 gaterail vss rppd w=0.5u l=48u b=79      $ 2.0 Mohm, gate leakage drops it about 0.13 V at ff and 125 C, where the switches need least drive
 xgate_bypass gaterail en vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
-xgate_hold0 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10   $ 5 pF each, 4 fF/um2 in inversion; 50 pF keeps the droop at a mode change near 10 mV
+xgate_hold0 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10   $ 5 pF each, 4 fF/um2 in inversion; 50 pF keeps the droop at a mode change under 40 mV
 xgate_hold1 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
 xgate_hold2 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
 xgate_hold3 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
@@ -22,12 +22,18 @@ xgate_hold8 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
 xgate_hold9 vss gaterail vss vss sg13_hv_nmos w=125u l=10u ng=10
 
 * Mode drivers on the gate rail
-xinv_mode1_p gate_damp_even mode_even gaterail gaterail sg13_lv_pmos w=4u l=0.13u ng=1
-xinv_mode1_n gate_damp_even mode_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_mode1_p gate_damp_even mode_even gaterail gaterail sg13_lv_pmos w=8u l=0.13u ng=2
+xinv_mode1_n gate_damp_even mode_even vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xinv_mode2_p modebuf mode_even gaterail gaterail sg13_lv_pmos w=4u l=0.13u ng=1
 xinv_mode2_n modebuf mode_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xinv_mode3_p gate_damp_odd modebuf gaterail gaterail sg13_lv_pmos w=4u l=0.13u ng=1
-xinv_mode3_n gate_damp_odd modebuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xinv_mode3_p gate_damp_odd modebuf gaterail gaterail sg13_lv_pmos w=8u l=0.13u ng=2
+xinv_mode3_n gate_damp_odd modebuf vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* Hold the damping gates at the tank frequency
+* The on switches' channels swing with the tanks and lift their shared gate about 0.1 V above the
+* rail through the gate capacitance, which at ff and 1.26 V took a gate 1.36 V above the substrate.
+xhold_damp_even vss gate_damp_even vss vss sg13_hv_nmos w=50u l=10u ng=5   $ 2 pF in inversion, halves the lift
+xhold_damp_odd vss gate_damp_odd vss vss sg13_hv_nmos w=50u l=10u ng=5
 
 * Bank drivers on vdd10
 xinv_band0a_p bandoff0 band0 vdd10 vdd10 sg13_lv_pmos w=4u l=0.13u ng=1

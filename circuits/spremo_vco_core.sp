@@ -2,43 +2,40 @@
 
 .subckt spremo_vco_core vdd10 vss en ibias mode_even vctrl tp tn
 
-* Bias diode with self-biased cascode
-* The 3 kohm drop from gmirror to ibias sets about 150 mV across the mirror devices.
-xref_mirror refmid gmirror vdd10 vdd10 sg13_lv_pmos w=8u l=0.5u ng=2     $ one unit, 6.25 uA/um like the tail
-xref_cascode gmirror ibias refmid vdd10 sg13_lv_pmos w=8u l=0.2u ng=2
-xref_drop gmirror ibias vss rppd w=1u l=11u
+* Reference diode, one tail unit
+xref_diode ibias ibias vdd10 vdd10 sg13_lv_pmos w=32u l=1u ng=4     $ 50 uA a unit; L = 1 um for the output resistance that holds the tail against vdd10
 
 * Filter the tail mirror gate
-* The pole near 400 kHz takes 10 to 12 dB off the bias ripple and noise at 1 MHz. The resistor is kept
-* at 16 kohm so that its own noise below the pole stays under that of the reference and the bias behind it.
-xtail_filter gmirror gtail vss rppd w=1u l=61.5u      $ 16 kohm
+* The hold and the mirrors' own 40 pF of gate put the pole near 150 kHz, which takes about 16 dB off the
+* bias ripple and noise at 1 MHz. The resistor is kept at 16 kohm so that its own noise below the pole
+* stays under that of the reference and the bias behind it.
+xtail_filter ibias gtail vss rppd w=1u l=61.5u      $ 16 kohm
 xtail_hold gtail vdd10 cap_cmim w=129u l=129u         $ 25 pF to vdd10, so the mirror keeps its gate-source voltage under vdd10 ripple
 
-* Disable through the cascode gates
-* The reference keeps running while the core is off, so the filter is charged when en rises and the
-* tail does not wait for its 0.4 us time constant. The tail then settles to 1% within 120 ns of en.
-xcas_pass ibias en gcas vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcas_off gcas en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
+* Tail, 70 units always on for 3.5 mA
+* A single mirror follows the reference exactly. The cascoded tail it replaced ran its cascode in
+* triode at 0.16 V and gave the core most of the pushing from vdd10 at slow in even mode.
+xtail_mirror tailmid gtail vdd10 vdd10 sg13_lv_pmos w=2240u l=1u ng=280   $ 0.29 V across it at slow, in saturation
+xtail_switch tail enb tailmid vdd10 sg13_lv_pmos w=560u l=0.13u ng=140   $ about 70 mV at 3.5 mA, gate at ground when on
 
-* Tail, 67 units always on for 3.35 mA
-* The tail currents are 1.19 times those of the first 0.8 nH coil, so that the current times the tank's
-* parallel resistance, and with it the swing, stays where it was (at most 0.5 V on a tank node at fast).
-xtail_mirror tailmid gtail vdd10 vdd10 sg13_lv_pmos w=536u l=0.5u ng=134   $ gm/ID 4.4 at slow, see pmos table L=0.5, |VDS| 0.2
-xtail_cascode tail gcas tailmid vdd10 sg13_lv_pmos w=536u l=0.2u ng=134    $ gm/ID 7.5 at slow, see pmos table L=0.2, |VDS| 0.2
+* Tail, 30 more units in odd mode for 5 mA
+* Gm over GL is 1.5 at slow in both modes at these currents with the 0.673 nH coil.
+xodd_mirror oddmid gtail vdd10 vdd10 sg13_lv_pmos w=960u l=1u ng=120
+xodd_switch tail oddb oddmid vdd10 sg13_lv_pmos w=240u l=0.13u ng=60
 
-* Tail, 29 more units in odd mode for 4.8 mA
-xodd_mirror oddmid gtail vdd10 vdd10 sg13_lv_pmos w=232u l=0.5u ng=58
-xodd_cascode tail gcasodd oddmid vdd10 sg13_lv_pmos w=232u l=0.2u ng=58
-
-* Switch the odd-mode cascode gate
+* Switch the tail units
+* The reference keeps running while the core is off, so the filter is charged when en rises.
+xen_inv_p enb en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
+xen_inv_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmode_inv_p modeodd mode_even vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 xmode_inv_n modeodd mode_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xodd_pass gcas modeodd gcasodd vss sg13_lv_nmos w=2u l=0.13u ng=1
-xodd_off gcasodd modeodd vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
-xodd_disable gcasodd en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
+xodd_nand_pa oddb en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
+xodd_nand_pb oddb modeodd vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
+xodd_nand_na oddb en oddn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xodd_nand_nb oddn modeodd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Cross-coupled pair, bulk on the tail so that no drain junction sees the full swing
-xpair_p tp tn tail tail sg13_lv_pmos w=96u l=0.13u ng=48   $ gm/ID 6.4 at slow for 2 mA, see pmos table L=0.13; at the 4.8 mA odd tail with the 0.673 nH coil Gm over GL is 1.47 at slow (make blocks on the circuits of e93a32c), under 1.5
+xpair_p tp tn tail tail sg13_lv_pmos w=96u l=0.13u ng=48   $ gm/ID 6.4 at slow for 2 mA, see pmos table L=0.13
 xpair_n tn tp tail tail sg13_lv_pmos w=96u l=0.13u ng=48
 
 * Decouple vctrl at the core
