@@ -23,7 +23,7 @@ $(LAYOUT_GDS): layout/spremo_tank_switch.py
 
 # picture of the layout for the documents
 layout-plot: $(LAYOUT_GDS)
-	$(LAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_GDS) doc/plots/spremo_tank_switch_layout.png --width 560
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_GDS) doc/plots/spremo_tank_switch_layout.png --width 450
 
 # its extraction with the parallel fingers joined, which both configurations simulate
 # Magic gives one device a finger, which made the oscillator decks three times slower.

@@ -58,7 +58,9 @@ xcouple_n2 bn an cap_cmim w=10.2u l=16.7u
 xdamp_ladder_top vdd10 damptap vss rppd w=0.5u l=21u
 xdamp_ladder_bottom damptap vss vss rppd w=0.5u l=17u
 xdamp_filter damptap dampbias vss rppd w=0.5u l=63.5u b=9   $ 340 kohm
-xdamp_hold dampbias vss cap_cmim w=82u l=82u                 $ 10 pF, a 47 kHz pole
+* The reservoir is drawn in two halves, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+xdamp_hold0 dampbias vss cap_cmim w=82u l=41u                $ 10 pF in both, a 47 kHz pole
+xdamp_hold1 dampbias vss cap_cmim w=82u l=41u
 
 * Damping branch A+ to B+, on in even mode
 * Every branch capacitor has its top plate on the tank, so that the tanks see no bottom plate.

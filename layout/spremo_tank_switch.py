@@ -1,6 +1,7 @@
 """Tank switch layout"""
 
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -16,6 +17,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
 MIM = (36, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
@@ -210,6 +212,13 @@ BANK_UNITS = [1, 2, 4]                   # 24 um, 12-finger switch units in para
 DAMP_SIDE = 36.5
 COUPLE_SIZE = (10.2, 16.7)               # half of each coupling capacitor
 RESISTOR_LENGTH = 38.0
+HOLD_CAP = (82.0, 41.0)                  # each half of the dampbias reservoir
+HOLD_ROWS = 10                           # gate rail reservoir devices, one a row
+HOLD_WIDTH = 104.1                       # active width of one reservoir device
+
+# mode drivers, whose PMOS sit above the bank drivers' well in their own well on the gate rail
+MODE_DRIVERS = ("mode1", "mode2", "mode3")
+MODE_PMOS_Y = 13.1
 
 
 def device_specs():
@@ -219,8 +228,8 @@ def device_specs():
     def cap(side):
         return ("cmim", {"w": side * 1e-6, "l": side * 1e-6})
 
-    def resistor(length):
-        return ("rppd", {"w": 0.5e-6, "l": length * 1e-6, "b": 0})
+    def resistor(length, bends=0):
+        return ("rppd", {"w": 0.5e-6, "l": length * 1e-6, "b": bends})
 
     specs = {
         "damp_switch_odd": fet("nmos", 100, 50),
@@ -230,15 +239,23 @@ def device_specs():
         "driver_p": fet("pmos", 4, 1),
         "damp_cap": cap(DAMP_SIDE),
         "couple_cap": ("cmim", {"w": COUPLE_SIZE[0] * 1e-6, "l": COUPLE_SIZE[1] * 1e-6}),
-        "decouple_cap": cap(25.0),
+        "hold_cap": ("cmim", {"w": HOLD_CAP[0] * 1e-6, "l": HOLD_CAP[1] * 1e-6}),
         "bias_resistor": resistor(RESISTOR_LENGTH),
         "ladder_top": resistor(21.0),
         "ladder_bottom": resistor(17.0),
+        "damp_filter": resistor(63.5, 9),
+        "gate_filter": resistor(48.0, 79),
+        "gate_hold": ("nmosHV", {"l": 10e-6, "w": 125e-6, "ng": 10}),
+        "gate_bypass": fet("pmos", 2, 1),
         "tie_damp_switch_odd": ("ptap1", {"w": 25.8e-6, "l": 0.78e-6}),
         "tie_damp_switch_even": ("ptap1", {"w": 33.45e-6, "l": 0.78e-6}),
         "tie_unit": ("ptap1", {"w": 6.42e-6, "l": 0.78e-6}),
         "tie_driver": ("ptap1", {"w": 18.0e-6, "l": 0.78e-6}),
-        "well_driver": ("ntap1", {"w": 18.0e-6, "l": 1.0e-6}),
+        "well_band_left": ("ntap1", {"w": 4.6e-6, "l": 1.0e-6}),
+        "well_band_right": ("ntap1", {"w": 6.4e-6, "l": 1.0e-6}),
+        "well_mode": ("ntap1", {"w": 6.3e-6, "l": 1.0e-6}),
+        "tie_hold": ("ptap1", {"w": HOLD_WIDTH * 1e-6, "l": 0.78e-6}),
+        "well_bypass": ("ntap1", {"w": 2.0e-6, "l": 1.0e-6}),
     }
     for bit, side in enumerate(BANK_SIDE):
         specs[f"bank_cap{bit}"] = cap(side)
@@ -483,19 +500,39 @@ class Switch:
     # Gate drivers and the damping bias
 
     def drivers(self, y):
-        """Nine inverters on vdd10 under their spines, the bias ladder and its decoupling capacitor.
+        """Nine inverters under their spines, the bias ladder and the damping bias filter.
 
-        The inverters' inputs and the links between them run on Metal3 tracks below the row.
+        The inverters' inputs and the links between them run on Metal3 tracks below the row. The bank
+        drivers' PMOS share one well on vdd10, and the mode drivers' PMOS sit above it in their own well
+        on the gate rail, which their poly gates and drains reach through a gap between the bank well's ties.
         """
         d = self.d
         nmos_y, pmos_y = y + 2.0, y + 5.0
+        mode_y = y + MODE_PMOS_Y
         left = DRIVER_LEFT
         d.place("tie_driver", left, y + 0.8)
-        d.place("well_driver", left, y + 9.7)
+        d.place("well_band_left", left, y + 9.7)
+        d.place("well_band_right", left + 11.6, y + 9.7)
         d.box(NWELL, left - 0.6, pmos_y - 0.31, left + 18.6, y + 10.94)
         d.box(METAL[1], left - 0.8, y + 9.73, left + 0.3, y + 10.67)
         d.box(METAL[1], left + 17.7, y + 0.89, SPINES["vss"] + 0.3, y + 1.49)
         d.stack(1, 4, SPINES["vss"] - 0.3, y + 0.89, SPINES["vss"] + 0.3, y + 1.49)
+
+        # join the bank well's two ties across the mode drivers' gap
+        d.stack(1, 3, left + 3.7, y + 9.95, left + 4.3, y + 10.45)
+        d.stack(1, 3, left + 11.9, y + 9.95, left + 12.5, y + 10.45)
+        d.box(METAL[3], left + 3.7, y + 10.0, left + 12.5, y + 10.4)
+
+        # draw the mode drivers' well with its tie above them, and take the gate rail down from the tie
+        mode_left = left + 2.0 * DRIVERS.index(MODE_DRIVERS[0])
+        d.place("well_mode", mode_left - 0.3, mode_y + 4.7)
+        d.box(NWELL, mode_left - 0.6, mode_y - 0.31, mode_left + 6.3, mode_y + 5.94)
+        d.stack(1, 2, mode_left + 5.45, mode_y + 5.0, mode_left + 5.85, mode_y + 5.4)
+        d.box(METAL[2], mode_left + 5.45, mode_y + 1.7, mode_left + 5.85, mode_y + 5.4)
+        d.stack(2, 3, mode_left + 5.45, mode_y + 1.7, mode_left + 5.85, mode_y + 2.1)
+        self.rail_tap = (mode_left + 5.45, mode_y + 1.7)
+        self.bias_joint = y + 3.0
+        self.vss_foot = y + 1.0
 
         tracks = {"bandoff2": y - 0.4, "bandoff1": y - 1.2, "bandoff0": y - 2.0, "modebuf": y - 2.8,
                   "mode_even": y - 3.6}
@@ -506,11 +543,12 @@ class Switch:
         ends = {}
         for index, name in enumerate(DRIVERS):
             x = left + index * DRIVER_PITCH
+            pmos_base = mode_y if name in MODE_DRIVERS else pmos_y
             d.place("driver_n", x, nmos_y)
-            d.place("driver_p", x, pmos_y)
+            d.place("driver_p", x, pmos_base)
 
             # shared gate with its contact in the gap
-            d.box(GATPOLY, x + 0.34, nmos_y + 2.0, x + 0.47, pmos_y)
+            d.box(GATPOLY, x + 0.34, nmos_y + 2.0, x + 0.47, pmos_base)
             d.box(GATPOLY, x - 0.3, nmos_y + 2.35, x + 0.47, nmos_y + 2.65)
             d.box(CONT, x - 0.2, nmos_y + 2.42, x - 0.04, nmos_y + 2.58)
             d.box(METAL[1], x - 0.32, nmos_y + 2.35, x + 0.03, nmos_y + 2.65)
@@ -519,12 +557,12 @@ class Switch:
 
             # sources to the rails, drains joined on Metal2
             d.box(METAL[1], x + 0.07, y + 1.4, x + 0.23, nmos_y)
-            d.box(METAL[1], x + 0.07, pmos_y + 4.0, x + 0.23, y + 9.8)
-            for drain_y in (nmos_y + 1.0, pmos_y + 2.0):
+            d.box(METAL[1], x + 0.07, pmos_base + 4.0, x + 0.23, pmos_base + 4.8)
+            for drain_y in (nmos_y + 1.0, pmos_base + 2.0):
                 d.box(METAL[1], x + 0.535, drain_y - 0.175, x + 0.785, drain_y + 0.175)
                 d.box(VIA[1], x + 0.565, drain_y - 0.095, x + 0.755, drain_y + 0.095)
             net = DRIVER_OUTPUT[name]
-            top = y + 8.2 if net in SPINES else pmos_y + 2.2
+            top = max(y + 8.2, pmos_base + 2.2) if net in SPINES else pmos_base + 2.2
             bottom = tracks[net] - 0.2 if net in tracks else nmos_y + 0.8
             d.box(METAL[2], x + 0.51, bottom, x + 0.81, top)
             if net in SPINES:
@@ -548,15 +586,13 @@ class Switch:
         d.box(METAL[2], mode_x - 0.16, edge, mode_x + 0.16, tracks["mode_even"] + 0.15)
         d.port("mode_even", 2, mode_x - 0.16, edge, mode_x + 0.16, edge + 0.6)
 
-        # bias ladder beside the drivers, joined at its foot to the dampbias spine
-        bias = SPINES["dampbias"]
+        # bias ladder beside the drivers, its tap taken down to Metal3 for the filter
         d.place("ladder_top", -16.75, y + 1.0)
         d.place("ladder_bottom", -14.75, y + 1.0)
         foot = y + 1.0 - 0.28
         d.box(METAL[1], -16.73, foot - 0.15, -14.27, foot + 0.15)
-        d.stack(1, 2, -14.7, foot - 0.2, -14.3, foot + 0.2)
-        d.box(METAL[2], -14.7, foot - 0.2, bias + 0.25, foot + 0.2)
-        d.stack(2, 4, bias - 0.25, foot - 0.2, bias + 0.25, foot + 0.2)
+        d.stack(1, 3, -14.7, foot - 0.2, -14.3, foot + 0.2)
+        self.ladder_tap = (-14.5, foot)
 
         # vdd10 from the ladder's top down to the well tie
         head = y + 1.0 + 21.0 + 0.28
@@ -566,23 +602,152 @@ class Switch:
         d.box(VIA[1], left - 0.1, y + 10.105, left + 0.09, y + 10.295)
         d.port("vdd10", 2, -16.7, head - 0.8, -16.3, head + 0.2)
 
-        # vss from the ladder's other head and the decoupling capacitor to the vss spine
+        # vss from the ladder's other head to the vss spine
         vss_y = y + 1.0 + 17.0 + 0.28
         d.stack(1, 3, -14.7, vss_y - 0.2, -14.3, vss_y + 0.2)
         d.box(METAL[3], -21.5, vss_y - 0.2, SPINES["vss"] + 0.25, vss_y + 0.2)
         d.stack(3, 4, SPINES["vss"] - 0.25, vss_y - 0.2, SPINES["vss"] + 0.25, vss_y + 0.2)
         d.port("vss", 3, -21.5, vss_y - 0.2, -20.5, vss_y + 0.2)
-
-        # decoupling capacitor: top plate to the dampbias spine through TopMetal2, bottom plate to vss
-        cap_x, cap_y = -46.0, y + 0.6
-        d.place("decouple_cap", cap_x, cap_y)
-        d.box(METAL[5], -21.5, vss_y - 0.6, cap_x + 25.0, vss_y + 0.6)
-        d.stack(3, 5, -21.5, vss_y - 0.2, -20.5, vss_y + 0.2)
-        strap_y = cap_y + 6.0
-        d.box(METAL[7], cap_x + 20.0, strap_y - 1.5, bias + 1.0, strap_y + 1.5)
-        d.vias(6, cap_x + 20.0, strap_y - 1.5, cap_x + 24.7, strap_y + 1.5)
-        d.stack(4, 7, bias - 1.0, strap_y - 1.0, bias + 1.0, strap_y + 1.0)
         return y + 26.5
+
+    # Damping bias filter
+
+    def damping_filter(self, y):
+        """The bent filter resistor, lying along the driver row on its right.
+
+        Its tap end meets the ladder by a Metal3 line under the drivers' tracks, and its far end joins the
+        dampbias spine above the drivers.
+        """
+        d = self.d
+        x = 14.5
+        top = y + 9.0
+        d.place("damp_filter", x, top, rotation=-math.pi / 2)
+
+        # run the tap end under the tracks to the ladder's foot
+        tap_x, tap_y = x - 0.33, top - 6.37
+        line_y = y - 4.4
+        d.stack(1, 3, tap_x - 0.2, tap_y - 0.2, tap_x + 0.2, tap_y + 0.2)
+        d.box(METAL[3], tap_x - 0.2, line_y - 0.2, tap_x + 0.2, tap_y + 0.2)
+        ladder_x, ladder_y = self.ladder_tap
+        d.box(METAL[3], ladder_x - 0.2, line_y - 0.2, tap_x + 0.2, line_y + 0.2)
+        d.box(METAL[3], ladder_x - 0.2, line_y - 0.2, ladder_x + 0.2, ladder_y + 0.2)
+
+        # take the filtered end over the drivers to the dampbias spine
+        bias_x, bias_y = x - 0.28, top - 0.25
+        line_y = y + 12.0
+        d.stack(1, 3, bias_x - 0.2, bias_y - 0.2, bias_x + 0.2, bias_y + 0.2)
+        d.box(METAL[3], bias_x - 0.2, bias_y - 0.2, bias_x + 0.2, line_y + 0.2)
+        spine = SPINES["dampbias"]
+        d.box(METAL[3], spine - 0.25, line_y - 0.2, bias_x + 0.2, line_y + 0.2)
+        d.stack(3, 4, spine - 0.25, line_y - 0.2, spine + 0.25, line_y + 0.2)
+
+    # Gate rail
+
+    def gate_rail(self, top):
+        """The gate rail's reservoir, filter and bypass below the drivers, and the dampbias reservoir.
+
+        Ten thick-oxide MOS capacitors stand in one column of rows under a single ThickGateOx shape, in
+        pairs that share a substrate tie between them and a gate bar inside each pair. The filter resistor
+        and the bypass sit to their right. The two halves of the dampbias reservoir lie over the rows,
+        with their Metal5 plates on vss and their top plates taken up to the dampbias spine on TopMetal2.
+        """
+        d = self.d
+        left = -79.2
+        right = left + HOLD_WIDTH
+        tie, gap, gate_gap, row = 0.78, 0.45, 0.9, 12.5
+        pair = 2 * row + gate_gap + 2 * gap + tie
+        pairs = HOLD_ROWS // 2
+        bottom = top - tie - pairs * pair
+        d.box(THICK_OXIDE, left - 0.45, bottom - 0.45, right + 0.45, top + 0.45)
+
+        # place the substrate ties and join them at the left
+        ties = [bottom + index * pair for index in range(pairs + 1)]
+        for tie_y in ties:
+            d.place("tie_hold", left, tie_y)
+            d.box(METAL[1], left - 0.7, tie_y + 0.09, left + 0.5, tie_y + 0.69)
+        d.box(METAL[1], left - 0.7, ties[0] + 0.09, left - 0.25, ties[-1] + 0.69)
+
+        # place the rows in pairs, each pair's gates on one bar between them
+        rail = right + 0.9
+        for tie_y in ties[:-1]:
+            lower = tie_y + tie + gap
+            upper = lower + row + gate_gap
+            d.place("gate_hold", left, lower)
+            d.place("gate_hold", left, upper)
+            for finger in range(11):
+                strip = left + 0.07 + finger * 10.38
+                d.box(METAL[1], strip, tie_y + 0.3, strip + 0.16, lower)
+                d.box(METAL[1], strip, upper + row, strip + 0.16, upper + row + gap + 0.3)
+            bar = lower + row
+            d.box(GATPOLY, left + 0.34, bar + 0.18, right - 0.34, bar + gate_gap - 0.18)
+            middle = bar + gate_gap / 2
+            for finger in range(10):
+                start = left + 0.34 + finger * 10.38
+                for step in range(10):
+                    x = start + 0.42 + step * 1.0
+                    d.box(CONT, x, middle - 0.08, x + 0.16, middle + 0.08)
+            d.box(METAL[1], left + 0.3, middle - 0.15, rail, middle + 0.15)
+            d.box(VIA[1], rail - 0.395, middle - 0.095, rail - 0.205, middle + 0.095)
+        first_bar = ties[0] + tie + gap + row + gate_gap / 2
+
+        # place the filter resistor right of the rows, its rail end on the gate bars' Metal2 line
+        filter_x, filter_y = right + 3.1, top - 1.7
+        d.place("gate_filter", filter_x, filter_y, rotation=-math.pi / 2)
+        rail_y = filter_y - 0.25
+        d.stack(1, 2, filter_x - 0.48, rail_y - 0.2, filter_x - 0.08, rail_y + 0.2)
+        d.box(METAL[2], rail - 0.6, rail_y - 0.2, filter_x - 0.08, rail_y + 0.2)
+        d.box(METAL[2], rail - 0.6, first_bar - 0.3, rail, rail_y + 0.2)
+
+        # take the gate rail up to the mode drivers' well
+        tap_x, tap_y = self.rail_tap
+        d.stack(2, 4, rail - 0.6, rail_y - 0.2, rail, rail_y + 0.4)
+        d.box(METAL[4], rail - 0.55, rail_y - 0.2, rail - 0.05, tap_y + 0.4)
+        d.stack(3, 4, rail - 0.6, tap_y, rail, tap_y + 0.4)
+        d.box(METAL[3], tap_x, tap_y, rail, tap_y + 0.4)
+
+        # place the bypass under the filter, in its own well on vdd12
+        supply_x, supply_y = filter_x - 0.48, filter_y - 53.97
+        x, y = right + 5.1, supply_y - 5.8
+        d.place("gate_bypass", x, y)
+        d.place("well_bypass", x - 0.6, y + 2.7)
+        d.box(NWELL, x - 0.9, y - 0.35, x + 1.7, y + 3.94)
+        d.box(METAL[1], x + 0.07, y + 2.0, x + 0.23, y + 2.8)
+        d.stack(1, 2, supply_x - 0.2, supply_y - 0.2, supply_x + 0.2, supply_y + 0.2)
+        d.box(METAL[2], supply_x - 0.2, y + 2.9, supply_x + 0.2, supply_y + 0.2)
+        d.stack(1, 2, x - 0.5, y + 2.9, x - 0.1, y + 3.3)
+        d.box(METAL[2], supply_x - 0.2, y + 2.9, x - 0.1, y + 3.3)
+        d.port("vdd12", 2, supply_x - 0.2, y + 3.9, supply_x + 0.2, y + 4.9)
+        d.box(METAL[1], x + 0.535, y + 0.825, x + 0.785, y + 1.175)
+        d.box(VIA[1], x + 0.565, y + 0.905, x + 0.755, y + 1.095)
+        d.box(METAL[2], rail - 0.6, y + 0.8, x + 0.81, y + 1.2)
+
+        # contact its gate below and take it down to the enable port
+        d.box(GATPOLY, x + 0.255, y - 0.5, x + 0.555, y - 0.18)
+        d.box(CONT, x + 0.325, y - 0.43, x + 0.485, y - 0.27)
+        d.box(METAL[1], x + 0.2, y - 0.5, x + 0.6, y - 0.2)
+        d.box(VIA[1], x + 0.305, y - 0.445, x + 0.495, y - 0.255)
+        d.box(METAL[2], x + 0.2, y - 1.6, x + 0.6, y - 0.2)
+        d.port("en", 2, x + 0.2, y - 1.6, x + 0.6, y - 1.0)
+
+        # lay the dampbias reservoir over the rows, its Metal5 plates tied down to the substrate ties
+        cap_x, cap_y = -76.0, top - 1.7 - 83.2
+        for half in range(2):
+            d.place("hold_cap", cap_x, cap_y + half * 42.2)
+        for tie_y in ties:
+            if cap_y < tie_y and tie_y + tie < cap_y + 83.2:
+                for x in (-70.0, -45.0, -25.0, -2.0):
+                    d.stack(1, 5, x, tie_y + 0.09, x + 2.0, tie_y + 0.69)
+        spine, joint = SPINES["dampbias"], self.bias_joint
+        d.box(METAL[7], spine - 1.5, cap_y + 1.0, spine + 1.5, joint + 1.0)
+        for half in range(2):
+            plate = cap_y + half * 42.2
+            d.vias(6, spine - 1.5, plate + 1.5, spine + 1.5, plate + 39.5)
+        d.stack(4, 7, spine - 1.0, joint - 1.0, spine + 1.0, joint + 1.0)
+
+        # join the rows' vss to the foot of the vss spine
+        vss = SPINES["vss"]
+        d.stack(1, 4, vss - 0.3, ties[-1] + 0.09, vss + 0.3, ties[-1] + 0.69)
+        d.box(METAL[4], vss - 0.25, ties[-1] + 0.09, vss + 0.25, self.vss_foot)
 
 
 def draw(folder):
@@ -591,6 +756,8 @@ def draw(folder):
     switch = Switch(drawing)
 
     bottom = switch.drivers(0.0)
+    switch.damping_filter(0.0)
+    switch.gate_rail(-6.5)
     y = bottom
     for bit in range(3):
         y = switch.bank_row(y, bit)

@@ -61,6 +61,23 @@ def test_other_length_and_other_devices_stay_apart():
     assert len([line for line in devices(merged) if line.startswith("X")]) == 3
 
 
+def test_thick_oxide_capacitor_fingers_join_and_bent_resistors_pass():
+    netlist = """* extracted
+.subckt cell rail vdd vss
+X0 vss rail vss vss sg13_hv_nmos ad=2.375p pd=12.88u as=839p ps=5.03m w=12.5u l=10u pre_layout=0
+X1 vss rail vss vss sg13_hv_nmos ad=2.375p pd=12.88u as=0 ps=0 w=12.5u l=10u pre_layout=0
+X2 rail vdd vss rppd l=48u w=0.5u b=79 ps=0.18u
+.ends
+"""
+    merged = merge_fingers.merge(netlist)
+    nodes, found = mos(merged, "X0")
+    assert nodes == ["vss", "rail", "vss", "vss", "sg13_hv_nmos"]
+    assert merge_fingers.value(found["w"]) * 1e6 == pytest.approx(25.0, abs=1e-9)
+    assert found["ng"] == "2"
+    assert "X2 rail vdd vss rppd l=48u w=0.5u b=79 ps=0.18u" in merged
+    assert len(devices(merged)) == 2
+
+
 def test_capacitors_sum_by_node_pair_and_shorted_ones_drop():
     merged = merge_fingers.merge(NETLIST)
     capacitors = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) * 1e15

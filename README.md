@@ -83,14 +83,16 @@ phase error from the model is 1.6 to 9.6 ps.
 
 ![Tank switch layout](doc/plots/spremo_tank_switch_layout.png)
 
-The tank switch is the macro's one drawn cell, 160.0 by 355.6 µm (56,888 µm²), drawn by
+The tank switch is the macro's one drawn cell, 160.0 by 495.6 µm (79,293 µm²), drawn by
 `layout/spremo_tank_switch.py` from the kit's PCells. Tank A is on the left and tank B, its mirror image,
 on the right. Each tank's capacitors stand in one column between its p bus (outside) and n bus (inside),
 both on TopMetal2, with the coils' terminals on the buses. The damping switches and their gate lines run
 down the axis, away from the tank nodes, the bank switches sit between each bit's two capacitors, and the
-gate drivers and the damping bias sit at the bottom. The KLayout deck finds no error and netgen matches
+gate drivers and the damping bias sit at the bottom. Below them are the gate rail's ten thick-oxide
+reservoir capacitors, with the two halves of the dampbias reservoir over them, and the gate rail's bent
+filter resistor and bypass on their right. The KLayout deck finds no error and netgen matches
 it to `circuits/spremo_tank_switch.sp`. Magic's extraction puts 51 to 57 fF from each tank node to ground
-and 12 fF between the two nodes of a tank, 83 to 94 fF in all on each node, and both configurations
+and 12 fF between the two nodes of a tank, 83 to 93 fF in all on each node, and both configurations
 simulate that extraction with its parallel fingers joined (`make extract`). The coil (0.673 nH) and the
 coupling capacitance (511 fF) were sized for it, `doc/design_review.rst` (Extraction) lists the rows that
 moved.
