@@ -69,3 +69,16 @@ The single mirror follows the bias sink current exactly, and that current moves 
 ## Status
 
 The cascode tail is kept. The single mirror at L = 1 um is the tail to use once the damping switch drive stops following vdd10, because it removes the core share at slow in even mode. Its current rises by about 0.8% for 50 mV on vdd10 at tt, slow and fast when the tail node is held at 0.65 V. With it, the core currents stayed within 3% of 4 and 2.8 mA, the odd-mode amplitude at slow was 0.63 V, the tank node peak at fast was 0.48 V (code 3), and the start and damping margins moved by under 3%. On its own it makes the slow even-mode figure and the pushing bench worse, so it was not kept. This case is still open. The damping switch drive of spremo_tank_switch must stop following vdd10 above the varactor filter corner before typical and fast can approach 15 MHz/V, and even with the gate filter and the single mirror the fast corner stays near -40 to -50 MHz/V.
+
+## With the filtered damping drive
+
+Once the damping switches' gates and bias were filtered (the gate rail from vdd12 behind a 1.6 kHz pole, the bias behind 47 kHz), the pushing bench held both nodes as it holds the varactor channels, and the core's share was left alone. These hand runs of the pushing bench use the schematic tank switch (odd / even, MHz/V, with every filtered node held).
+
+| Tail | slow | typical | fast |
+|---|---|---|---|
+| Cascode tail, 67 / 96 units | +118 / +369 | +46 / +87 | +33 / +10 |
+| Single mirror at L = 1 um, 67 / 96 units | +51 / +104 | +40 / +27 | +32 / -16 |
+| Single mirror at L = 2 um, 67 / 96 units | +43 / +89 | +36 / +22 | not run |
+| Single mirror at L = 1 um, 70 / 100 units | +37 / +75 | +18 / +3 | +5 / see the run |
+
+The cascode tail's share at slow in even mode, which the old drive had partly cancelled, now stands alone. The single mirror at L = 1 um is used, with 70 and 100 units for 3.5 and 5 mA so that Gm over GL reaches 1.5 at slow. At slow in even mode the bank drivers on vdd10 give about +31 MHz/V of the rest and the tail about +73 (runs with one group at a time on a quiet supply), and the dividers nothing measurable. A longer mirror buys little, so most of the tail's share is not the mirror's output resistance. The pushing bench steps each supply at DC, so it counts the bias sink's response through the reference diode, which the tail gate's filter (about 150 kHz) takes down about six times at 1 MHz. Slow and typical still exceed 15 MHz/V, and the figures of the sign-off run stand in `signoff/pending` (`review_bias_ripple`).
