@@ -259,7 +259,8 @@ signed off alone by ``signoff/spremo_tank_switch.toml``: zero DRC errors in the 
 match in netgen, and the damping row on the extracted cell. Each tank's capacitors stand in one column
 between its two TopMetal2 buses, the damping switches and their gate lines run down the cell's axis, the
 bank switches sit between each bit's two capacitors, and the gate drivers and the damping bias sit below.
-The gate rail's reservoir, filter and bypass and the dampbias reservoir are placed under the drivers.
+The gate rail's reservoir, filter and bypass and the dampbias reservoir are placed under the drivers, and
+the damping gates' hold capacitors to their left.
 Tank A and tank B are mirror images. Both configurations simulate Magic's capacitance extraction of it, with
 the parallel fingers joined into one device (``make extract``), and the tank's estimated wire loads are
 gone from the oscillator level.

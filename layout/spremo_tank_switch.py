@@ -215,9 +215,12 @@ RESISTOR_LENGTH = 38.0
 HOLD_CAP = (82.0, 41.0)                  # each half of the dampbias reservoir
 HOLD_ROWS = 10                           # gate rail reservoir devices, one a row
 HOLD_WIDTH = 104.1                       # active width of one reservoir device
+DAMP_HOLD_WIDTH = 52.2                   # active width of one damping gate hold
+
 
 # mode drivers, whose PMOS sit above the bank drivers' well in their own well on the gate rail
 MODE_DRIVERS = ("mode1", "mode2", "mode3")
+WIDE_DRIVERS = ("mode1", "mode3")        # two fingers each, on the damping gates
 MODE_PMOS_Y = 13.1
 
 
@@ -237,6 +240,8 @@ def device_specs():
         "bank_unit": fet("nmos", 24, 12),
         "driver_n": fet("nmos", 2, 1),
         "driver_p": fet("pmos", 4, 1),
+        "wide_driver_n": fet("nmos", 4, 2),
+        "wide_driver_p": fet("pmos", 8, 2),
         "damp_cap": cap(DAMP_SIDE),
         "couple_cap": ("cmim", {"w": COUPLE_SIZE[0] * 1e-6, "l": COUPLE_SIZE[1] * 1e-6}),
         "hold_cap": ("cmim", {"w": HOLD_CAP[0] * 1e-6, "l": HOLD_CAP[1] * 1e-6}),
@@ -255,6 +260,8 @@ def device_specs():
         "well_band_right": ("ntap1", {"w": 6.4e-6, "l": 1.0e-6}),
         "well_mode": ("ntap1", {"w": 6.3e-6, "l": 1.0e-6}),
         "tie_hold": ("ptap1", {"w": HOLD_WIDTH * 1e-6, "l": 0.78e-6}),
+        "damp_hold": ("nmosHV", {"l": 10e-6, "w": 50e-6, "ng": 5}),
+        "tie_damp_hold": ("ptap1", {"w": DAMP_HOLD_WIDTH * 1e-6, "l": 0.78e-6}),
         "well_bypass": ("ntap1", {"w": 2.0e-6, "l": 1.0e-6}),
     }
     for bit, side in enumerate(BANK_SIDE):
@@ -544,20 +551,24 @@ class Switch:
         for index, name in enumerate(DRIVERS):
             x = left + index * DRIVER_PITCH
             pmos_base = mode_y if name in MODE_DRIVERS else pmos_y
-            d.place("driver_n", x, nmos_y)
-            d.place("driver_p", x, pmos_base)
+            wide = name in WIDE_DRIVERS
+            d.place("wide_driver_n" if wide else "driver_n", x, nmos_y)
+            d.place("wide_driver_p" if wide else "driver_p", x, pmos_base)
+            gates = [x + 0.34 + finger * FINGER_PITCH for finger in range(2 if wide else 1)]
 
             # shared gate with its contact in the gap
-            d.box(GATPOLY, x + 0.34, nmos_y + 2.0, x + 0.47, pmos_base)
-            d.box(GATPOLY, x - 0.3, nmos_y + 2.35, x + 0.47, nmos_y + 2.65)
+            for gate in gates:
+                d.box(GATPOLY, gate, nmos_y + 2.0, gate + 0.13, pmos_base)
+            d.box(GATPOLY, x - 0.3, nmos_y + 2.35, gates[-1] + 0.13, nmos_y + 2.65)
             d.box(CONT, x - 0.2, nmos_y + 2.42, x - 0.04, nmos_y + 2.58)
             d.box(METAL[1], x - 0.32, nmos_y + 2.35, x + 0.03, nmos_y + 2.65)
             d.box(VIA[1], x - 0.215, nmos_y + 2.405, x - 0.025, nmos_y + 2.595)
             d.box(METAL[2], x - 0.28, nmos_y + 2.3, x + 0.04, nmos_y + 2.7)
 
             # sources to the rails, drains joined on Metal2
-            d.box(METAL[1], x + 0.07, y + 1.4, x + 0.23, nmos_y)
-            d.box(METAL[1], x + 0.07, pmos_base + 4.0, x + 0.23, pmos_base + 4.8)
+            for source_x in ([x + 0.07, x + 0.07 + 2 * FINGER_PITCH] if wide else [x + 0.07]):
+                d.box(METAL[1], source_x, y + 1.4, source_x + 0.16, nmos_y)
+                d.box(METAL[1], source_x, pmos_base + 4.0, source_x + 0.16, pmos_base + 4.8)
             for drain_y in (nmos_y + 1.0, pmos_base + 2.0):
                 d.box(METAL[1], x + 0.535, drain_y - 0.175, x + 0.785, drain_y + 0.175)
                 d.box(VIA[1], x + 0.565, drain_y - 0.095, x + 0.755, drain_y + 0.095)
@@ -666,6 +677,7 @@ class Switch:
             d.place("tie_hold", left, tie_y)
             d.box(METAL[1], left - 0.7, tie_y + 0.09, left + 0.5, tie_y + 0.69)
         d.box(METAL[1], left - 0.7, ties[0] + 0.09, left - 0.25, ties[-1] + 0.69)
+        self.rail_tie = ties[-1]
 
         # place the rows in pairs, each pair's gates on one bar between them
         rail = right + 0.9
@@ -749,6 +761,52 @@ class Switch:
         d.stack(1, 4, vss - 0.3, ties[-1] + 0.09, vss + 0.3, ties[-1] + 0.69)
         d.box(METAL[4], vss - 0.25, ties[-1] + 0.09, vss + 0.25, self.vss_foot)
 
+    # Damping gate holds
+
+    def damping_holds(self):
+        """The two damping gates' thick-oxide MOS capacitors, left of the drivers.
+
+        They stand in two rows under one ThickGateOx shape, with their gate bars facing each other and a
+        substrate tie outside each row. Each gate runs on Metal5 to its spine just above the driver's
+        output, and the ties join the gate rail reservoir's ties at the left edge.
+        """
+        d = self.d
+        left = -79.2
+        right = left + DAMP_HOLD_WIDTH
+        tie, gap, row, split = 0.78, 0.45, 10.0, 2.0
+        odd_top = 8.0
+        odd_bottom = odd_top - row
+        even_bottom = odd_top + split
+        even_top = even_bottom + row
+        ties = (odd_bottom - gap - tie, even_top + gap)
+        d.box(THICK_OXIDE, left - 0.45, ties[0] - 0.45, right + 0.45, ties[1] + tie + 0.45)
+
+        # place the rows and their ties, and join the ties to the reservoir's
+        d.place("damp_hold", left, odd_bottom)
+        d.place("damp_hold", left, even_bottom)
+        for tie_y in ties:
+            d.place("tie_damp_hold", left, tie_y)
+            d.box(METAL[1], left - 0.7, tie_y + 0.09, left + 0.5, tie_y + 0.69)
+        d.box(METAL[1], left - 0.7, self.rail_tie + 0.09, left - 0.25, ties[1] + 0.69)
+        for finger in range(6):
+            strip = left + 0.07 + finger * 10.38
+            d.box(METAL[1], strip, ties[0] + 0.3, strip + 0.16, odd_bottom)
+            d.box(METAL[1], strip, even_top, strip + 0.16, ties[1] + 0.3)
+
+        # contact the gate bars between the rows and take each over to its spine on Metal5
+        for gate, middle in (("gate_damp_odd", odd_top + 0.45), ("gate_damp_even", even_bottom - 0.45)):
+            d.box(GATPOLY, left + 0.34, middle - 0.27, right - 0.34, middle + 0.27)
+            for finger in range(5):
+                start = left + 0.34 + finger * 10.38
+                for step in range(10):
+                    x = start + 0.42 + step * 1.0
+                    d.box(CONT, x, middle - 0.08, x + 0.16, middle + 0.08)
+            d.box(METAL[1], left + 0.3, middle - 0.15, right + 1.5, middle + 0.15)
+            d.stack(1, 5, right + 0.9, middle - 0.3, right + 1.5, middle + 0.3)
+            spine = SPINES[gate]
+            d.box(METAL[5], right + 0.9, middle - 0.2, spine + 0.25, middle + 0.2)
+            d.stack(4, 5, spine - 0.25, middle - 0.2, spine + 0.25, middle + 0.2)
+
 
 def draw(folder):
     devices = kit_cells(device_specs(), folder)
@@ -758,6 +816,7 @@ def draw(folder):
     bottom = switch.drivers(0.0)
     switch.damping_filter(0.0)
     switch.gate_rail(-6.5)
+    switch.damping_holds()
     y = bottom
     for bit in range(3):
         y = switch.bank_row(y, bit)

@@ -90,7 +90,8 @@ both on TopMetal2, with the coils' terminals on the buses. The damping switches 
 down the axis, away from the tank nodes, the bank switches sit between each bit's two capacitors, and the
 gate drivers and the damping bias sit at the bottom. Below them are the gate rail's ten thick-oxide
 reservoir capacitors, with the two halves of the dampbias reservoir over them, and the gate rail's bent
-filter resistor and bypass on their right. The KLayout deck finds no error and netgen matches
+filter resistor and bypass on their right. The two damping gates' thick-oxide hold capacitors sit left of
+the drivers. The KLayout deck finds no error and netgen matches
 it to `circuits/spremo_tank_switch.sp`. Magic's extraction puts 51 to 57 fF from each tank node to ground
 and 12 fF between the two nodes of a tank, 83 to 93 fF in all on each node, and both configurations
 simulate that extraction with its parallel fingers joined (`make extract`). The coil (0.673 nH) and the
