@@ -79,6 +79,6 @@ Once the damping switches' gates and bias were filtered (the gate rail from vdd1
 | Cascode tail, 67 / 96 units | +118 / +369 | +46 / +87 | +33 / +10 |
 | Single mirror at L = 1 um, 67 / 96 units | +51 / +104 | +40 / +27 | +32 / -16 |
 | Single mirror at L = 2 um, 67 / 96 units | +43 / +89 | +36 / +22 | not run |
-| Single mirror at L = 1 um, 70 / 100 units | +37 / +75 | +18 / +3 | +5 / see the run |
+| Single mirror at L = 1 um, 70 / 100 units | +37 / +75 | +18 / +3 | +5 / -34 |
 
 The cascode tail's share at slow in even mode, which the old drive had partly cancelled, now stands alone. The single mirror at L = 1 um is used, with 70 and 100 units for 3.5 and 5 mA so that Gm over GL reaches 1.5 at slow. At slow in even mode the bank drivers on vdd10 give about +31 MHz/V of the rest and the tail about +73 (runs with one group at a time on a quiet supply), and the dividers nothing measurable. A longer mirror buys little, so most of the tail's share is not the mirror's output resistance. The pushing bench steps each supply at DC, so it counts the bias sink's response through the reference diode, which the tail gate's filter (about 150 kHz) takes down about six times at 1 MHz. Slow and typical still exceed 15 MHz/V, and the figures of the sign-off run stand in `signoff/pending` (`review_bias_ripple`).
