@@ -432,14 +432,27 @@ Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a3
    * - E4
      - vdd10 tunes the oscillator through the damping switches' gate drive and bias.
      - serious
-     - Open. The damping-switch drive has not been changed yet.
-     - Pushing bench: above the bias filter -22.9 / +164.8 MHz/V in even mode at typical and slow
-       (model bench's noise figures), against 15 MHz/V (``review_bias_ripple``).
+     - The mode drivers run on a gate rail filtered from vdd12 (2 MΩ and 50 pF of thick-oxide
+       capacitance, a 1.6 kHz pole), which a bypass holds at vdd12 while the oscillator is off, and each
+       damping gate has a 2 pF hold. The damping bias's ladder tap is filtered behind its own 340 kΩ and
+       10 pF (47 kHz). The cores' tail is a single mirror at L = 1 µm, 3.5 and 5 mA
+       (``doc/failures/vco-vdd10-fast-pushing.md``). The pushing bench holds the gate rail and the bias
+       as it holds the varactor channels.
+     - Pushing from vdd10 above the filters, odd / even: 1.8 / -32, 17 / 22 and -11 / -48 MHz/V at
+       typical, slow and fast, against 3 / -23 and 60 / 165 MHz/V before (extracted tank switch; slow
+       from the sign-off run of 85c7691, typical and fast from the same deck by hand). Slow and typical
+       still exceed 15 MHz/V, listed (``review_bias_ripple``). The regulator term of the jitter at slow
+       fell from 0.21 / 0.41 to 0.066 / 0.060 ps and the vdd10 pushing term of the ripple rows from
+       0.14 / 0.26 to 0.041 / 0.035 ps (model). Mode switch times are in Mode switch time below.
    * - E5
      - At ss, 1.14 V, -40 °C the oscillator does not leave even mode, and Gm/GL is 1.47 at slow.
      - serious
-     - Open, with H1.
-     - Listed (``corner_crossings``, ``vco_start_margin_slow``).
+     - The on damping switches' gates sit on the filtered vdd12 rail, about 0.69 V above their channels at
+       ss, 1.14 V, -40 °C, after the rail's droop at a mode change (about 32 mV). The tails went to 3.5
+       and 5 mA (70 and 100 units) for Gm/GL at slow.
+     - Row ``damping_slow_cold``: 3.41 on the extracted tank switch, against 0.34 with the former drive
+       on the schematic (hand run). Gm/GL at slow 1.53 / 1.51 (``make blocks``). The damping row of the
+       tank switch is 3.45, 4.67 and 1.72 at typical, slow and fast.
    * - E6
      - Three one-line slips survived the unit tests: ``cycle_mean`` one cycle short, the charge
        correction's sign when feedback leads, and the folded divider noise halved.
@@ -489,13 +502,15 @@ Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a3
    * - H1
      - At ss, 1.14 V, -40 °C an even-to-odd switch leaves the even mode running (-15.2 dB).
      - serious
-     - Open: more damping of the even mode where Gm - GL is largest, by the damping-switch drive.
-     - Listed (``corner_crossings``).
+     - As E5.
+     - Rows ``mode_start_slow_cold`` and ``mode_amplitude_slow_cold``: 54.4 dB and 0.548 V worst over
+       both presets and both switches, the even-to-odd switch at 54.9 dB and 0.687 V. The ten mismatch
+       samples there run by ``make mode-cold-samples`` (Crossings below).
    * - H2
      - Even mode at code 7 ends at 0.447 V at slow, and the mode bench runs code 3 only.
      - moderate
-     - Open.
-     - Listed (``corner_crossings``).
+     - A small bench (``benches/mode_code7.sp``) switches from odd into even mode at code 7.
+     - Row ``mode_amplitude_code7_slow``: 0.581 V at slow, 57.4 dB over the odd mode.
    * - H3
      - From vctrl at the pump's top the loop pulls out about 0.06 mV/ns, slower than the pump allows, and
        the operating point with the pump on failed there.
@@ -505,8 +520,13 @@ Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a3
    * - H4
      - A tank node swings about 0.535 V at ff, 1.14 V, 125 °C.
      - moderate
-     - Open.
-     - Listed (``vco_node_swing_fast``, ``corner_crossings``).
+     - A small bench (``benches/vco_swing.sp``) runs odd mode at code 0 and prints the tank node's peak and
+       the largest voltage across any pair, varactor, bank or damping device. The tails were sized for
+       Gm/GL at slow, which the swing at fast trades against.
+     - Rows ``vco_node_swing_fast`` and ``vco_node_swing_hot``: 0.540 and 0.504 V, missed and listed.
+       Rows ``vco_device_voltage_fast`` and ``vco_device_voltage_hot``: 1.30 and 1.03 V against 1.32 V.
+       Over the tuning bench's whole sweep the largest device voltage is 1.18, 1.07 and 1.28 V at
+       typical, slow and fast and 1.10 V at ss, -40 °C (``make tuning-tables``).
    * - H5
      - The model leaves out the bias's tail-current noise through the tail pushing.
      - moderate
@@ -562,6 +582,12 @@ delays (``benches/div_chain.sp``).
      - Sign-off run of e93a32c (model)
      - 0.98 / 1.57 (pump 0.69 / 1.07, vdd10 pushing 0.14 / 0.26, dividers 0.14 / 0.19, vdd12
        pushing 0.006 / 0.06)
+   * - 5
+     - The damping switches' gates on a rail filtered from vdd12 and their bias filtered (E4), with the
+       cores' tail a single mirror. The vdd10 pushing term fell, and the pump term did not move.
+     - Sign-off run of 85c7691 (model)
+     - 0.89 / 1.30 (pump 0.69 / 1.07, vdd10 pushing 0.041 / 0.035, dividers 0.15 / 0.19, vdd12
+       pushing 0.010 / 0.006)
 
 The remaining term is the pump and PFD's net charge. Split runs of the pump ripple deck, with groups of
 devices on a second supply that carries no ripple, show it as the sum of terms of 0.1 to 0.4 fC of
@@ -576,7 +602,52 @@ A small regulated rail of their own, beside the main regulator, is not built yet
 Crossings
 ---------
 
-Each block's shortest bench has not yet been run at every crossing. The mode bench at slow and cold (ss,
-1.14 V, -40 °C, hand run) fails: after a switch from even into odd mode the even mode grows again and the
-rejection is -16.8 dB, and at fast and hot at low supply (ff, 1.14 V, 125 °C) it passes at 65.3 dB. Both
-stand in ``signoff/pending`` under ``corner_crossings``.
+The oscillator's crossings are rows of the sign-off configuration, each as one nominal run: the damping
+ratio (``damping_slow_cold``) and the mode bench (``mode_start_slow_cold``, ``mode_amplitude_slow_cold``)
+at ss, 1.14 V, -40 °C, and the tank swing and device voltages (``vco_node_swing_hot``,
+``vco_device_voltage_hot``) at ff, 1.14 V, 125 °C. The divider chain's row at ss, 1.14 V, -40 °C was already
+one. ``make mode-cold-samples`` runs the mode bench's ten mismatch samples at ss, 1.14 V, -40 °C, which CI
+does not. Its run on the circuits of 85c7691 gave 44.1 to 57.6 dB of rejection and 0.472 to 0.604 V of
+amplitude over the ten samples (worst over both presets and both switches), against 54.4 dB and 0.548 V
+for the nominal run, where the former drive gave -7.5 to -30.3 dB.
+
+The loop's agreement with the model at ff, 1.14 V, 125 °C (H6) and its pull-out from vctrl at the pump's
+top (H3) have not been run by the project's benches, and the other block benches have not been run at
+the crossings. They stand in ``signoff/pending`` under ``corner_crossings``.
+
+Mode switch time
+----------------
+
+The mode bench prints, for each case, the time from the switch (or from the preset) until the selected
+mode first reaches 90% of its amplitude at the end of the run. The table gives the two switches,
+odd-to-even / even-to-odd in ns, for the design before the damping drive changed (88d8983, tank switch
+extracted at that commit, the mode bench of today run on it) and for today's (sign-off run of 85c7691, and
+the same bench by hand at the hot crossing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 88d8983, odd-to-even / even-to-odd (ns)
+     - 85c7691, odd-to-even / even-to-odd (ns)
+   * - tt
+     - 3.06 / 9.26
+     - 4.56 / 6.80
+   * - slow
+     - 4.31 / 13.42
+     - 6.39 / 11.50
+   * - fast
+     - 2.62 / 8.13
+     - 3.20 / 4.64
+   * - ss, 1.14 V, -40 °C
+     - 4.24 / no switch (-15.2 dB at the end)
+     - 5.45 / 9.17
+   * - ff, 1.14 V, 125 °C
+     - 2.75 / 6.50
+     - 4.59 / 5.80
+
+The slower of the two switches, into odd mode, is faster at every corner, because the stronger damping
+removes the even mode sooner. The switch into even mode takes 0.6 to 2.1 ns longer, because the damping
+gates' holds and the rail's droop slow the odd-mode damping's turn-on. Every case ends well inside the
+bench's 15 ns.

@@ -26,9 +26,9 @@ STEPS_PER_CYCLE = 50
 # Settling run
 # The filter zero (R1 C1, 300 to 460 ns over the corners) leaves a slow tail, so the length comes from the
 # model. With the oscillator gain at 0.9 of its fit, the model's last 20 cycles and the run's static offset
-# must stay 4 ps inside the 20 ps row at every corner. With the 356 uA pump 0.6 us leaves 5.1 ps at fast in
-# odd mode, and 0.55 us 2.4 ps.
-SETTLE_S = 0.6e-6
+# must stay 4 ps inside the 20 ps row at every corner. With the single-mirror oscillator tail 0.65 us leaves
+# 5.6 ps at fast in odd mode, and 0.6 us 3.0 ps.
+SETTLE_S = 0.65e-6
 SETTLED_CYCLES = 20
 SETTLE_LIMIT_S = 20e-12
 SLOW_GAIN = 0.9

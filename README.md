@@ -101,9 +101,10 @@ moved.
 ### Plan targets
 
 These are the plan's targets for the blocks, not rows of the specification. Each comes from `make blocks`
-at that corner, which runs every block bench whole on the circuits of e93a32c (schematic blocks around the
-extracted tank switch), except the pushing, which comes from the model bench's noise figures in the
-fresh-clone run above. A missed target is in bold and stands in `signoff/pending`.
+at that corner, which runs every block bench whole on the circuits of 85c7691 (schematic blocks around the
+extracted tank switch), except the pushing, which comes from the pushing deck of the sign-off run of
+85c7691 at typical and slow and from the same deck by hand at fast. A missed target is in bold and stands
+in `signoff/pending`.
 
 | Figure | Plan | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -116,17 +117,17 @@ fresh-clone run above. A missed target is in bold and stands in `signoff/pending
 | Pump dump loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 22.9 | **19.7** | 25.9 |
 | Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) |  | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
 | Oscillator load on vctrl at 0.55 V (pF) |  | 5.47 | 5.83 | 5.20 |
-| Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 4 / 4 | 1 / 4 | 6 / 5 |
-| Kvco window mean, odd / even (MHz/V) |  | 511 / 1301 | 506 / 1256 | 538 / 1272 |
-| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.55 to 1.23 | 0.55 to 1.25 | 0.56 to 1.21 |
-| Oscillator pushing from vdd10 above the bias filter, odd / even (MHz/V) | ≤ 15 | 3 / **-23** | **60 / 165** | not run |
-| Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 9.01 | 9.03 | 8.93 |
+| Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 3 / 4 | 1 / 4 | 6 / 4 |
+| Kvco window mean, odd / even (MHz/V) |  | 511 / 1275 | 494 / 1231 | 522 / 1286 |
+| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.61 to 1.20 | 0.56 to 1.23 | 0.62 to 1.17 |
+| Oscillator pushing from vdd10 above the filtered nodes' corner, odd / even (MHz/V) | ≤ 15 | 1.8 / **-32** | **17 / 22** | -11 / **-48** |
+| Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 8.97 | 9.00 | 8.88 |
 | Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 of 12 | 0 of 12 | 0 of 12 |
 | Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.41 | **0.51** |
-| Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.76 | 0.61 | 0.87 |
-| Odd-mode differential amplitude at code 7, vctrl 0.30 V, the lowest (V) | ≥ 0.5 at slow | 0.70 | 0.51 | 0.81 |
-| Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 1.91 / 1.92 | **1.47 / 1.47** | 2.37 / 2.38 |
-| G_on over Gm - GL in the unwanted mode at its nominal frequency and code 3, odd / even | ≥ 1.5 at fast | 2.70 / 1.81 | 5.66 / 2.55 | 2.45 / 1.87 |
+| Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.81 | 0.66 | 0.92 |
+| Odd-mode differential amplitude at code 7, vctrl 0.30 V, the lowest (V) | ≥ 0.5 at slow | 0.72 | 0.55 | 0.84 |
+| Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 1.96 / 1.97 | 1.53 / 1.52 | 2.42 / 2.43 |
+| G_on over Gm - GL in the unwanted mode at its nominal frequency and code 3, odd / even | ≥ 1.5 at fast | 7.12 / 5.03 | 13.2 / 6.51 | 3.74 / 3.07 |
 | Coil Q at 5.76 / 7.68 GHz | coil_q ± 0.5 | 11.2 / 10.9 | 10.2 / 10.0 | 12.2 / 11.9 |
 | vref (V) | 0.5 ± 2% | 0.500 | 0.498 | 0.501 |
 | vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.003 / 0.997 | 1.001 / 0.993 | 1.003 / 0.999 |
@@ -178,6 +179,7 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 | `make blocks CORNER=slow` | every block bench whole at one corner, for the plan targets (not in CI), log in `build/blocks/` |
 | `make tuning-tables` | the logic bench's oscillator tables from the tuning bench at each corner, with their band codes checked against it (not in CI) |
 | `make sim BENCH=mode CORNER=fast` | one bench of the sign-off configuration at one corner |
+| `make mode-cold-samples` | the mode bench and its ten mismatch samples at ss, 1.14 V, -40 °C (not in CI), logs in `build/mode_cold/` |
 | `make loop CORNER=tt` | the loop bench at one corner |
 | `make lock` | the loop and model benches at typical, then the plots |
 | `make plots` | the plots in `doc/plots/` from the last typical runs |

@@ -78,39 +78,39 @@ white floor. The CML stages and the TSPC divider are not included.
 
 ## Results
 
-The figures below come from the model bench of the fresh-clone CI run of e93a32c described in the README
-(schematic blocks around the extracted tank switch), at the band code that the search picks and the lock
-voltage of the tuning fit. Jitter is in ps rms from 10 kHz to 100 MHz, and the total is the root sum of
-squares. The model bench makes the noise estimate only at typical (for the FoM) and at slow (for the
-jitter rows).
+The figures below come from the model bench of the sign-off run of 85c7691 (schematic blocks around the
+extracted tank switch), at the band code that the search picks and the lock voltage of the tuning fit.
+Jitter is in ps rms from 10 kHz to 100 MHz, and the total is the root sum of squares. The model bench makes
+the noise estimate only at typical (for the FoM) and at slow (for the jitter rows).
 
 | Source | Budget | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|---|
-| Oscillator core and tank | 0.3 with the next row | 0.042 | 0.051 | 0.048 | 0.072 |
-| Varactor bias resistors |  | 0.007 | 0.012 | 0.007 | 0.012 |
-| Regulator and bias through the pushing | 0.3 | 0.021 | 0.070 | 0.215 | 0.413 |
-| Pump and PFD | 0.2 | 0.315 | 0.309 | 0.404 | 0.390 |
-| Filter resistors | 0.2 | 0.074 | 0.136 | 0.088 | 0.162 |
-| Reference (assumed) | 0.3 | 0.038 | 0.039 | 0.040 | 0.041 |
-| Dividers (converter only) | 0.1 | 0.067 | 0.068 | 0.083 | 0.084 |
-| Total | 1.5 | 0.336 | 0.357 | 0.477 | 0.602 |
+| Oscillator core and tank | 0.3 with the next row | 0.037 | 0.050 | 0.046 | 0.070 |
+| Varactor bias resistors |  | 0.006 | 0.011 | 0.007 | 0.012 |
+| Regulator and bias through the pushing | 0.3 | 0.015 | 0.095 | 0.066 | 0.060 |
+| Pump and PFD | 0.2 | 0.316 | 0.307 | 0.398 | 0.385 |
+| Filter resistors | 0.2 | 0.075 | 0.135 | 0.086 | 0.160 |
+| Reference (assumed) | 0.3 | 0.039 | 0.039 | 0.040 | 0.041 |
+| Dividers (converter only) | 0.1 | 0.067 | 0.067 | 0.082 | 0.083 |
+| Total | 1.5 | 0.337 | 0.361 | 0.425 | 0.437 |
 
 | Oscillator state and figure | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|
-| Band code | 4 | 4 | 1 | 4 |
-| Differential amplitude (V) | 0.736 | 0.711 | 0.678 | 0.565 |
-| Power from vdd10 (mW) | 10.06 | 7.10 | 9.76 | 6.98 |
-| L at 1 MHz, free-running core and tank (dBc/Hz) | -118.6 | -114.2 | -117.1 | -110.9 |
-| L at 1 MHz, free-running bias resistors (dBc/Hz) | -132.6 | -124.8 | -131.8 | -123.6 |
-| L at 1 MHz at the output in the loop, total (dBc/Hz) | -107.7 | -104.7 | -104.4 | -99.1 |
-| FoM at 1 MHz (dB, stretch row 176) | 183.6 | 183.0 | 182.3 | 179.9 |
-| Pushing from vdd10, DC and above the bias nodes' corner (MHz/V) | -598, 3 | -1495, -23 | -537, 60 | -1348, 165 |
+| Band code | 3 | 4 | 1 | 4 |
+| Differential amplitude (V) | 0.811 | 0.723 | 0.724 | 0.587 |
+| Power from vdd10 (mW) | 10.14 | 7.26 | 10.13 | 7.19 |
+| L at 1 MHz, free-running core and tank (dBc/Hz) | -119.7 | -114.4 | -117.6 | -111.3 |
+| L at 1 MHz, free-running bias resistors (dBc/Hz) | -132.7 | -125.1 | -132.2 | -123.9 |
+| L at 1 MHz at the output in the loop, total (dBc/Hz) | -107.8 | -104.4 | -106.1 | -103.7 |
+| FoM at 1 MHz (dB, stretch row 176) | 184.7 | 183.1 | 182.6 | 180.2 |
+| Pushing from vdd10, DC and above the filtered nodes' corner (MHz/V) | -470, 1.8 | -1238, -32 | -429, 17 | -1157, 22 |
 
-The pump term is over its allotment at both corners, and the regulator term at slow in even mode, but the
-total stays within the row. The regulator term takes the pushing bench's pushing above the varactor bias
-nodes' corner, which the damping-switch gate drive on vdd10 carries (design review findings L2 and E4).
-The bias's tail-current noise through the tail pushing is not in the estimate yet. The phase noise by
-source at typical is plotted in `doc/plots/phase_noise_tt.png`.
+The pump term is over its allotment at both corners, but the total stays within the row. The regulator
+term takes the pushing bench's pushing with the varactor channels, the damping gate rail and the damping
+bias held, since all three sit behind poles far below 1 MHz (design review finding E4). At typical in even
+mode it is the largest left, through the cores and the bank drivers on vdd10. The bias's tail-current
+noise through the tail pushing is not in the estimate yet. The phase noise by source at typical is plotted
+in `doc/plots/phase_noise_tt.png`.
 
 Doubling the kick to 20 fC changed no kick's sensitivity by more than 0.01 rad/pC at typical in odd
 mode, so the kicks are small enough to be linear. Every run kept all 24 kicks.

@@ -19,3 +19,15 @@ The run now lasts 0.6 us. The model with the former pump's fits and both pump cu
 put fast at 3.9 ps at 0.6 us. The measured fits of the wider pump give more, because its charge slope and
 static offsets are not a plain scaling of the former ones. The loop bench prints the margin of every run
 as `settle_margin_ps`.
+
+## After the single-mirror tail
+
+The single-mirror oscillator tail and the filtered damping drive moved the oscillator's fit, and the sign-off run of 85c7691 printed a margin of 2.7 ps at fast in odd mode at 0.6 us, under the 4 ps that sets the length. The same model, fed by that run's loop fits and static offsets, gives these least margins (odd / even at fast, where the margin is least).
+
+| Length (us) | Fast, odd / even (ps) |
+|---|---|
+| 0.60 | 3.0 / 5.6 |
+| 0.65 | 5.6 / 7.8 |
+| 0.70 | 7.6 / 9.5 |
+
+The run now lasts 0.65 us. Typical keeps 8.4 / 9.5 ps there and slow 18.0 / 16.9 ps.
