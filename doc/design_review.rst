@@ -609,7 +609,7 @@ at ss, 1.14 V, -40 °C, and the tank swing and device voltages (``vco_node_swing
 one. ``make mode-cold-samples`` runs the mode bench's ten mismatch samples at ss, 1.14 V, -40 °C, which CI
 does not. Its run on the circuits of 85c7691 gave 44.1 to 57.6 dB of rejection and 0.472 to 0.604 V of
 amplitude over the ten samples (worst over both presets and both switches), against 54.4 dB and 0.548 V
-for the nominal run, where the former drive gave -7.5 to -30.3 dB.
+for the nominal run, against -30.3 to -7.5 dB with the former drive (finding H1).
 
 The loop's agreement with the model at ff, 1.14 V, 125 °C (H6) and its pull-out from vctrl at the pump's
 top (H3) have not been run by the project's benches, and the other block benches have not been run at
