@@ -380,8 +380,10 @@ Extracted loop
 
 A reading of the loop with the extracted tank switch (netlists, benches, code and plots), a timed
 fresh-clone CI run and simulations outside the project's benches added the cases E1 to E10 and H1 to H6.
-Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a32c described in the README
-(schematic blocks around the extracted tank switch, or the model fed by that run's block benches).
+Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a32c (schematic blocks
+around the extracted tank switch, or the model fed by that run's block benches). Rows that name a later
+run quote it: the sign-off run of 85c7691 and the fresh-clone CI run of dea9bcb described in the README,
+both on today's circuits with the single-mirror tail and the filtered damping drive.
 
 .. list-table::
    :header-rows: 1
@@ -400,11 +402,13 @@ Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a3
      - The pump's repeated unit is 1.22 times wider (8.9 um sources, 3.56 um sinks, 0.445 and 0.27 um
        switch fingers, the replica's units with them), 356 / 200 uA with the 18 + 14 split kept. The
        settling run's length is set from the model at 0.9 of the oscillator gain with 4 ps of margin:
-       0.6 us (``doc/failures/loop-settling-length-after-pump.md``).
-     - Rows ``loop_bandwidth_odd`` and ``loop_bandwidth_even``: 2.90 / 3.11 MHz at typical (model). Worst
-       phase margin over the window 63.5 / 63.0, 61.0 / 60.3 and 62.8 / 64.6° at typical, slow and fast.
-       The loop bench prints each settling run's margin (``settle_margin_ps``): 5.9 / 7.9, 17.2 / 18.3 and 4.9 / 5.5 ps at typical, slow and fast (odd / even),
-       with settling figures of 11.7 / 10.7, 1.6 / 2.5 and 13.4 / 12.1 ps. Pump bench
+       0.6 us, and 0.65 us since the single-mirror oscillator tail
+       (``doc/failures/loop-settling-length-after-pump.md``).
+     - Rows ``loop_bandwidth_odd`` and ``loop_bandwidth_even``: 2.97 / 3.06 MHz at typical (model,
+       fresh-clone run of dea9bcb). Worst phase margin over the window 63.4 / 63.4, 61.7 / 60.9 and
+       63.4 / 64.4° at typical, slow and fast. The loop bench prints each settling run's margin
+       (``settle_margin_ps``): 8.4 / 9.4, 18.0 / 17.0 and 5.5 / 7.7 ps at typical, slow and fast (odd /
+       even), with settling figures of 10.3 / 9.3, 0.9 / 3.8 and 12.9 / 11.0 ps. Pump bench
        at slow after the change: mismatch 0.42%, dump loop gain 19.7 dB and replica loop gain 15.3 dB at
        0.80 V (both under 20 dB, listed), static offset +6.7 / +7.5 ps, hold-release kick 10.5 mV
        (``make blocks`` and hand runs of ``benches/cp_hold.sp``).
@@ -496,8 +500,8 @@ Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a3
    * - E10
      - A placeholder in the README, a noise guide from an older run, and stale comments and pending lines.
      - moderate
-     - The README, ``doc/noise.md`` and the pending list quote the fresh-clone CI run of e93a32c and the
-       fresh-clone run; the filter, pump and pair comments give today's figures.
+     - The README, ``doc/noise.md`` and the pending list quoted the fresh-clone CI run of e93a32c; the
+       filter, pump and pair comments give the figures of that design.
      - Reading of the README, ``doc/`` and ``signoff/pending`` against that run.
    * - H1
      - At ss, 1.14 V, -40 °C an even-to-odd switch leaves the even mode running (-15.2 dB).

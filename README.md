@@ -23,10 +23,10 @@ unrelated clock families with both coils at work.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit e93a32c on this machine (8
+The figures below come from one run of `.ci/run` in a fresh clone of commit dea9bcb on this machine (8
 cores, empty HOME, CI=true), which ran `signoff run` on both configurations.
 `signoff/spremo_tank_switch.toml` ended `SIGNOFF PASS` with its layout fault caught, and
-`signoff/spremo.toml` ended `SIGNOFF OPEN` with 34 of 41 spec items met, every failure on the pending
+`signoff/spremo.toml` ended `SIGNOFF OPEN` with 40 of 49 spec items met, every failure on the pending
 list, and all three of its planted faults caught. Every bench of `signoff/spremo.toml` simulates the tank
 switch from its extracted layout and every other block from its schematic, so a *transistors* figure
 below is schematic blocks around the extracted tank switch. Rows marked *model* come from the
@@ -38,46 +38,70 @@ corners.
 
 | Row | Limit | Source | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 11.7 / 10.7 | 1.6 / 2.5 | 13.4 / 12.1 |
-| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.8 / 0.6 | 3.5 / 1.8 | 0.6 / 1.3 |
+| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 10.3 / 9.3 | 0.9 / 3.8 | 12.9 / 11.0 |
+| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.5 / 0.7 | 3.3 / 1.3 | 0.6 / 1.1 |
 | Ten-cycle run, count error, odd / even (cycles) | 0 | transistors, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |
-| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.13 / 1.12 | 1.28 / 1.21 | 1.09 / 1.08 |
-| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 20.1 / 16.7 |  |  |
-| Loop bandwidth, crossover at the lock point, odd / even (MHz) | 2.7 to 3.3 at typical | model | 2.90 / 3.11 |  |  |
-| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 253 | 215 | 314 |
-| Mode start-up rejection, worst case (dB) | ≥ 20 | transistors, bench mode | 53.3 | 53.4 | 52.5 |
-| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 44.0 |  |  |
-| Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | transistors, bench mode | 0.72 | 0.60 | 0.79 |
-| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.48 / 0.60 |  |
-| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -82.0 / -77.1 |  |
-| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.98 / 1.57** |  |
-| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.5 / 63.0 | 61.0 / 60.3 | 62.8 / 64.6 |
-| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model |  | 16.7 / 16.8 |  |
-| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 183.6 / 183.0 |  |  |
+| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.18 / 1.17 | 1.32 / 1.27 | 1.14 / 1.12 |
+| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 22.5 / 18.5 |  |  |
+| Loop bandwidth, crossover at the lock point, odd / even (MHz) | 2.7 to 3.3 at typical | model | 2.97 / 3.06 |  |  |
+| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 250 | 211 | 306 |
+| Mode start-up rejection, worst case (dB) | ≥ 20 | transistors, bench mode | 53.2 | 54.2 | 53.2 |
+| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 43.0 |  |  |
+| Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | transistors, bench mode | 0.79 | 0.73 | 0.84 |
+| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.43 / 0.44 |  |
+| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -82.3 / -77.0 |  |
+| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.89 / 1.30** |  |
+| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.4 / 63.4 | 61.7 / 60.9 | 63.4 / 64.4 |
+| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model |  | 16.7 / 16.9 |  |
+| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 184.7 / 183.1 |  |  |
 | Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 |  |  |
 | Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain |  | 0 |  |
-| Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | 1.63 | 2.00 | 1.79 |
+| Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | 3.45 | 4.67 | 1.72 |
+| The same at ss, 1.14 V, -40 °C | ≥ 1.5 | extracted layout, bench damping |  | 3.41 |  |
+| Mode start-up at ss, 1.14 V, -40 °C, rejection (dB) / amplitude (V) | ≥ 20 / ≥ 0.4 | transistors, bench mode |  | 54.4 / 0.548 |  |
+| Even mode 15 ns after a switch from odd mode at code 7 (V) | ≥ 0.4 at slow | transistors, bench mode_code7 |  | 0.581 |  |
+| Largest tank node swing from ground, odd mode, code 0 (V) | ≤ 0.5 at fast | transistors, bench swing |  |  | **0.540**, and **0.504** at ff, 1.14 V, 125 °C |
+| Largest voltage across an oscillator device, odd mode, code 0 (V) | ≤ 1.32 | transistors, bench swing |  |  | 1.30, and 1.03 at ff, 1.14 V, 125 °C |
 
-The supply-ripple rows are not met (bold) and stand in `signoff/pending`. At slow the pump and PFD's net
-charge under the ripple gives 0.69 / 1.07 ps of the 0.98 / 1.57 ps, the oscillator's pushing from vdd10
-0.14 / 0.26 ps, the dividers 0.14 / 0.19 ps and the oscillator's pushing from vdd12 0.006 / 0.06 ps.
-Four attempts and their analysis are in `doc/design_review.rst` (Unmet rows). The OpenROAD flow rows are
+The supply-ripple rows and the tank swing rows are not met (bold) and stand in `signoff/pending`. At
+slow the pump and PFD's net charge under the ripple gives 0.69 / 1.07 ps of the 0.89 / 1.30 ps, the
+dividers 0.15 / 0.19 ps, the oscillator's pushing from vdd10 0.041 / 0.035 ps and its pushing from vdd12
+0.010 / 0.006 ps. Five attempts and their analysis are in `doc/design_review.rst` (Unmet rows). The OpenROAD flow rows are
 not built yet. Random jitter and phase noise are estimates: ngspice has no periodic noise analysis and its
 devices are silent in transient, so they come from impulse-sensitivity runs, .noise at the cycle's bias
 points and the loop model. The reference is assumed at -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz
 floor. `doc/noise.md` describes the estimate, and it does not yet include the bias's tail-current noise
 through the tail pushing (`review_tail_noise` in `signoff/pending`).
 
-The settling run lasts 0.6 µs, the length at which the model, with the oscillator gain at 0.9 of its fit,
+The settling run lasts 0.65 µs, the length at which the model, with the oscillator gain at 0.9 of its fit,
 keeps its last 20 cycles and the run's static offset at least 4 ps inside the row at every corner. The
-loop bench prints that margin for each run: 5.9 / 7.9, 17.2 / 18.3 and 4.9 / 5.5 ps (odd / even at typical, slow and fast).
+loop bench prints that margin for each run: 8.4 / 9.4, 18.0 / 17.0 and 5.5 / 7.7 ps (odd / even at typical,
+slow and fast).
 
 The ten-cycle run starts once. Its pump is on from the operating point, the reference meets the first
 three feedback edges, the oscillator is timed over 12 whole cycles before the third, and three lead cycles
 run at N times that period before the reference steps 200 ps ahead. The reference therefore runs up to
-577 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 4.4 ps,
-the model's correction is 11 to 22 mV with the step's sign, no edge slipped, and the largest difference of one cycle's
-phase error from the model is 1.6 to 9.6 ps.
+1907 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 2.2 ps,
+the model's correction is 11 to 22 mV with the step's sign, no edge slipped, and the largest difference of
+one cycle's phase error from the model is 2.5 to 6.2 ps.
+
+### Oscillator
+
+Each core's tail is a single PMOS mirror at L = 1 µm that gives 3.5 mA in even mode and 5 mA in odd
+mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even). The damping switches that are
+on get about 0.7 V of gate drive at ss, 1.14 V and -40 °C, because their drivers run on a rail filtered
+from vdd12 (2 MΩ and 50 pF, a 1.6 kHz pole), and the damping bias at 0.45 V sits behind its own 47 kHz
+filter. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode), so neither vdd12 ripple
+nor the regulator's output ripple reaches them at the loop's frequencies. A PMOS bypass holds the rail at
+vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` rises and needs no settling
+time after power-up. The oscillator now leaves even mode at ss, 1.14 V and -40 °C, where the former drive
+left it running, and `make mode-cold-samples` runs that crossing's ten mismatch samples.
+
+A tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V, 125 °C (odd mode, code 0),
+over the plan's 0.5 V, because the tail currents that give Gm over GL of 1.5 at slow give that swing at
+fast. The largest voltage across any oscillator device there is 1.30 V, against the 1.32 V that no lv
+device may see. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
+nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical, against 15 MHz/V.
 
 ### Tank switch layout
 
@@ -187,23 +211,28 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 
 ### CI time
 
-CI is planned for 30 minutes and must never pass 60. The fresh-clone run of e93a32c on 8 cores, with
-at most two other simulations beside it in its first ten minutes, took 2303 s (38.4 minutes), 8.4 minutes over the plan. The unit tests took
-74 s, the build, lint and the tank switch's sign-off 30 s together, and `signoff run signoff/spremo.toml`
-2187 s: 1584 s for its benches, which run side by side, and 601 s for the three planted faults after them.
-The loop and model benches have 40 minutes each, and the mode, divider-chain and logic benches 20.
+CI is planned for 30 minutes and must never pass 60. The fresh-clone run of dea9bcb on 8 cores, with
+nothing else running beside it, took 2373 s (39.6 minutes), 9.6 minutes over the plan. The unit tests took
+75 s, the build, lint and the tank switch's sign-off 51 s together, and `signoff run signoff/spremo.toml`
+2239 s: 1633 s for its benches, which run side by side, and 605 s for the three planted faults after them.
+The loop and model benches have 40 minutes each, the mode, divider-chain and logic benches 20, and the
+damping, mode_code7 and swing benches 10.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (fits, both settling runs, both ten-cycle runs) | 1135 s | 1160 s | 1137 s |
-| model (the decks that the corner's rows read) | 1547 s | 1579 s | 1428 s |
-| mode, nominal | 166 s | 170 s | 188 s |
-| mode, ten mismatch samples at typical | 99 to 266 s | | |
-| divchain at ss, 1.14 V, -40 °C | | 55 s | |
-| logic (no corner) | 144 s | | |
-| filter fault, model at typical | 593 s | | |
-| switch-port fault, mode | 112 s | 114 s | 123 s |
-| logic fault | 185 s | | |
+| loop (fits, both settling runs, both ten-cycle runs) | 1166 s | 1174 s | 1116 s |
+| model (the decks that the corner's rows read) | 1592 s | 1627 s | 1450 s |
+| mode, nominal | 171 s | 170 s | 178 s |
+| mode, ten mismatch samples at typical | 89 to 236 s | | |
+| mode at ss, 1.14 V, -40 °C | | 118 s | |
+| divchain at ss, 1.14 V, -40 °C | | 60 s | |
+| damping at ss, 1.14 V, -40 °C | | 18 s | |
+| mode_code7 | | 54 s | |
+| swing, and at ff, 1.14 V, 125 °C | | | 18 s, 17 s |
+| logic (no corner) | 136 s | | |
+| filter fault, model at typical | 596 s | | |
+| switch-port fault, mode | 111 s | 102 s | 140 s |
+| logic fault | 162 s | | |
 
 The model bench runs below the loop bench's priority, so it waits while the loop benches run and took
 more than half of its 40 minutes at every corner. Every other bench finished within half of its limit.

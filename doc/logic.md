@@ -160,7 +160,7 @@ that the loop does not correct, stop the oscillator and set the temperature.
 
 ### Cases
 
-The counts below come from the run of `make logic` on commit 0a2cbcc and include one check in each case
+The counts below come from the logic bench of the sign-off run of 85c7691 and include one check in each case
 that the case ran to the end.
 
 | Case | What it does | Checks |
@@ -190,22 +190,23 @@ the way up. The stress drift is a stimulus of the bench, not a measured figure.
 A ramp must end locked with the lock voltage inside the window. The bench accepts cal_fail at the end
 instead only at the extreme code in the direction of the drift, and only when the target lay more than
 half a step less one count past that code at the temperature where cal_fail rose. In the run of
-`make logic` on commit 0a2cbcc, the rising ramp moved the band from code 3 to code 0 in two searches and
-stayed locked at code 0 up to 125 °C, ending at 0.781 V. The falling ramp moved the band from code 3 to
-code 7 in two searches and ended at 0.466 V.
+the sign-off run of 85c7691, the rising ramp moved the band from code 3 to code 0 in two searches and
+stayed locked at code 0 up to 125 °C, ending at 0.799 V. The falling ramp moved the band from code 4 to
+code 6 in one search and ended at 0.346 V.
 
 ### Results
 
-These results come from the run of `make logic` on commit 0a2cbcc, with Icarus 13 and cocotb 2.1
-running one simulation at a time. It is a logic simulation around the oscillator model, with the tables that one run of
-`make -j2 tuning-tables` made from the schematic tuning bench with the extracted tank switch, on the
-circuits of commit 49a2e82. The row with the planted fault comes from one run of
-`python3 tests/logic/run.py` in a copy of commit 0a2cbcc with the fault applied.
+These results come from the logic bench of the sign-off run of 85c7691 (`signoff run`, the same
+`tests/logic/run.py` that `make logic` runs), with Icarus 13 and cocotb 2.1 running one simulation at a
+time beside the analog benches. It is a logic simulation around the oscillator model, with the tables that
+one run of `make -j2 tuning-tables` made from the schematic tuning bench with the extracted tank switch,
+on the circuits of commit 85c7691. The row with the planted fault comes from the same sign-off's fault
+run, which applies the patch to a copy.
 
 | Logic | failures | checks | unknown_outputs | Run time |
 |---|---|---|---|---|
-| as in `rtl/` | 0 | 498 | 0 | 138 s |
-| with the planted fault below | 4 | 498 | 0 | 157 s |
+| as in `rtl/` | 0 | 498 | 0 | 159 s |
+| with the planted fault below | 4 | 498 | 0 | 138 s |
 
 The tables of that tuning run are listed below. The drift of the slow and fast tables comes from the same
 corner at the other end of the temperature range, so each pair differs in temperature alone. The tt
@@ -214,14 +215,14 @@ ranges over the grid are as recorded for that run in Test cases.
 
 | Table | Run | Target code, odd / even | Odd mode drift (ppm/K) | Even mode drift (ppm/K) |
 |---|---|---|---|---|
-| tt | tt, 27 °C | 4 / 4 | | |
-| slow | slow, 125 °C, against -40 °C | 1 / 4 | -46.8 (-77.3 to -21.9 over the grid) | -95.3 (-140.8 to -43.8) |
-| fast | fast, -40 °C, against 125 °C | 6 / 5 | -50.2 (-71.9 to -19.6) | -79.9 (-112.0 to -20.8) |
+| tt | tt, 27 °C | 3 / 4 | | |
+| slow | slow, 125 °C, against -40 °C | 1 / 4 | -45.3 (-71.5 to -20.8 over the grid) | -90.5 (-128.5 to -36.0) |
+| fast | fast, -40 °C, against 125 °C | 6 / 4 | -37.9 (-55.3 to -11.6) | -69.0 (-97.0 to -12.6) |
 
 The drift depends strongly on vctrl and the model takes its mean. With that mean, in the run of
-`make logic` on commit 0a2cbcc, an odd-mode band calibrated at -40 °C 0.45 of a step off held the loop up
-to 125 °C without a new search, and the lock voltage of the first band ended at 0.688 V on the slow table
-and 0.679 V on the fast table.
+the sign-off run of 85c7691, an odd-mode band calibrated at -40 °C held the loop up to 125 °C without a
+new search, and the lock voltage of the first band ended at 0.693 V on the slow table and 0.664 V on the
+fast table.
 
 ### Planted fault
 
@@ -232,9 +233,9 @@ Apply it to a copy of the project, never to the work tree, and run the bench the
     patch -p1 < tests/faults/logic_lock_after_slip.patch
     python3 tests/logic/run.py
 
-In the run with the fault on commit 0a2cbcc, the slip case fails three checks (locked rises nine times
+In the fault run of the sign-off of 85c7691, the slip case fails three checks (locked rises nine times
 during the slip, STATUS never reads LOST, and locked is high after the slip ends), and the ramp with
-AUTO_RECAL clear finds locked high 0.8% off frequency.
+AUTO_RECAL clear finds locked high 0.83% off frequency.
 
 ## Lint and synthesis
 
