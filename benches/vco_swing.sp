@@ -49,8 +49,10 @@ let node = (node + node_n + abs(node - node_n))/2
 * source, with the substrate at ground.
 let tail = v(xvco.xcore_a.tail)
 let pair = vecmax(abs(v(ap)-v(an))*inside)
-let pair = (pair + vecmax(abs(v(ap)-tail)*inside) + abs(pair - vecmax(abs(v(ap)-tail)*inside)))/2
-let pair = (pair + vecmax(abs(v(an)-tail)*inside) + abs(pair - vecmax(abs(v(an)-tail)*inside)))/2
+foreach side ap an
+  let x = vecmax(abs(v($side)-tail)*inside)
+  let pair = (pair + x + abs(pair - x))/2
+end
 let varactor = 0
 foreach slice p1 n1 p3 n3
   let x = vecmax(abs(v(xvco.xcore_a.var$slice)-v(vctrl))*inside)
