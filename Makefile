@@ -77,8 +77,11 @@ mode-cold-samples: build
 	mkdir -p build
 	-signoff sim $(CONFIG) mode --corner slow --at temp=-40 --samples 10 --out build/mode_cold > build/mode_cold.log 2>&1
 	@! grep -h "simulation failed" build/mode_cold/spec/mode/*/command.log build/mode_cold/spec/mode/*/run.log 2>/dev/null
+	@test $$(ls -d build/mode_cold/spec/mode/*/ 2>/dev/null | wc -l) -eq 11 || { echo "mode-cold-samples: expected 11 runs in build/mode_cold"; exit 1; }
 	@for run in build/mode_cold/spec/mode/*/; do \
-	  echo "$$run: $$(grep -h '^rejection_db = \|^amplitude_v = ' $$run/run.log | tr '\n' ' ')"; \
+	  figures=$$(grep -h '^rejection_db = \|^amplitude_v = ' $$run/run.log 2>/dev/null); \
+	  test $$(echo "$$figures" | grep -c ' = ') -eq 2 || { echo "$$run: no rejection or amplitude printed"; exit 1; }; \
+	  echo "$$run: $$(echo "$$figures" | tr '\n' ' ')"; \
 	done
 
 # typical-corner lock and model runs and their plots
