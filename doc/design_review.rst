@@ -382,8 +382,9 @@ A reading of the loop with the extracted tank switch (netlists, benches, code an
 fresh-clone CI run and simulations outside the project's benches added the cases E1 to E10 and H1 to H6.
 Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a32c (schematic blocks
 around the extracted tank switch, or the model fed by that run's block benches). Rows that name a later
-run quote it: the sign-off run of 85c7691 and the fresh-clone CI run of dea9bcb described in the README,
-both on today's circuits with the single-mirror tail and the filtered damping drive.
+run quote it: the sign-off run of 85c7691 and the fresh-clone CI run of dea9bcb, on today's circuits with
+the single-mirror tail and the filtered damping drive. The fresh-clone run of bcc40b0 that the README
+describes gave the same figures as that of dea9bcb.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ unrelated clock families with both coils at work.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit dea9bcb on this machine (8
+The figures below come from one run of `.ci/run` in a fresh clone of commit bcc40b0 on this machine (8
 cores, empty HOME, CI=true), which ran `signoff run` on both configurations.
 `signoff/spremo_tank_switch.toml` ended `SIGNOFF PASS` with its layout fault caught, and
 `signoff/spremo.toml` ended `SIGNOFF OPEN` with 40 of 49 spec items met, every failure on the pending
@@ -88,20 +88,24 @@ one cycle's phase error from the model is 2.5 to 6.2 ps.
 ### Oscillator
 
 Each core's tail is a single PMOS mirror at L = 1 µm that gives 3.5 mA in even mode and 5 mA in odd
-mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even). The damping switches that are
+mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even, `make blocks` on the circuits
+of 85c7691, schematic blocks around the extracted tank switch). The damping switches that are
 on get about 0.7 V of gate drive at ss, 1.14 V and -40 °C, because their drivers run on a rail filtered
 from vdd12 (2 MΩ and 50 pF, a 1.6 kHz pole), and the damping bias at 0.45 V sits behind its own 47 kHz
-filter. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode), so neither vdd12 ripple
+filter. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode, in hand runs on the
+schematic tank switch), so neither vdd12 ripple
 nor the regulator's output ripple reaches them at the loop's frequencies. A PMOS bypass holds the rail at
 vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` rises and needs no settling
 time after power-up. The oscillator now leaves even mode at ss, 1.14 V and -40 °C, where the former drive
 left it running, and `make mode-cold-samples` runs that crossing's ten mismatch samples.
 
-A tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V, 125 °C (odd mode, code 0),
+In the fresh-clone run above, a tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V,
+125 °C (odd mode, code 0, extracted tank switch),
 over the plan's 0.5 V, because the tail currents that give Gm over GL of 1.5 at slow give that swing at
 fast. The largest voltage across any oscillator device there is 1.30 V, against the 1.32 V that no lv
 device may see. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
-nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical, against 15 MHz/V.
+nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical (the model bench's pushing deck in
+that run), against 15 MHz/V.
 
 ### Tank switch layout
 
@@ -211,34 +215,36 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 
 ### CI time
 
-CI is planned for 30 minutes and must never pass 60. The fresh-clone run of dea9bcb on 8 cores, with
-nothing else running beside it, took 2373 s (39.6 minutes), 9.6 minutes over the plan. The unit tests took
-75 s, the build, lint and the tank switch's sign-off 51 s together, and `signoff run signoff/spremo.toml`
-2239 s: 1633 s for its benches, which run side by side, and 605 s for the three planted faults after them.
+CI is planned for 30 minutes and must never pass 60. The fresh-clone run of bcc40b0 on 8 cores, with
+nothing else running beside it, took 2385 s (39.8 minutes), 9.8 minutes over the plan. The unit tests took
+70 s, the build, lint and the tank switch's sign-off 39 s together, and `signoff run signoff/spremo.toml`
+2266 s: 1739 s for its benches, which run side by side, and 527 s for the three planted faults after them.
 The loop and model benches have 40 minutes each, the mode, divider-chain and logic benches 20, and the
 damping, mode_code7 and swing benches 10.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (fits, both settling runs, both ten-cycle runs) | 1166 s | 1174 s | 1116 s |
-| model (the decks that the corner's rows read) | 1592 s | 1627 s | 1450 s |
-| mode, nominal | 171 s | 170 s | 178 s |
-| mode, ten mismatch samples at typical | 89 to 236 s | | |
-| mode at ss, 1.14 V, -40 °C | | 118 s | |
-| divchain at ss, 1.14 V, -40 °C | | 60 s | |
-| damping at ss, 1.14 V, -40 °C | | 18 s | |
-| mode_code7 | | 54 s | |
-| swing, and at ff, 1.14 V, 125 °C | | | 18 s, 17 s |
-| logic (no corner) | 136 s | | |
-| filter fault, model at typical | 596 s | | |
-| switch-port fault, mode | 111 s | 102 s | 140 s |
+| loop (fits, both settling runs, both ten-cycle runs) | 1250 s | 1230 s | 1137 s |
+| model (the decks that the corner's rows read) | 1694 s | 1733 s | 1520 s |
+| mode, nominal | 150 s | 150 s | 196 s |
+| mode, ten mismatch samples at typical | 96 to 240 s | | |
+| mode at ss, 1.14 V, -40 °C | | 103 s | |
+| divchain at ss, 1.14 V, -40 °C | | 57 s | |
+| damping at ss, 1.14 V, -40 °C | | 17 s | |
+| mode_code7 | | 46 s | |
+| swing, and at ff, 1.14 V, 125 °C | | | 17 s, 15 s |
+| logic (no corner) | 144 s | | |
+| filter fault, model at typical | 519 s | | |
+| switch-port fault, mode | 123 s | 116 s | 99 s |
 | logic fault | 162 s | | |
 
 The model bench runs below the loop bench's priority, so it waits while the loop benches run and took
-more than half of its 40 minutes at every corner. Every other bench finished within half of its limit.
-The benches use about 11,000 s of processor time in all, the loop benches about 2,000 s a corner, so on 8
-cores they cannot end much before 1,400 s however they are ordered. Expect about 40 minutes on 8 cores and
-about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
+more than half of its 40 minutes at every corner. The loop bench took just over half of its 40 minutes at
+typical and slow, since the settling run grew from 0.6 to 0.65 µs with the oscillator's new fits (the
+fresh-clone run of dea9bcb, the same design, had it at 1116 to 1174 s). Every other bench finished within
+half of its limit. The benches use about 11,000 s of processor time in all, the loop benches about
+2,000 s a corner, so on 8 cores they cannot end much before 1,400 s however they are ordered. Expect about
+40 minutes on 8 cores and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
 
 ## Repository
 
