@@ -42,7 +42,8 @@ xrp rs ibias vdd12 vdd12 sg13_lv_pmos w=17.8u l=1u ng=4 $ 2 output units
 xrps vrep vss rs vdd12 sg13_lv_pmos w=0.89u l=0.13u ng=2
 xrns vrep vddq rn vss sg13_lv_nmos w=0.54u l=0.13u ng=2
 xrn rn nb vss vss sg13_lv_nmos w=7.12u l=1u ng=2
-xcrep vrep vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, dominant pole of the replica loop
+xcrep vrepz vss cap_cmim w=25.8u l=25.8u $ 1.0 pF, dominant pole of the replica loop, for 20 dB of loop gain at 1 MHz at slow
+xrrep vrep vrepz vss rppd w=1u l=23u $ 6 kohm, a zero near the loop's crossover that keeps 74 degrees of margin at fast
 
 * tail bias for the nmos pairs
 xbtp ntail ibias vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2
@@ -51,7 +52,7 @@ xbtn ntail ntail vss vss sg13_lv_nmos w=4u l=1u ng=1
 * replica amplifier, sets nb so that vrep equals out
 xbfp nb ibias vdd12 vdd12 sg13_lv_pmos w=17.8u l=1u ng=4 $ 22.25 uA fixed feed, 2 output units, the pairs only trim it
 xbnd nb nb vss vss sg13_lv_nmos w=7.12u l=1u ng=2 $ 2 output units, master of the down sinks, same 3.56u fingers because the current per micron changes with finger width
-xbpt bps ibias vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA tail, doubled for loop gain at 0.30 V at slow
+xbpt bps ibias vdd12 vdd12 sg13_lv_pmos w=40u l=1u ng=8 $ 50 uA tail, doubled again for the loop gain at both ends of the window at slow
 xbp1 bx vrep bps vdd12 sg13_lv_pmos w=20u l=0.5u ng=4 $ gm/ID 13.7 at tt and 11.3 at slow, see pmos table L=0.5, works with out up to about 0.6 V
 xbp2 nb out bps vdd12 sg13_lv_pmos w=20u l=0.5u ng=4
 xbxd bx bx vss vss sg13_lv_nmos w=2u l=1u ng=1
