@@ -17,7 +17,7 @@ REFERENCE_HZ = loopmodel.REFERENCE_HZ
 CONTROL_WINDOW = (0.30, 0.80)
 
 # The block benches that the fits read, longest first so that the worker pool ends them together.
-FIT_BENCHES = ("vco_tune", "cp", "pfd", "div_chain", "vco_cin", "lf_ac")
+FIT_BENCHES = ("vco_tune", "cp", "pfd", "div_chain", "bias", "vco_cin", "lf_ac")
 
 # The fits read only the target code's window of the tuning sweep, the pump's currents, the charge per
 # cycle around lock and the chain's delay at nominal supply.
@@ -94,6 +94,22 @@ def charge_curve(blocks, mode):
     return tuple(1e-12 * error for error in CHARGE_ERRORS_PS), tuple(charges)
 
 
+# The pump and PFD benches feed the pump's bias diode from an ideal 25 uA, while in the loop the bias
+# block's constant-gm sink feeds it. That sink gives 26 uA at slow and 34 uA at ff, 1.14 V, 125 C, and the
+# pump's currents and charges follow their bias nearly in proportion, so the fit scales them by the ratio.
+PUMP_BENCH_BIAS = 25e-6
+
+
+def pump_bias_scale(blocks):
+    """The bias block's current into the pump over the pump benches' own bias current."""
+    if "bias" not in blocks:
+        raise SimulationFailed("the loop fit needs the bias bench for the pump's bias current")
+    current = 1e-6 * figure(blocks["bias"], "isnk_cp_ua")
+    if current <= 0:
+        raise SimulationFailed(f"the bias bench gives the pump {1e6 * current:.3g} uA")
+    return current / PUMP_BENCH_BIAS
+
+
 # Loop
 
 def loop_parameters(blocks, mode):
@@ -121,7 +137,7 @@ def loop_parameters(blocks, mode):
         tuning=tuning,
         charge_errors=errors,
         charges=charges,
-    )
+    ).pump_scaled(pump_bias_scale(blocks))
     return code, loop, float(cin)
 
 

@@ -36,7 +36,7 @@ PUSH_STEP = 10e-3
 BIAS_SHIFT = 10e-3
 BIAS_NODES = 4
 
-BLOCKS_NEEDED = ("vco_tune", "cp", "lf_ac", "pfd", "vco_cin")
+BLOCKS_NEEDED = ("vco_tune", "cp", "lf_ac", "pfd", "bias", "vco_cin")
 OUTPUT_SOURCES = ("oscillator", "bias_resistors", "ldo", "pump", "filter", "reference", "divider")
 
 

@@ -1,5 +1,6 @@
 """Characterisation script tests"""
 
+import re
 import shutil
 import sys
 from dataclasses import replace
@@ -19,7 +20,8 @@ PERIOD = 1 / 240e6
 
 # Synthetic block figures
 
-def synthetic_blocks(up=(150.0, 140.0, 130.0), down=(120.0, 110.0, 100.0), odd_lock=0.60, even_lock=0.45):
+def synthetic_blocks(up=(150.0, 140.0, 130.0), down=(120.0, 110.0, 100.0), odd_lock=0.60, even_lock=0.45,
+                     pump_bias_ua=25.0):
     """Block figures whose odd mode locks at odd_lock and even mode at even_lock."""
     tune = {"odd_target_code": 3, "even_target_code": 2}
     for label in fits.WINDOW_LABELS:
@@ -43,7 +45,8 @@ def synthetic_blocks(up=(150.0, 140.0, 130.0), down=(120.0, 110.0, 100.0), odd_l
         pfd[f"cp_charge_fc_even_{label}"] = 0.08 * error - 0.5
     lf = {"lf_r1_ohm": 3500.0, "lf_c1_pf": 145.0, "lf_c2_pf": 2.9, "lf_r3_ohm": 1260.0, "lf_c3_pf": 0.3}
     chain = {"chain_delay_odd_ps": 420.0, "chain_delay_even_ps": 455.0}
-    return {"vco_tune": tune, "cp": cp, "pfd": pfd, "lf_ac": lf, "vco_cin": cin, "div_chain": chain}
+    bias = {"isnk_cp_ua": pump_bias_ua, "isnk_vco_a_ua": 50.0}
+    return {"vco_tune": tune, "cp": cp, "pfd": pfd, "lf_ac": lf, "vco_cin": cin, "div_chain": chain, "bias": bias}
 
 
 # Figures and logs
@@ -229,6 +232,43 @@ def test_loop_parameters_even_mode():
     assert 1e6 * loop.icp_down == pytest.approx(57.0, abs=1e-9)
     assert 1e6 * loop.leak == pytest.approx(1.35, abs=1e-9)
     assert 1e12 * cin == pytest.approx(2.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("mode", fits.MODES)
+@pytest.mark.parametrize("bias_ua, scale", [(37.5, 1.5), (20.0, 0.8)])
+def test_pump_follows_the_bias_block_current(mode, bias_ua, scale):
+    print(f"checking that {bias_ua} uA from the bias block scales the {mode.name} pump by {scale}")
+    _, bench, _ = fits.loop_parameters(synthetic_blocks(), mode)
+    _, loop, _ = fits.loop_parameters(synthetic_blocks(pump_bias_ua=bias_ua), mode)
+    assert loop.icp_up == pytest.approx(scale * bench.icp_up, rel=1e-12)
+    assert loop.icp_down == pytest.approx(scale * bench.icp_down, rel=1e-12)
+    assert np.allclose(loop.charges, scale * np.array(bench.charges), rtol=1e-12, atol=0)
+    assert loop.charge_errors == bench.charge_errors
+    assert (loop.reset, loop.leak, loop.filter, loop.tuning) == (bench.reset, bench.leak, bench.filter, bench.tuning)
+
+
+@pytest.mark.parametrize("bias_ua", [0.0, -25.0, float("nan")])
+def test_unusable_pump_bias_fails(bias_ua):
+    with pytest.raises(spice.SimulationFailed, match="isnk_cp_ua|bias"):
+        fits.loop_parameters(synthetic_blocks(pump_bias_ua=bias_ua), ODD)
+
+
+def test_fit_without_the_bias_bench_fails():
+    blocks = synthetic_blocks()
+    del blocks["bias"]["isnk_cp_ua"]
+    with pytest.raises(spice.SimulationFailed, match="isnk_cp_ua"):
+        fits.loop_parameters(blocks, ODD)
+    del blocks["bias"]
+    with pytest.raises(spice.SimulationFailed, match="bias bench"):
+        fits.loop_parameters(blocks, ODD)
+
+
+@pytest.mark.parametrize("bench", ["cp", "pfd"])
+def test_pump_benches_bias_the_pump_at_the_fit_current(bench):
+    print(f"checking that the {bench} bench feeds the pump diode {1e6 * fits.PUMP_BENCH_BIAS:.0f} uA")
+    text = (Path(__file__).resolve().parents[1] / "benches" / f"{bench}.sp").read_text()
+    currents = re.findall(r"^ibias\s+ibs\s+0\s+\{?(?:enable\*)?([\d.]+)u\}?\s*$", text, re.M)
+    assert currents and all(float(current) * 1e-6 == pytest.approx(fits.PUMP_BENCH_BIAS) for current in currents)
 
 
 @pytest.mark.parametrize("odd_lock", [0.25, 0.85])
