@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop bench blocks sim mode-cold-samples lock plots swaps test lint logic tuning-tables check signoff clean
+.PHONY: all build layout extract layout-plot loop loop-crossing bench blocks sim mode-cold-samples lock plots swaps test lint logic tuning-tables check signoff clean
 
 all: build
 
@@ -46,6 +46,11 @@ $(OSDI): behavioural/spremo_vco_va.va
 # the loop bench at one corner, with the models and netlists of CI
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop bench at ff, 1.14 V and 125 C, where the bias block feeds the pump most current
+# CI judges the loop rows at the three corners alone, so this crossing runs only here.
+loop-crossing: build
+	signoff sim $(CONFIG) loop --corner fast --at temp=125 --at vdd=1.14 --out build/loop_crossing
 
 # one block bench alone at one corner, for example make bench BENCH=cp CORNER=slow
 # The loop rows go unmeasured, so signoff's verdict is dropped and the run's own log decides.
