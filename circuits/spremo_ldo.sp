@@ -6,21 +6,33 @@
 xmeninvp en_b en vdd12 vdd12 sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmeninvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* tail bias from the 10 uA sunk at ibias
+* tail and cascode bias from the 10 uA sunk at ibias
+* The copy runs through xrc into the tail diode, so vcasc sits 0.3 V above nb at no extra current.
 xmbp ibias ibias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=2    ; 10 uA diode
-xmbm nb ibias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=2       ; 10 uA copy
+xmbm vcasc ibias vdd12 vdd12 sg13_lv_pmos w=4u l=1u ng=2    ; 10 uA copy
+xrc vcasc nb vss rppd w=0.5u l=58u                          ; 30 kohm, 0.14 V across the input pair and 0.15 V across the cascodes at slow, 1.12 V in
 xmbn nb nb vss vss sg13_lv_nmos w=4u l=1u ng=2              ; 10 uA diode for the tail
-xmtail tail nb vss vss sg13_lv_nmos w=120u l=1u ng=30       ; 300 uA, gm/ID about 15, nmos table L=1.0
+xmtail tail nb vss vss sg13_lv_nmos w=116u l=1u ng=29       ; 300 uA, trimmed from 120u to hold the quiescent current with the higher tail node
 
-* error amplifier, five transistors
-* The L = 1 um input pair has the low threshold that leaves the tail about 0.2 V at a 0.5 V input.
-xmin1 om fb tail vss sg13_lv_nmos w=120u l=1u ng=30         ; 150 uA, gm/ID about 18, nmos table L=1.0, for 33 to 42 dB of loop gain at 1 MHz
-xmin2 gate vref tail vss sg13_lv_nmos w=120u l=1u ng=30
-xmld1 om om vdd12 vdd12 sg13_lv_pmos w=90u l=1u ng=30      ; referred to vdd12, so the pass gate follows the supply, and wide so om sits near the gate
-xmld2 gate om vdd12 vdd12 sg13_lv_pmos w=90u l=1u ng=30
+* error amplifier, cascoded input pair into a mirror referred to vdd12
+xmin1 om1c fb tail vss sg13_lv_nmos w=240u l=0.5u ng=60     ; 150 uA, 2.8 mS at slow, since every residual of the cancellation falls with gm
+xmin2 g2c vref tail vss sg13_lv_nmos w=240u l=0.5u ng=60
+xmc1 om vcasc om1c vss sg13_lv_nmos w=120u l=0.5u ng=30     ; short, so its source pole stays far above the crossover
+xmc2 gate vcasc g2c vss sg13_lv_nmos w=120u l=0.5u ng=30
+xmld1 om om vdd12 vdd12 sg13_lv_pmos w=30u l=0.5u ng=10     ; small, so the mirror pole stays above the 70 to 140 MHz crossover
+xmld2 gate om vdd12 vdd12 sg13_lv_pmos w=30u l=0.5u ng=10
+
+* supply feedforward through the mirror
+* xcx draws its ripple current from om, and the mirror puts the same current into the gate. That current
+* charges the pass device's gate capacitance by the extra swing that its output conductance asks for.
+* The cascodes are needed for it: any conductance left on the gate turns part of that swing into an
+* in-phase error that moves with the pass device's gm/gds, which no capacitor can follow over the corners.
+* xrx keeps xcx off om above a few MHz, so the mirror pole does not move.
+xcx omx vss cap_cmim w=59.5u l=59.5u                        ; 5.3 pF, set for the least ripple over the three vref cases at slow
+xrx om omx vss rppd w=0.5u l=7.2u                           ; 3.8 kohm, sets the injection's phase at 1 MHz
 
 * pass device
-* Near weak inversion at 22 mA it still has gain with 0.12 V across it at slow (gm/gds 2.9, 4.1 at 0.14 V).
+* Near weak inversion at 22 mA it still has gain at slow (gm/gds 2.1 with 0.10 V across it, 4.4 with 0.14 V).
 * Doubling W raises gm/gds 1.6 times but the gate load 1.85 times, so a wider device buys no rejection.
 xmpass vdd10 gate vdd12 vdd12 sg13_lv_pmos w=6000u l=0.13u ng=300
 
@@ -29,12 +41,6 @@ xmpass vdd10 gate vdd12 vdd12 sg13_lv_pmos w=6000u l=0.13u ng=300
 xrf1 vdd10 fb vss rppd w=0.5u l=192u
 xrf2 fb vss vss rppd w=0.5u l=192u
 xcff vdd10 fb cap_cmim w=58u l=58u                          ; 5 pF, zero at 320 kHz with xrf1
-
-* supply feedforward into the feedback node
-* The pass device needs its gate to move 1.25 times the vdd12 ripple at slow near dropout (gm/gds 4).
-* This 0.12 pF puts 2.4% of the ripple on fb, which drives the gate that extra amount without a loop error.
-* Its share against xcff is a ratio of cap_cmim, so it holds over the capacitor corners.
-xcff12 vdd12 fb cap_cmim w=9u l=9u
 
 * output capacitor, 100 pF
 * Keep 80 pF behind a 63 ohm resistor, because its zero near 30 MHz cancels the output pole
