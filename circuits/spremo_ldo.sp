@@ -27,7 +27,7 @@ xmld2 gate om vdd12 vdd12 sg13_lv_pmos w=30u l=0.5u ng=10
 * charges the pass device's gate capacitance by the extra swing that its output conductance asks for.
 * The cascodes are needed for it: any conductance left on the gate turns part of that swing into an
 * in-phase error that moves with the pass device's gm/gds, which no capacitor can follow over the corners.
-* xrx keeps xcx off om above a few MHz, so the mirror pole does not move.
+* xrx hides xcx from om above 8 MHz, so the mirror pole does not move.
 xcx omx vss cap_cmim w=59.5u l=59.5u                        ; 5.3 pF, set for the least ripple over the three vref cases at slow
 xrx om omx vss rppd w=0.5u l=7.2u                           ; 3.8 kohm, sets the injection's phase at 1 MHz
 
