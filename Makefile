@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop bench blocks sim mode-cold-samples lock plots swaps test lint logic tuning-tables check signoff clean
+.PHONY: all build layout extract layout-plot loop bench blocks sim mode-cold-samples lock plots swaps tail-noise test lint logic tuning-tables check signoff clean
 
 all: build
 
@@ -104,6 +104,20 @@ plots:
 swaps: build
 	SPICE_USERINIT_DIR=build/signoff/spremo.sim.loop/spice $(PYTHON) scripts/characterise.py swaps --corner tt \
 	  --header $(LOCK_RUN)/header.spice --netlist $(LOCK_RUN)/cells.spice --dir build/swaps --vdd 1.2
+
+# the tail-current noise deck alone in both modes at one corner, for example make tail-noise CORNER=slow
+# It runs at the deck's own band codes and control voltages, near the typical lock point, on the models
+# and cells that a run of the filter bench (a few seconds) writes for the corner. The runs are kept in build/tail_noise/.
+TAIL_DIR := build/tail_noise/$(CORNER)
+TAIL_MODELS := $(TAIL_DIR)/models/spec/loop/$(CORNER)
+tail-noise: build
+	rm -rf $(TAIL_DIR)
+	mkdir -p $(TAIL_DIR)
+	-SPREMO_BLOCK=lf_ac signoff sim $(CONFIG) loop --corner $(CORNER) --out $(TAIL_DIR)/models > $(TAIL_DIR)/models.log 2>&1
+	@test -s $(TAIL_MODELS)/cells.spice || { echo "tail-noise: no models for $(CORNER), see $(TAIL_DIR)/models.log"; exit 1; }
+	SPICE_USERINIT_DIR=$(CURDIR)/$(TAIL_DIR)/models/spice $(PYTHON) scripts/noise_runs.py --tail --corner $(CORNER) \
+	  --header $(TAIL_MODELS)/header.spice --netlist $(TAIL_MODELS)/cells.spice --dir $(TAIL_DIR) \
+	  --vdd $$(sed -n 's/^\.param vdd=//p' $(TAIL_MODELS)/header.spice)
 
 # unit tests of the measurement code and the model
 test:

@@ -136,10 +136,13 @@ def white_current_phase_noise(effective, frequency):
     return effective / (2 * (2 * np.pi * frequency) ** 2)
 
 
-def frequency_noise(gain, voltage_density, frequency):
-    """L(f) in 1/Hz from a voltage noise density (V^2/Hz) that moves the frequency by gain (Hz/V)."""
+def frequency_noise(gain, density, frequency):
+    """L(f) in 1/Hz from a noise density that moves the frequency by gain.
+
+    The density is in V^2/Hz for a gain in Hz/V, or in A^2/Hz for a gain in Hz/A, as for the tail current.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    return np.abs(gain) ** 2 * np.asarray(voltage_density, dtype=float) / (2 * frequency**2)
+    return np.abs(gain) ** 2 * np.asarray(density, dtype=float) / (2 * frequency**2)
 
 
 def figure_of_merit(ssb_1mhz, carrier, power):
@@ -213,7 +216,7 @@ def output_terms(loop, frequency, sources):
     """L(f) at the output in 1/Hz, by source.
 
     sources holds any of:
-      oscillator, bias_resistors: L of the free-running oscillator (1/Hz)
+      oscillator, bias_resistors, tail: L of the free-running oscillator (1/Hz)
       ldo: L of the free-running oscillator from supply noise (1/Hz)
       pump: noise current at the pump output (A^2/Hz), scaled to its on-time
       filter: noise voltage on vctrl with the loop open (V^2/Hz)
@@ -225,7 +228,7 @@ def output_terms(loop, frequency, sources):
         density = np.asarray(density, dtype=float)
         if density.shape != frequency.shape:
             raise ValueError(f"{name}: density and offsets differ in shape")
-        if name in ("oscillator", "bias_resistors", "ldo"):
+        if name in ("oscillator", "bias_resistors", "tail", "ldo"):
             terms[name] = density * oscillator_transfer(loop, frequency)
         elif name == "pump":
             terms[name] = 0.5 * density * pump_transfer(loop, frequency)

@@ -36,8 +36,14 @@ PUSH_STEP = 10e-3
 BIAS_SHIFT = 10e-3
 BIAS_NODES = 4
 
+# tail-current runs
+TAIL_PUSH = 100e-6
+TAIL_GROUPS = ("bias", "reference", "filter", "mirror", "flicker", "switches", "pair")
+TAIL_OFFSETS = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
+
 BLOCKS_NEEDED = ("vco_tune", "cp", "lf_ac", "pfd", "vco_cin")
-OUTPUT_SOURCES = ("oscillator", "bias_resistors", "ldo", "pump", "filter", "reference", "divider")
+OUTPUT_SOURCES = ("oscillator", "bias_resistors", "tail", "ldo", "pump", "filter", "reference", "divider")
+FREE_SOURCES = ("oscillator", "bias_resistors", "tail")
 
 
 def say(text):
@@ -174,6 +180,56 @@ def oscillator_spectra(osc, offsets, pushing=None):
     return core, bias, fast + (push - fast) * gain
 
 
+# Tail current
+
+def tail_pushing(change, current):
+    """Hz per ampere of the two tails' summed current, from runs with each tail moved by -current and +current."""
+    if not current > 0:
+        raise SimulationFailed(f"tail step {current} A is not positive")
+    return change / (4 * current)
+
+
+def tail_result(printed, path, run_time):
+    """Pushing, summed tail-current noise and its parts from the tail deck's figures and spectra."""
+    data = measure.read_wrdata(path, ("total",) + TAIL_GROUPS)
+    frequency, total = noise.check_spectrum(data["frequency"], data["total"], "tail current noise")
+
+    # The bias is what is left when the named devices are taken out, so a part above the total is an error.
+    named = sum(data[name] for name in TAIL_GROUPS if name not in ("bias", "flicker"))
+    if np.any(named > total * (1 + 1e-6)) or np.any(data["flicker"] > data["mirror"] * (1 + 1e-6)):
+        raise SimulationFailed(f"{path}: a part of the tail noise exceeds the whole")
+    return {
+        "push": tail_pushing(figure(printed, "tail_freq_change_hz"), figure(printed, "tail_push_current_a")),
+        "spectrum": (frequency, total),
+        "groups": {name: np.maximum(data[name], 0.0) for name in TAIL_GROUPS},
+        "current": figure(printed, "tail_dc_a"),
+        "time": run_time,
+    }
+
+
+def tail(setting, mode, fitted, lock=True):
+    """Tail pushing and noise at the fitted lock point, or at the deck's own band code and voltage."""
+    overrides = {"mode": mode.even, "push_current": TAIL_PUSH}
+    if lock:
+        overrides |= {f"code_{mode.name}": fitted.code, f"vtune_{mode.name}": float(fitted.loop.lock_voltage())}
+    printed, folder, run_time = timed_run(setting, f"noise_tail_{mode.name}", "vco_tail_noise", overrides)
+    return tail_result(printed, folder / "tail_noise.dat", run_time)
+
+
+def tail_figures(result):
+    """Pushing, current and noise densities of the tail run, in MHz/mA, mA and pA per root hertz."""
+    frequency, total = result["spectrum"]
+    figures = {"tail_push_mhz_per_ma": 1e-9 * result["push"], "tail_dc_ma": 1e3 * result["current"]}
+    for label, offset in TAIL_OFFSETS.items():
+        at = np.array([offset])
+        figures[f"tail_noise_{label}_pa"] = 1e12 * float(np.sqrt(noise.interpolate_spectrum(frequency, total, at)[0]))
+    for name, density in result["groups"].items():
+        part = noise.interpolate_spectrum(frequency, np.maximum(density, 1e-60), np.array([1e6]), name)[0]
+        figures[f"tail_{name}_1m_pa"] = 1e12 * float(np.sqrt(part))
+    figures["tail_run_s"] = result["time"]
+    return figures
+
+
 # Pump, filter, regulator and dividers
 
 def pump_and_filter(setting, mode, fitted):
@@ -202,10 +258,12 @@ def dividers(setting):
 
 # Whole estimate
 
-def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, bench_push=None):
+def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, tail_run, bench_push=None):
     loop = fitted.loop
     offsets = noise.offsets()
     core, bias, pushing = oscillator_spectra(osc, offsets, bench_push)
+    tail_term = noise.frequency_noise(tail_run["push"], noise.interpolate_spectrum(*tail_run["spectrum"], offsets, "tail"),
+                                      offsets)
     duty = loop.reset * loop.fref
     if not 0 < duty < 1:
         raise SimulationFailed(f"pump on-time {1e12 * loop.reset:.1f} ps gives no duty cycle")
@@ -214,6 +272,7 @@ def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, bench_push=Non
     sources = {
         "oscillator": core,
         "bias_resistors": bias,
+        "tail": tail_term,
         "ldo": noise.frequency_noise(np.abs(pushing), noise.interpolate_spectrum(*ldo["spectrum"], offsets, "ldo"),
                                      offsets),
         "pump": pump_density,
@@ -227,21 +286,30 @@ def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, bench_push=Non
 
     # write the spectra for the plot
     total = np.sum(list(terms.values()), axis=0)
-    columns = [offsets, noise.dbc(core), noise.dbc(bias)] + [noise.dbc(terms[name]) for name in OUTPUT_SOURCES]
-    header = "offset_hz,free_oscillator_dbc,free_bias_resistors_dbc," + ",".join(
-        f"{name}_dbc" for name in OUTPUT_SOURCES) + ",total_dbc"
+    free = {"oscillator": core, "bias_resistors": bias, "tail": tail_term}
+    columns = [offsets] + [noise.dbc(free[name]) for name in FREE_SOURCES] + [
+        noise.dbc(terms[name]) for name in OUTPUT_SOURCES]
+    header = ",".join(["offset_hz"] + [f"free_{name}_dbc" for name in FREE_SOURCES]
+                      + [f"{name}_dbc" for name in OUTPUT_SOURCES]) + ",total_dbc"
     np.savetxt(setting.folder / f"noise_{mode.name}.csv", np.column_stack(columns + [noise.dbc(total)]),
                delimiter=",", header=header, comments="", fmt="%.6g")
 
     # figures
-    at_1mhz = float(np.interp(6.0, np.log10(offsets), core + bias))
+    # The FoM takes every free-running oscillator term, and is also given without the tail for comparison.
+    def at_1mhz(spectrum):
+        return float(np.interp(6.0, np.log10(offsets), spectrum))
+
+    free_1mhz = at_1mhz(core + bias + tail_term)
     variance = sum(jitter[name] ** 2 for name in OUTPUT_SOURCES)
     figures = {
         "jitter_ps": 1e12 * jitter["total"],
-        "fom_db": noise.figure_of_merit(at_1mhz, osc["frequency"], osc["power"]),
-        "vco_l1m_dbc": float(noise.dbc(np.interp(6.0, np.log10(offsets), core))),
-        "bias_l1m_dbc": float(noise.dbc(np.interp(6.0, np.log10(offsets), bias))),
-        "free_l1m_dbc": float(noise.dbc(at_1mhz)),
+        "jitter_without_tail_ps": 1e12 * np.sqrt(max(jitter["total"] ** 2 - jitter["tail"] ** 2, 0.0)),
+        "fom_db": noise.figure_of_merit(free_1mhz, osc["frequency"], osc["power"]),
+        "fom_without_tail_db": noise.figure_of_merit(at_1mhz(core + bias), osc["frequency"], osc["power"]),
+        "vco_l1m_dbc": float(noise.dbc(at_1mhz(core))),
+        "bias_l1m_dbc": float(noise.dbc(at_1mhz(bias))),
+        "tail_l1m_dbc": float(noise.dbc(at_1mhz(tail_term))),
+        "free_l1m_dbc": float(noise.dbc(free_1mhz)),
         "vco_freq_ghz": 1e-9 * osc["frequency"],
         "vco_amp_v": osc["amplitude"],
         "vco_power_mw": 1e3 * osc["power"],
@@ -257,6 +325,7 @@ def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, bench_push=Non
         "vco_noise_run_s": osc["times"][1],
         "cp_noise_run_s": pump["time"],
     }
+    figures |= tail_figures(tail_run)
     for name in OUTPUT_SOURCES:
         figures[f"jitter_{name}_ps"] = 1e12 * jitter[name]
         figures[f"share_{name}_pct"] = 100 * jitter[name] ** 2 / variance
@@ -272,13 +341,17 @@ def noise_figures(setting, blocks, fitted, pushing=None):
     for mode in MODES:
         jobs.append((("oscillator", mode.name), oscillator, (setting, mode, fitted[mode.name])))
         jobs.append((("pump", mode.name), pump_and_filter, (setting, mode, fitted[mode.name])))
+
+    # Queue the tail decks last, so that they fill the pool behind the long kicked transients.
+    for mode in MODES:
+        jobs.append((("tail", mode.name), tail, (setting, mode, fitted[mode.name])))
     results = run_parallel(jobs)
 
     figures = {"ldo_noise_run_s": results["ldo"]["time"], "div_noise_run_s": results["divider"]["time"]}
     for mode in MODES:
         figures |= mode_estimate(setting, mode, fitted[mode.name], results[("oscillator", mode.name)],
                                  results[("pump", mode.name)], results["ldo"], results["divider"],
-                                 bench_pushing(pushing, mode))
+                                 results[("tail", mode.name)], bench_pushing(pushing, mode))
     return figures
 
 
@@ -286,11 +359,20 @@ def main():
     parser = argparse.ArgumentParser(description="Spremo phase-noise and jitter estimate")
     add_corner_options(parser)
     parser.add_argument("--blocks", help="block figures saved by an earlier run (JSON), to skip the block benches")
+    parser.add_argument("--tail", action="store_true",
+                        help="run the tail deck alone in both modes, at the deck's own band codes and voltages")
     arguments = parser.parse_args()
     setting = setting_from(parser, arguments)
     setting.folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        if arguments.tail:
+            say(f"tail decks started at {setting.corner}, at the deck's own band codes and control voltages")
+            results = run_parallel([(mode.name, tail, (setting, mode, None, False)) for mode in MODES])
+            for mode in MODES:
+                print_figures(tail_figures(results[mode.name]), prefix=f"{mode.name}_")
+            return 0
+
         # Run or reload the block benches that the loop fit needs. The divider delay plays no part in
         # the noise, so the divider chain is not run and the fit carries no delay.
         if arguments.blocks:

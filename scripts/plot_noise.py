@@ -12,9 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SOURCES = ("oscillator", "bias_resistors", "ldo", "pump", "filter", "reference", "divider", "total")
+SOURCES = ("oscillator", "bias_resistors", "tail", "ldo", "pump", "filter", "reference", "divider", "total")
 LABELS = {"oscillator": "oscillator core and tank", "bias_resistors": "varactor bias resistors",
-          "ldo": "regulator", "pump": "pump and PFD", "filter": "filter resistors",
+          "tail": "tail current", "ldo": "regulator", "pump": "pump and PFD", "filter": "filter resistors",
           "reference": "reference (assumed)", "divider": "dividers", "total": "total"}
 
 

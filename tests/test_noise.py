@@ -313,8 +313,9 @@ def test_plot_reader_rejects_a_missing_column(tmp_path):
     with pytest.raises(ValueError):
         plot_noise.read_spectra(path)
     columns = ["offset_hz"] + [f"{name}_dbc" for name in plot_noise.SOURCES]
-    path.write_text(",".join(columns) + "\n" + ",".join(["1e4"] + ["-100"] * 8) + "\n"
-                    + ",".join(["1e5"] + ["nan"] * 8) + "\n")
+    count = len(plot_noise.SOURCES)
+    path.write_text(",".join(columns) + "\n" + ",".join(["1e4"] + ["-100"] * count) + "\n"
+                    + ",".join(["1e5"] + ["nan"] * count) + "\n")
     with pytest.raises(ValueError):
         plot_noise.read_spectra(path)
 
