@@ -33,7 +33,10 @@ GROUPS = {
 
 # Run the model bench's first pool wide and below the loop bench's priority. Under CI the loop bench's
 # ten-cycle runs are the longest path, and a lone model bench, as a planted fault runs it, then fills the machine.
-MODEL_WORKERS = 8
+# On a shared machine SPREMO_WORKERS caps every pool, and the spur deck then runs ahead of the noise decks
+# rather than beside them.
+SHARED = "SPREMO_WORKERS" in os.environ
+MODEL_WORKERS = int(os.environ["SPREMO_WORKERS"]) if SHARED else 8
 MODEL_NICENESS = 10
 
 
@@ -119,7 +122,7 @@ def model_bench(setting):
     if "noise" in groups:
         late.append(("noise", guarded_noise, (setting, blocks, fitted, runs)))
     if late:
-        runs |= run_parallel(late, workers=len(late))
+        runs |= run_parallel(late, workers=1 if SHARED else len(late))
 
     # supply, spur, margin, overlap and lock time
     figures, failures = supply_figures(blocks, fitted, runs, groups)
