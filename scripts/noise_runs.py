@@ -224,7 +224,7 @@ def tail_figures(result):
         at = np.array([offset])
         figures[f"tail_noise_{label}_pa"] = 1e12 * float(np.sqrt(noise.interpolate_spectrum(frequency, total, at)[0]))
     for name, density in result["groups"].items():
-        part = noise.interpolate_spectrum(frequency, np.maximum(density, 1e-60), np.array([1e6]), name)[0]
+        part = noise.interpolate_spectrum(frequency, density, np.array([1e6]), name)[0]
         figures[f"tail_{name}_1m_pa"] = 1e12 * float(np.sqrt(part))
     figures["tail_run_s"] = result["time"]
     return figures
@@ -262,8 +262,8 @@ def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, tail_run, benc
     loop = fitted.loop
     offsets = noise.offsets()
     core, bias, pushing = oscillator_spectra(osc, offsets, bench_push)
-    tail_term = noise.frequency_noise(tail_run["push"], noise.interpolate_spectrum(*tail_run["spectrum"], offsets, "tail"),
-                                      offsets)
+    tail_density = noise.interpolate_spectrum(*tail_run["spectrum"], offsets, "tail current noise")
+    tail_term = noise.frequency_noise(tail_run["push"], tail_density, offsets)
     duty = loop.reset * loop.fref
     if not 0 < duty < 1:
         raise SimulationFailed(f"pump on-time {1e12 * loop.reset:.1f} ps gives no duty cycle")
@@ -294,8 +294,7 @@ def mode_estimate(setting, mode, fitted, osc, pump, ldo, divider, tail_run, benc
     np.savetxt(setting.folder / f"noise_{mode.name}.csv", np.column_stack(columns + [noise.dbc(total)]),
                delimiter=",", header=header, comments="", fmt="%.6g")
 
-    # figures
-    # The FoM takes every free-running oscillator term, and is also given without the tail for comparison.
+    # figures, with the FoM over every free-running oscillator term and also without the tail
     def at_1mhz(spectrum):
         return float(np.interp(6.0, np.log10(offsets), spectrum))
 

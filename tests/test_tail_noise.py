@@ -130,8 +130,8 @@ def test_tail_term_enters_the_fom_jitter_and_spectra(tmp_path):
     # a core of -120 dBc/Hz at 1 MHz, and a tail term of the same level
     effective = 1e-12 * 2 * (2 * np.pi * 1e6) ** 2
     osc = {"frequency": 5.76e9, "power": 10e-3, "amplitude": 0.8, "effective": effective, "push": -470e6,
-           "bias_gain": -530e6, "node": flat(1e-40, frequency), "node_gain": (frequency, np.ones(frequency.size, complex)),
-           "kicks": 24, "times": (1.0, 1.0)}
+           "bias_gain": -530e6, "node": flat(1e-40, frequency),
+           "node_gain": (frequency, np.ones(frequency.size, complex)), "kicks": 24, "times": (1.0, 1.0)}
     pump = {"on": flat(1e-26, frequency), "off": flat(1e-28, frequency), "filter": flat(1e-20, frequency), "time": 1.0}
     ldo = {"spectrum": flat(1e-20, frequency)}
     divider = {"spectrum": flat(1e-16, np.logspace(3, 10, 71)), "slope": 5e9, "jitter": 1e-13}

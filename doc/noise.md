@@ -20,12 +20,17 @@ time. It writes `noise_odd.csv` and `noise_even.csv` (phase noise by source at t
 which `scripts/plot_noise.py FOLDER` draws. Run by hand it has no pushing run, so the regulator term
 takes the noise deck's own vdd10 step and the run prints `push_from_bench = 0`.
 
+`make tail-noise CORNER=slow` runs the tail-current deck alone in both modes, at its own band codes and
+control voltages near the typical lock point, and `make tail-settle CORNER=slow` runs the tail's settling
+deck. Both keep their runs in `build/tail/`.
+
 ## Sources
 
 | Source | Deck | How it reaches the output |
 |---|---|---|
 | Oscillator core and tank | `vco_isf`, `vco_noise` | L(f) of the free oscillator, high-passed by the loop |
 | Varactor bias resistors | `vco_noise` | bias node noise times the node's frequency sensitivity, high-passed |
+| Tail current | `vco_tail_noise` | summed noise of both tails times the tail pushing, high-passed |
 | Regulator and bias | `ldo_noise`, `vco_push` | vdd10 noise times the pushing bench's pushing, high-passed |
 | Pump and PFD | `cp_noise` | output noise current times the on-time, low-passed with gain 2πN/Icp |
 | Filter resistors | `cp_noise` | noise on vctrl with the loop open, times Kvco/f, high-passed |
@@ -34,8 +39,9 @@ takes the noise deck's own vdd10 step and the run prints `push_from_bench = 0`.
 
 The reference is assumed at -140 dBc/Hz at 10 kHz, falling 20 dB a decade to a -155 dBc/Hz floor.
 
-Jitter is integrated from 10 kHz to 100 MHz. The oscillator's FoM at 1 MHz uses the core, tank and bias
-resistor terms and the oscillator's own power from vdd10.
+Jitter is integrated from 10 kHz to 100 MHz. The oscillator's FoM at 1 MHz uses the core and tank, the
+bias resistor and the tail-current terms, and the oscillator's own power from vdd10. The model bench also
+prints the FoM and the jitter without the tail term (`fom_without_tail_db`, `jitter_without_tail_ps`).
 
 ### Oscillator
 
@@ -60,6 +66,30 @@ transfer from vdd10 to the bias node, which sets how much of the pushing remains
 corner.
 
 Note that .noise must run with the sparse solver (`.option sparse`), because KLU gives wrong results.
+
+### Tail current
+
+Noise on the tail current moves the swing and the pair's operating point, and with them the frequency,
+at the noise's own offset. The bias block's noise reaches the mirror gate through the reference diode
+and the tail filter, and since it is common to both cores the two tails are taken together.
+
+`vco_tail_noise` runs the oscillator level with the bias block feeding the reference diodes and the
+dividers, at the band code and lock voltage of the loop fit. It runs the oscillator free twice, with
+100 µA taken from each tail and then added to it, and counts 12 cycles from 4 ns at 50 steps a cycle.
+The frequency change over the 400 µA step of the summed tail current gives the tail pushing K in Hz/A.
+The deck then holds both tails at their mean voltage in these runs and the four tank nodes at vdd10,
+which turns the pairs off, so that each tail's whole current flows into its hold. .noise gives the
+density S of the sum of the two hold currents from 10 kHz to 100 MHz, and the free-running term is
+L(f) = K² S / (2 f²), high-passed by the loop like the core.
+
+The deck also splits S by device. The reference diodes, the filter resistors, the mirrors (with their
+flicker noise apart), the tail switches and the pairs are taken by name, and the rest, nearly all of it
+the bias block, is counted as the bias. The pairs' share, about 0.2 pA/√Hz, shows that they are off.
+
+`vco_tail_settle` checks the tail filter's bypass. It brings vdd10 up as the regulator does at typical,
+raises en 2.5 µs after the regulator's enable and switches the mode twice, with tail A held near its
+mean voltage and the tanks at vdd10. It prints the tail current's error against its settled value 0.5,
+1, 2 and 5 µs after en and after the switch back into odd mode, and the bypass's release times.
 
 ### Pump, filter, regulator and dividers
 
@@ -108,9 +138,29 @@ the noise estimate only at typical (for the FoM) and at slow (for the jitter row
 The pump term is over its allotment at both corners, but the total stays within the row. The regulator
 term takes the pushing bench's pushing with the varactor channels, the damping gate rail and the damping
 bias held, since all three sit behind poles far below 1 MHz (design review finding E4). At typical in even
-mode it is the largest left, through the cores and the bank drivers on vdd10. The bias's tail-current
-noise through the tail pushing is not in the estimate yet. The phase noise by source at typical is plotted
-in `doc/plots/phase_noise_tt.png`.
+mode it is the largest left, through the cores and the bank drivers on vdd10. The tables above predate
+the tail-current term, which the next table gives.
+
+The tail-current figures below come from model bench runs of 249d263 at typical and slow (schematic
+blocks around the extracted tank switch). Noise densities are those of the two tails' summed current.
+
+| Tail current | Typical, odd | Typical, even | Slow, odd | Slow, even |
+|---|---|---|---|---|
+| Tail pushing (MHz/mA of the summed current) | 1.61 | -1.03 | 2.15 | 0.44 |
+| DC current of both tails (mA) | 11.15 | 7.84 | 11.79 | 8.37 |
+| Noise at 100 kHz, 1 MHz and 10 MHz (pA/√Hz) | 2735, 177, 47 | 1846, 122, 40 | 2155, 144, 50 | 1529, 106, 43 |
+| Bias block's part at 1 MHz (pA/√Hz) | 144 | 97 | 110 | 78 |
+| Filter resistors' part at 1 MHz (pA/√Hz) | 84 | 56 | 71 | 50 |
+| Mirrors' part at 1 MHz, of it flicker (pA/√Hz) | 56, 32 | 48, 27 | 58, 33 | 51, 28 |
+| L at 1 MHz, free-running tail term (dBc/Hz) | -134.0 | -141.0 | -133.2 | -149.5 |
+| Jitter from the tail term (ps) | 0.007 | 0.002 | 0.009 | 0.001 |
+| FoM at 1 MHz with and without the tail term (dB) | 184.5, 184.6 | 183.1, 183.1 | 182.5, 182.6 | 180.2, 180.2 |
+
+The bias block gives most of the tail noise up to a few MHz, through the tail filter's 24 kHz pole, and
+the mirrors' channel noise takes over above about 5 MHz. The reference diodes give 17 pA/√Hz at 1 MHz
+at typical in odd mode and the tail switches 4 pA/√Hz. Note that the even-mode pushing changes sign
+between typical and slow, so its term is small at slow. The phase noise by source at typical, with the
+tail term, is plotted in `doc/plots/phase_noise_tt.png`.
 
 Doubling the kick to 20 fC changed no kick's sensitivity by more than 0.01 rad/pC at typical in odd
 mode, so the kicks are small enough to be linear. Every run kept all 24 kicks.
@@ -120,7 +170,11 @@ most and the hold voltages by 1.1 mV (hand runs at typical and slow).
 
 ## Limits of the estimate
 
-The devices' flicker noise enters through the pump, the regulator, the bias node and the converter,
+The devices' flicker noise enters through the pump, the regulator, the bias node, the tail current and the converter,
 but not through the oscillator core, because the ISF is applied to white noise at the oscillator
 frequency only. The held points take the tanks' voltages but leave the varactor bias nodes at their
 DC values.
+
+The tail term takes the tails' noise with each tail held at its mean voltage in oscillation, so the
+tail node's own swing at twice the oscillator frequency does not modulate it. Its pushing comes from
+two runs of a few nanoseconds, and is taken as flat from 10 kHz to 100 MHz.
