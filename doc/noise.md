@@ -170,9 +170,9 @@ most and the hold voltages by 1.1 mV (hand runs at typical and slow).
 
 ## Limits of the estimate
 
-The devices' flicker noise enters through the pump, the regulator, the bias node, the tail current and the converter,
-but not through the oscillator core, because the ISF is applied to white noise at the oscillator
-frequency only. The held points take the tanks' voltages but leave the varactor bias nodes at their
+The devices' flicker noise enters through the pump, the regulator, the bias node, the tail current and
+the converter, but not through the oscillator core, because the ISF is applied to white noise at the
+oscillator frequency only. The held points take the tanks' voltages but leave the varactor bias nodes at their
 DC values.
 
 The tail term takes the tails' noise with each tail held at its mean voltage in oscillation, so the
