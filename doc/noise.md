@@ -158,9 +158,14 @@ blocks around the extracted tank switch). Noise densities are those of the two t
 
 The bias block gives most of the tail noise up to a few MHz, through the tail filter's 24 kHz pole, and
 the mirrors' channel noise takes over above about 5 MHz. The reference diodes give 17 pA/√Hz at 1 MHz
-at typical in odd mode and the tail switches 4 pA/√Hz. Note that the even-mode pushing changes sign
-between typical and slow, so its term is small at slow. The phase noise by source at typical, with the
+at typical in odd mode and the tail switches 4 pA/√Hz. The phase noise by source at typical, with the
 tail term, is plotted in `doc/plots/phase_noise_tt.png`.
+
+Note that the tail pushing changes sign across the control window, and that both lock voltages lie near
+its null. In hand runs of `vco_tail_noise` at typical on the same circuits it was 6.2, -0.7 and
+-6.7 MHz/mA at 0.3, 0.55 and 0.8 V in odd mode (code 3), and 14.2, -3.9 and -27.8 MHz/mA in even mode
+(code 4). At 0.8 V in even mode the free-running tail term is then about -112 dBc/Hz at 1 MHz, near the
+core's own, and with the 136 kHz filter that the core had before it would have been about -99 dBc/Hz.
 
 Doubling the kick to 20 fC changed no kick's sensitivity by more than 0.01 rad/pC at typical in odd
 mode, so the kicks are small enough to be linear. Every run kept all 24 kicks.
