@@ -11,7 +11,6 @@
 vsup vdd12 0 {vdd}
 vsups sup_static 0 {vdd}
 vsup10 vdd10 0 1.0
-vsupq vddq 0 1.0
 ibias ibs 0 {enable*25u}
 ibiasd ibd 0 {enable*25u}
 ven en 0 {enable*vdd}
@@ -22,7 +21,7 @@ vup ups 0 {upon*vdd}
 vupb upbs 0 {(1-upon)*vdd}
 vdn dns 0 {dnon*vdd}
 vdnb dnbs 0 {(1-dnon)*vdd}
-xcps sup_static vddq 0 en ibs icp ups upbs dns dnbs outs 0 spremo_cp
+xcps sup_static 0 en ibs icp ups upbs dns dnbs outs 0 spremo_cp
 vouts outs 0 dc 0.55 ac 1
 
 * pump driven by the PFD, reference at vdd12 level and feedback at vdd10 level as in the loop
@@ -30,14 +29,14 @@ vref refs 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
 rref refs ref 200
 vfb fbs 0 pulse(0 1.0 1n 50p 50p {tref/2-50p} {tref})
 rfb fbs fb 200
-xpfd vdd12 vdd10 vddq 0 ref fb up upb dn dnb spremo_pfd
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
 
 * wire loads between PFD and pump, as in the PLL top
 cwup up 0 8f
 cwupb upb 0 8f
 cwdn dn 0 8f
 cwdnb dnb 0 8f
-xcpd vdd12 vddq 0 en ibd icp up upb dn dnb outd 0 spremo_cp
+xcpd vdd12 0 en ibd icp up upb dn dnb outd 0 spremo_cp
 voutd outd 0 dc 0.55
 
 .control

@@ -7,7 +7,6 @@
 vsup vdd12 0 {vdd}
 vpump pump12 0 {vdd}
 vsup10 vdd10 0 1.0
-vsupq vddq 0 1.0
 ibias ibs 0 25u
 ven en 0 {vdd}
 vicp icp 0 {even*vdd}
@@ -18,14 +17,14 @@ vref refs 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
 rref refs ref 200
 vfb fbs 0 pulse(0 1.0 1n 50p 50p {tref/2-50p} {tref})
 rfb fbs fb 200
-xpfd vdd12 vdd10 vddq 0 ref fb up upb dn dnb spremo_pfd
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
 cwup up 0 8f
 cwupb upb 0 8f
 cwdn dn 0 8f
 cwdnb dnb 0 8f
 
 * pump, filter and the oscillator's input on vctrl
-xcp pump12 vddq 0 en ibs icp up upb dn dnb cpout hold spremo_cp
+xcp pump12 0 en ibs icp up upb dn dnb cpout hold spremo_cp
 cwcp cpout 0 10f
 xlf cpout vctrl 0 spremo_lf
 cosc vctrl 0 5.5p

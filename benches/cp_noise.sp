@@ -4,7 +4,6 @@ Charge pump output noise at lock and loop filter noise on vctrl
 
 * Supplies and bias
 vsup vdd12 0 {vdd}
-vsupq vddq 0 1.0
 ibias ibs 0 25u
 ven en 0 {vdd}
 vicp icp 0 {even*vdd}
@@ -14,7 +13,7 @@ vup ups 0 {upon*vdd}
 vupb upbs 0 {(1-upon)*vdd}
 vdn dns 0 {dnon*vdd}
 vdnb dnbs 0 {(1-dnon)*vdd}
-xcp vdd12 vddq 0 en ibs icp ups upbs dns dnbs out 0 spremo_cp
+xcp vdd12 0 en ibs icp ups upbs dns dnbs out 0 spremo_cp
 vout out 0 dc {vlock} ac 1
 hsense sense 0 vout 1
 

@@ -22,9 +22,8 @@ vfb fbs 0 pulse(0 1.0 1n 50p 50p {tref/2-50p} {tref})
 rfb fbs fb 200
 
 * PFD and pump, output held at the control voltage
-xldoq vdd12 0 en vref vddq spremo_ldo_pfd
-xpfd vdd12 vdd10 vddq 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 vddq 0 en isnk_cp icp up upb dn dnb out 0 spremo_cp
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
+xcp vdd12 0 en isnk_cp icp up upb dn dnb out 0 spremo_cp
 vout out 0 {vhold}
 
 * Start the detector idle, since its operating point can hold either output on.

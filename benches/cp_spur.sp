@@ -22,9 +22,8 @@ vfb fbs 0 pulse(0 1.0 1n 50p 50p {tref/2-50p} {tref})
 rfb fbs fb 200
 
 * PFD, pump and filter
-xldoq vdd12 0 en vref vddq spremo_ldo_pfd
-xpfd vdd12 vdd10 vddq 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 vddq 0 en isnk_cp icp up upb dn dnb cpout 0 spremo_cp
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
+xcp vdd12 0 en isnk_cp icp up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
 * oscillator's varactor gates on vctrl, as the cmim plate of the measured capacitance at 1.5 fF/um2

@@ -28,7 +28,6 @@ rref refsource ref 200
 * bias and regulator
 xbias vdd12 0 en vref isnk_ldo isnk_cp isnk_vco_a isnk_vco_b isrc_div1 isrc_div2 isrc_divd isrc_c2c spremo_bias
 xldo vdd12 0 en vref isnk_ldo vdd10 spremo_ldo
-xldoq vdd12 0 en vref vddq spremo_ldo_pfd
 
 * the oscillator currents that the behavioural model leaves out
 rload vdd10 0 {vdd10_load}
@@ -37,8 +36,8 @@ rsink_b vdd10 isnk_vco_b 8k
 rsource_d isrc_divd 0 10k
 
 * phase detector, pump and filter
-xpfd vdd12 vdd10 vddq 0 ref fb up upb dn dnb spremo_pfd
-xcp vdd12 vddq 0 cp_en isnk_cp icp_even up upb dn dnb cpout 0 spremo_cp
+xpfd vdd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
+xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
 * behavioural oscillator

@@ -11,13 +11,12 @@
 vsup vdd12 0 {vdd}
 vpfd pfd12 0 {vdd}
 vsup10 vdd10 0 1.0
-vsupq vddq 0 1.0
 
 * pump load, output held at mid window
 ibias ibs 0 25u
 ven en 0 {vdd}
 vicp icp 0 {even*vdd}
-xcp vdd12 vddq 0 en ibs icp up upb dn dnb out 0 spremo_cp
+xcp vdd12 0 en ibs icp up upb dn dnb out 0 spremo_cp
 vout out 0 0.55
 
 * reference at vdd12 level and feedback at vdd10 level, both through 200 ohm
@@ -42,7 +41,7 @@ vfb fbs 0 pwl(0 0
 + {0.5n+14*tref+400p} 0 {0.55n+14*tref+400p} 1.0 {0.5n+14.5*tref+400p} 1.0 {0.55n+14.5*tref+400p} 0
 + {0.5n+15*tref-400p} 0 {0.55n+15*tref-400p} 1.0 {0.5n+15.5*tref-400p} 1.0 {0.55n+15.5*tref-400p} 0)
 rfb fbs fb 200
-xpfd pfd12 vdd10 vddq 0 ref fb up upb dn dnb spremo_pfd
+xpfd pfd12 vdd10 0 ref fb up upb dn dnb spremo_pfd
 
 * wire loads between PFD and pump, as in the PLL top
 cwup up 0 8f

@@ -1,6 +1,6 @@
 * Spremo charge pump
 
-.subckt spremo_cp vdd12 vddq vss en ibias icp_even up upb dn dnb out hold
+.subckt spremo_cp vdd12 vss en ibias icp_even up upb dn dnb out hold
 
 * setting inverter
 xicn odd icp_even vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -40,7 +40,7 @@ xsddb dump dnb snb vss sg13_lv_nmos w=3.78u l=0.13u ng=14
 * The replica copies the on state of both halves, so nb makes the down current equal the up current at the output voltage.
 xrp rs ibias vdd12 vdd12 sg13_lv_pmos w=17.8u l=1u ng=4 $ 2 output units
 xrps vrep vss rs vdd12 sg13_lv_pmos w=0.89u l=0.13u ng=2
-xrns vrep vddq rn vss sg13_lv_nmos w=0.54u l=0.13u ng=2
+xrns vrep vdd12 rn vss sg13_lv_nmos w=0.54u l=0.13u ng=2
 xrn rn nb vss vss sg13_lv_nmos w=7.12u l=1u ng=2
 xcrep vrepz vss cap_cmim w=25.8u l=25.8u $ 1.0 pF, dominant pole of the replica loop, for 20 dB of loop gain at 1 MHz at slow
 xrrep vrep vrepz vss rppd w=1u l=23u $ 6 kohm, a zero near the loop's crossover that keeps 74 degrees of margin at fast

@@ -1,6 +1,6 @@
 * Spremo tristate PFD
 
-.subckt spremo_pfd vdd12 vdd10 vddq vss ref fb up upb dn dnb
+.subckt spremo_pfd vdd12 vdd10 vss ref fb up upb dn dnb
 
 * ref input buffer, first stage on vdd10
 * The ref stage has a strong pmos so that its threshold sits near 0.6 V, the middle of the 1.2 V ref swing,
@@ -55,20 +55,20 @@ xrs2n rst dy vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
 xux1n ux uy vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ fan-out about 2, ux reaches the rail at every corner
 xux1p ux uy vdd12 vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
 xux2n upb ux vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ fast turn-on of the output switches, 14.2 um of pmos gate
-xux2p upb ux vddq vddq sg13_lv_pmos w=4u l=0.13u ng=1 $ slow turn-off, about half the pull-down strength
+xux2p upb ux vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ slow turn-off, about half the pull-down strength
 xutn uy vdd12 uz vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ pass gate matches the delay of the first inverter
 xutp uy vss uz vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
 xux3n up uz vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast turn-on of the dump switches
-xux3p up uz vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 $ slow turn-off, after the output switches are on
+xux3p up uz vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 $ slow turn-off, after the output switches are on
 
 * down drivers, rising fast and falling slowly for the nmos switches
 xdx1n dx dy vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 xdx1p dx dy vdd12 vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
 xdx2n dnb dx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ slow turn-off of the dump switches
-xdx2p dnb dx vddq vddq sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on, 8.6 um of nmos gate
+xdx2p dnb dx vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on, 8.6 um of nmos gate
 xdtn dy vdd12 dz vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 xdtp dy vss dz vdd12 sg13_lv_pmos w=2.8u l=0.13u ng=1
 xdx3n dn dz vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ slow turn-off, so dnb rises first, trimmed on the pfd bench at tt and fast
-xdx3p dn dz vddq vddq sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on
+xdx3p dn dz vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=1 $ fast turn-on
 
 .ends spremo_pfd

@@ -6,11 +6,10 @@
 * bias and regulator
 xbias vdd12 vss bias_en vref isnk_ldo isnk_cp isnk_vco_a isnk_vco_b isrc_div1 isrc_div2 isrc_divd isrc_c2c spremo_bias
 xldo vdd12 vss ldo_en vref isnk_ldo vdd10 spremo_ldo
-xldoq vdd12 vss ldo_en vref vddq spremo_ldo_pfd
 
 * phase detector, pump and filter
-xpfd vdd12 vdd10 vddq vss ref fb up upb dn dnb spremo_pfd
-xcp vdd12 vddq vss cp_en isnk_cp icp_even up upb dn dnb cpout vctrl_hold spremo_cp
+xpfd vdd12 vdd10 vss ref fb up upb dn dnb spremo_pfd
+xcp vdd12 vss cp_en isnk_cp icp_even up upb dn dnb cpout vctrl_hold spremo_cp
 xlf cpout vctrl vss spremo_lf
 
 * oscillator
