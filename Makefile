@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop bench blocks sim mode-cold-samples lock plots swaps test lint logic tuning-tables check signoff clean
+.PHONY: all build layout extract layout-plot loop bench blocks sim mode-cold-samples lock plots swaps rail-netlist rail-pullout rail-recovery test lint logic tuning-tables check signoff clean
 
 all: build
 
@@ -104,6 +104,29 @@ plots:
 swaps: build
 	SPICE_USERINIT_DIR=build/signoff/spremo.sim.loop/spice $(PYTHON) scripts/characterise.py swaps --corner tt \
 	  --header $(LOCK_RUN)/header.spice --netlist $(LOCK_RUN)/cells.spice --dir build/swaps --vdd 1.2
+
+# loop runs from the pump's top at one corner (slow unless RAIL_CORNER says otherwise), logged in build/rail/
+# rail-pullout runs the whole PLL at code 0 in even mode from both detector starts. rail-recovery compares
+# the model with those runs and with a run at the target code, then runs the model's recovery to lock.
+# signoff composes the corner's models and cells; its verdict on the loop rows is dropped.
+RAIL_CORNER ?= slow
+RAIL_DIR = build/rail/$(RAIL_CORNER)
+RAIL_NETLIST = $(RAIL_DIR)/netlist/spec/loop/$(RAIL_CORNER)
+RAIL_RUN = SPICE_USERINIT_DIR=$(CURDIR)/$(RAIL_DIR)/netlist/spice SPREMO_WORKERS=2 $(PYTHON) scripts/rail.py $(1) \
+  --corner $(RAIL_CORNER) --header $(RAIL_NETLIST)/header.spice --netlist $(RAIL_NETLIST)/cells.spice --dir $(RAIL_DIR)
+
+rail-netlist: build
+	mkdir -p $(RAIL_DIR)
+	-SPREMO_BLOCK=lf_ac signoff sim $(CONFIG) loop --corner $(RAIL_CORNER) --out $(RAIL_DIR)/netlist > $(RAIL_DIR)/netlist.log 2>&1
+	@test -s $(RAIL_NETLIST)/header.spice -a -s $(RAIL_NETLIST)/cells.spice || \
+	  { echo "rail-netlist: signoff wrote no header or cells, see $(RAIL_DIR)/netlist.log"; exit 1; }
+
+rail-pullout: rail-netlist
+	@$(call RAIL_RUN,pullout) > $(RAIL_DIR)/pullout.log 2>&1; status=$$?; cat $(RAIL_DIR)/pullout.log; exit $$status
+
+rail-recovery: rail-netlist
+	@test -s $(RAIL_DIR)/rail_feedback/run.dat -a -s $(RAIL_DIR)/rail_free/run.dat || $(MAKE) --no-print-directory rail-pullout
+	@$(call RAIL_RUN,recovery) > $(RAIL_DIR)/recovery.log 2>&1; status=$$?; cat $(RAIL_DIR)/recovery.log; exit $$status
 
 # unit tests of the measurement code and the model
 test:

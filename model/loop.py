@@ -74,8 +74,38 @@ class Tuning:
 
 
 @dataclass(frozen=True)
+class PumpCompliance:
+    """Up and down pump currents against the pump node's voltage, held at the end values outside the table."""
+    volts: tuple
+    up: tuple
+    down: tuple
+
+    def __post_init__(self):
+        volts, up, down = (np.asarray(values, dtype=float) for values in (self.volts, self.up, self.down))
+        if volts.ndim != 1 or volts.size < 2 or up.shape != volts.shape or down.shape != volts.shape:
+            raise ValueError("the pump table needs equal up and down currents at two voltages or more")
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+            raise ValueError("the pump table holds a value that is not finite")
+        if np.any(np.diff(volts) <= 0) or np.any(up < 0) or np.any(down < 0):
+            raise ValueError("the pump table needs rising voltages and currents of zero or more")
+
+    def currents(self, voltage):
+        return float(np.interp(voltage, self.volts, self.up)), float(np.interp(voltage, self.volts, self.down))
+
+    def scaled(self, factor):
+        return replace(self, up=tuple(factor * value for value in self.up),
+                       down=tuple(factor * value for value in self.down))
+
+
+@dataclass(frozen=True)
 class Loop:
-    """One mode's loop. leak is the constant current into vctrl, positive when it charges the node."""
+    """One mode's loop. leak is the constant current into vctrl, positive when it charges the node.
+
+    Without a compliance table the pump gives icp_up and icp_down at every voltage. With one, the currents
+    follow the pump node and stay fixed over each span between events, which is at most a reference period.
+    An edge of one input that comes within blind after the other input's edge has started a reset is lost, as
+    the transistor detector loses it while its armed node still recovers; zero loses only edges inside the reset.
+    """
     n: int
     icp_up: float
     icp_down: float
@@ -86,6 +116,8 @@ class Loop:
     fref: float = REFERENCE_HZ
     charge_errors: tuple = ()
     charges: tuple = ()
+    compliance: PumpCompliance | None = None
+    blind: float = 0.0
 
     @property
     def period(self):
@@ -100,8 +132,9 @@ class Loop:
 
     def pump_scaled(self, factor):
         """The same loop with both pump currents and the measured charges multiplied by factor."""
+        compliance = self.compliance.scaled(factor) if self.compliance else None
         return replace(self, icp_up=self.icp_up * factor, icp_down=self.icp_down * factor,
-                       charges=tuple(factor * charge for charge in self.charges))
+                       charges=tuple(factor * charge for charge in self.charges), compliance=compliance)
 
 
 # Linear loop
@@ -261,6 +294,8 @@ class LoopState:
     up: bool = False
     down: bool = False
     reset_end: float = np.inf
+    ref_blind_end: float = -np.inf
+    fb_blind_end: float = -np.inf
 
 
 @dataclass
@@ -286,7 +321,10 @@ def oscillator_cycles(loop, dynamics, z, current, dt):
 
 
 def pump_current(loop, state):
-    return loop.icp_up * state.up - loop.icp_down * state.down
+    if loop.compliance is None:
+        return loop.icp_up * state.up - loop.icp_down * state.down
+    up, down = loop.compliance.currents(state.z[1])
+    return up * state.up - down * state.down
 
 
 def pulse_charge(loop, error):
@@ -357,10 +395,13 @@ def simulate(loop, z_start, e0, cycles):
             state.time += dt
             state.cycles = 0.0
             fb_edges.append(state.time)
+            if state.time < state.fb_blind_end:
+                continue
             state.down = True
             if state.up:
                 inject(loop, state, charge_correction(loop, state.time - ref_edges[-1]))
                 start_reset(loop, state)
+                state.ref_blind_end = state.time + loop.blind
             continue
 
         # advance to the next fixed event
@@ -379,10 +420,13 @@ def simulate(loop, z_start, e0, cycles):
             ref_edges.append(state.time)
             vctrl_at_ref.append(state.z[2])
             next_ref += 1
+            if state.time < state.ref_blind_end:
+                continue
             state.up = True
             if state.down:
                 inject(loop, state, charge_correction(loop, fb_edges[-1] - state.time))
                 start_reset(loop, state)
+                state.fb_blind_end = state.time + loop.blind
             continue
 
         break

@@ -1,6 +1,6 @@
 """Spremo lock sequence"""
 
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -145,3 +145,93 @@ def lock_time(loop, frequencies, starts, cycles=SETTLE_CYCLES):
     chosen = replace(loop, tuning=loop.tuning.shifted(shift))
     settle = settle_time(chosen, cycles)
     return search_end() * CLOCK_S + settle + DETECT * CLOCK_S, code, settle
+
+
+# Recovery from the pump's top
+
+@dataclass(frozen=True)
+class RailTuning:
+    """The window's cubic up to its top edge, then straight lines through the points measured above it.
+
+    The cubic turns over above the window (at slow in even mode its gain falls below zero by 1.0 V), so it
+    is never read beyond the edge.
+    """
+    window: loopmodel.Tuning
+    edge: float
+    volts: tuple
+    hertz: tuple
+
+    def __post_init__(self):
+        volts = np.asarray(self.volts, dtype=float)
+        hertz = np.asarray(self.hertz, dtype=float)
+        if volts.ndim != 1 or volts.size == 0 or hertz.shape != volts.shape:
+            raise ValueError("the tuning above the window needs one frequency for each voltage")
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))) or np.any(hertz <= 0):
+            raise ValueError("the tuning above the window needs finite positive frequencies")
+        if volts[0] <= self.edge or np.any(np.diff(volts) <= 0):
+            raise ValueError("the voltages above the window must rise from above its edge")
+
+    def frequency(self, vctrl):
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = self.window.frequency(np.minimum(vctrl, self.edge))
+        above = np.interp(vctrl, (self.edge, *self.volts), (float(self.window.frequency(self.edge)), *self.hertz))
+        return np.where(vctrl > self.edge, above, inside)
+
+    def voltage_for(self, frequency):
+        return self.window.voltage_for(frequency)
+
+
+def nearest_errors(trajectory):
+    """Each reference edge's nearest feedback edge less the edge, which stays true across cycle slips."""
+    ref_edges = trajectory.ref_edges
+    fb_edges = trajectory.fb_edges
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise ValueError("the run has no reference or no feedback edge")
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    before = after - 1 if fb_edges.size > 1 else after
+    early, late = fb_edges[before] - ref_edges, fb_edges[after] - ref_edges
+    return np.where(np.abs(early) < np.abs(late), early, late)
+
+
+def filter_at_edges(loop, z_start, e0, edges):
+    """Filter nodes (C1 node, pump node, vctrl) just before each given reference edge, counted from 0."""
+    return np.array([loopmodel.simulate(loop, z_start, e0, edge).final.z for edge in edges])
+
+
+PULLOUT_S = 1e-6
+
+
+@dataclass(frozen=True)
+class Recovery:
+    settle: float
+    phase: float
+    mid_rate: float
+    vctrl_rate: float
+    settles: tuple
+
+
+def rail_recovery(loop, v_top, cycles=SETTLE_CYCLES):
+    """Settling with every filter node started at v_top, the worst of the start phases, and the pull-out rate
+    of the C1 node and vctrl over the first microsecond from that phase's start.
+
+    Settling counts from the first reference edge until the phase error to the nearest feedback edge stays
+    within SETTLED_S, as the lock rows judge it.
+    """
+    settles = []
+    for phase in START_PHASES:
+        trajectory = loopmodel.simulate(loop, np.full(3, v_top), phase * loop.period, cycles)
+        errors = nearest_errors(trajectory)
+        outside = np.nonzero(np.abs(errors) > SETTLED_S)[0]
+        if outside.size and outside[-1] >= errors.size - SETTLED_CYCLES:
+            raise ValueError(f"the loop from {v_top:.3f} V has not settled within {cycles} reference cycles")
+        last = outside[-1] + 1 if outside.size else 0
+        settles.append(float(trajectory.ref_edges[last] - trajectory.ref_edges[0]))
+
+    # pull-out over the first microsecond of the slowest start
+    worst = int(np.argmax(settles))
+    e0 = START_PHASES[worst] * loop.period
+    first = loopmodel.simulate(loop, np.full(3, v_top), e0, int(round(PULLOUT_S * loop.fref)))
+    span = first.final.time - min(0.0, e0)
+    moved = first.final.z - v_top
+    return Recovery(settle=settles[worst], phase=START_PHASES[worst], mid_rate=moved[0] / span,
+                    vctrl_rate=moved[2] / span, settles=tuple(settles))
