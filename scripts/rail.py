@@ -17,7 +17,8 @@ if str(ROOT) not in sys.path:
 from model import loop as loopmodel  # noqa: E402
 from model import sequence  # noqa: E402
 from scripts import measure  # noqa: E402
-from scripts.fits import CONTROL_WINDOW, FIT_BENCHES, FIT_OVERRIDES, MODES, PUMP_LABELS, fit_modes, label_volts  # noqa: E402
+from scripts.fits import (CONTROL_WINDOW, FIT_BENCHES, FIT_OVERRIDES, MODES, PUMP_LABELS, fit_modes,  # noqa: E402
+                          label_volts)
 from scripts.spice import (Setting, SimulationFailed, bench_text, characterise_blocks, figure,  # noqa: E402
                            print_figures, read_log, run_deck, run_parallel)
 
@@ -341,7 +342,7 @@ def up_state_figures(t, data, vdd, state, capacitors):
     Each cycle is read between points 1 ns ahead of its reference edges, where no pulse is on.
     """
     edges = state.edges
-    charges, up_times = [], []
+    charges, up_times, spans = [], [], []
     for begin, end in zip(edges.ref[state.first + 1:-1], edges.ref[state.first + 2:]):
         start, stop = begin - 1e-9, end - 1e-9
         up = on_time(t, data[NODES["up"]], 0.5 * vdd, start, stop)
@@ -351,7 +352,12 @@ def up_state_figures(t, data, vdd, state, capacitors):
         charges.append(filter_charge(capacitors, filter_state(t, data, edges.osc, start),
                                      filter_state(t, data, edges.osc, stop)))
         up_times.append(up)
-    return {"up_state_cycles": float(len(charges)), "up_current_top_ua": 1e6 * up_current(charges, up_times)}
+        spans.append((start, stop))
+    current = up_current(charges, up_times)
+    first, last = spans[0][0], spans[-1][1]
+    moved = level_at(t, data[NODES["mid"]], last) - level_at(t, data[NODES["mid"]], first)
+    return {"up_state_cycles": float(len(charges)), "up_current_top_ua": 1e6 * current,
+            "up_state_mid_rate_mv_per_ns": 1e-6 * moved / (last - first)}
 
 
 # Model
@@ -379,8 +385,8 @@ def model_window(loop, state):
 def comparison(name, loop, state, measured):
     """The model's mean filter current and node rates over one run's window, beside the run's, and their ratios.
 
-    The mean current is judged, because both ends of the window fall where the detector has just slipped and
-    vctrl is still rising back by the drop across R1, which the node rates carry and the charge does not.
+    The mean current is judged, because the nodes at the window's ends sit on the beat's sawtooth of the drop
+    across R1, which moves their rates and not the charge.
     """
     before, after, span = model_window(loop, state)
     lf = loop.filter
@@ -455,7 +461,8 @@ def pullout(setting):
     results = run_parallel(jobs, workers=len(jobs))
     capacitors = capacitors_of(blocks, pump_top(setting))
     icp = 1e-6 * figure(blocks["cp"], "cp_dn_ua_even_080")
-    figures = {"c1_pf": 1e12 * capacitors.c1, "c2_pf": 1e12 * capacitors.c2, "c3_with_oscillator_pf": 1e12 * capacitors.c3}
+    figures = {"c1_pf": 1e12 * capacitors.c1, "c2_pf": 1e12 * capacitors.c2,
+               "c3_with_oscillator_pf": 1e12 * capacitors.c3}
     for name, start in STARTS.items():
         _, data = results[name]
         state = run_state(data, setting.vdd, start["ref_free"])

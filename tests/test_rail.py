@@ -208,7 +208,7 @@ def test_pump_current_follows_the_pump_node():
 
 
 def test_blind_detector_loses_a_late_feedback_edge():
-    print("checking that a feedback edge 0.3 ns after the reference edge ends a down state is lost only with a blind time")
+    print("checking that a feedback edge 0.3 ns after a reset ends the down state is lost only with a blind time")
     pll = slow_even_loop(tuning=loop.Tuning(v0=0.577, f0=8.4e9, k1=0.0, k2=0.0, k3=0.0))
     e0 = 0.3e-9 - 32 / 8.4e9
     seen = loop.simulate(pll, np.full(3, 1.0), e0, 2)
@@ -271,7 +271,8 @@ def test_rail_recovery_settles_and_pulls_down():
     table = loop.PumpCompliance(volts=(0.3, 0.8, 1.14), up=(195e-6, 195e-6, 0.0), down=(195e-6, 195e-6, 195e-6))
     pll = slow_even_loop(compliance=table, tuning=loop.Tuning(v0=0.577, f0=7.68e9, k1=0.8e9, k2=0.0, k3=0.0))
     result = sequence.rail_recovery(pll, 1.13, cycles=1200)
-    print(f"recovery from the top settles in {1e6 * result.settle:.2f} us, C1 node at {1e-6 * result.mid_rate:.3f} mV/ns")
+    print(f"recovery from the top settles in {1e6 * result.settle:.2f} us, "
+          f"C1 node at {1e-6 * result.mid_rate:.3f} mV/ns")
     assert 0.5e-6 < result.settle < 4e-6
     assert result.mid_rate < 0 and result.vctrl_rate < 0
     assert len(result.settles) == len(sequence.START_PHASES)
