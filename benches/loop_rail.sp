@@ -1,15 +1,16 @@
 Spremo loop start at the pump's top
 * The whole PLL on transistors with every filter node at the pump's upper compliance, as a band that is too
-* slow leaves it, and the reference starting on the first feedback edge.
+* slow leaves it. The reference starts on the first feedback edge, or with ref_free=1 at ref_delay.
 
 .include circuits/levels/vco.sp
 .include circuits/levels/pll.sp
 
 .param mode_even=1 icp_even=1 div_sel_8=1 band=0
 .param v_start=1.13 tstep=2.2p kick=8m
-.param ref_period={1/240e6} ref_lag=50p ref_cycles=18
+.param ref_period={1/240e6} ref_lag=50p ref_cycles=18 ref_free=0 ref_delay=1.0011n
 .param tstop={12n + (ref_cycles + 1)*ref_period}
 .csparam ref_period={ref_period} ref_lag={ref_lag} ref_cycles={ref_cycles} ref_high={vdd} tstop={tstop}
+.csparam ref_free={ref_free} ref_delay={ref_delay}
 
 * supplies and settings
 vdd12 vdd12 0 {vdd}
@@ -44,32 +45,48 @@ ikick_b xpll.bn xpll.bp pulse(0 {kick*(2*mode_even-1)} 10p 10p 10p 30p)
 .control
 save v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.cpout) v(xpll.xlf.mid) v(xpll.ap) v(xpll.an) v(xpll.up) v(xpll.dn) v(xpll.xcp.nb) v(xpll.xcp.vrep) v(xpll.xcp.dump) v(xpll.xcp.hn) v(xpll.xcp.spa) v(xpll.xcp.sna) i(vdd12)
 
-* Start the reference ref_lag after the first rising feedback edge, so that the detector begins in its
-* down state with a short pulse. A stop on the initial point would make resume solve the operating point
-* again, so the first stop waits for the feedback's first fall after 10 ps.
-stop when v(xpll.fb) < 0.5 when time > 10p
-run
-if length(time) > 1
-else
-  echo error: no transient to resume
-  quit
-end
-delete all
-stop when v(xpll.fb) > 0.5
-resume
-let edge_time = time[length(time)-1]
-if edge_time > tstop - (ref_cycles + 0.5) * ref_period
-  echo error: no feedback edge early enough to start the reference
-  quit
-end
-let ref_time = edge_time + ref_lag
 let half_high = ref_period / 2 - 40p
-alter vref pulse = [ 0 $&ref_high $&ref_time 40p 40p $&half_high $&ref_period 1000 ]
-let end_time = ref_time + (ref_cycles - 0.5) * ref_period
-delete all
-stop when time > $&end_time
-resume
-echo "first_fb_s = $&edge_time"
+if ref_free = 1
+
+  * Run the reference freely from ref_delay, ahead of the first feedback edge, so that the detector begins
+  * in its up state. The edge sits off the time grid, since an edge on a grid point can stop the run.
+  let ref_time = ref_delay
+  alter vref pulse = [ 0 $&ref_high $&ref_time 40p 40p $&half_high $&ref_period 1000 ]
+  let end_time = ref_time + (ref_cycles - 0.5) * ref_period
+  stop when time > $&end_time
+  run
+  if length(time) > 1
+  else
+    echo error: no transient
+    quit
+  end
+else
+
+  * Start the reference ref_lag after the first rising feedback edge, so that the detector begins in its
+  * down state with a short pulse. A stop on the initial point would make resume solve the operating point
+  * again, so the first stop waits for the feedback's first fall after 10 ps.
+  stop when v(xpll.fb) < 0.5 when time > 10p
+  run
+  if length(time) > 1
+  else
+    echo error: no transient to resume
+    quit
+  end
+  delete all
+  stop when v(xpll.fb) > 0.5
+  resume
+  let edge_time = time[length(time)-1]
+  if edge_time > tstop - (ref_cycles + 0.5) * ref_period
+    echo error: no feedback edge early enough to start the reference
+    quit
+  end
+  let ref_time = edge_time + ref_lag
+  alter vref pulse = [ 0 $&ref_high $&ref_time 40p 40p $&half_high $&ref_period 1000 ]
+  let end_time = ref_time + (ref_cycles - 0.5) * ref_period
+  delete all
+  stop when time > $&end_time
+  resume
+end
 echo "first_ref_s = $&ref_time"
 
 * start state of the pump and filter
