@@ -406,12 +406,13 @@ def comparison(name, loop, state, measured):
             f"{name}_model_over_run_vctrl": 1e-6 * vctrl / measured["vctrl_rate_mv_per_ns"]}
 
 
-def tuning_above(window, state, edge, points=8):
-    """The target code's tuning: the window's fit up to its edge, then the run's own cubic over the span it covers."""
+def tuning_above(window, state, edge, points=8, clearance=0.01):
+    """The target code's tuning: the window's fit up to its edge, then the run's own cubic over the span that
+    the run covers above the edge."""
     own = own_tuning(state.volts, state.hertz)
-    low, high = float(np.min(state.volts)), float(np.max(state.volts))
-    if low <= edge:
-        raise SimulationFailed(f"the target-code run reached {low:.3f} V, inside the control window")
+    low, high = max(float(np.min(state.volts)), edge + clearance), float(np.max(state.volts))
+    if high - low < 0.1:
+        raise SimulationFailed(f"the target-code run covers only {low:.3f} to {high:.3f} V above the control window")
     volts = np.linspace(low, high, points)
     return sequence.RailTuning(window=window, edge=edge, volts=tuple(volts), hertz=tuple(own.frequency(volts)))
 

@@ -151,6 +151,22 @@ def test_own_tuning_needs_a_moving_vctrl():
         rail.own_tuning([1.1, 1.1], [8.9e9, 8.9e9])
 
 
+def test_tuning_above_the_window_from_the_run():
+    window = loop.Tuning(v0=0.55, f0=7.64e9, k1=1.2e9, k2=0.0, k3=-4e9)
+    volts = np.linspace(1.12, 0.83, 20)
+    hertz = 8.06e9 - 0.6e9 * (volts - 1.05) ** 2
+    state = rail.RunState(edges=None, first=0, start=None, e0=0.0, window=(0, 1), window_states=(),
+                          volts=volts, hertz=hertz)
+    tuning = rail.tuning_above(window, state, 0.8)
+    assert min(tuning.volts) == pytest.approx(0.83, abs=1e-9)
+    assert float(tuning.frequency(1.05)) == pytest.approx(8.06e9, rel=2e-4)
+    assert float(tuning.frequency(0.6)) == pytest.approx(float(window.frequency(0.6)), rel=1e-12)
+    narrow = rail.RunState(edges=None, first=0, start=None, e0=0.0, window=(0, 1), window_states=(),
+                           volts=np.linspace(0.85, 0.81, 5), hertz=np.linspace(8.0e9, 7.98e9, 5))
+    with pytest.raises(SimulationFailed):
+        rail.tuning_above(window, narrow, 0.8)
+
+
 # Inputs
 
 def test_compliance_from_the_pump_bench():
