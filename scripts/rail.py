@@ -498,10 +498,13 @@ def recovery(setting):
     state = run_state(data, setting.vdd, 0)
     runs["target"] = state, run_figures(data, setting.vdd, state, capacitors, icp, 0)
     figures |= {f"target_{key}": value for key, value in runs["target"][1].items()}
+    # Compare the model with each run, and the model as the lock-time figures use it (its pump fixed at the
+    # lock voltage's current, an ideal detector) and with an ideal detector alone.
     for name, (state, measured) in runs.items():
         figures |= comparison(name, loop, state, measured)
-        ideal = comparison(f"{name}_ideal", replace(loop, blind=0.0), state, measured)
-        figures[f"{name}_ideal_over_run_current"] = ideal[f"{name}_ideal_model_over_run_current"]
+        for label, changed in (("fixed", fitted.loop), ("ideal", replace(loop, blind=0.0))):
+            other = comparison(f"{name}_{label}", changed, state, measured)
+            figures[f"{name}_{label}_over_run_current"] = other[f"{name}_{label}_model_over_run_current"]
 
     # recovery to lock from the top in the model
     tuning = tuning_above(loop.tuning, runs["target"][0], CONTROL_WINDOW[1])
