@@ -42,8 +42,8 @@ xrp rs ibias vdd12 vdd12 sg13_lv_pmos w=17.8u l=1u ng=4 $ 2 output units
 xrps vrep vss rs vdd12 sg13_lv_pmos w=0.89u l=0.13u ng=2
 xrns vrep vdd12 rn vss sg13_lv_nmos w=0.54u l=0.13u ng=2
 xrn rn nb vss vss sg13_lv_nmos w=7.12u l=1u ng=2
-xcrep vrepz vss cap_cmim w=25.8u l=25.8u $ 1.0 pF, dominant pole of the replica loop, for 20 dB of loop gain at 1 MHz at slow
-xrrep vrep vrepz vss rppd w=1u l=23u $ 6 kohm, a zero near the loop's crossover that keeps 74 degrees of margin at fast
+xcrep vrepz vss cap_cmim w=25.8u l=25.8u $ 1.0 pF, dominant pole of the replica loop, halved with the doubled tail for 27 and 17 dB at 1 MHz at 0.30 and 0.80 V at slow
+xrrep vrep vrepz vss rppd w=1u l=23u $ 6 kohm, a zero near the loop's crossover that keeps at least 64 degrees of margin at fast
 
 * tail bias for the nmos pairs
 xbtp ntail ibias vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2
