@@ -219,17 +219,20 @@ def model_error_pct(measured_errors, model_errors, step):
     return float(100.0 * np.max(difference) / abs(step))
 
 
+def window_samples(t, v, start, end):
+    """The record's times and values from start to end, with both ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(f"window {start} to {end} is not inside the record {t[0]} to {t[-1]}")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    return times, np.interp(times, t, v)
+
+
 def supply_power(t, i_supply, vdd, t_from, t_to):
     """Average power drawn from a supply whose ngspice current i(vsource) is negative when it delivers."""
-    t = np.asarray(t, dtype=float)
-    i_supply = np.asarray(i_supply, dtype=float)
-    if not t[0] <= t_from < t_to <= t[-1]:
-        raise ValueError(f"window {t_from} to {t_to} is not inside the record {t[0]} to {t[-1]}")
-
-    # integrate over the window with its ends interpolated
-    inside = (t > t_from) & (t < t_to)
-    times = np.concatenate(([t_from], t[inside], [t_to]))
-    currents = np.interp(times, t, i_supply)
+    times, currents = window_samples(t, i_supply, t_from, t_to)
     charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
     return float(-vdd * charge / (t_to - t_from))
 

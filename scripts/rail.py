@@ -123,13 +123,8 @@ def control_mean(t, v, osc_edges, when):
 
 def on_time(t, v, level, start, end):
     """Time that v spends above level between start and end, with the crossings interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if not t[0] <= start < end <= t[-1]:
-        raise ValueError(f"window {start} to {end} s is not inside the record")
-    inside = (t > start) & (t < end)
-    times = np.concatenate(([start], t[inside], [end]))
-    values = np.interp(times, t, v) - level
+    times, values = measure.window_samples(t, v, start, end)
+    values = values - level
     spans = np.diff(times)
     both = (values[:-1] >= 0) & (values[1:] >= 0)
     total = np.sum(spans[both])
