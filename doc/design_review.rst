@@ -32,8 +32,9 @@ Findings
      - vdd10 is 1.00 V ±2% and must regulate at 1.12 V in with 1.02 V out and 22 mA at slow, from a wide
        weak-inversion pass device.
      - LDO transient bench (``benches/ldo.sp``): vdd10 carries 0.29 mV at typical, 0.27 mV at slow and
-       0.38 mV at fast for 20 mV at 1 MHz, against 0.4 mV. The supply-ripple rows are not met for other
-       reasons (L2, R8, S2).
+       0.38 mV at fast for 20 mV at 1 MHz, against 0.4 mV, and since the amplifier's cascode and the
+       feedforward into the mirror 0.090, 0.085 and 0.102 mV (worst of three vref cases, block benches on
+       974283f). The supply-ripple rows are not met for other reasons (L2, R8, S2, E3).
    * - R2
      - With 2.4 mA a core, the odd-mode amplitude at slow falls below the amplitude row.
      - serious
@@ -382,9 +383,9 @@ A reading of the loop with the extracted tank switch (netlists, benches, code an
 fresh-clone CI run and simulations outside the project's benches added the cases E1 to E10 and H1 to H6.
 Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a32c (schematic blocks
 around the extracted tank switch, or the model fed by that run's block benches). Rows that name a later
-run quote it: the sign-off run of 85c7691 and the fresh-clone CI run of dea9bcb, on today's circuits with
-the single-mirror tail and the filtered damping drive. The fresh-clone run of bcc40b0 that the README
-describes gave the same figures as that of dea9bcb.
+run quote it: the sign-off run of 85c7691 and the fresh-clone CI run of dea9bcb, on the circuits with
+the single-mirror tail and the filtered damping drive, and for E3, H3, H5 and H6 the hand runs of the
+project's benches on 72fa7f8 and its neighbours that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -431,9 +432,12 @@ describes gave the same figures as that of dea9bcb.
    * - E3
      - The supply-ripple rows are missed and their three recorded attempts are not all real attempts.
      - serious
-     - Open. The pump change is one more attempt: 0.98 / 1.57 ps at slow (model), against 1.01 / 1.64 ps
-       before it (see Unmet rows).
-     - Model bench at slow.
+     - Four more attempts, each run at slow (see Unmet rows): a quiet rail for the PFD's
+       output drivers from a regulator of its own, with two variants, and the main regulator's
+       rejection at 1 MHz. The quiet rail shrinks the pump's charge only by starving the nmos switches,
+       so it is not kept. The pump charge was split at half and twice the pump current.
+     - Model bench at slow on 72fa7f8: 0.76 / 1.17 ps, still missed and listed, with the analysis in
+       Unmet rows.
    * - E4
      - vdd10 tunes the oscillator through the damping switches' gate drive and bias.
      - serious
@@ -520,28 +524,57 @@ describes gave the same figures as that of dea9bcb.
      - From vctrl at the pump's top the loop pulls out about 0.06 mV/ns, slower than the pump allows, and
        the operating point with the pump on failed there.
      - moderate
-     - Open.
-     - Listed (``corner_crossings``).
+     - ``make rail-pullout`` starts the whole PLL on transistors at slow, even mode, code 0, with vctrl,
+       the pump output and the C1 node at 1.13 V. The chain divides by 32 and the feedback runs 1.165
+       times the reference, so nothing is falsely captured. The mean pump current is 0.39 Icp, because
+       the detector loses a feedback edge that comes less than about 0.57 ns after the reference edge
+       that ended its down state (down duty 0.42) and the sinks give 178 µA at the top. A detector that
+       starts in its up state moves the C1 node only 0.017 mV/ns for four cycles, because the sources
+       have no headroom there, which is the likeliest source of the 0.06 mV/ns. The operating point
+       converged in every start. ``make rail-recovery`` gives the model the pump's compliance, the
+       detector's blind time and the tuning above the window
+       (``doc/failures/model-rail-start.md``).
+     - ``make rail-pullout`` on 313a79d: C1 node -0.221 mV/ns against Icp/C1 = 0.875 mV/ns over two
+       beats (-0.147 mV/ns from the up state). ``make rail-recovery`` on 336e468: the model's mean pump
+       current is within 4% of the three transistor runs', and it recovers from the top at code 4 in
+       2.58 to 2.70 µs over four start phases, longer than the 2.0 µs settling slot of the lock-time
+       budget, which starts from the hold voltage.
    * - H4
      - A tank node swings about 0.535 V at ff, 1.14 V, 125 °C.
      - moderate
      - A small bench (``benches/vco_swing.sp``) runs odd mode at code 0 and prints the tank node's peak and
        the largest voltage across any pair, varactor, bank or damping device. The tails were sized for
        Gm/GL at slow, which the swing at fast trades against.
-     - Rows ``vco_node_swing_fast`` and ``vco_node_swing_hot``: 0.540 and 0.504 V, missed and listed.
+     - Rows ``vco_node_swing_fast`` and ``vco_node_swing_hot``: 0.540 and 0.504 V, missed. Since the
+       tail filter of H5 they are 0.537 and 0.499 V (swing bench by hand on 72fa7f8): the row at fast
+       is listed, and the hot crossing is met by about 1 mV.
        Rows ``vco_device_voltage_fast`` and ``vco_device_voltage_hot``: 1.30 and 1.03 V against 1.32 V.
        Over the tuning bench's whole sweep the largest device voltage is 1.18, 1.07 and 1.28 V at
        typical, slow and fast and 1.10 V at ss, -40 °C (``make tuning-tables``).
    * - H5
      - The model leaves out the bias's tail-current noise through the tail pushing.
      - moderate
-     - Open. The FoM rows (stretch) are printed without that term.
-     - Listed (``review_tail_noise``).
+     - ``benches/vco_tail_noise.sp`` gives the tails' summed current noise with the real bias and the
+       tail pushing at the lock point, and the model adds the term ``tail`` to the spectra, the jitter
+       and the FoM. The bias block dominates up to a few MHz, so the tail gate's filter is 100 kΩ
+       (24 kHz), bypassed while the core is off and for about 1 µs after the enable or a switch of the
+       odd units (``doc/failures/vco-tail-filter-settling.md``). The pushing changes sign across the
+       window (to -28 MHz/mA at 0.8 V in even mode at typical), so the model judges it at the lock
+       point only.
+     - Model bench on 249d263: at 1 MHz free running the term fell from -120.9 / -126.7 to -134.0 /
+       -141.0 dBc/Hz at typical (odd / even), and the odd FoM with every term rose from 182.3 to 184.5 dB
+       (184.6 without the term). Jitter at slow 0.43 / 0.44 ps with and without it.
    * - H6
      - At ff, 1.14 V, 125 °C the model agrees with the transistors within 14.2 / 13.0% of the step only.
      - moderate
-     - Open.
-     - Listed (``corner_crossings``).
+     - The pump benches bias the pump at 25 µA, while the bias block gives 34.4 µA at that crossing, so
+       the transistors' pump ran 1.37 times the model's. The fit now scales the pump by the bias
+       bench's current over 25 µA (``doc/failures/loop-model-pump-bias.md``). The tuning, varactor and
+       divider benches still bias their blocks at 50 µA, against 69 µA from the bias block there, which
+       the ten-cycle run at the crossing shows (largest difference from the model 25.9 ps in odd mode).
+     - The loop bench's settling runs on 2f448c9 (``make loop-crossing`` runs the whole bench): 1.5 /
+       3.2% at ff, 1.14 V, 125 °C, 0.42 / 0.56% at typical and 1.0 / 1.5% at slow. The oscillator's
+       bias at the crossing is listed (``corner_crossings``).
 
 Unmet rows
 ----------
@@ -593,16 +626,76 @@ delays (``benches/div_chain.sp``).
      - Sign-off run of 85c7691 (model)
      - 0.89 / 1.30 (pump 0.69 / 1.07, vdd10 pushing 0.041 / 0.035, dividers 0.15 / 0.19, vdd12
        pushing 0.010 / 0.006)
+   * - 6
+     - The PFD's four output drivers and the pump's nmos replica switch gate on a quiet 1.0 V rail from a
+       small regulator of their own (``spremo_ldo_pfd``), the replica loop's tail doubled and its
+       capacitor halved behind a zero. The pump charge fell to 0.157 / 0.067 fC, but the nmos switches
+       lose their drive at 1.0 V and the PFD and pump's slope at ±5 ps rose to 1.27, 1.54 and 1.74 times
+       the pump current at slow, typical and fast. Not kept
+       (``doc/failures/pump-quiet-rail-drive.md``).
+     - Model bench at slow by hand on 86e37da with the regulator of 23c7b58 (model), pump bench at
+       typical and fast on the same circuits
+     - 0.56 / 0.51 (pump 0.38 / 0.29, dividers 0.14 / 0.18, vdd10 pushing 0.036 / 0.031, vdd12
+       pushing 0.009 / 0.005)
+   * - 7
+     - As 6, with the drivers' first stages and pass gates on the quiet rail as well. Not kept.
+     - Pump ripple deck at slow by hand (0.37, 0.55 and 0.73 V in odd mode, 0.73 V in even mode)
+     - pump charge 0.35 fC odd, about 0.96 ps of pump term alone at attempt 5's gain and transfer
+   * - 8
+     - Only the pmos switches' drivers on the quiet rail, so that the nmos switches keep vdd12 on their
+       gates. The slope at ±5 ps came back to 1.15 / 1.16 at typical, but the charge grew. Not kept.
+     - Pump ripple deck at slow by hand, both modes, and the pump bench at typical
+     - pump charge 0.53 / 0.33 fC, about 1.45 / 1.58 ps of pump term alone at attempt 5's gain and
+       transfer
+   * - 9
+     - The main regulator's amplifier cascoded and its supply feedforward moved from the feedback node
+       to the mirror, which lowers vdd10's ripple at slow from 0.26 to 0.085 mV
+       (``doc/failures/supply-ldo-ripple-corners.md``), with the replica loop's change of attempt 6 (dump
+       loop 21.8 dB, replica loop 17.1 dB at 0.80 V at slow) and the tail filter of H5. Kept.
+     - Model bench at slow by hand on 72fa7f8 (model)
+     - 0.76 / 1.17 (pump 0.68 / 1.07, dividers 0.048 / 0.061, vdd10 pushing 0.014 / 0.012, vdd12
+       pushing 0.012 / 0.027)
 
-The remaining term is the pump and PFD's net charge. Split runs of the pump ripple deck, with groups of
-devices on a second supply that carries no ripple, show it as the sum of terms of 0.1 to 0.4 fC of
-opposite sign: the PFD's pulses shorten by 6.7 ps (up) and 4.5 ps (down) per 20 mV, the pump current
-follows the bias sink by 1.4 to 1.7% per 20 mV, and near the top of the window the NMOS output switches
-saturate, so their sinks' drains follow vdd12. The flattest split put the PFD's output drivers and both
-replica switches on one quiet rail (-0.101 and -0.007 fC at the window's ends). vdd10 at 1.0 V leaves the
-NMOS switches too little gate drive, and an RC rail would need a pole near 100 kHz at the PFD's current.
-A small regulated rail of their own, beside the main regulator, is not built yet. The rows stand in
-``signoff/pending`` with these figures.
+The pump ripple deck was run at slow with the whole pump's current at half and at twice its design value
+(the bias diode twice and half as wide), giving the net charge per cycle for 20 mV (fC):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Pump current
+     - Odd mode at 0.37 / 0.55 / 0.73 V
+     - Even mode at 0.37 / 0.55 / 0.73 V
+   * - Half
+     - -0.191 / -0.103 / +0.128
+     - -0.142 / -0.061 / +0.131
+   * - As built
+     - -0.211 / -0.048 / +0.251
+     - -0.158 / -0.027 / +0.223
+   * - Twice
+     - +0.085 / +0.178 / +0.673
+     - +0.028 / +0.113 / +0.497
+
+At the top of the window the charge is nearly proportional to the pump current up to the design value
+(0.128 and 0.251 fC in odd mode, a fixed part of about 0.005 fC) and grows faster above it, where the
+nmos switches saturate further. At the bottom a fixed part of about -0.17 / -0.13 fC from the PFD's
+timing dominates. A larger pump current therefore shortens the timing error only at the bottom of the
+window, and at the top the charge per unit of current is what has to fall.
+
+The pump term is the net charge over the PFD and pump's slope, times the closed-loop transfer at 1 MHz.
+With attempt 9's other terms the pump term must stay under about 0.42 / 0.40 ps, so the charge must fall
+below about 0.15 fC in odd mode and 0.08 fC in even mode, at every control voltage and with the slope kept within the
+plan's 0.8 to 1.2 times the pump current. The charge is the sum of terms of 0.1 to 0.5 fC with opposite
+signs: the drivers' supply, the nmos switches' gate level, which at the top of the window reaches the
+sinks' drains through the saturated switches, and the PFD's own pulse timing on vdd12. Attempts 6 to 8
+took each group off vdd12 in turn. Only attempt 6 brought the sum under those figures, and it did so
+because its 1.0 V gate drive turns the nmos switches into cascodes whose gates hold the sinks' drains,
+which is also what breaks the slope. The nmos switches need at least vdd12 on their gates to stay in
+triode in the middle of the window at typical and fast, and a quiet rail there would have to come from a
+supply above vdd12, which the macro does not have. Without one the rows stay out of reach with this
+pump. The best figure of the design as kept is that of attempt 9, 0.76 / 1.17 ps at slow, and the rows
+stand in ``signoff/pending`` with it. Attempt 6, at 0.56 / 0.51 ps with the older regulator and an estimated
+0.44 / 0.37 ps with today's (its divider and vdd10 terms scaled by the ripple), shows what a quiet nmos drive at full level would be worth.
 
 Crossings
 ---------
@@ -616,9 +709,13 @@ does not. Its run on the circuits of 85c7691 gave 44.1 to 57.6 dB of rejection a
 amplitude over the ten samples (worst over both presets and both switches), against 54.4 dB and 0.548 V
 for the nominal run, against -30.3 to -7.5 dB with the former drive (finding H1).
 
-The loop's agreement with the model at ff, 1.14 V, 125 °C (H6) and its pull-out from vctrl at the pump's
-top (H3) have not been run by the project's benches, and the other block benches have not been run at
-the crossings. They stand in ``signoff/pending`` under ``corner_crossings``.
+``make loop-crossing`` runs the loop bench at ff, 1.14 V, 125 °C (H6), and ``make rail-pullout`` and
+``make rail-recovery`` run the loop from vctrl at the pump's top at slow (H3). The regulator's bench was
+run at both crossings: vdd10 carries 0.073 to 0.078 mV at ss, 1.14 V, -40 °C and 0.32 to 0.36 mV at ff,
+1.14 V, 125 °C for 20 mV at 1 MHz (on 5170171), where the bias block's vref carries 1.2% of the ripple.
+The oscillator's benches feed each core's reference 50 µA, while the bias block gives it about 56 µA at
+typical, 59 µA at slow and 69 µA at ff, 1.14 V, 125 °C, and the other block benches have not been run at the crossings. These stand in ``signoff/pending`` under
+``corner_crossings``.
 
 Mode switch time
 ----------------

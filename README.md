@@ -63,15 +63,16 @@ corners.
 | Largest tank node swing from ground, odd mode, code 0 (V) | ≤ 0.5 at fast | transistors, bench swing |  |  | **0.540**, and **0.504** at ff, 1.14 V, 125 °C |
 | Largest voltage across an oscillator device, odd mode, code 0 (V) | ≤ 1.32 | transistors, bench swing |  |  | 1.30, and 1.03 at ff, 1.14 V, 125 °C |
 
-The supply-ripple rows and the tank swing rows are not met (bold) and stand in `signoff/pending`. At
-slow the pump and PFD's net charge under the ripple gives 0.69 / 1.07 ps of the 0.89 / 1.30 ps, the
-dividers 0.15 / 0.19 ps, the oscillator's pushing from vdd10 0.041 / 0.035 ps and its pushing from vdd12
-0.010 / 0.006 ps. Five attempts and their analysis are in `doc/design_review.rst` (Unmet rows). The OpenROAD flow rows are
-not built yet. Random jitter and phase noise are estimates: ngspice has no periodic noise analysis and its
-devices are silent in transient, so they come from impulse-sensitivity runs, .noise at the cycle's bias
-points and the loop model. The reference is assumed at -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz
-floor. `doc/noise.md` describes the estimate, and it does not yet include the bias's tail-current noise
-through the tail pushing (`review_tail_noise` in `signoff/pending`).
+The supply-ripple rows and the tank swing row at fast are not met (bold) and stand in `signoff/pending`.
+At slow the pump and PFD's net charge under the ripple gives RIPPLE_PUMP ps of the RIPPLE_TOTAL ps, the dividers
+RIPPLE_DIV ps, the oscillator's pushing from vdd10 RIPPLE_P10 ps and its pushing from vdd12 RIPPLE_P12 ps.
+Nine attempts and the analysis that shows the rows out of reach with this pump are in
+`doc/design_review.rst` (Unmet rows): the nmos switches of the pump need a quiet gate drive at the level
+of vdd12 or above, which no supply of the macro gives. The OpenROAD flow rows are not built yet. Random
+jitter and phase noise are estimates: ngspice has no periodic noise analysis and its devices are silent in
+transient, so they come from impulse-sensitivity runs, .noise at the cycle's bias points and the loop
+model, which includes the bias's tail-current noise through the tail pushing. The reference is assumed at
+-140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz floor. `doc/noise.md` describes the estimate.
 
 The settling run lasts 0.65 µs, the length at which the model, with the oscillator gain at 0.9 of its fit,
 keeps its last 20 cycles and the run's static offset at least 4 ps inside the row at every corner. The
@@ -88,8 +89,12 @@ one cycle's phase error from the model is 2.5 to 6.2 ps.
 ### Oscillator
 
 Each core's tail is a single PMOS mirror at L = 1 µm that gives 3.5 mA in even mode and 5 mA in odd
-mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even, `make blocks` on the circuits
-of 85c7691, schematic blocks around the extracted tank switch). The damping switches that are
+mode, so Gm over GL in the wanted mode is GMGL_SLOW at slow (odd / even, `make blocks` on the circuits
+of 974283f, schematic blocks around the extracted tank switch). The mirror's gate is filtered by 100 kΩ
+into a 25 pF hold and the mirrors' own gates (a 24 kHz pole), because the bias block's noise dominates the
+tail current up to a few MHz. A transmission gate bypasses the resistor while the core is off and for
+about 1 µs after the enable or a switch of the odd units, so the tail settles within 2% 0.5 µs after
+either. The damping switches that are
 on get about 0.7 V of gate drive at ss, 1.14 V and -40 °C, because their drivers run on a rail filtered
 from vdd12 (2 MΩ and 50 pF, a 1.6 kHz pole), and the damping bias at 0.45 V sits behind its own 47 kHz
 filter. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode, in hand runs on the
@@ -99,11 +104,12 @@ vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` ris
 time after power-up. The oscillator now leaves even mode at ss, 1.14 V and -40 °C, where the former drive
 left it running, and `make mode-cold-samples` runs that crossing's ten mismatch samples.
 
-In the fresh-clone run above, a tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V,
-125 °C (odd mode, code 0, extracted tank switch),
-over the plan's 0.5 V, because the tail currents that give Gm over GL of 1.5 at slow give that swing at
-fast. The largest voltage across any oscillator device there is 1.30 V, against the 1.32 V that no lv
-device may see. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
+In the fresh-clone run above, a tank node swings SWING_FAST V from ground at fast (odd mode, code 0, extracted
+tank switch), over the plan's 0.5 V, because the tail currents that give Gm over GL of 1.5 at slow give
+that swing at fast. At ff, 1.14 V, 125 °C it swings SWING_HOT V, within the row by about 1 mV since the tail
+filter's change lowered the tail current there by a fraction of a percent. The largest voltage across any
+oscillator device is 1.30 V, against the 1.32 V that no lv device may see. The row at fast stands in
+`signoff/pending`. The pushing from vdd10 above the filtered
 nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical (the model bench's pushing deck in
 that run), against 15 MHz/V.
 
@@ -128,37 +134,38 @@ moved.
 
 ### Plan targets
 
-These are the plan's targets for the blocks, not rows of the specification. Each comes from `make blocks`
-at that corner, which runs every block bench whole on the circuits of 85c7691 (schematic blocks around the
-extracted tank switch), except the pushing, which comes from the pushing deck of the sign-off run of
-85c7691 at typical and slow and from the same deck by hand at fast. A missed target is in bold and stands
+These are the plan's targets for the blocks, not rows of the specification. Each comes from every block
+bench run whole at that corner on the circuits of 974283f, as `make blocks` runs them (schematic blocks
+around the extracted tank switch), except the pushing, which comes from the pushing deck of the model
+bench at slow by hand on 72fa7f8 and from the same deck on the circuits of 85c7691 at typical and fast. A missed target is in bold and stands
 in `signoff/pending`.
 
 | Figure | Plan | Typical | Slow | Fast |
 |---|---|---|---|---|
-| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.19 / **1.21** | 1.14 / 1.16 | **1.25 / 1.28** |
+| PFD and pump charge slope at ±5 ps over the pump current, odd / even | 0.8 to 1.2 | 1.19 / **1.21** | 1.14 / 1.16 | **1.26 / 1.28** |
 | PFD reset pulse (ps) | ≤ 100 | **136** | **184** | 99 |
-| PFD and pump static offset, odd / even (ps) |  | -2.2 / -1.3 | 6.7 / 7.5 | -4.5 / -3.2 |
-| Pump current at 0.55 V, odd / even (µA) | Icp·Kvco/N equal in both modes | 354 / 199 | 350 / 197 | 359 / 202 |
-| Pump up/down mismatch over the window, worst (%) | ≤ 3 | 0.12 | 0.42 | 0.15 |
-| Pump replica loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 23.3 | **15.3** | 25.2 |
-| Pump dump loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 22.9 | **19.7** | 25.9 |
+| PFD and pump static offset, odd / even (ps) |  | -2.2 / -1.4 | 6.6 / 7.4 | -4.5 / -3.2 |
+| Pump current at 0.55 V, odd / even (µA) | Icp·Kvco/N equal in both modes | 354 / 198 | 352 / 197 | 357 / 200 |
+| Pump up/down mismatch over the window, worst (%) | ≤ 3 | 0.11 | 0.40 | 0.16 |
+| Pump replica loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 28.6 | **17.1** | 31.0 |
+| Pump dump loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 26.3 | 21.8 | 28.1 |
 | Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) |  | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
 | Oscillator load on vctrl at 0.55 V (pF) |  | 5.47 | 5.83 | 5.20 |
 | Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 3 / 4 | 1 / 4 | 6 / 4 |
-| Kvco window mean, odd / even (MHz/V) |  | 511 / 1275 | 494 / 1231 | 522 / 1286 |
-| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.61 to 1.20 | 0.56 to 1.23 | 0.62 to 1.17 |
+| Kvco window mean, odd / even (MHz/V) |  | 512 / 1278 | 494 / 1232 | 524 / 1291 |
+| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.60 to 1.20 | 0.56 to 1.23 | 0.62 to 1.18 |
 | Oscillator pushing from vdd10 above the filtered nodes' corner, odd / even (MHz/V) | ≤ 15 | 1.8 / **-32** | **17 / 22** | -11 / **-48** |
 | Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 8.97 | 9.00 | 8.88 |
 | Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 of 12 | 0 of 12 | 0 of 12 |
 | Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.41 | **0.51** |
 | Odd-mode differential amplitude at code 3, mid window (V) | ≥ 0.5 at slow | 0.81 | 0.66 | 0.92 |
 | Odd-mode differential amplitude at code 7, vctrl 0.30 V, the lowest (V) | ≥ 0.5 at slow | 0.72 | 0.55 | 0.84 |
-| Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 1.96 / 1.97 | 1.53 / 1.52 | 2.42 / 2.43 |
-| G_on over Gm - GL in the unwanted mode at its nominal frequency and code 3, odd / even | ≥ 1.5 at fast | 7.12 / 5.03 | 13.2 / 6.51 | 3.74 / 3.07 |
+| Gm over GL in the wanted mode, odd / even | ≥ 1.5 at slow | 1.96 / 1.96 | 1.53 / 1.52 | 2.41 / 2.42 |
+| G_on over Gm - GL in the unwanted mode at its nominal frequency and code 3, odd / even | ≥ 1.5 at fast | 7.18 / 5.05 | 13.3 / 6.53 | 3.78 / 3.09 |
 | Coil Q at 5.76 / 7.68 GHz | coil_q ± 0.5 | 11.2 / 10.9 | 10.2 / 10.0 | 12.2 / 11.9 |
 | vref (V) | 0.5 ± 2% | 0.500 | 0.498 | 0.501 |
-| vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.003 / 0.997 | 1.001 / 0.993 | 1.003 / 0.999 |
+| vdd10 at 8 / 22 mA (V) | 1.00 ± 2% | 1.002 / 1.000 | 0.999 / 0.997 | 1.003 / 1.002 |
+| vdd10 ripple for 20 mV at 1 MHz on vdd12, worst of three vref cases (mV) | ≤ 0.4 at slow | 0.090 | 0.085 | 0.102 |
 | Divider chain delay against vdd10, tank to fb, odd / even (ps/V) | 300 | -1184 / -1213 | -1495 / -1429 | -871 / -873 |
 
 The divider chain's own sensitivity is far above the plan's 300 ps/V, but the prescalers are shared by
@@ -212,6 +219,11 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 | `make lock` | the loop and model benches at typical, then the plots |
 | `make plots` | the plots in `doc/plots/` from the last typical runs |
 | `make swaps` | the loop with one block at a time on transistors (not in CI) |
+| `make loop-crossing` | the loop bench at ff, 1.14 V, 125 °C (not in CI), in `build/loop_crossing/` |
+| `make rail-pullout` | the whole PLL on transistors at code 0 from vctrl at the pump's top, at slow by default, from both detector states (not in CI), log in `build/rail/` |
+| `make rail-recovery` | the model against those runs and a run at the target code, and its recovery to lock from the pump's top (not in CI), log in `build/rail/` |
+| `make tail-noise CORNER=tt` | the oscillator tails' current noise and pushing with the real bias, at one corner (not in CI), in `build/tail/` |
+| `make tail-settle CORNER=tt` | the tail current's settling after the enable and after a mode switch, at one corner (not in CI), in `build/tail/` |
 
 ### CI time
 
