@@ -64,8 +64,8 @@ corners.
 | Largest voltage across an oscillator device, odd mode, code 0 (V) | ≤ 1.32 | transistors, bench swing |  |  | 1.30, and 1.03 at ff, 1.14 V, 125 °C |
 
 The supply-ripple rows and the tank swing row at fast are not met (bold) and stand in `signoff/pending`.
-At slow the pump and PFD's net charge under the ripple gives RIPPLE_PUMP ps of the RIPPLE_TOTAL ps, the dividers
-RIPPLE_DIV ps, the oscillator's pushing from vdd10 RIPPLE_P10 ps and its pushing from vdd12 RIPPLE_P12 ps.
+At slow the pump and PFD's net charge under the ripple gives 0.68 / 1.07 ps of the 0.76 / 1.17 ps, the dividers
+0.048 / 0.061 ps, the oscillator's pushing from vdd10 0.014 / 0.012 ps and its pushing from vdd12 0.012 / 0.027 ps.
 Nine attempts and the analysis that shows the rows out of reach with this pump are in
 `doc/design_review.rst` (Unmet rows): the nmos switches of the pump need a quiet gate drive at the level
 of vdd12 or above, which no supply of the macro gives. The OpenROAD flow rows are not built yet. Random
@@ -89,7 +89,7 @@ one cycle's phase error from the model is 2.5 to 6.2 ps.
 ### Oscillator
 
 Each core's tail is a single PMOS mirror at L = 1 µm that gives 3.5 mA in even mode and 5 mA in odd
-mode, so Gm over GL in the wanted mode is GMGL_SLOW at slow (odd / even, `make blocks` on the circuits
+mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even, `make blocks` on the circuits
 of 974283f, schematic blocks around the extracted tank switch). The mirror's gate is filtered by 100 kΩ
 into a 25 pF hold and the mirrors' own gates (a 24 kHz pole), because the bias block's noise dominates the
 tail current up to a few MHz. A transmission gate bypasses the resistor while the core is off and for
@@ -104,9 +104,9 @@ vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` ris
 time after power-up. The oscillator now leaves even mode at ss, 1.14 V and -40 °C, where the former drive
 left it running, and `make mode-cold-samples` runs that crossing's ten mismatch samples.
 
-In the fresh-clone run above, a tank node swings SWING_FAST V from ground at fast (odd mode, code 0, extracted
+In the fresh-clone run above, a tank node swings 0.537 V from ground at fast (odd mode, code 0, extracted
 tank switch), over the plan's 0.5 V, because the tail currents that give Gm over GL of 1.5 at slow give
-that swing at fast. At ff, 1.14 V, 125 °C it swings SWING_HOT V, within the row by about 1 mV since the tail
+that swing at fast. At ff, 1.14 V, 125 °C it swings 0.499 V, within the row by about 1 mV since the tail
 filter's change lowered the tail current there by a fraction of a percent. The largest voltage across any
 oscillator device is 1.30 V, against the 1.32 V that no lv device may see. The row at fast stands in
 `signoff/pending`. The pushing from vdd10 above the filtered
