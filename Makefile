@@ -8,7 +8,7 @@ SIM_RUN := build/signoff/spremo.sim.loop/spec/loop
 LOCK_RUN ?= $(SIM_RUN)/tt
 MODEL_RUN ?= build/signoff/spremo.sim.model/spec/model/tt
 
-.PHONY: all build layout extract layout-plot loop loop-crossing bench blocks sim mode-cold-samples lock plots swaps tail-models tail-noise tail-settle rail-netlist rail-pullout rail-recovery test lint logic tuning-tables check signoff clean
+.PHONY: all build layout extract layout-plot loop loop-crossing bench blocks sim mode-cold-samples lock plots swaps tail-models tail-noise rail-netlist rail-pullout rail-recovery test lint logic tuning-tables check signoff clean
 
 all: build
 
@@ -110,14 +110,13 @@ swaps: build
 	SPICE_USERINIT_DIR=build/signoff/spremo.sim.loop/spice $(PYTHON) scripts/characterise.py swaps --corner tt \
 	  --header $(LOCK_RUN)/header.spice --netlist $(LOCK_RUN)/cells.spice --dir build/swaps --vdd 1.2
 
-# the tail-current decks alone at one corner, for example make tail-noise CORNER=slow
+# the tail-current deck alone at one corner, for example make tail-noise CORNER=slow
 # They run on the models and cells that a run of the filter bench (a few seconds) writes for the corner,
-# and are kept in build/tail/. The noise deck runs in both modes at its own band codes and control
+# and are kept in build/tail/. It runs in both modes at its own band codes and control
 # voltages, near the typical lock point.
 TAIL_DIR := build/tail/$(CORNER)
 TAIL_MODELS := $(TAIL_DIR)/models/spec/loop/$(CORNER)
 TAIL_INIT := $(CURDIR)/$(TAIL_DIR)/models/spice
-SETTLE_FIGURES := 13
 
 tail-models: build
 	rm -rf $(TAIL_DIR)
@@ -129,17 +128,6 @@ tail-noise: tail-models
 	SPICE_USERINIT_DIR=$(TAIL_INIT) $(PYTHON) scripts/noise_runs.py --tail --corner $(CORNER) \
 	  --header $(TAIL_MODELS)/header.spice --netlist $(TAIL_MODELS)/cells.spice --dir $(TAIL_DIR)/noise \
 	  --vdd $$(sed -n 's/^\.param vdd=//p' $(TAIL_MODELS)/header.spice)
-
-# tail current after enable and mode switches, with the filter bypass's release times
-tail-settle: tail-models
-	mkdir -p $(TAIL_DIR)/settle
-	{ head -n 1 benches/vco_tail_settle.sp; echo ".include $(CURDIR)/$(TAIL_MODELS)/header.spice"; \
-	  echo ".include $(CURDIR)/$(TAIL_MODELS)/cells.spice"; tail -n +2 benches/vco_tail_settle.sp; } > $(TAIL_DIR)/settle/run.sp
-	cd $(TAIL_DIR)/settle && SPICE_USERINIT_DIR=$(TAIL_INIT) ngspice -b run.sp > run.log 2>&1 || { cat run.log; exit 1; }
-	@! grep -i "error\|failed" $(TAIL_DIR)/settle/run.log
-	@grep "^settle_" $(TAIL_DIR)/settle/run.log
-	@test $$(grep -c "^settle_[a-z0-9_]* = [-+0-9.eE]*$$" $(TAIL_DIR)/settle/run.log) -eq $(SETTLE_FIGURES) || \
-	  { echo "tail-settle: expected $(SETTLE_FIGURES) figures in $(TAIL_DIR)/settle/run.log"; exit 1; }
 
 # loop runs from the pump's top at one corner (slow unless RAIL_CORNER says otherwise), logged in build/rail/
 # rail-pullout runs the whole PLL at code 0 in even mode from both detector starts. rail-recovery compares

@@ -6,16 +6,11 @@
 xref_diode ibias ibias vdd10 vdd10 sg13_lv_pmos w=32u l=1u ng=4     $ 50 uA a unit; L = 1 um for the output resistance that holds the tail against vdd10
 
 * Filter the tail mirror gate
-* The hold and the mirrors' own 40 pF put the pole near 24 kHz. The bias block's noise sets the
-* tail-current noise below a few MHz, and through the tail pushing it reaches the odd-mode phase noise.
-xtail_filter ibias gtail vss rppd w=0.5u l=190u      $ 100 kohm; the mirror gates' leakage across it already lowers the tail current 0.6% at fast
+* The hold and the mirrors' own 40 pF of gate put the pole near 150 kHz, which takes about 16 dB off the
+* bias ripple and noise at 1 MHz. The resistor is kept at 16 kohm so that its own noise below the pole
+* stays under that of the reference and the bias behind it.
+xtail_filter ibias gtail vss rppd w=1u l=61.5u      $ 16 kohm
 xtail_hold gtail vdd10 cap_cmim w=129u l=129u         $ 25 pF to vdd10, so the mirror keeps its gate-source voltage under vdd10 ripple
-
-* Bypass the filter while the core is off and for about 1 us after any tail unit switches
-* A tail switch moves the mirror's channel charge and kicks the gate by up to 40 mV, which the filter
-* alone would hold for several microseconds. The bypass also charges the gate before en rises.
-xtail_bypass_n ibias bypass gtail vss sg13_lv_nmos w=10u l=0.13u ng=2        $ settles the gate through the diode in about 0.2 us
-xtail_bypass_p ibias bypass_b gtail vdd10 sg13_lv_pmos w=10u l=0.13u ng=2
 
 * Tail, 70 units always on for 3.5 mA
 * A single mirror follows the reference exactly. The cascoded tail it replaced ran its cascode in
@@ -29,7 +24,7 @@ xodd_mirror oddmid gtail vdd10 vdd10 sg13_lv_pmos w=960u l=1u ng=120
 xodd_switch tail oddb oddmid vdd10 sg13_lv_pmos w=240u l=0.13u ng=60
 
 * Switch the tail units
-* The reference keeps running while the core is off, and the bypass charges the filter before en rises.
+* The reference keeps running while the core is off, so the filter is charged when en rises.
 xen_inv_p enb en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 xen_inv_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmode_inv_p modeodd mode_even vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
@@ -38,45 +33,6 @@ xodd_nand_pa oddb en vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 xodd_nand_pb oddb modeodd vdd10 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 xodd_nand_na oddb en oddn vss sg13_lv_nmos w=2u l=0.13u ng=1
 xodd_nand_nb oddn modeodd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* Delay the enable, reset at once while the core is off so the delay does not depend on its history
-xen_delay enb en_slow vss rppd w=0.5u l=570u                       $ 300 kohm into 5 pF, the bypass ends 0.8 to 1.2 us after en over corners
-xen_delay_hold en_slow vss cap_cmim w=58u l=58u
-xen_delay_reset en_slow en vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xen_late_inv_p en_late_b en_slow vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xen_late_inv_n en_late_b en_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xen_late_buf_p en_late en_late_b vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xen_late_buf_n en_late en_late_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* Delay the odd units' switch drive
-xodd_delay oddb odd_slow vss rppd w=0.5u l=570u
-xodd_delay_hold odd_slow vss cap_cmim w=58u l=58u
-xodd_late_inv_p odd_late_b odd_slow vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xodd_late_inv_n odd_late_b odd_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xodd_late_buf_p odd_late odd_late_b vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xodd_late_buf_n odd_late odd_late_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xodd_on_inv_p odd_on oddb vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xodd_on_inv_n odd_on oddb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* Flag an odd-unit change while the delayed drive still differs
-xchange_pa changed odd_on change_pa vdd10 sg13_lv_pmos w=1u l=0.13u ng=1
-xchange_pa_late change_pa odd_late vdd10 vdd10 sg13_lv_pmos w=1u l=0.13u ng=1
-xchange_pb changed oddb change_pb vdd10 sg13_lv_pmos w=1u l=0.13u ng=1
-xchange_pb_late change_pb odd_late_b vdd10 vdd10 sg13_lv_pmos w=1u l=0.13u ng=1
-xchange_na changed oddb change_na vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xchange_na_late change_na odd_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xchange_nb changed odd_on change_nb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xchange_nb_late change_nb odd_late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Keep the filter only while the core is on and neither drive has changed recently
-xkeep_p_en keep_1 enb vdd10 vdd10 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xkeep_p_late keep_2 en_late keep_1 vdd10 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xkeep_p_change bypass_b changed keep_2 vdd10 sg13_lv_pmos w=1.5u l=0.13u ng=1
-xkeep_n_en bypass_b enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xkeep_n_late bypass_b en_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xkeep_n_change bypass_b changed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xbypass_inv_p bypass bypass_b vdd10 vdd10 sg13_lv_pmos w=0.5u l=0.13u ng=1
-xbypass_inv_n bypass bypass_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Cross-coupled pair, bulk on the tail so that no drain junction sees the full swing
 xpair_p tp tn tail tail sg13_lv_pmos w=96u l=0.13u ng=48   $ gm/ID 6.4 at slow for 2 mA, see pmos table L=0.13

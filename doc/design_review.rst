@@ -545,9 +545,7 @@ project's benches on 72fa7f8 and its neighbours that each row names.
      - A small bench (``benches/vco_swing.sp``) runs odd mode at code 0 and prints the tank node's peak and
        the largest voltage across any pair, varactor, bank or damping device. The tails were sized for
        Gm/GL at slow, which the swing at fast trades against.
-     - Rows ``vco_node_swing_fast`` and ``vco_node_swing_hot``: 0.540 and 0.504 V, missed. Since the
-       tail filter of H5 they are 0.537 and 0.499 V (swing bench by hand on 72fa7f8): the row at fast
-       is listed, and the hot crossing is met by about 1 mV.
+     - Rows ``vco_node_swing_fast`` and ``vco_node_swing_hot``: 0.540 and 0.504 V, missed and listed.
        Rows ``vco_device_voltage_fast`` and ``vco_device_voltage_hot``: 1.30 and 1.03 V against 1.32 V.
        Over the tuning bench's whole sweep the largest device voltage is 1.18, 1.07 and 1.28 V at
        typical, slow and fast and 1.10 V at ss, -40 °C (``make tuning-tables``).
@@ -556,14 +554,16 @@ project's benches on 72fa7f8 and its neighbours that each row names.
      - moderate
      - ``benches/vco_tail_noise.sp`` gives the tails' summed current noise with the real bias and the
        tail pushing at the lock point, and the model adds the term ``tail`` to the spectra, the jitter
-       and the FoM. The bias block dominates up to a few MHz, so the tail gate's filter is 100 kΩ
-       (24 kHz), bypassed while the core is off and for about 1 µs after the enable or a switch of the
-       odd units (``doc/failures/vco-tail-filter-settling.md``). The pushing changes sign across the
-       window (to -28 MHz/mA at 0.8 V in even mode at typical), so the model judges it at the lock
-       point only.
-     - Model bench on 249d263: at 1 MHz free running the term fell from -120.9 / -126.7 to -134.0 /
-       -141.0 dBc/Hz at typical (odd / even), and the odd FoM with every term rose from 182.3 to 184.5 dB
-       (184.6 without the term). Jitter at slow 0.43 / 0.44 ps with and without it.
+       and the FoM. The bias block dominates up to a few MHz. A 100 kΩ tail filter (24 kHz), bypassed
+       while the core is off and for about 1 µs after the enable or a switch of the odd units, lowered
+       the term by 13 dB but slowed the oscillator's transistor decks by about a third, so the loop
+       bench at slow ran past its 40 minutes in CI, and it was not kept
+       (``doc/failures/vco-tail-filter-settling.md``). The pushing changes sign across the window (to
+       -28 MHz/mA at 0.8 V in even mode at typical), so the model judges it at the lock point only.
+     - Model bench on 29c8796, today's 16 kΩ filter: -120.9 / -126.7 dBc/Hz at 1 MHz free running at
+       typical (odd / even), odd FoM with every term 182.3 dB against 184.7 dB without the tail term.
+       With the 24 kHz filter (249d263) -134.0 / -141.0 dBc/Hz and 184.5 dB. Jitter at slow 0.43 /
+       0.44 ps with and without the term. Listed (``review_tail_noise``).
    * - H6
      - At ff, 1.14 V, 125 °C the model agrees with the transistors within 14.2 / 13.0% of the step only.
      - moderate
@@ -651,7 +651,7 @@ delays (``benches/div_chain.sp``).
      - The main regulator's amplifier cascoded and its supply feedforward moved from the feedback node
        to the mirror, which lowers vdd10's ripple at slow from 0.26 to 0.085 mV
        (``doc/failures/supply-ldo-ripple-corners.md``), with the replica loop's change of attempt 6 (dump
-       loop 21.8 dB, replica loop 17.1 dB at 0.80 V at slow) and the tail filter of H5. Kept.
+       loop 21.8 dB, replica loop 17.1 dB at 0.80 V at slow). Kept.
      - Model bench at slow by hand on 72fa7f8 (model)
      - 0.76 / 1.17 (pump 0.68 / 1.07, dividers 0.048 / 0.061, vdd10 pushing 0.014 / 0.012, vdd12
        pushing 0.012 / 0.027)

@@ -63,7 +63,7 @@ corners.
 | Largest tank node swing from ground, odd mode, code 0 (V) | ≤ 0.5 at fast | transistors, bench swing |  |  | **0.540**, and **0.504** at ff, 1.14 V, 125 °C |
 | Largest voltage across an oscillator device, odd mode, code 0 (V) | ≤ 1.32 | transistors, bench swing |  |  | 1.30, and 1.03 at ff, 1.14 V, 125 °C |
 
-The supply-ripple rows and the tank swing row at fast are not met (bold) and stand in `signoff/pending`.
+The supply-ripple rows and the tank swing rows are not met (bold) and stand in `signoff/pending`.
 At slow the pump and PFD's net charge under the ripple gives 0.68 / 1.07 ps of the 0.76 / 1.17 ps, the dividers
 0.048 / 0.061 ps, the oscillator's pushing from vdd10 0.014 / 0.012 ps and its pushing from vdd12 0.012 / 0.027 ps.
 Nine attempts and the analysis that shows the rows out of reach with this pump are in
@@ -90,11 +90,10 @@ one cycle's phase error from the model is 2.5 to 6.2 ps.
 
 Each core's tail is a single PMOS mirror at L = 1 µm that gives 3.5 mA in even mode and 5 mA in odd
 mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even, `make blocks` on the circuits
-of 974283f, schematic blocks around the extracted tank switch). The mirror's gate is filtered by 100 kΩ
-into a 25 pF hold and the mirrors' own gates (a 24 kHz pole), because the bias block's noise dominates the
-tail current up to a few MHz. A transmission gate bypasses the resistor while the core is off and for
-about 1 µs after the enable or a switch of the odd units, so the tail settles within 2% 0.5 µs after
-either. The damping switches that are
+of 974283f, schematic blocks around the extracted tank switch). The mirror's gate is filtered by 16 kΩ
+into a 25 pF hold and the mirrors' own gates (a pole near 136 kHz). The bias block's noise, which
+dominates the tail current up to a few MHz, reaches the output through the tail pushing, and the model
+carries it as the tail term (`doc/noise.md`). The damping switches that are
 on get about 0.7 V of gate drive at ss, 1.14 V and -40 °C, because their drivers run on a rail filtered
 from vdd12 (2 MΩ and 50 pF, a 1.6 kHz pole), and the damping bias at 0.45 V sits behind its own 47 kHz
 filter. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode, in hand runs on the
@@ -104,12 +103,10 @@ vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` ris
 time after power-up. The oscillator now leaves even mode at ss, 1.14 V and -40 °C, where the former drive
 left it running, and `make mode-cold-samples` runs that crossing's ten mismatch samples.
 
-In the fresh-clone run above, a tank node swings 0.537 V from ground at fast (odd mode, code 0, extracted
-tank switch), over the plan's 0.5 V, because the tail currents that give Gm over GL of 1.5 at slow give
-that swing at fast. At ff, 1.14 V, 125 °C it swings 0.499 V, within the row by about 1 mV since the tail
-filter's change lowered the tail current there by a fraction of a percent. The largest voltage across any
-oscillator device is 1.30 V, against the 1.32 V that no lv device may see. The row at fast stands in
-`signoff/pending`. The pushing from vdd10 above the filtered
+In the fresh-clone run above, a tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V,
+125 °C (odd mode, code 0, extracted tank switch), over the plan's 0.5 V, because the tail currents that
+give Gm over GL of 1.5 at slow give that swing at fast. The largest voltage across any oscillator device
+there is 1.30 V, against the 1.32 V that no lv device may see. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
 nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical (the model bench's pushing deck in
 that run), against 15 MHz/V.
 
@@ -223,7 +220,6 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 | `make rail-pullout` | the whole PLL on transistors at code 0 from vctrl at the pump's top, at slow by default, from both detector states (not in CI), log in `build/rail/` |
 | `make rail-recovery` | the model against those runs and a run at the target code, and its recovery to lock from the pump's top (not in CI), log in `build/rail/` |
 | `make tail-noise CORNER=tt` | the oscillator tails' current noise and pushing with the real bias, at one corner (not in CI), in `build/tail/` |
-| `make tail-settle CORNER=tt` | the tail current's settling after the enable and after a mode switch, at one corner (not in CI), in `build/tail/` |
 
 ### CI time
 

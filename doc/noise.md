@@ -21,8 +21,7 @@ which `scripts/plot_noise.py FOLDER` draws. Run by hand it has no pushing run, s
 takes the noise deck's own vdd10 step and the run prints `push_from_bench = 0`.
 
 `make tail-noise CORNER=slow` runs the tail-current deck alone in both modes, at its own band codes and
-control voltages near the typical lock point, and `make tail-settle CORNER=slow` runs the tail's settling
-deck. Both keep their runs in `build/tail/`.
+control voltages near the typical lock point, and keeps its runs in `build/tail/`.
 
 ## Sources
 
@@ -86,11 +85,6 @@ The deck also splits S by device. The reference diodes, the filter resistors, th
 flicker noise apart), the tail switches and the pairs are taken by name, and the rest, nearly all of it
 the bias block, is counted as the bias. The pairs' share, about 0.2 pA/√Hz, shows that they are off.
 
-`vco_tail_settle` checks the tail filter's bypass. It brings vdd10 up as the regulator does at typical,
-raises en 2.5 µs after the regulator's enable and switches the mode twice, with tail A held near its
-mean voltage and the tanks at vdd10. It prints the tail current's error against its settled value 0.5,
-1, 2 and 5 µs after en and after the switch back into odd mode, and the bypass's release times.
-
 ### Pump, filter, regulator and dividers
 
 `cp_noise` holds the pump output at the lock voltage with both sides on, as in the reset overlap at
@@ -141,8 +135,14 @@ bias held, since all three sit behind poles far below 1 MHz (design review findi
 mode it is the largest left, through the cores and the bank drivers on vdd10. The tables above predate
 the tail-current term, which the next table gives.
 
-The tail-current figures below come from model bench runs of 249d263 at typical and slow (schematic
-blocks around the extracted tank switch). Noise densities are those of the two tails' summed current.
+Today's core filters the tail gate with 16 kΩ, a pole near 136 kHz. On it the free-running tail term at
+1 MHz is -120.9 / -126.7 dBc/Hz at typical and -120.4 / -139.4 dBc/Hz at slow (odd / even), from tail
+noise of 820 / 553 and 634 / 450 pA/√Hz, and the odd FoM with every term is 182.3 dB at typical against
+184.7 dB without the tail term (model bench runs of 29c8796). A core with the filter at 24 kHz and a
+bypass after each switch lowered the term by 13 dB, but it slowed the oscillator's transistor decks by
+about a third and was not kept (`doc/failures/vco-tail-filter-settling.md`). The table below comes from
+model bench runs of that core (249d263) at typical and slow (schematic blocks around the extracted tank
+switch). Noise densities are those of the two tails' summed current.
 
 | Tail current | Typical, odd | Typical, even | Slow, odd | Slow, even |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ blocks around the extracted tank switch). Noise densities are those of the two t
 | Jitter from the tail term (ps) | 0.007 | 0.002 | 0.009 | 0.001 |
 | FoM at 1 MHz with and without the tail term (dB) | 184.5, 184.6 | 183.1, 183.1 | 182.5, 182.6 | 180.2, 180.2 |
 
-The bias block gives most of the tail noise up to a few MHz, through the tail filter's 24 kHz pole, and
+The bias block gives most of the tail noise up to a few MHz, through that core's 24 kHz pole, and
 the mirrors' channel noise takes over above about 5 MHz. The reference diodes give 17 pA/√Hz at 1 MHz
 at typical in odd mode and the tail switches 4 pA/√Hz. The phase noise by source at typical, with the
 tail term, is plotted in `doc/plots/phase_noise_tt.png`.
@@ -165,7 +165,7 @@ Note that the tail pushing changes sign across the control window, and that both
 its null. In hand runs of `vco_tail_noise` at typical on the same circuits it was 6.2, -0.7 and
 -6.7 MHz/mA at 0.3, 0.55 and 0.8 V in odd mode (code 3), and 14.2, -3.9 and -27.8 MHz/mA in even mode
 (code 4). At 0.8 V in even mode the free-running tail term is then about -112 dBc/Hz at 1 MHz, near the
-core's own, and with the 136 kHz filter that the core had before it would have been about -99 dBc/Hz.
+core's own, and with today's 136 kHz filter it is about -99 dBc/Hz.
 
 Doubling the kick to 20 fC changed no kick's sensitivity by more than 0.01 rad/pC at typical in odd
 mode, so the kicks are small enough to be linear. Every run kept all 24 kicks.
