@@ -385,7 +385,7 @@ Unless a row says otherwise, a figure comes from the fresh-clone CI run of e93a3
 around the extracted tank switch, or the model fed by that run's block benches). Rows that name a later
 run quote it: the sign-off run of 85c7691 and the fresh-clone CI run of dea9bcb, on the circuits with
 the single-mirror tail and the filtered damping drive, and for E3, H3, H5 and H6 the hand runs of the
-project's benches on 72fa7f8 and its neighbours that each row names.
+project's benches on 72fa7f8 and its neighbours and the fresh-clone CI run of e796b8f, as each row names.
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +436,8 @@ project's benches on 72fa7f8 and its neighbours that each row names.
        output drivers from a regulator of its own, with two variants, and the main regulator's
        rejection at 1 MHz. The quiet rail shrinks the pump's charge only by starving the nmos switches,
        so it is not kept. The pump charge was split at half and twice the pump current.
-     - Model bench at slow on 72fa7f8: 0.76 / 1.17 ps, still missed and listed, with the analysis in
-       Unmet rows.
+     - Fresh-clone CI run of e796b8f: 0.75 / 1.16 ps at slow (model), still missed and listed, with the
+       analysis in Unmet rows.
    * - E4
      - vdd10 tunes the oscillator through the damping switches' gate drive and bias.
      - serious
@@ -652,9 +652,9 @@ delays (``benches/div_chain.sp``).
        to the mirror, which lowers vdd10's ripple at slow from 0.26 to 0.085 mV
        (``doc/failures/supply-ldo-ripple-corners.md``), with the replica loop's change of attempt 6 (dump
        loop 21.8 dB, replica loop 17.1 dB at 0.80 V at slow). Kept.
-     - Model bench at slow by hand on 72fa7f8 (model)
-     - 0.76 / 1.17 (pump 0.68 / 1.07, dividers 0.048 / 0.061, vdd10 pushing 0.014 / 0.012, vdd12
-       pushing 0.012 / 0.027)
+     - Fresh-clone CI run of e796b8f (model)
+     - 0.75 / 1.16 (pump 0.68 / 1.07, dividers 0.048 / 0.061, vdd10 pushing 0.013 / 0.011, vdd12
+       pushing 0.007 / 0.021)
 
 The pump ripple deck was run at slow with the whole pump's current at half and at twice its design value
 (the bias diode twice and half as wide), giving the net charge per cycle for 20 mV (fC):
@@ -693,7 +693,7 @@ because its 1.0 V gate drive turns the nmos switches into cascodes whose gates h
 which is also what breaks the slope. The nmos switches need at least vdd12 on their gates to stay in
 triode in the middle of the window at typical and fast, and a quiet rail there would have to come from a
 supply above vdd12, which the macro does not have. Without one the rows stay out of reach with this
-pump. The best figure of the design as kept is that of attempt 9, 0.76 / 1.17 ps at slow, and the rows
+pump. The best figure of the design as kept is that of attempt 9, 0.75 / 1.16 ps at slow, and the rows
 stand in ``signoff/pending`` with it. Attempt 6, at 0.56 / 0.51 ps with the older regulator and an estimated
 0.44 / 0.37 ps with today's (its divider and vdd10 terms scaled by the ripple), shows what a quiet nmos drive at full level would be worth.
 

@@ -23,7 +23,7 @@ unrelated clock families with both coils at work.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit bcc40b0 on this machine (8
+The figures below come from one run of `.ci/run` in a fresh clone of commit e796b8f on this machine (8
 cores, empty HOME, CI=true), which ran `signoff run` on both configurations.
 `signoff/spremo_tank_switch.toml` ended `SIGNOFF PASS` with its layout fault caught, and
 `signoff/spremo.toml` ended `SIGNOFF OPEN` with 40 of 49 spec items met, every failure on the pending
@@ -38,22 +38,22 @@ corners.
 
 | Row | Limit | Source | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 10.3 / 9.3 | 0.9 / 3.8 | 12.9 / 11.0 |
-| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.5 / 0.7 | 3.3 / 1.3 | 0.6 / 1.1 |
+| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 10.4 / 9.5 | 0.9 / 3.7 | 12.9 / 11.1 |
+| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.7 / 1.1 | 1.2 / 2.1 | 1.1 / 1.5 |
 | Ten-cycle run, count error, odd / even (cycles) | 0 | transistors, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |
-| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.18 / 1.17 | 1.32 / 1.27 | 1.14 / 1.12 |
+| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.18 / 1.18 | 1.25 / 1.22 | 1.14 / 1.12 |
 | Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 22.5 / 18.5 |  |  |
 | Loop bandwidth, crossover at the lock point, odd / even (MHz) | 2.7 to 3.3 at typical | model | 2.97 / 3.06 |  |  |
 | Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 250 | 211 | 306 |
 | Mode start-up rejection, worst case (dB) | ≥ 20 | transistors, bench mode | 53.2 | 54.2 | 53.2 |
 | Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 43.0 |  |  |
 | Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | transistors, bench mode | 0.79 | 0.73 | 0.84 |
-| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.43 / 0.44 |  |
-| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -82.3 / -77.0 |  |
-| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.89 / 1.30** |  |
-| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.4 / 63.4 | 61.7 / 60.9 | 63.4 / 64.4 |
+| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.40 / 0.41 |  |
+| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -82.3 / -77.1 |  |
+| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.75 / 1.16** |  |
+| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.4 / 63.4 | 61.7 / 60.9 | 63.5 / 64.4 |
 | Lock time from enable, odd / even (µs) | ≤ 20 at slow | model |  | 16.7 / 16.9 |  |
-| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 184.7 / 183.1 |  |  |
+| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 182.3 / 182.9 |  |  |
 | Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 |  |  |
 | Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain |  | 0 |  |
 | Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | 3.45 | 4.67 | 1.72 |
@@ -64,33 +64,34 @@ corners.
 | Largest voltage across an oscillator device, odd mode, code 0 (V) | ≤ 1.32 | transistors, bench swing |  |  | 1.30, and 1.03 at ff, 1.14 V, 125 °C |
 
 The supply-ripple rows and the tank swing rows are not met (bold) and stand in `signoff/pending`.
-At slow the pump and PFD's net charge under the ripple gives 0.68 / 1.07 ps of the 0.76 / 1.17 ps, the dividers
-0.048 / 0.061 ps, the oscillator's pushing from vdd10 0.014 / 0.012 ps and its pushing from vdd12 0.012 / 0.027 ps.
+At slow the pump and PFD's net charge under the ripple gives 0.68 / 1.07 ps of the 0.75 / 1.16 ps, the dividers
+0.048 / 0.061 ps, the oscillator's pushing from vdd10 0.013 / 0.011 ps and its pushing from vdd12 0.007 / 0.021 ps.
 Nine attempts and the analysis that shows the rows out of reach with this pump are in
 `doc/design_review.rst` (Unmet rows): the nmos switches of the pump need a quiet gate drive at the level
 of vdd12 or above, which no supply of the macro gives. The OpenROAD flow rows are not built yet. Random
 jitter and phase noise are estimates: ngspice has no periodic noise analysis and its devices are silent in
 transient, so they come from impulse-sensitivity runs, .noise at the cycle's bias points and the loop
-model, which includes the bias's tail-current noise through the tail pushing. The reference is assumed at
+model, which includes the bias's tail-current noise through the tail pushing (it takes the odd FoM at
+typical from 184.7 to 182.3 dB). The reference is assumed at
 -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz floor. `doc/noise.md` describes the estimate.
 
 The settling run lasts 0.65 µs, the length at which the model, with the oscillator gain at 0.9 of its fit,
 keeps its last 20 cycles and the run's static offset at least 4 ps inside the row at every corner. The
-loop bench prints that margin for each run: 8.4 / 9.4, 18.0 / 17.0 and 5.5 / 7.7 ps (odd / even at typical,
+loop bench prints that margin for each run: 8.3 / 9.3, 18.0 / 17.1 and 5.4 / 7.6 ps (odd / even at typical,
 slow and fast).
 
 The ten-cycle run starts once. Its pump is on from the operating point, the reference meets the first
 three feedback edges, the oscillator is timed over 12 whole cycles before the third, and three lead cycles
 run at N times that period before the reference steps 200 ps ahead. The reference therefore runs up to
-1907 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 2.2 ps,
-the model's correction is 11 to 22 mV with the step's sign, no edge slipped, and the largest difference of
-one cycle's phase error from the model is 2.5 to 6.2 ps.
+1907 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 2.8 ps,
+the model's correction is 11 to 23 mV with the step's sign, no edge slipped, and the largest difference of
+one cycle's phase error from the model is 5.2 to 9.3 ps.
 
 ### Oscillator
 
 Each core's tail is a single PMOS mirror at L = 1 µm that gives 3.5 mA in even mode and 5 mA in odd
 mode, so Gm over GL in the wanted mode is 1.53 / 1.52 at slow (odd / even, `make blocks` on the circuits
-of 974283f, schematic blocks around the extracted tank switch). The mirror's gate is filtered by 16 kΩ
+of 85c7691, the same oscillator, schematic blocks around the extracted tank switch). The mirror's gate is filtered by 16 kΩ
 into a 25 pF hold and the mirrors' own gates (a pole near 136 kHz). The bias block's noise, which
 dominates the tail current up to a few MHz, reaches the output through the tail pushing, and the model
 carries it as the tail term (`doc/noise.md`). The damping switches that are
@@ -133,8 +134,11 @@ moved.
 
 These are the plan's targets for the blocks, not rows of the specification. Each comes from every block
 bench run whole at that corner on the circuits of 974283f, as `make blocks` runs them (schematic blocks
-around the extracted tank switch), except the pushing, which comes from the pushing deck of the model
-bench at slow by hand on 72fa7f8 and from the same deck on the circuits of 85c7691 at typical and fast. A missed target is in bold and stands
+around the extracted tank switch), except the pushing, which comes from the model bench's pushing deck in
+the fresh-clone CI run of e796b8f at typical and slow and from the same deck on 85c7691 at fast. The
+oscillator's rows come from its core with a 24 kHz tail filter, which was not kept. Its DC tail current is
+within 0.6% of today's core, and its rows agree with those of `make blocks` on 85c7691, today's core,
+within 1%. A missed target is in bold and stands
 in `signoff/pending`.
 
 | Figure | Plan | Typical | Slow | Fast |
@@ -182,7 +186,7 @@ the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the 
 On a fresh machine of this image, from the root of a clone, the first command installs what the project
 imports, runs the loop and model benches at typical and draws the plots into `doc/plots/` (1258 s on 8
 cores in a fresh clone of 991c518 with an empty HOME), and the second runs what CI runs, the unit tests,
-the logic's lint and synthesis and both sign-offs (2303 s, see CI time):
+the logic's lint and synthesis and both sign-offs (2462 s, see CI time):
 
     bash .ci/install && make lock
     bash .ci/run
@@ -223,36 +227,36 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 
 ### CI time
 
-CI is planned for 30 minutes and must never pass 60. The fresh-clone run of bcc40b0 on 8 cores, with
-nothing else running beside it, took 2385 s (39.8 minutes), 9.8 minutes over the plan. The unit tests took
-70 s, the build, lint and the tank switch's sign-off 39 s together, and `signoff run signoff/spremo.toml`
-2266 s: 1739 s for its benches, which run side by side, and 527 s for the three planted faults after them.
+CI is planned for 30 minutes and must never pass 60. The fresh-clone run of e796b8f on 8 cores, with
+nothing else running beside it, took 2462 s (41.0 minutes), 11.0 minutes over the plan. The unit tests took
+67 s, the build, lint and the tank switch's sign-off 48 s together, and `signoff run signoff/spremo.toml`
+2338 s: 1785 s for its benches, which run side by side, and 552 s for the three planted faults after them.
 The loop and model benches have 40 minutes each, the mode, divider-chain and logic benches 20, and the
 damping, mode_code7 and swing benches 10.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (fits, both settling runs, both ten-cycle runs) | 1250 s | 1230 s | 1137 s |
-| model (the decks that the corner's rows read) | 1694 s | 1733 s | 1520 s |
-| mode, nominal | 150 s | 150 s | 196 s |
-| mode, ten mismatch samples at typical | 96 to 240 s | | |
-| mode at ss, 1.14 V, -40 °C | | 103 s | |
-| divchain at ss, 1.14 V, -40 °C | | 57 s | |
-| damping at ss, 1.14 V, -40 °C | | 17 s | |
-| mode_code7 | | 46 s | |
-| swing, and at ff, 1.14 V, 125 °C | | | 17 s, 15 s |
-| logic (no corner) | 144 s | | |
-| filter fault, model at typical | 519 s | | |
-| switch-port fault, mode | 123 s | 116 s | 99 s |
-| logic fault | 162 s | | |
+| loop (fits, both settling runs, both ten-cycle runs) | 1492 s | 1303 s | 1372 s |
+| model (the decks that the corner's rows read) | 1733 s | 1778 s | 1587 s |
+| mode, nominal | 170 s | 158 s | 170 s |
+| mode, ten mismatch samples at typical | 109 to 216 s | | |
+| mode at ss, 1.14 V, -40 °C | | 87 s | |
+| divchain at ss, 1.14 V, -40 °C | | 58 s | |
+| damping at ss, 1.14 V, -40 °C | | 14 s | |
+| mode_code7 | | 41 s | |
+| swing, and at ff, 1.14 V, 125 °C | | | 15 s, 14 s |
+| logic (no corner) | 170 s | | |
+| filter fault, model at typical | 549 s | | |
+| switch-port fault, mode at three corners | 208 s | | |
+| logic fault | 143 s | | |
 
-The model bench runs below the loop bench's priority, so it waits while the loop benches run and took
-more than half of its 40 minutes at every corner. The loop bench took just over half of its 40 minutes at
-typical and slow, since the settling run grew from 0.6 to 0.65 µs with the oscillator's new fits (the
-fresh-clone run of dea9bcb, the same design, had it at 1116 to 1174 s). Every other bench finished within
-half of its limit. The benches use about 11,000 s of processor time in all, the loop benches about
-2,000 s a corner, so on 8 cores they cannot end much before 1,400 s however they are ordered. Expect about
-40 minutes on 8 cores and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
+The model bench runs below the loop bench's priority, so it waits while the loop benches run, and it took
+more than half of its 40 minutes at every corner. The loop bench took more than half of its 40 minutes at
+every corner. At typical its even-mode ten-cycle run found no operating point at its first three start
+voltages and converged at the fourth (`doc/failures/loop-tencycle-operating-point-retries.md`). Every
+other bench finished within half of its limit. The benches use about 11,000 s of processor time in all, so
+on 8 cores they cannot end much before 1,400 s however they are ordered. Expect about 40 minutes on 8
+cores and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
 
 ## Repository
 
