@@ -79,9 +79,7 @@ def chain_ratio(osc_edges, fb_edges):
     inside = osc_edges[(osc_edges >= fb_edges[0]) & (osc_edges <= fb_edges[-1])]
     if inside.size < 2:
         raise ValueError("no oscillator edges between the feedback edges")
-    osc_frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    fb_frequency = (fb_edges.size - 1) / (fb_edges[-1] - fb_edges[0])
-    return osc_frequency / fb_frequency
+    return measure.mean_frequency(inside) / measure.mean_frequency(fb_edges)
 
 
 def feedback_ratio(ref_edges, fb_edges):
@@ -217,7 +215,7 @@ def period_points(t, osc_edges, vctrl, fb_edges):
         if inside.size < 3:
             raise ValueError(f"fewer than three oscillator edges in the feedback period at {start} s")
         volts.append(measure.cycle_mean(t, vctrl, inside, inside[-1], inside.size - 1))
-        hertz.append((inside.size - 1) / (inside[-1] - inside[0]))
+        hertz.append(measure.mean_frequency(inside))
     return np.array(volts), np.array(hertz)
 
 
