@@ -107,7 +107,10 @@ left it running, and `make mode-cold-samples` runs that crossing's ten mismatch 
 In the fresh-clone run above, a tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V,
 125 °C (odd mode, code 0, extracted tank switch), over the plan's 0.5 V, because the tail currents that
 give Gm over GL of 1.5 at slow give that swing at fast. The largest voltage across any oscillator device
-there is 1.30 V, against the 1.32 V that no lv device may see. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
+there is 1.30 V, against the 1.32 V that no lv device may see. At ff, 1.26 V, 125 °C the oscillator fails
+both limits: a tank node swings more than 0.5 V below ground and a pmos sees more than 1.32 V from source to
+drain (odd mode, code 0, vctrl 0.30 V, cores fed by the bias block). The swing bench does not run that
+crossing. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
 nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical (the model bench's pushing deck in
 that run), against 15 MHz/V.
 
