@@ -3,6 +3,10 @@ Oscillator tuning over mode, bank code and control voltage
 
 .param mode=0 code=3 vtune=0.55 kick_odd=12m kick_even=8m
 
+* Window codes, or -1 for the code that the bench picks itself
+.param odd_code=-1 even_code=-1
+.csparam odd_code={odd_code} even_code={even_code}
+
 * Sweep every code with vco_scope=1, or only the target code's window with vco_scope=0
 .param vco_scope=1
 .csparam scope={vco_scope}
@@ -15,8 +19,13 @@ vmode mode_even 0 {vdd*mode}
 vband0 band0 0 {vdd*(code-2*floor(code/2))}
 vband1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vband2 band2 0 {vdd*floor(code/4)}
-isink_a isnk_a 0 50u
-isink_b isnk_b 0 50u
+
+* Bias block, as in the macro, with its other outputs on resistors
+xbias vdd12 0 en vref isnk_ldo isnk_cp isnk_a isnk_b divbias_a isrc_div2 divbias_b isrc_c2c spremo_bias
+rsink_ldo vdd12 isnk_ldo 20k
+rsink_cp vdd12 isnk_cp 20k
+rsource_2 isrc_div2 0 10k
+rsource_c isrc_c2c 0 25k
 
 * Control voltage through the loop filter, as the settled pump leaves it
 vtune cpout 0 {vtune}
@@ -24,10 +33,8 @@ xfilter cpout vctrl 0 spremo_lf
 
 * Oscillator with its divider load and the dummy
 xvco vdd10 vdd12 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
-xdivider vdd10 0 divbias_a ap an divp_a divn_a spremo_cml_div2
-xdummy vdd10 0 divbias_b bp bn divp_b divn_b spremo_cml_div2
-idivbias_a vdd10 divbias_a 50u
-idivbias_b vdd10 divbias_b 50u
+xdivider vdd10 0 divbias_a ap an divp_a divn_a spremo_cml_div2 first=1
+xdummy vdd10 0 divbias_b bp bn divp_b divn_b spremo_cml_div2 first=1
 
 * Preset both tanks in the selected mode's pattern
 * The kick (480 fC odd, 320 fC even) leaves the tanks at about 0.55 V, below their settled swing,
@@ -119,6 +126,15 @@ foreach mode 0 1
   end
   if best > 7
     let best = 7
+  end
+  if m = 0
+    if odd_code >= 0
+      let best = odd_code
+    end
+  else
+    if even_code >= 0
+      let best = even_code
+    end
   end
   echo "{$prefix}_target_code = $&best"
 

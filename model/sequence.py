@@ -12,6 +12,7 @@ CLOCK_S = 2 / 240e6
 LDO_EN = 120
 VCO_EN = 420
 CP_EN = 480
+HOLD_EN = 480
 SEARCH_WINDOWS = 4
 WINDOW_SETTLE = 30
 WINDOW_COUNT = 240
@@ -62,11 +63,55 @@ def count(frequency, ratio):
     return int(np.floor(frequency / (2 * ratio) * WINDOW_COUNT * CLOCK_S))
 
 
-def search(frequencies, ratio):
-    """Code chosen by the 3-bit successive approximation and the neighbour window.
+FIRST_BAND = 4
 
-    frequencies holds the oscillator frequency at the hold voltage for codes 0 to 7, falling as the
-    code rises, since each bank bit adds capacitance.
+
+@dataclass(frozen=True)
+class Search:
+    """The band search's outcome: the kept code, each window's code and count, and whether it fails."""
+    code: int
+    windows: tuple
+    failed: bool
+
+
+def search_steps(count_of):
+    """The control logic's band search, with count_of(window, code) giving each window's count.
+
+    Three windows of successive approximation keep a bit while the count is above the target. The fourth
+    counts the neighbour that the third window points to, and the nearer count wins, the third window's
+    code on a tie. Calibration fails where the kept miss, doubled, exceeds the two windows' spread by more
+    than two counts.
+    """
+    band, mask = FIRST_BAND, 4
+    windows = []
+    for window in range(3):
+        result = int(count_of(window, band))
+        windows.append((band, result))
+        keep = result > WINDOW_COUNT
+        decided = band if keep else band & ~mask
+        if window < 2:
+            band = decided | (mask >> 1)
+            mask >>= 1
+        elif not keep:
+            partner = decided
+        else:
+            partner = 6 if band == 7 else band + 1
+    trial_band, trial_count = windows[-1]
+    result = int(count_of(3, partner))
+    windows.append((partner, result))
+    trial_miss = abs(trial_count - WINDOW_COUNT)
+    partner_miss = abs(result - WINDOW_COUNT)
+    take_partner = partner_miss < trial_miss
+    chosen_miss = partner_miss if take_partner else trial_miss
+    failed = 2 * chosen_miss > abs(trial_count - result) + 2
+    return Search(partner if take_partner else trial_band, tuple(windows), failed)
+
+
+def search(frequencies, ratio):
+    """Code chosen by the band search from each code's frequency at the hold voltage.
+
+    frequencies holds the oscillator frequency for codes 0 to 7, falling as the code rises, since each bank
+    bit adds capacitance.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.shape != (8,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
@@ -74,24 +119,10 @@ def search(frequencies, ratio):
     if np.any(np.diff(frequencies) >= 0):
         raise ValueError("the oscillator frequency does not fall with the bank code")
     counts = [count(frequency, ratio) for frequency in frequencies]
-
-    # successive approximation, keeping a bit while the count is at or above the target
-    code = 0
-    for bit in (4, 2, 1):
-        if counts[code | bit] >= WINDOW_COUNT:
-            code |= bit
-
-    # neighbour window, keeping the nearer count
-    neighbour = min(code + 1, 7)
-    if abs(counts[neighbour] - WINDOW_COUNT) < abs(counts[code] - WINDOW_COUNT):
-        code = neighbour
-
-    # fail at an end code that misses by more than half a step
-    if code in (0, 7):
-        step = abs(counts[1] - counts[0]) if code == 0 else abs(counts[7] - counts[6])
-        if abs(counts[code] - WINDOW_COUNT) > step / 2:
-            raise ValueError(f"calibration fails: code {code} counts {counts[code]} against {WINDOW_COUNT}")
-    return code
+    outcome = search_steps(lambda window, code: counts[code])
+    if outcome.failed:
+        raise ValueError(f"calibration fails: code {outcome.code} counts {counts[outcome.code]} against {WINDOW_COUNT}")
+    return outcome.code
 
 
 def nearest_code(frequencies, target):

@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from scripts.fits import FIT_BENCHES, FIT_OVERRIDES, fit_modes  # noqa: E402
+from scripts.search_runs import FIT_RUNNERS  # noqa: E402
 from scripts.noise_runs import noise_figures  # noqa: E402
 from scripts.spice import (SimulationFailed, add_corner_options, block_figures, print_figures,  # noqa: E402
                            run_block, run_parallel, setting_from)
@@ -107,7 +108,7 @@ def model_bench(setting):
 
     # Run the block benches and the decks that need no fit in one pool.
     plan = block_plan(groups)
-    jobs = [(name, run_block, (setting, name, overrides)) for name, overrides in plan.items()]
+    jobs = [(name, FIT_RUNNERS.get(name, run_block), (setting, name, overrides)) for name, overrides in plan.items()]
     jobs += independent_jobs(setting, groups)
     results = run_parallel(jobs, workers=MODEL_WORKERS)
     blocks = {name: results[name] for name in plan}
