@@ -171,10 +171,13 @@ module spremo_sequencer (
         end else begin
             timer <= timer + 9'd1;
             case (state)
+                // Raise vctrl_hold with bias_en, so that the loop filter and the oscillator's
+                // bias filters have charged by the first count window.
                 OFF: begin
                     state <= POWER;
                     timer <= 9'd1;
                     bias_en <= 1'b1;
+                    vctrl_hold <= 1'b1;
                     mode_even <= mode_request;
                 end
 
@@ -191,7 +194,6 @@ module spremo_sequencer (
                     end
                     if (timer == PUMP_START) begin
                         cp_en <= 1'b1;
-                        vctrl_hold <= 1'b1;
                         searching <= 1'b1;
                         state <= SETTLE;
                         timer <= 9'd1;

@@ -81,6 +81,7 @@ class Bench:
         for name in OUTPUTS:
             cocotb.start_soon(self.watch(name))
         cocotb.start_soon(self.watch("window", dut.u_sequencer.window))
+        cocotb.start_soon(self.watch("searching", dut.u_sequencer.searching))
         await Timer(50, "ns")
         dut.rst_n.value = 1
         await Timer(50, "ns")
@@ -137,6 +138,12 @@ class Bench:
     def changes(self, name, after=0, before=None):
         return [(time, value) for time, signal, value in self.events
                 if signal == name and time >= after and (before is None or time <= before)]
+
+    def level_at(self, name, time):
+        level = str(RESET_VALUES[name])
+        for _, value in self.changes(name, before=time):
+            level = value
+        return level
 
     def first(self, name, value, after=0):
         for time, level in self.changes(name, after):
@@ -235,21 +242,26 @@ class Bench:
             return tuple(values)
         return tuple(values[:4]) + (values[4] if len(values) > 4 else values[3],)
 
+    async def search_start(self, start, timeout_us):
+        """The rise of cp_en when start powers the sequencer up, else the rise of vctrl_hold."""
+        name = "cp_en" if self.level_at("cp_en", start) == "0" else "vctrl_hold"
+        return self.first(name, 1, start) or await self.wait_for(name, 1, timeout_us)
+
     async def check_lock(self, mode, start, label, timeout_us=30):
         """Wait for the search after start to end in lock and check it against the model."""
-        hold_rise = self.first("vctrl_hold", 1, start) or await self.wait_for("vctrl_hold", 1, timeout_us)
+        search_start = await self.search_start(start, timeout_us)
         hold_fall = await self.wait_for("vctrl_hold", 0, timeout_us)
         self.check(hold_fall is not None, f"{label}: search ends")
         if hold_fall is None:
             return None
-        steps = self.search_steps(hold_rise, hold_fall)
+        steps = self.search_steps(search_start, hold_fall)
         marks = [time for time, _ in steps[1:4]] + [hold_fall]
         spans = [round(cycles(later - earlier)) for earlier, later in zip(marks, marks[1:])]
         self.check(len(spans) == 3 and all(270 <= span <= 282 for span in spans),
                    f"{label}: windows 2 to 4 take {spans} cycles, 30 to settle, 240 to count and the drain")
         # Time the internal count window against the band steps
-        openings = [time for time, level in self.changes("window", hold_rise, hold_fall) if level == "1"]
-        closings = [time for time, level in self.changes("window", hold_rise, hold_fall) if level == "0"]
+        openings = [time for time, level in self.changes("window", search_start, hold_fall) if level == "1"]
+        closings = [time for time, level in self.changes("window", search_start, hold_fall) if level == "0"]
         widths = [round(cycles(close - open_), 3) for open_, close in zip(openings, closings)]
         settles = [round(cycles(open_ - time), 3) for (time, _), open_ in zip(steps[1:4], openings[1:4])]
         self.check(len(widths) == 4 and all(width == 240 for width in widths),
@@ -257,7 +269,7 @@ class Bench:
         self.check(len(settles) == 3 and all(settle == 30 for settle in settles),
                    f"{label}: windows open {settles} cycles after the band steps")
 
-        path = self.search_path(hold_rise, hold_fall)
+        path = self.search_path(search_start, hold_fall)
         self.last_path = path
         allowed = self.expected_paths(mode)
         self.check(path in allowed, f"{label}: search path {path} against the model's {sorted(allowed)}")
@@ -298,7 +310,7 @@ async def search(dut, corner, mode):
     bias = bench.first("bias_en", 1, start)
     delays = {name: bench.first(name, 1, start) for name in ("ldo_en", "vco_en", "cp_en", "vctrl_hold")}
     bench.check(bias is not None and cycles(bias - start) <= 4, "bias_en rises within 4 cycles of en")
-    for name, expected in (("ldo_en", 120), ("vco_en", 420), ("cp_en", 480), ("vctrl_hold", 480)):
+    for name, expected in (("ldo_en", 120), ("vco_en", 420), ("cp_en", 480), ("vctrl_hold", 0)):
         value = None if delays[name] is None or bias is None else cycles(delays[name] - bias)
         bench.check(value is not None and abs(value - expected) < 0.01,
                     f"{name} rises {value if value is None else round(value, 2)} cycles after bias_en, expected {expected}")
@@ -308,6 +320,14 @@ async def search(dut, corner, mode):
     if locked is not None:
         lock_time = us(locked - start)
         bench.check(lock_time <= 20, f"lock {lock_time:.2f} us after en (20 us allowed)")
+
+    # Check that vctrl_hold stays high from bias_en to the end of the first search
+    end = None if delays["cp_en"] is None else bench.first("searching", 0, delays["cp_en"])
+    holds = [] if bias is None or end is None else [change for change in bench.changes("vctrl_hold", bias) if change[0] < end]
+    span = None if bias is None or end is None else round(cycles(end - bias))
+    falls = sum(1 for _, level in holds if level != "1")
+    bench.check(holds == [(bias, "1")],
+                f"vctrl_hold rises with bias_en and falls {falls} times before the search ends {span} cycles later")
 
     # Read the status and the last count
     await bench.hold(3)
@@ -638,7 +658,7 @@ async def reset_mid_search(dut):
     bench = Bench(dut, "reset_mid_search")
     await bench.start(mode=1)
     start = bench.enable_time
-    await bench.wait_for("vctrl_hold", 1, 5)
+    await bench.wait_for("cp_en", 1, 5)
     await bench.hold(4)
     bench.check(int(dut.vctrl_hold.value) == 1 and bench.changes("band", start), "reset lands inside the search")
 

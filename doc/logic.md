@@ -17,7 +17,7 @@ has a defined value from the moment rst_n falls.
 | sclk, csb, sdi | in | | register port, SPI mode 0, sclk up to 20 MHz |
 | sdo | out | 0 | register read data, low outside a read |
 | bias_en, ldo_en, vco_en, cp_en | out | 0 | sequencer enables |
-| vctrl_hold | out | 0 | holds vctrl at 0.55 V during a search |
+| vctrl_hold | out | 0 | holds vctrl at 0.55 V during power-up and a search |
 | mode_even, div_sel_8, icp_even | out | 0 | mode, divider and pump settings, all equal to the mode in use |
 | band[2:0] | out | 4 | bank code |
 | out_en_a, out_en_b | out | 0 | output buffer enables |
@@ -33,10 +33,13 @@ cycles of synchronisation.
 
 | Output | Rises at (cycles) |
 |---|---|
-| bias_en | 0 |
+| bias_en, vctrl_hold | 0 |
 | ldo_en | 120 |
 | vco_en | 420 |
-| cp_en, vctrl_hold | 480, and the band search starts |
+| cp_en | 480, and the band search starts |
+
+vctrl_hold is also high during power-up, because it holds the loop filter at 0.55 V and bypasses the
+oscillator's slow bias filters, so that both have settled when the search starts.
 
 mode_even follows the requested mode until vco_en rises, so the oscillator starts in that mode. The
 requested mode is the mode pin, or the MODE bit when MODE_SELECT is set. out_en_a and out_en_b follow
