@@ -68,6 +68,16 @@ xdamp_filter damptap dampbias vss rppd w=0.5u l=63.5u b=9   $ 340 kohm
 xdamp_hold0 dampbias vss cap_cmim w=82u l=41u                $ 10 pF in both, a 47 kHz pole
 xdamp_hold1 dampbias vss cap_cmim w=82u l=41u
 
+* Start-up bypass of the damping bias filter
+* vdd10 rises from 0 V after every enable, and behind the filter alone dampbias is still at 0.1 to 0.3 V
+* during the band search, 4 to 13 us after enable. While the oscillator is off the bypass shorts the
+* filter, so dampbias follows the tap with a time constant of about 0.2 us (the tap's 5 kohm and the
+* bypass into the 10 pF reservoir and the branch capacitors behind their resistors) and is within 0.6 mV
+* of its final level when en rises. Its two ends then sit at one DC voltage, so off it carries no current.
+xdamp_en_inv_p en_b en vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1    $ on vdd12, so the bypass has at least 0.69 V of drive at ss and 1.14 V
+xdamp_en_inv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1         $ drives one small gate, as the core's enable inverter does
+xdamp_bypass damptap en_b dampbias vss sg13_lv_nmos w=4u l=0.13u ng=1  $ 1.5 kohm at ss and -40 C, under a third of the tap's 5.3 kohm, and small enough that its charge moves dampbias by at most 0.4 mV as it turns off
+
 * Damping branch A+ to B+, on in even mode
 * Every branch capacitor has its top plate on the tank, so that the tanks see no bottom plate.
 xdamp0_ca ap dampx0 cap_cmim w=36.5u l=36.5u

@@ -263,6 +263,10 @@ def device_specs():
         "damp_hold": ("nmosHV", {"l": 10e-6, "w": 50e-6, "ng": 5}),
         "tie_damp_hold": ("ptap1", {"w": DAMP_HOLD_WIDTH * 1e-6, "l": 0.78e-6}),
         "well_bypass": ("ntap1", {"w": 2.0e-6, "l": 1.0e-6}),
+        "damp_bypass": fet("nmos", 4, 1),
+        "en_inv_p": fet("pmos", 2, 1),
+        "en_inv_n": fet("nmos", 1, 1),
+        "tie_en_inv": ("ptap1", {"w": 2.0e-6, "l": 0.78e-6}),
     }
     for bit, side in enumerate(BANK_SIDE):
         specs[f"bank_cap{bit}"] = cap(side)
@@ -648,6 +652,7 @@ class Switch:
         line_y = y + 12.0
         d.stack(1, 3, bias_x - 0.2, bias_y - 0.2, bias_x + 0.2, bias_y + 0.2)
         d.box(METAL[3], bias_x - 0.2, bias_y - 0.2, bias_x + 0.2, line_y + 0.2)
+        self.filter_ends = ((tap_x, tap_y), (bias_x, bias_y))
         spine = SPINES["dampbias"]
         d.box(METAL[3], spine - 0.25, line_y - 0.2, bias_x + 0.2, line_y + 0.2)
         d.stack(3, 4, spine - 0.25, line_y - 0.2, spine + 0.25, line_y + 0.2)
@@ -701,6 +706,7 @@ class Switch:
             d.box(METAL[1], left + 0.3, middle - 0.15, rail, middle + 0.15)
             d.box(VIA[1], rail - 0.395, middle - 0.095, rail - 0.205, middle + 0.095)
         first_bar = ties[0] + tie + gap + row + gate_gap / 2
+        self.rail_strip = left + 0.07 + 10 * 10.38     # the rows' last vss strip, at their right edge
 
         # place the filter resistor right of the rows, its rail end on the gate bars' Metal2 line
         filter_x, filter_y = right + 3.1, top - 1.7
@@ -720,6 +726,7 @@ class Switch:
         # place the bypass under the filter, in its own well on vdd12
         supply_x, supply_y = filter_x - 0.48, filter_y - 53.97
         x, y = right + 5.1, supply_y - 5.8
+        self.rail_bypass = (x, y)
         d.place("gate_bypass", x, y)
         d.place("well_bypass", x - 0.6, y + 2.7)
         d.box(NWELL, x - 0.9, y - 0.35, x + 1.7, y + 3.94)
@@ -760,6 +767,76 @@ class Switch:
         vss = SPINES["vss"]
         d.stack(1, 4, vss - 0.3, ties[-1] + 0.09, vss + 0.3, ties[-1] + 0.69)
         d.box(METAL[4], vss - 0.25, ties[-1] + 0.09, vss + 0.25, self.vss_foot)
+
+    # Damping bias bypass
+
+    def damping_bypass(self):
+        """The start-up bypass across the damping bias filter, and the inverter of en that drives it.
+
+        The bypass stands just left of the filter's two ends, between the vss spine and the filter, with
+        one strip joined to each end on Metal2. The inverter sits right of the gate rail's bypass, its PMOS
+        in that device's well on vdd12 and its gate on the same en bar, and its NMOS source on a tie that
+        joins the reservoir's last vss strip. en_b runs up to the bypass's gate on Metal3 over the
+        reservoir's right-hand end.
+        """
+        d = self.d
+        (tap_x, tap_y), (bias_x, bias_y) = self.filter_ends
+        riser_x = 20.0          # en_b's Metal3 riser, clear of the vss spine, the filter and the gate rail
+
+        # the bypass, its left strip up to the filter's dampbias end and its right strip to the tap end
+        x, y = tap_x - 2.37, tap_y + 0.97
+        d.place("damp_bypass", x, y)
+        left, right = x + 0.15, x + 0.66
+        d.box(METAL[1], left - 0.08, y + 4.0, left + 0.08, bias_y)
+        d.box(METAL[1], left - 0.125, bias_y - 0.175, left + 0.125, bias_y + 0.175)
+        d.box(VIA[1], left - 0.095, bias_y - 0.095, left + 0.095, bias_y + 0.095)
+        d.box(METAL[2], left - 0.2, bias_y - 0.2, bias_x + 0.2, bias_y + 0.2)
+        strap_y = y + 0.4
+        d.box(METAL[1], right - 0.125, strap_y - 0.175, right + 0.125, strap_y + 0.175)
+        d.box(VIA[1], right - 0.095, strap_y - 0.095, right + 0.095, strap_y + 0.095)
+        d.box(METAL[2], right - 0.2, strap_y - 0.2, tap_x + 0.2, strap_y + 0.2)
+        d.box(METAL[2], tap_x - 0.2, tap_y - 0.2, tap_x + 0.2, strap_y + 0.2)
+
+        # contact its gate below and run en_b under the filter's tap end to the riser
+        line_y = y - 1.9
+        d.box(GATPOLY, x + 0.255, y - 0.5, x + 0.555, y - 0.18)
+        d.box(CONT, x + 0.325, y - 0.43, x + 0.485, y - 0.27)
+        d.box(METAL[1], x + 0.2, y - 0.5, x + 0.6, y - 0.2)
+        d.box(VIA[1], x + 0.305, y - 0.445, x + 0.495, y - 0.255)
+        d.box(METAL[2], x + 0.2, line_y - 0.2, x + 0.6, y - 0.2)
+        d.box(METAL[2], x + 0.2, line_y - 0.2, riser_x + 0.2, line_y + 0.2)
+        d.box(VIA[2], riser_x - 0.095, line_y - 0.095, riser_x + 0.095, line_y + 0.095)
+
+        # the inverter right of the gate rail's bypass, its PMOS in the same well and its gate on en
+        bypass_x, bypass_y = self.rail_bypass
+        x, y = bypass_x + 2.0, bypass_y
+        nmos_y = y - 1.9
+        d.place("en_inv_p", x, y)
+        d.place("en_inv_n", x, nmos_y)
+        d.box(NWELL, bypass_x + 1.5, y - 0.35, x + 1.4, y + 3.94)
+        d.box(GATPOLY, x + 0.34, nmos_y + 1.0, x + 0.47, y)
+        d.box(GATPOLY, x + 0.255, y - 0.5, x + 0.555, y - 0.18)
+        d.box(CONT, x + 0.325, y - 0.43, x + 0.485, y - 0.27)
+        d.box(METAL[1], bypass_x + 0.2, y - 0.5, x + 0.6, y - 0.2)
+
+        # PMOS source up to the well tie, which is on vdd12
+        d.box(METAL[1], x + 0.07, y + 2.0, x + 0.23, y + 3.15)
+        d.box(METAL[1], bypass_x + 1.2, y + 2.75, x + 0.23, y + 3.15)
+
+        # NMOS source down to its substrate tie, and the tie along to the reservoir's last vss strip
+        tie_y = nmos_y - 1.5
+        d.place("tie_en_inv", x - 0.4, tie_y)
+        d.box(METAL[1], x + 0.07, tie_y + 0.69, x + 0.23, nmos_y)
+        d.box(METAL[1], self.rail_strip, tie_y + 0.09, x, tie_y + 0.69)
+
+        # drains joined on Metal2, and en_b on Metal3 over to the riser and up to the bypass's gate
+        for drain_y in (nmos_y + 0.5, y + 1.0):
+            d.box(METAL[1], x + 0.535, drain_y - 0.175, x + 0.785, drain_y + 0.175)
+            d.box(VIA[1], x + 0.565, drain_y - 0.095, x + 0.755, drain_y + 0.095)
+        d.box(METAL[2], x + 0.51, nmos_y + 0.3, x + 0.81, y + 1.2)
+        d.box(VIA[2], x + 0.565, nmos_y + 0.405, x + 0.755, nmos_y + 0.595)
+        d.box(METAL[3], riser_x - 0.2, nmos_y + 0.3, x + 0.81, nmos_y + 0.7)
+        d.box(METAL[3], riser_x - 0.2, nmos_y + 0.3, riser_x + 0.2, line_y + 0.2)
 
     # Damping gate holds
 
@@ -816,6 +893,7 @@ def draw(folder):
     bottom = switch.drivers(0.0)
     switch.damping_filter(0.0)
     switch.gate_rail(-6.5)
+    switch.damping_bypass()
     switch.damping_holds()
     y = bottom
     for bit in range(3):

@@ -123,10 +123,13 @@ The tank switch is the macro's one drawn cell, 160.0 by 495.6 µm (79,293 µm²)
 on the right. Each tank's capacitors stand in one column between its p bus (outside) and n bus (inside),
 both on TopMetal2, with the coils' terminals on the buses. The damping switches and their gate lines run
 down the axis, away from the tank nodes, the bank switches sit between each bit's two capacitors, and the
-gate drivers and the damping bias sit at the bottom. Below them are the gate rail's ten thick-oxide
-reservoir capacitors, with the two halves of the dampbias reservoir over them, and the gate rail's bent
-filter resistor and bypass on their right. The two damping gates' thick-oxide hold capacitors sit left of
-the drivers. The KLayout deck finds no error and netgen matches
+gate drivers and the damping bias sit at the bottom, with the dampbias filter's start-up bypass (an NMOS
+that shorts the filter while `en` is low) between the drivers and the filter's two ends. Below them are
+the gate rail's ten thick-oxide reservoir capacitors, with the two halves of the dampbias reservoir over
+them, and the gate rail's bent filter resistor and bypass on their right. The inverter of `en` that drives
+the dampbias bypass sits beside the gate rail's bypass, in its well on vdd12, and its output runs up to
+the bypass on Metal3 over the reservoir's right-hand end. The two damping gates' thick-oxide hold
+capacitors sit left of the drivers. The KLayout deck finds no error and netgen matches
 it to `circuits/spremo_tank_switch.sp`. Magic's extraction puts 51 to 57 fF from each tank node to ground
 and 12 fF between the two nodes of a tank, 83 to 93 fF in all on each node, and both configurations
 simulate that extraction with its parallel fingers joined (`make extract`). The coil (0.673 nH) and the
