@@ -45,7 +45,7 @@ xcp vdd12 0 cp_en isnk_cp icp_even up upb dn dnb cpout 0 spremo_cp
 xlf cpout vctrl 0 spremo_lf
 
 * transistor oscillator with its prescaler load and the dummy
-xvco vdd10 vdd12 0 en isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 en 0 isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdiv1 vdd10 0 isrc_div1 ap an d1p d1n spremo_cml_div2
 xdivd vdd10 0 isrc_divd bp bn ddp ddn spremo_cml_div2
 

@@ -22,7 +22,7 @@ xmode_n mode_even mode_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 cw_mode mode_even 0 30f
 
 * Oscillator with its divider load and the dummy
-xvco vdd10 vdd12 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 en 0 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdivider vdd10 0 isrc_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 isrc_b bp bn divp_b divn_b spremo_cml_div2
 

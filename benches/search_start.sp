@@ -42,7 +42,7 @@ xlf cpout vctrl 0 spremo_lf
 * Oscillator, stopped by 50 ohm across each tank
 * The cores draw their full current and every bias node charges as in the macro, but no cycle is
 * simulated, so the run takes seconds. The tanks sit at 0 V, where the resistors carry nothing.
-xvco vdd10 vdd12 0 vco_en isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 vco_en hold isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 rstop_a ap an 50
 rstop_b bp bn 50
 

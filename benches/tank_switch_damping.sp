@@ -32,7 +32,7 @@ xswitch vdd10 vdd12 0 en mode_even band0 band1 band2 sap san sbp sbn spremo_tank
 
 vcore_p cp 0 dc 0 ac 0.5
 vcore_n cn 0 dc 0 ac -0.5
-xcore vdd10 0 en isnk_vco mode_even vctrl cp cn spremo_vco_core
+xcore vdd10 0 en 0 isnk_vco mode_even vctrl cp cn spremo_vco_core
 
 vcoil_p lp 0 dc 0 ac 0.5
 vcoil_n ln 0 dc 0 ac -0.5

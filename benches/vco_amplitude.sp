@@ -16,7 +16,7 @@ isink_a isnk_a 0 50u
 isink_b isnk_b 0 50u
 
 * Oscillator with its divider load and the dummy
-xvco vdd10 vdd12 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 en 0 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdivider vdd10 0 divbias_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 divbias_b bp bn divp_b divn_b spremo_cml_div2
 idivbias_a vdd10 divbias_a 50u

@@ -37,7 +37,7 @@ xband2_p band2 band2_in vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1
 xband2_n band2 band2_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Oscillator with its divider load and the dummy
-xvco vdd10 vdd12 0 vdd12 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 vdd12 0 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdivider vdd10 0 isrc_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 isrc_b bp bn divp_b divn_b spremo_cml_div2
 

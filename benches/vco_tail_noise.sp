@@ -23,7 +23,7 @@ vtune vctrl 0 {vtune}
 xbias vdd12 0 vdd12 vref vdd12 vdd12 isnk_a isnk_b isrc_a 0 isrc_b 0 spremo_bias
 
 * Oscillator with its divider load and the dummy
-xvco vdd10 vdd12 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 en 0 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdivider vdd10 0 isrc_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 isrc_b bp bn divp_b divn_b spremo_cml_div2
 

@@ -17,7 +17,7 @@ vband1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vband2 band2 0 {vdd*floor(code/4)}
 
 * Oscillator with its divider load and the dummy
-xvco vdd10 vdd12 0 vdd12 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 vdd12 0 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdivider vdd10 0 isrc_a ap an divp_a divn_a spremo_cml_div2
 xdummy vdd10 0 isrc_b bp bn divp_b divn_b spremo_cml_div2
 

@@ -32,7 +32,7 @@ vtune cpout 0 {vtune}
 xfilter cpout vctrl 0 spremo_lf
 
 * Oscillator with its divider load and the dummy
-xvco vdd10 vdd12 0 en isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 0 en 0 isnk_a isnk_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 xdivider vdd10 0 divbias_a ap an divp_a divn_a spremo_cml_div2 first=1
 xdummy vdd10 0 divbias_b bp bn divp_b divn_b spremo_cml_div2 first=1
 

@@ -1,6 +1,6 @@
 * Oscillator core
 
-.subckt spremo_vco_core vdd10 vss en ibias mode_even vctrl tp tn
+.subckt spremo_vco_core vdd10 vss en hold ibias mode_even vctrl tp tn
 
 * Reference diode, one tail unit
 xref_diode ibias ibias vdd10 vdd10 sg13_lv_pmos w=32u l=1u ng=4     $ 50 uA a unit; L = 1 um for the output resistance that holds the tail against vdd10
@@ -49,27 +49,39 @@ xvctrl_decouple vctrl vss cap_cmim w=36.5u l=36.5u   $ 2 pF, holds the ripple th
 * The low slices sit 0.2 V lower and lift the bottom of the window at slow, where the main slices move up.
 
 * Low slice tap at 0.8 V
-xtap_top vdd10 tap80 vss rppd w=0.5u l=98u       $ 50 kohm
-xtap_bottom tap80 vss vss rppd w=0.5u l=394u     $ 200 kohm, 4 uA
+xtap_top vdd10 tap80 vss rppd w=0.5u l=24.5u     $ 12.5 kohm, 10 kohm seen from the tap, so the low slices charge from it within 0.3 us
+xtap_bottom tap80 vss vss rppd w=0.5u l=98.5u    $ 50 kohm, 16 uA
 
 * Main slices on vdd10
 xcouple_p3 tp varp3 cap_cmim w=100u l=100u                         $ 15 pF
 xvar_p3 varp3 vctrl varp3 varp3 sg13_lv_pmos w=140u l=0.25u ng=70    $ 450 to 180 fF, cgg 3.2 and 1.3 fF/um at tt, see pmos table L=0.3
-xisolate_p3 varp3 filtp3 vss rppd w=0.5u l=190u                    $ 100 kohm keeps the long resistor's end capacitance and contact loss off the tank
+xisolate_p3 varp3 filtp3 vss rppd w=0.5u l=57u                     $ 30 kohm keeps the long resistor's end capacitance off the tank, and with the coupling capacitor sets 0.5 us for the bypassed charge
 xfilter_p3 filtp3 vdd10 vss rppd w=0.5u l=9500u                  $ 4.9 Mohm, pole at 2 kHz
 xcouple_n3 tn varn3 cap_cmim w=100u l=100u
 xvar_n3 varn3 vctrl varn3 varn3 sg13_lv_pmos w=140u l=0.25u ng=70
-xisolate_n3 varn3 filtn3 vss rppd w=0.5u l=190u
+xisolate_n3 varn3 filtn3 vss rppd w=0.5u l=57u
 xfilter_n3 filtn3 vdd10 vss rppd w=0.5u l=9500u
 
 * Low slices on tap80
 xcouple_p1 tp varp1 cap_cmim w=70.7u l=70.7u                      $ 7.5 pF
 xvar_p1 varp1 vctrl varp1 varp1 sg13_lv_pmos w=24u l=0.25u ng=12    $ a sixth of the main slice, enough to hold the slow corner's ratio above 0.5
-xisolate_p1 varp1 filtp1 vss rppd w=0.5u l=190u
+xisolate_p1 varp1 filtp1 vss rppd w=0.5u l=89u                     $ 47 kohm
 xfilter_p1 filtp1 tap80 vss rppd w=0.5u l=4670u                  $ 2.4 Mohm, pole at 9 kHz, noise term a few times below the main slices' as they carry most of the gain
 xcouple_n1 tn varn1 cap_cmim w=70.7u l=70.7u
 xvar_n1 varn1 vctrl varn1 varn1 sg13_lv_pmos w=24u l=0.25u ng=12
-xisolate_n1 varn1 filtn1 vss rppd w=0.5u l=190u
+xisolate_n1 varn1 filtn1 vss rppd w=0.5u l=89u
 xfilter_n1 filtn1 tap80 vss rppd w=0.5u l=4670u
+
+* Bypass the long resistors while vctrl is held
+* The channels charge from 0 V after every enable, 75 us through the long resistors, while the band
+* search counts 4 to 13 us after enable. hold is high from power-up to the end of the search, so the
+* search counts the oscillator at its settled bias. The switches see no swing, since the long resistors'
+* end capacitance holds their nodes, and they carry no current once released, since both ends sit at one voltage.
+xhold_inv_p holdb hold vdd10 vdd10 sg13_lv_pmos w=1u l=0.13u ng=1
+xhold_inv_n holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbypass_p3 filtp3 holdb vdd10 vdd10 sg13_lv_pmos w=1u l=0.13u ng=1    $ about 5 kohm at slow, small beside the isolating 30 kohm
+xbypass_n3 filtn3 holdb vdd10 vdd10 sg13_lv_pmos w=1u l=0.13u ng=1
+xbypass_p1 filtp1 holdb tap80 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1    $ twice as wide for the tap's 0.2 V less gate drive
+xbypass_n1 filtn1 holdb tap80 vdd10 sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends

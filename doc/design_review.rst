@@ -575,6 +575,12 @@ project's benches on 72fa7f8 and its neighbours and the fresh-clone CI run of e7
      - The loop bench's settling runs on 2f448c9 (``make loop-crossing`` runs the whole bench): 1.5 /
        3.2% at ff, 1.14 V, 125 °C, 0.42 / 0.56% at typical and 1.0 / 1.5% at slow. The oscillator's
        bias at the crossing is listed (``corner_crossings``).
+   * - B1
+     - The band search counted while the oscillator's bias still charged after enable, and picked codes
+       5 / 6 against 3 / 4 at typical.
+     - serious
+     - vctrl_hold rises at power-up, and bypasses charge the slow bias nodes before the search.
+     - Rows ``search_code_odd`` and ``search_code_even``.
 
 Unmet rows
 ----------

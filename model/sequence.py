@@ -8,11 +8,13 @@ from model import loop as loopmodel
 
 CLOCK_S = 2 / 240e6
 
-# sequencer steps in clk_120 cycles from enable
+# sequencer steps in clk_120 cycles from the rise of bias_en
+# vctrl_hold rises with bias_en, so the loop filter and the oscillator's bias filters charge through
+# power-up, and falls at the end of the search.
 LDO_EN = 120
 VCO_EN = 420
 CP_EN = 480
-HOLD_EN = 480
+HOLD_EN = 0
 SEARCH_WINDOWS = 4
 WINDOW_SETTLE = 30
 WINDOW_COUNT = 240

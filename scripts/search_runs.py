@@ -22,26 +22,26 @@ EDGE_S = 10e-9
 WINDOWS = 4
 LINE = re.compile(r"^(state|hint) ([0-3]) (\S+) ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
-# Every slow node is forced but the supply and the damping ladder's tap, which the regulator and the
-# ladder set within nanoseconds.
+# The window deck drives vdd10 and the held vctrl at their start-run values, and forces every slow
+# node of the oscillator but the damping ladder's tap, which the ladder sets within nanoseconds.
 SUPPLY = "vdd10"
-UNFORCED = (SUPPLY, "xvco.xswitch.damptap")
+CONTROL = "vctrl"
+OSCILLATOR = "xvco."
+UNFORCED = ("xvco.xswitch.damptap",)
 
 # Slow nodes reported for each window
 REPORTED = {"main_channel": "xvco.xcore_a.varp3", "low_channel": "xvco.xcore_a.varp1",
             "dampbias": "xvco.xswitch.dampbias", "vctrl": "vctrl"}
 
-# Newton's search for the top level's operating point is chaotic, and its first time point can fail on the
-# bandgap's bipolar. A window that finds no start is run again, each time with a different starting guess
-# taken from the start run: its bias and regulator nodes as a guess, the bandgap's nodes held, vdd10 held, or
-# more gmin steps. Each attempt is (its label, guess, bandgap held, vdd10 held, gmin steps).
+# Newton's search for the operating point can fail on the bandgap's bipolar. A window that finds no start
+# is run again, each time with a different start taken from the start run: the bias and regulator nodes as
+# a guess, the bandgap's nodes held, or more gmin steps. Each attempt is (its label, guess, bandgap held,
+# gmin steps).
 START_FAILURE = re.compile(r"operating point could not be simulated|transient op failed|initial timepoint", re.I)
-ATTEMPTS = (("no guess", False, False, False, 10),
-            ("the bias as a guess", True, False, False, 10),
-            ("the bandgap held", False, True, False, 10),
-            ("the bias as a guess and vdd10 held", True, False, True, 10),
-            ("the bias as a guess and 200 gmin steps", True, False, False, 200),
-            ("the bandgap held and 200 gmin steps", False, True, False, 200))
+ATTEMPTS = (("no guess", False, False, 10),
+            ("the bias as a guess", True, False, 10),
+            ("the bandgap held", False, True, 10),
+            ("the bias as a guess and 200 gmin steps", True, False, 200))
 BANDGAP = "xbias."
 
 
@@ -81,8 +81,9 @@ def read_windows(log):
         nodes = set(windows[0])
         if not nodes or any(set(window) != nodes for window in windows):
             raise SimulationFailed(f"the start run did not print every {kind} node in every window")
-    if SUPPLY not in values["state"][0]:
-        raise SimulationFailed(f"the start run printed no {SUPPLY}")
+    missing = [node for node in (SUPPLY, CONTROL) if node not in values["state"][0]]
+    if missing:
+        raise SimulationFailed(f"the start run printed no {', '.join(missing)}")
     return [Window(state, hint) for state, hint in zip(values["state"], values["hint"])]
 
 
@@ -95,34 +96,34 @@ def start_windows(setting, mode):
 
 # Count windows
 
-def start_lines(window, guess=False, hold_bandgap=False, hold_supply=False, settled=False):
-    """The .ic line that starts the top level's slow nodes at a window's state, and the attempt's guesses.
+def start_lines(window, guess=False, hold_bandgap=False, settled=False):
+    """The .ic line that starts the oscillator's slow nodes at a window's state, and the attempt's guesses.
 
     With settled=True no slow node is held, so every node but those the attempt holds starts from the
     settled bias.
     """
-    forced = {} if settled else {node: value for node, value in window.state.items() if node not in UNFORCED}
+    forced = {} if settled else {node: value for node, value in window.state.items()
+                                 if node.startswith(OSCILLATOR) and node not in UNFORCED}
     if not forced and not settled:
-        raise SimulationFailed("a window state holds no node to force")
+        raise SimulationFailed("a window state holds no oscillator node to force")
     if hold_bandgap:
         forced |= {node: value for node, value in window.hint.items() if node.startswith(BANDGAP)}
-    if hold_supply:
-        forced[SUPPLY] = window.state[SUPPLY]
     lines = []
     if forced:
-        lines.append(".ic " + " ".join(f"v(xpll.{node})={value:.6g}" for node, value in sorted(forced.items())))
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(forced.items())))
     if guess:
-        lines.append(".nodeset " + " ".join(f"v(xpll.{node})={value:.6g}" for node, value in sorted(window.hint.items())))
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(window.hint.items())))
     return lines
 
 
 def window_frequency(setting, mode, code, window, name, settled=False):
     """Tank frequency of one count window at a bank code, from the window's state or the settled bias."""
-    for attempt, (_, guess, hold_bandgap, hold_supply, gmin_steps) in enumerate(ATTEMPTS):
-        lines = "\n".join(start_lines(window, guess, hold_bandgap, hold_supply, settled))
+    levels = {"mode": mode.even, "code": code, "vtune": window.state[CONTROL], "supply": window.state[SUPPLY]}
+    for attempt, (_, guess, hold_bandgap, gmin_steps) in enumerate(ATTEMPTS):
+        lines = "\n".join(start_lines(window, guess, hold_bandgap, settled))
         deck = bench_text("search_window").replace("\n.control", f"\n{lines}\n.control", 1)
         try:
-            figures, _ = run_deck(setting, name, deck, {"mode": mode.even, "code": code, "gmin_steps": gmin_steps})
+            figures, _ = run_deck(setting, name, deck, levels | {"gmin_steps": gmin_steps})
             return 1e9 * figure(figures, "window_freq_ghz")
         except SimulationFailed:
             log = setting.folder / name / "run.log"
@@ -134,8 +135,8 @@ def window_frequency(setting, mode, code, window, name, settled=False):
 def band_search(setting, mode, windows, label, settled=False):
     """The control logic's search over count windows run on transistors.
 
-    Each window starts from its own state, or with settled=True from the settled bias, with the bias
-    guesses and vdd10 of the last window.
+    Each window starts from its own state, or with settled=True from the settled bias, with vdd10, vctrl
+    and the bias guesses of the last window.
     """
     measured = {}
 

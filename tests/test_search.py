@@ -129,27 +129,28 @@ def test_missing_or_garbled_windows_fail():
     with pytest.raises(SimulationFailed):
         search_runs.read_windows(start_log() + "state 1 vctrl\n")
     with pytest.raises(SimulationFailed):
-        search_runs.read_windows(start_log(nodes=("vctrl",)))
+        search_runs.read_windows(start_log(nodes=("vctrl", "xvco.xcore_a.varp3")))
+    with pytest.raises(SimulationFailed):
+        search_runs.read_windows(start_log(nodes=("vdd10", "xvco.xcore_a.varp3")))
     with pytest.raises(SimulationFailed):
         search_runs.read_windows("Circuit: band search start\n")
 
 
-WINDOW = search_runs.Window({"vdd10": 1.0, "xvco.xcore_b.varp1": 0.3, "vctrl": 0.55, "xvco.xswitch.damptap": 0.45},
-                            {"vref": 0.5, "xbias.va": 0.8, "xldo.gate": 0.1})
+WINDOW = search_runs.Window({"vdd10": 1.0, "xvco.xcore_b.varp1": 0.3, "vctrl": 0.55, "xvco.xswitch.damptap": 0.45,
+                             "xvco.xswitch.dampbias": 0.44}, {"vref": 0.5, "xbias.va": 0.8, "xldo.gate": 0.1})
 
 
-def test_start_lines_force_slow_nodes_only():
-    assert search_runs.start_lines(WINDOW) == [".ic v(xpll.vctrl)=0.55 v(xpll.xvco.xcore_b.varp1)=0.3"]
-    assert search_runs.start_lines(WINDOW, guess=True, hold_supply=True) == [
-        ".ic v(xpll.vctrl)=0.55 v(xpll.vdd10)=1 v(xpll.xvco.xcore_b.varp1)=0.3",
-        ".nodeset v(xpll.vref)=0.5 v(xpll.xbias.va)=0.8 v(xpll.xldo.gate)=0.1"]
+def test_start_lines_force_slow_oscillator_nodes_only():
+    assert search_runs.start_lines(WINDOW) == [".ic v(xvco.xcore_b.varp1)=0.3 v(xvco.xswitch.dampbias)=0.44"]
+    assert search_runs.start_lines(WINDOW, guess=True) == [
+        ".ic v(xvco.xcore_b.varp1)=0.3 v(xvco.xswitch.dampbias)=0.44",
+        ".nodeset v(vref)=0.5 v(xbias.va)=0.8 v(xldo.gate)=0.1"]
     assert search_runs.start_lines(WINDOW, hold_bandgap=True) == [
-        ".ic v(xpll.vctrl)=0.55 v(xpll.xbias.va)=0.8 v(xpll.xvco.xcore_b.varp1)=0.3"]
+        ".ic v(xbias.va)=0.8 v(xvco.xcore_b.varp1)=0.3 v(xvco.xswitch.dampbias)=0.44"]
     assert search_runs.start_lines(WINDOW, settled=True) == []
-    assert search_runs.start_lines(WINDOW, hold_bandgap=True, hold_supply=True, settled=True) == [
-        ".ic v(xpll.vdd10)=1 v(xpll.xbias.va)=0.8"]
+    assert search_runs.start_lines(WINDOW, hold_bandgap=True, settled=True) == [".ic v(xbias.va)=0.8"]
     with pytest.raises(SimulationFailed):
-        search_runs.start_lines(search_runs.Window({"vdd10": 1.0}, {}))
+        search_runs.start_lines(search_runs.Window({"vdd10": 1.0, "vctrl": 0.55}, {}))
 
 
 # Searches over windows
@@ -227,8 +228,8 @@ def test_window_retries_only_a_failed_start(monkeypatch, tmp_path):
     hertz = search_runs.window_frequency(setting, ODD, 3, WINDOW, "search_cold_odd_w0")
     assert hertz == pytest.approx(5.76e9, abs=1.0)
     assert ".nodeset" not in decks[0][0] and ".nodeset" in decks[1][0]
-    assert "v(xpll.xbias.va)=0.8" not in decks[1][0].split(".nodeset")[0] and ".ic v(xpll.vctrl)=0.55 v(xpll.xbias.va)=0.8" in decks[2][0]
-    assert decks[0][1]["code"] == 3 and decks[0][1]["mode"] == 0
+    assert ".ic v(xbias.va)=0.8 v(xvco" not in decks[1][0] and ".ic v(xbias.va)=0.8 v(xvco" in decks[2][0]
+    assert decks[0][1] == {"mode": 0, "code": 3, "vtune": 0.55, "supply": 1.0, "gmin_steps": 10}
 
     decks.clear()
     failures, log = 3, "Error: measure first failed\n"

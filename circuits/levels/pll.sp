@@ -13,7 +13,7 @@ xcp vdd12 vss cp_en isnk_cp icp_even up upb dn dnb cpout vctrl_hold spremo_cp
 xlf cpout vctrl vss spremo_lf
 
 * oscillator
-xvco vdd10 vdd12 vss vco_en isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
+xvco vdd10 vdd12 vss vco_en vctrl_hold isnk_vco_a isnk_vco_b mode_even band0 band1 band2 vctrl ap an bp bn spremo_vco
 
 * prescaler on tank A and its dummy on tank B
 xdiv1 vdd10 vss isrc_div1 ap an d1p d1n spremo_cml_div2 first=1

@@ -104,6 +104,14 @@ vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` ris
 time after power-up. The oscillator now leaves even mode at ss, 1.14 V and -40 °C, where the former drive
 left it running, and `make mode-cold-samples` runs that crossing's ten mismatch samples.
 
+The varactor channels and the damping bias sit behind filters of microseconds, while the band search
+counts 4 to 13 µs after enable. While `vctrl_hold` is high, from the rise of `bias_en` to the end of the
+search, each core bypasses its channels' long resistors, and while the oscillator is off the tank switch
+bypasses the damping bias filter, so the search counts the oscillator at the bias it will lock with. The
+search bench (`make sim BENCH=search CORNER=tt`) runs the start on transistors and then each of the
+logic's count windows from the state the start leaves, and its rows hold the code to the one picked with
+the bias settled.
+
 In the fresh-clone run above, a tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V,
 125 °C (odd mode, code 0, extracted tank switch), over the plan's 0.5 V, because the tail currents that
 give Gm over GL of 1.5 at slow give that swing at fast. The largest voltage across any oscillator device
