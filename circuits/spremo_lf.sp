@@ -3,7 +3,7 @@
 .subckt spremo_lf in vctrl vss
 
 * zero resistor R1, 1.9 kOhm at typical
-xr1 in mid vss rppd w=2u l=14.3u $ 260 ohm/sq times 7.15 sq plus two 17.5 ohm heads, zero at 0.42 MHz with C1, crossover at lock 2.9 MHz odd and 3.1 MHz even at tt
+xr1 in mid vss rppd w=2u l=14.3u $ 260 ohm/sq times 7.15 sq plus two 17.5 ohm heads, zero at 0.42 MHz with C1
 
 * integrating capacitor C1, 200 pF at typical, eight equal plates
 * C1 is sized against the whole shunt capacitance at the pump node, C2 plus the oscillator's 5.5 pF on
