@@ -165,12 +165,7 @@ def test_model_rejects_a_garbled_table(tmp_path):
         TuningTable(path)
 
 
-# Listed miss: at tt in odd mode 5.76 GHz lies between codes 3 and 4, and the bench's pick from a line through
-# codes 0 and 7 takes code 3 while the table's nearest code at 0.55 V is 4 (signoff/pending, tuning_table_code_tt).
-NEAREST_CODE_MISS = pytest.mark.xfail(strict=True, reason="odd mode at tt: bench target code 3, table's nearest code 4")
-
-
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=NEAREST_CODE_MISS), "slow", "fast"])
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_committed_table_measures_its_nearest_codes(corner):
     # The fine sweep was taken at the bench's target code, which must be the table's nearest code at 0.55 V.
     path = ROOT / "tests" / "cases" / f"tuning_{corner}.csv"
