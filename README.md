@@ -229,6 +229,7 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 | `make blocks CORNER=slow` | every block bench whole at one corner, for the plan targets (not in CI), log in `build/blocks/` |
 | `make tuning-tables` | the logic bench's oscillator tables from the tuning bench at each corner, with their band codes checked against it (not in CI) |
 | `make sim BENCH=mode CORNER=fast` | one bench of the sign-off configuration at one corner |
+| `make sim BENCH=search CORNER=tt` | the band search after a cold enable and with the bias settled, at one corner |
 | `make mode-cold-samples` | the mode bench and its ten mismatch samples at ss, 1.14 V, -40 °C (not in CI), logs in `build/mode_cold/` |
 | `make loop CORNER=tt` | the loop bench at one corner |
 | `make lock` | the loop and model benches at typical, then the plots |
