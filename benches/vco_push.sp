@@ -6,6 +6,10 @@ Oscillator pushing from vdd10 and vdd12
 .param rhold_rail=1e12 rhold_bias=1e12
 .param preset_odd=6.3m preset_even=3.4m
 
+* Codes at which to push, or -1 for the code that the bench picks itself
+.param odd_code=-1 even_code=-1
+.csparam odd_code={odd_code} even_code={even_code}
+
 * Supplies
 vdd12 vdd12 0 dc {v12} ac {ac12}
 vforce forced 0 dc {v10} ac {ac10}
@@ -165,6 +169,15 @@ foreach mode 0 1
   end
   if best > 7
     let best = 7
+  end
+  if $mode = 0
+    if odd_code >= 0
+      let best = odd_code
+    end
+  else
+    if even_code >= 0
+      let best = even_code
+    end
   end
   if vecmin(fends) > 0
     echo "{$prefix}_push_code = $&best"

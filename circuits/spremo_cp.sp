@@ -15,33 +15,33 @@ xcdp ibias vdd12 cap_cmim w=26u l=26u $ 1.0 pF, holds source VGS under vdd12 rip
 
 * up sources, 18 units always and 14 units in odd mode
 * Every unit is the same width and only repeated, so the replica and its two units still set every unit.
-xspa spa ibias vdd12 vdd12 sg13_lv_pmos w=180u l=1u ng=36 $ 18 units of 10u, each one 12.5 uA diode unit for 400 uA in odd mode, set for a 3 MHz crossover at the lock points that the search picks from cold, gm/ID 8.7 at slow, see pmos table L=1.0
-xspb spb pgb vdd12 vdd12 sg13_lv_pmos w=140u l=1u ng=28 $ 14 units, gate parked at vdd12 when icp_even is high
+xspa spa ibias vdd12 vdd12 sg13_lv_pmos w=160.2u l=1u ng=36 $ 18 units of 8.9u, each 0.89 of a 12.5 uA diode unit for 356 uA in odd mode, gm/ID 8.7 at slow, see pmos table L=1.0
+xspb spb pgb vdd12 vdd12 sg13_lv_pmos w=124.6u l=1u ng=28 $ 14 units, gate parked at vdd12 when icp_even is high
 xpgp ibias icp_even pgb vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 $ passes about 0.7 V, so one pmos is enough
 xpgu pgb odd vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 
 * down sinks, 18 units always and 14 units in odd mode
-xsna sna nb vss vss sg13_lv_nmos w=72u l=1u ng=18 $ 18 units of 4u at 12.5 uA each, gm/ID 12.1 at tt and 9.2 at slow for 3.1 uA/um, see nmos table L=1.0
-xsnb snb ngb vss vss sg13_lv_nmos w=56u l=1u ng=14 $ 14 units, gate parked at vss when icp_even is high
+xsna sna nb vss vss sg13_lv_nmos w=64.08u l=1u ng=18 $ 18 units of 3.56u at 11.1 uA each, gm/ID 12.1 at tt and 9.2 at slow for 3.1 uA/um, see nmos table L=1.0
+xsnb snb ngb vss vss sg13_lv_nmos w=49.84u l=1u ng=14 $ 14 units, gate parked at vss when icp_even is high
 xngn nb odd ngb vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes about 0.45 V, so one nmos is enough
 xngd ngb icp_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * steering switches, one finger per unit so that both settings and the replica see one current density
-xsua out upb spa vdd12 sg13_lv_pmos w=9u l=0.13u ng=18 $ 0.5u finger per unit, scaled with the unit current to keep the injected charge per unit of current
-xsub out upb spb vdd12 sg13_lv_pmos w=7u l=0.13u ng=14
-xsuda dump up spa vdd12 sg13_lv_pmos w=9u l=0.13u ng=18
-xsudb dump up spb vdd12 sg13_lv_pmos w=7u l=0.13u ng=14
-xsda out dn sna vss sg13_lv_nmos w=5.4u l=0.13u ng=18 $ 0.3u finger per unit, 0.09 V drop with out at 0.30 V at slow, but it saturates near the top of the window (0.45 V drop at 0.80 V)
-xsdb out dn snb vss sg13_lv_nmos w=4.2u l=0.13u ng=14
-xsdda dump dnb sna vss sg13_lv_nmos w=5.4u l=0.13u ng=18
-xsddb dump dnb snb vss sg13_lv_nmos w=4.2u l=0.13u ng=14
+xsua out upb spa vdd12 sg13_lv_pmos w=8.01u l=0.13u ng=18 $ 0.445u finger per unit, scaled with the unit current to keep the injected charge per unit of current
+xsub out upb spb vdd12 sg13_lv_pmos w=6.23u l=0.13u ng=14
+xsuda dump up spa vdd12 sg13_lv_pmos w=8.01u l=0.13u ng=18
+xsudb dump up spb vdd12 sg13_lv_pmos w=6.23u l=0.13u ng=14
+xsda out dn sna vss sg13_lv_nmos w=4.86u l=0.13u ng=18 $ 0.27u finger per unit, 0.09 V drop with out at 0.30 V at slow, but it saturates near the top of the window (0.45 V drop at 0.80 V)
+xsdb out dn snb vss sg13_lv_nmos w=3.78u l=0.13u ng=14
+xsdda dump dnb sna vss sg13_lv_nmos w=4.86u l=0.13u ng=18
+xsddb dump dnb snb vss sg13_lv_nmos w=3.78u l=0.13u ng=14
 
 * replica branch, 2 units with their own on switches
 * The replica copies the on state of both halves, so nb makes the down current equal the up current at the output voltage.
-xrp rs ibias vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=4 $ 2 output units
-xrps vrep vss rs vdd12 sg13_lv_pmos w=1u l=0.13u ng=2
-xrns vrep vdd12 rn vss sg13_lv_nmos w=0.6u l=0.13u ng=2
-xrn rn nb vss vss sg13_lv_nmos w=8u l=1u ng=2
+xrp rs ibias vdd12 vdd12 sg13_lv_pmos w=17.8u l=1u ng=4 $ 2 output units
+xrps vrep vss rs vdd12 sg13_lv_pmos w=0.89u l=0.13u ng=2
+xrns vrep vdd12 rn vss sg13_lv_nmos w=0.54u l=0.13u ng=2
+xrn rn nb vss vss sg13_lv_nmos w=7.12u l=1u ng=2
 xcrep vrepz vss cap_cmim w=25.8u l=25.8u $ 1.0 pF, dominant pole of the replica loop, halved with the doubled tail for 27 and 17 dB at 1 MHz at 0.30 and 0.80 V at slow
 xrrep vrep vrepz vss rppd w=1u l=23u $ 6 kohm, a zero near the loop's crossover that keeps at least 64 degrees of margin at fast
 
@@ -50,8 +50,8 @@ xbtp ntail ibias vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2
 xbtn ntail ntail vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * replica amplifier, sets nb so that vrep equals out
-xbfp nb ibias vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=4 $ 25 uA fixed feed, 2 output units, the pairs only trim it
-xbnd nb nb vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 2 output units, master of the down sinks, same 4u fingers because the current per micron changes with finger width
+xbfp nb ibias vdd12 vdd12 sg13_lv_pmos w=17.8u l=1u ng=4 $ 22.25 uA fixed feed, 2 output units, the pairs only trim it
+xbnd nb nb vss vss sg13_lv_nmos w=7.12u l=1u ng=2 $ 2 output units, master of the down sinks, same 3.56u fingers because the current per micron changes with finger width
 xbpt bps ibias vdd12 vdd12 sg13_lv_pmos w=40u l=1u ng=8 $ 50 uA tail, doubled again for the loop gain at both ends of the window at slow
 xbp1 bx vrep bps vdd12 sg13_lv_pmos w=20u l=0.5u ng=4 $ gm/ID 13.7 at tt and 11.3 at slow, see pmos table L=0.5, works with out up to about 0.6 V
 xbp2 nb out bps vdd12 sg13_lv_pmos w=20u l=0.5u ng=4

@@ -2,8 +2,8 @@
 
 .subckt spremo_lf in vctrl vss
 
-* zero resistor R1, 1.9 kOhm at typical
-xr1 in mid vss rppd w=2u l=14.3u $ 260 ohm/sq times 7.15 sq plus two 17.5 ohm heads, zero at 0.42 MHz with C1
+* zero resistor R1, 2.2 kOhm at typical
+xr1 in mid vss rppd w=2u l=16.9u $ 260 ohm/sq times 8.45 sq plus two 17.5 ohm heads, zero at 0.36 MHz with C1, sets the 3 MHz crossover at the lock points that the search picks from cold
 
 * integrating capacitor C1, 200 pF at typical, eight equal plates
 * C1 is sized against the whole shunt capacitance at the pump node, C2 plus the oscillator's 5.5 pF on

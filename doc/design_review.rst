@@ -582,10 +582,10 @@ project's benches on 72fa7f8 and its neighbours and the fresh-clone CI run of e7
      - vctrl_hold rises at power-up, and bypasses charge the slow bias nodes before the search.
      - Rows ``search_code_odd`` and ``search_code_even``.
    * - B2
-     - The odd-mode crossover at typical was 2.52 MHz, because the pump was sized from a tuning bench that fed
+     - The odd-mode crossover at typical was 2.52 MHz, because the loop was sized from a tuning bench that fed
        the cores an ideal 50 µA.
      - serious
-     - The tuning bench feeds the cores from the bias block, and the pump's units are 1.12 times wider.
+     - The tuning bench feeds the cores from the bias block, and R1 is 1.18 times larger.
      - Row ``loop_bandwidth_odd``.
 
 Unmet rows

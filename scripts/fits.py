@@ -25,6 +25,11 @@ FIT_OVERRIDES = {"vco_tune": {"vco_scope": 0}, "cp": {"cp_scope": 0}, "pfd": {"p
                  "div_chain": {"chain_scope": 0}}
 
 
+def searched_overrides(codes):
+    """The fits' overrides with the tuning window at each mode's searched code."""
+    return FIT_OVERRIDES | {"vco_tune": FIT_OVERRIDES["vco_tune"] | codes}
+
+
 @dataclass(frozen=True)
 class Mode:
     name: str

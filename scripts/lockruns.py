@@ -13,9 +13,9 @@ if str(ROOT) not in sys.path:
 
 from model import loop as loopmodel  # noqa: E402
 from scripts import measure  # noqa: E402
-from scripts.fits import (FIT_BENCHES, FIT_OVERRIDES, MODES, REFERENCE_HZ, fit_figures, fit_modes,  # noqa: E402
-                          lock_voltage)
-from scripts.search_runs import FIT_RUNNERS  # noqa: E402
+from scripts.fits import (FIT_BENCHES, MODES, REFERENCE_HZ, fit_figures, fit_modes, lock_voltage,  # noqa: E402
+                          searched_overrides)
+from scripts.search_runs import searched_codes  # noqa: E402
 from scripts.spice import (WORKERS, SimulationFailed, bench_text, block_figures,  # noqa: E402
                            characterise_blocks, figure, print_figures, run_deck, run_parallel, say)
 
@@ -364,8 +364,11 @@ def swap_run(setting, mode, fitted, bench):
 def loop_bench(setting):
     start = time.monotonic()
 
-    # Run only the block benches that the fits read, since the model bench runs every block bench itself.
-    blocks = characterise_blocks(setting, FIT_BENCHES, FIT_OVERRIDES, FIT_RUNNERS)
+    # Search from a cold enable, then run only the block benches that the fits read, with the tuning window
+    # at the searched codes, since the model bench runs every block bench itself.
+    codes, searched = searched_codes(setting)
+    print_figures(searched)
+    blocks = characterise_blocks(setting, FIT_BENCHES, searched_overrides(codes))
     print_figures(block_figures(blocks))
 
     # fit the loop of each mode
@@ -388,7 +391,8 @@ def loop_bench(setting):
 
 def swap_bench(setting):
     """The loop with the transistor dividers and then the transistor oscillator swapped in, one at a time."""
-    fitted = fit_modes(characterise_blocks(setting, FIT_BENCHES, FIT_OVERRIDES, FIT_RUNNERS))
+    codes, _ = searched_codes(setting)
+    fitted = fit_modes(characterise_blocks(setting, FIT_BENCHES, searched_overrides(codes)))
     jobs = [((bench, mode.name), swap_run, (setting, mode, fitted[mode.name], bench)) for bench in SWAPS for mode in MODES]
     results = run_parallel(jobs)
     for bench in SWAPS:

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from scripts.fits import FIT_BENCHES, FIT_OVERRIDES, fit_modes  # noqa: E402
-from scripts.search_runs import FIT_RUNNERS  # noqa: E402
+from scripts.fits import FIT_BENCHES, fit_modes, searched_overrides  # noqa: E402
+from scripts.search_runs import searched_codes  # noqa: E402
 from scripts.noise_runs import noise_figures  # noqa: E402
 from scripts.spice import (SimulationFailed, add_corner_options, block_figures, print_figures,  # noqa: E402
                            run_block, run_parallel, setting_from)
@@ -70,11 +70,15 @@ def groups_of(rows):
     return groups | {"margin"}
 
 
-def block_plan(groups):
-    """Each block bench that the groups read, with its parameter overrides (None for the whole bench)."""
-    plan = {name: FIT_OVERRIDES.get(name) for name in FIT_BENCHES}
+def block_plan(groups, codes):
+    """Each block bench that the groups read, with its parameter overrides.
+
+    The tuning bench sweeps its window at the searched codes, every code as well where the groups read them.
+    """
+    overrides = searched_overrides(codes)
+    plan = {name: overrides.get(name) for name in FIT_BENCHES}
     if {"overlap", "lock_time"} & groups:
-        plan["vco_tune"] = None
+        plan["vco_tune"] = dict(codes)
     if "ripple" in groups:
         plan["div_chain"] = None
         plan["ldo"] = None
@@ -106,10 +110,12 @@ def model_bench(setting):
     say(f"rows at {setting.corner}: {', '.join(rows)}")
     say(f"figure groups at {setting.corner}: {', '.join(sorted(groups))}")
 
-    # Run the block benches and the decks that need no fit in one pool.
-    plan = block_plan(groups)
-    jobs = [(name, FIT_RUNNERS.get(name, run_block), (setting, name, overrides)) for name, overrides in plan.items()]
-    jobs += independent_jobs(setting, groups)
+    # Search from a cold enable, then run the block benches and the decks that need no fit in one pool.
+    codes, searched = searched_codes(setting)
+    print_figures(searched)
+    plan = block_plan(groups, codes)
+    jobs = [(name, run_block, (setting, name, overrides)) for name, overrides in plan.items()]
+    jobs += independent_jobs(setting, groups, codes)
     results = run_parallel(jobs, workers=MODEL_WORKERS)
     blocks = {name: results[name] for name in plan}
     runs = independent_runs(results)

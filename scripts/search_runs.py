@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 from model import sequence  # noqa: E402
 from scripts.fits import MODES  # noqa: E402
 from scripts.spice import (SimulationFailed, add_corner_options, bench_text, figure, print_figures,  # noqa: E402
-                           run_block, run_deck, run_parallel, say, setting_from)
+                           run_deck, run_parallel, say, setting_from)
 
 # bias_en rises a few cycles into the start run, so that its operating point has every block off
 START_CYCLES = 5
@@ -193,20 +193,13 @@ def run_searches(setting, settled=False):
     return search_figures(cold, chosen, windows)
 
 
-def searched_tuning(setting, name, overrides=None):
-    """The tuning bench with each mode's window at the code that the search picks after a cold enable.
-
-    It runs as the fits' tuning bench, so the search's own figures come back beside it as search_*.
-    """
+def searched_codes(setting):
+    """Each mode's code from the search after a cold enable, as parameters of the tuning and pushing
+    benches, and the search's figures under search_*."""
     searched = run_searches(setting)
     codes = {f"{mode.name}_code": int(searched[f"{mode.name}_code"]) for mode in MODES}
     say(f"the cold search picks code {codes['odd_code']} in odd mode and {codes['even_code']} in even mode")
-    tuning = run_block(setting, name, (overrides or {}) | codes)
-    return tuning | {f"search_{key}": value for key, value in searched.items()}
-
-
-# The fits' tuning bench runs behind the search
-FIT_RUNNERS = {"vco_tune": searched_tuning}
+    return codes, {f"search_{key}": value for key, value in searched.items()}
 
 
 def main():

@@ -195,16 +195,13 @@ def run_block(setting, name, overrides=None):
     return figures
 
 
-def characterise_blocks(setting, names=None, overrides=None, runners=None):
+def characterise_blocks(setting, names=None, overrides=None):
     """Run the block benches once at this corner and return the figures of each.
 
-    overrides maps a bench's name to the parameters it runs with, such as a narrower sweep, and runners
-    a bench's name to a function that runs it in place of run_block, with the same arguments.
+    overrides maps a bench's name to the parameters it runs with, such as a narrower sweep.
     """
     overrides = overrides or {}
-    runners = runners or {}
-    jobs = [(name, runners.get(name, run_block), (setting, name, overrides.get(name)))
-            for name in (names or BLOCK_BENCHES)]
+    jobs = [(name, run_block, (setting, name, overrides.get(name))) for name in (names or BLOCK_BENCHES)]
     return run_parallel(jobs)
 
 

@@ -138,14 +138,19 @@ RIPPLE_PARTS = {"cp_ripple_odd": {"ripple_mode": 0}, "cp_ripple_even": {"ripple_
 DECK_GROUPS = {"vco_push": ("ripple", "noise"), "supply_start": ("lock_time",), "cp_ripple": ("ripple",)}
 
 
-def independent_jobs(setting, groups):
-    """Jobs for the pushing, start and pump ripple decks that the figure groups read."""
+def independent_jobs(setting, groups, codes):
+    """Jobs for the pushing, start and pump ripple decks that the figure groups read.
+
+    The pushing deck runs at the codes that the search picked, where the loop locks.
+    """
     jobs = []
     for name, readers in DECK_GROUPS.items():
         if not set(readers) & set(groups):
             continue
         if name == "cp_ripple":
             jobs += [(part, guarded_deck, (setting, part, name, overrides)) for part, overrides in RIPPLE_PARTS.items()]
+        elif name == "vco_push":
+            jobs.append((name, guarded_deck, (setting, name, name, dict(codes))))
         else:
             jobs.append((name, guarded_deck, (setting, name, name)))
     return jobs

@@ -1,6 +1,7 @@
 """Band search run tests"""
 
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -242,3 +243,11 @@ def test_window_retries_only_a_failed_start(monkeypatch, tmp_path):
     with pytest.raises(SimulationFailed):
         search_runs.window_frequency(setting, ODD, 3, WINDOW, "search_cold_odd_w2")
     assert len(decks) == len(search_runs.ATTEMPTS)
+
+
+def test_searched_codes_feed_the_benches(monkeypatch):
+    print("checking that the searched codes become bench parameters and the figures are named search_*")
+    monkeypatch.setattr(search_runs, "run_searches", lambda setting: {"odd_code": 2, "even_code": 5, "odd_w0_count": 238})
+    codes, figures = search_runs.searched_codes(SimpleNamespace(corner="tt"))
+    assert codes == {"odd_code": 2, "even_code": 5}
+    assert figures == {"search_odd_code": 2, "search_even_code": 5, "search_odd_w0_count": 238}

@@ -259,7 +259,11 @@ def fake_pool(modelbench, monkeypatch, calls, noise=None, cp_spur=({}, None)):
 
     monkeypatch.setattr(modelbench, "run_parallel", pool)
     monkeypatch.setattr(modelbench, "fit_modes", lambda blocks: {})
+    monkeypatch.setattr(modelbench, "searched_codes", lambda setting: (dict(CODES), {"search_odd_code": 3}))
     return push
+
+
+CODES = {"odd_code": 3, "even_code": 5}
 
 
 def modelbench_ripple_parts():
@@ -303,14 +307,16 @@ def test_block_plan_runs_whole_benches_only_where_a_group_reads_them():
     print("checking which block benches each corner's groups run, and at what scope")
     from scripts import modelbench
     from scripts.fits import FIT_BENCHES, FIT_OVERRIDES
-    fast = modelbench.block_plan({"margin"})
+    fast = modelbench.block_plan({"margin"}, CODES)
     assert set(fast) == set(FIT_BENCHES)
-    assert fast["vco_tune"] == FIT_OVERRIDES["vco_tune"] and fast["div_chain"] == FIT_OVERRIDES["div_chain"]
-    overlap = modelbench.block_plan({"margin", "overlap"})
-    assert overlap["vco_tune"] is None and overlap["div_chain"] == FIT_OVERRIDES["div_chain"]
-    slow = modelbench.block_plan(set(modelbench.GROUPS))
+    assert fast["vco_tune"] == {"vco_scope": 0, "odd_code": 3, "even_code": 5}
+    assert fast["div_chain"] == FIT_OVERRIDES["div_chain"]
+    overlap = modelbench.block_plan({"margin", "overlap"}, CODES)
+    assert overlap["vco_tune"] == CODES and overlap["div_chain"] == FIT_OVERRIDES["div_chain"]
+    slow = modelbench.block_plan(set(modelbench.GROUPS), CODES)
     assert set(slow) == set(FIT_BENCHES) | {"ldo", "vco_amplitude"}
-    assert slow["div_chain"] is None and slow["vco_tune"] is None and slow["cp"] == FIT_OVERRIDES["cp"]
+    assert slow["div_chain"] is None and slow["vco_tune"] == CODES and slow["cp"] == FIT_OVERRIDES["cp"]
+    assert FIT_OVERRIDES["vco_tune"] == {"vco_scope": 0}
 
 
 def test_model_bench_fails_on_any_missing_row(monkeypatch, capsys):
@@ -342,7 +348,7 @@ def test_model_bench_runs_only_the_decks_of_its_corner(monkeypatch):
     monkeypatch.setattr(modelbench, "supply_figures",
                         lambda blocks, fitted, runs, groups: ({name: 1.0 for name in rows}, []))
     assert modelbench.model_bench(SimpleNamespace(corner="fast")) == []
-    assert set(calls) == set(modelbench.block_plan({"margin", "overlap"}))
+    assert set(calls) == set(modelbench.block_plan({"margin", "overlap"}, CODES))
 
 
 def test_model_bench_passes_the_pushing_run_to_the_noise_estimate(monkeypatch):
@@ -363,6 +369,7 @@ def test_model_bench_passes_the_pushing_run_to_the_noise_estimate(monkeypatch):
     assert modelbench.model_bench(SimpleNamespace(corner="tt")) == []
     assert received["pushing"] is push
     assert "vco_push" in calls and "cp_spur" not in calls
+    assert calls["vco_push"][-1] == CODES and calls["vco_tune"][-1]["odd_code"] == 3
 
 
 def test_model_bench_reports_a_failed_noise_run(monkeypatch, capsys):
@@ -401,10 +408,11 @@ def test_independent_jobs_follow_the_groups():
     print("checking that the pushing, start and ripple decks run only for the groups that read them")
     from scripts import supply_runs
     setting = SimpleNamespace(corner="tt")
-    assert [key for key, _, _ in supply_runs.independent_jobs(setting, {"margin", "overlap"})] == []
-    assert [key for key, _, _ in supply_runs.independent_jobs(setting, {"margin", "noise"})] == ["vco_push"]
-    assert ([key for key, _, _ in supply_runs.independent_jobs(setting, {"ripple", "lock_time"})]
-            == ["vco_push", "supply_start", "cp_ripple_odd", "cp_ripple_even"])
+    assert [key for key, _, _ in supply_runs.independent_jobs(setting, {"margin", "overlap"}, CODES)] == []
+    assert [key for key, _, _ in supply_runs.independent_jobs(setting, {"margin", "noise"}, CODES)] == ["vco_push"]
+    jobs = supply_runs.independent_jobs(setting, {"ripple", "lock_time"}, CODES)
+    assert [key for key, _, _ in jobs] == ["vco_push", "supply_start", "cp_ripple_odd", "cp_ripple_even"]
+    assert jobs[0][2][-1] == CODES and len(jobs[1][2]) == 3
 
 
 def test_supply_figures_fail_on_a_deck_that_was_not_run():
