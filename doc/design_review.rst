@@ -569,24 +569,22 @@ project's benches on 72fa7f8 and its neighbours and the fresh-clone CI run of e7
      - moderate
      - The pump benches bias the pump at 25 µA, while the bias block gives 34.4 µA at that crossing, so
        the transistors' pump ran 1.37 times the model's. The fit now scales the pump by the bias
-       bench's current over 25 µA (``doc/failures/loop-model-pump-bias.md``). The tuning, varactor and
-       divider benches still bias their blocks at 50 µA, against 69 µA from the bias block there, which
+       bench's current over 25 µA (``doc/failures/loop-model-pump-bias.md``). The varactor and divider
+       benches still bias their blocks at 50 µA, against 69 µA from the bias block there, which
        the ten-cycle run at the crossing shows (largest difference from the model 25.9 ps in odd mode).
      - The loop bench's settling runs on 2f448c9 (``make loop-crossing`` runs the whole bench): 1.5 /
        3.2% at ff, 1.14 V, 125 °C, 0.42 / 0.56% at typical and 1.0 / 1.5% at slow. The oscillator's
        bias at the crossing is listed (``corner_crossings``).
    * - B1
-     - The band search counted while the oscillator's bias still charged after enable, and picked codes
-       5 / 6 against 3 / 4 at typical.
+     - The band search counted the oscillator while its bias charged after enable.
      - serious
-     - vctrl_hold rises at power-up, and bypasses charge the slow bias nodes before the search.
-     - Rows ``search_code_odd`` and ``search_code_even``.
+     - vctrl_hold rises at power-up, and bypasses charge the slow bias nodes.
+     - Rows ``search_code_odd`` and ``search_code_even``: 0 / 0 at every corner.
    * - B2
-     - The odd-mode crossover at typical was 2.52 MHz, because the loop was sized from a tuning bench that fed
-       the cores an ideal 50 µA.
+     - The odd crossover was 2.52 MHz, from a tuning bench with an ideal reference.
      - serious
-     - The tuning bench feeds the cores from the bias block, and R1 is 1.18 times larger.
-     - Row ``loop_bandwidth_odd``.
+     - The tuning bench uses the bias block, and R1 is 1.18 times larger.
+     - Row ``loop_bandwidth_odd``: 2.89 MHz.
 
 Unmet rows
 ----------
@@ -725,7 +723,7 @@ for the nominal run, against -30.3 to -7.5 dB with the former drive (finding H1)
 ``make rail-recovery`` run the loop from vctrl at the pump's top at slow (H3). The regulator's bench was
 run at both crossings: vdd10 carries 0.073 to 0.078 mV at ss, 1.14 V, -40 °C and 0.32 to 0.36 mV at ff,
 1.14 V, 125 °C for 20 mV at 1 MHz (on 5170171), where the bias block's vref carries 1.2% of the ripple.
-The oscillator's benches feed each core's reference 50 µA, while the bias block gives it about 56 µA at
+The oscillator's benches other than the tuning and search benches feed each core's reference 50 µA, while the bias block gives it about 56 µA at
 typical, 59 µA at slow and 69 µA at ff, 1.14 V, 125 °C, and the other block benches have not been run at the crossings. These stand in ``signoff/pending`` under
 ``corner_crossings``.
 

@@ -23,69 +23,75 @@ unrelated clock families with both coils at work.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit e796b8f on this machine (8
+The figures below come from one run of `.ci/run` in a fresh clone of commit f548e90 on this machine (8
 cores, empty HOME, CI=true), which ran `signoff run` on both configurations.
 `signoff/spremo_tank_switch.toml` ended `SIGNOFF PASS` with its layout fault caught, and
-`signoff/spremo.toml` ended `SIGNOFF OPEN` with 40 of 49 spec items met, every failure on the pending
+`signoff/spremo.toml` ended `SIGNOFF OPEN` with 42 of 51 spec items met, every failure on the pending
 list, and all three of its planted faults caught. Every bench of `signoff/spremo.toml` simulates the tank
 switch from its extracted layout and every other block from its schematic, so a *transistors* figure
 below is schematic blocks around the extracted tank switch. Rows marked *model* come from the
 phase-domain model fed by that run's block simulations at the same corner. The model bench runs, at each
 corner, only the decks that the rows at that corner read, so a model row has figures only at its own
-corners.
+corners. The loop and model benches first run the band search from a cold enable, and fit the loop at
+the codes it picks, with the oscillator's cores fed by the bias block.
 
 ### Rows of the specification
 
 | Row | Limit | Source | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 10.4 / 9.5 | 0.9 / 3.7 | 12.9 / 11.1 |
-| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 0.7 / 1.1 | 1.2 / 2.1 | 1.1 / 1.5 |
+| Settling run, largest phase error over the last 20 cycles, odd / even (ps) | ≤ 20 | transistors, settling run | 10.5 / 9.4 | 1.3 / 2.0 | 12.4 / 10.4 |
+| Settling run against the model, largest difference, odd / even (% of step) | ≤ 20 | transistors and model | 1.1 / 1.1 | 1.1 / 1.7 | 1.1 / 1.9 |
 | Ten-cycle run, count error, odd / even (cycles) | 0 | transistors, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |
-| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.18 / 1.18 | 1.25 / 1.22 | 1.14 / 1.12 |
-| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 22.5 / 18.5 |  |  |
-| Loop bandwidth, crossover at the lock point, odd / even (MHz) | 2.7 to 3.3 at typical | model | 2.97 / 3.06 |  |  |
-| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 250 | 211 | 306 |
-| Mode start-up rejection, worst case (dB) | ≥ 20 | transistors, bench mode | 53.2 | 54.2 | 53.2 |
-| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 43.0 |  |  |
+| Ten-cycle run, correction over the model's, odd / even | 0.5 to 2 | transistors and model | 1.13 / 1.13 | 1.20 / 1.17 | 1.10 / 1.08 |
+| Ten-cycle run, power from the 1.2 V supply, odd / even (mW) | ≤ 40 at typical | transistors, ten-cycle run | 22.6 / 18.5 |  |  |
+| Loop bandwidth, crossover at the lock point of the code searched from cold, odd / even (MHz) | 2.7 to 3.3 at typical | model | 2.89 / 3.21 |  |  |
+| Band overlap, odd mode (% of a step) | ≥ 20 | model, tuning bench | 227 | 185 | 282 |
+| Band code searched from cold against the code searched with the bias settled, odd / even (codes apart) | 0 | transistors, bench search | 0 / 0 | 0 / 0 | 0 / 0 |
+| Mode start-up rejection, worst case (dB) | ≥ 20 | transistors, bench mode | 53.1 | 54.2 | 53.1 |
+| Mode start-up rejection over 10 mismatch samples, worst (dB) | ≥ 20 | transistors, bench mode | 43.9 |  |  |
 | Selected mode's amplitude at the end of start-up (V) | ≥ 0.4 | transistors, bench mode | 0.79 | 0.73 | 0.84 |
-| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.40 / 0.41 |  |
-| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -82.3 / -77.1 |  |
-| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.75 / 1.16** |  |
-| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 63.4 / 63.4 | 61.7 / 60.9 | 63.5 / 64.4 |
-| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model |  | 16.7 / 16.9 |  |
-| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 182.3 / 182.9 |  |  |
-| Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 498 / 0 |  |  |
+| Integrated jitter 10 kHz to 100 MHz, odd / even (ps rms, estimate) | ≤ 1.5 at slow | model |  | 0.41 / 0.41 |  |
+| Reference spur, odd / even (dBc) | ≤ -42 at slow | model |  | -83.6 / -79.0 |  |
+| Jitter for 20 mV at 1 MHz on vdd12, odd / even (ps peak) | ≤ 0.5 at slow | model |  | **0.75 / 1.15** |  |
+| Phase margin, worst over the control window, odd / even (°) | ≥ 55 | model | 61.7 / 61.0 | 59.3 / 58.5 | 63.0 / 63.6 |
+| Lock time from enable, odd / even (µs) | ≤ 20 at slow | model |  | 17.0 / 16.7 |  |
+| Oscillator FoM at 1 MHz, odd / even (dB, stretch) | ≥ 176 at typical | model | 182.6 / 182.3 |  |  |
+| Logic bench failures / checks / unknown outputs after reset | 0 / ≥ 50 / 0 | Icarus, bench logic | 0 / 503 / 0 |  |  |
 | Divider chain at ss, 1.14 V, -40 °C, modes dividing wrongly | 0 | schematic, bench divchain |  | 0 |  |
-| Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | 3.45 | 4.67 | 1.72 |
-| The same at ss, 1.14 V, -40 °C | ≥ 1.5 | extracted layout, bench damping |  | 3.41 |  |
-| Mode start-up at ss, 1.14 V, -40 °C, rejection (dB) / amplitude (V) | ≥ 20 / ≥ 0.4 | transistors, bench mode |  | 54.4 / 0.548 |  |
-| Even mode 15 ns after a switch from odd mode at code 7 (V) | ≥ 0.4 at slow | transistors, bench mode_code7 |  | 0.581 |  |
-| Largest tank node swing from ground, odd mode, code 0 (V) | ≤ 0.5 at fast | transistors, bench swing |  |  | **0.540**, and **0.504** at ff, 1.14 V, 125 °C |
+| Tank switch damping, G_on over Gm - GL, worst over both modes and codes 0 to 7 | ≥ 1.5 | extracted layout, bench tank_switch | 3.46 | 4.67 | 1.72 |
+| The same at ss, 1.14 V, -40 °C | ≥ 1.5 | extracted layout, bench damping |  | 3.40 |  |
+| Mode start-up at ss, 1.14 V, -40 °C, rejection (dB) / amplitude (V) | ≥ 20 / ≥ 0.4 | transistors, bench mode |  | 54.3 / 0.548 |  |
+| Even mode 15 ns after a switch from odd mode at code 7 (V) | ≥ 0.4 at slow | transistors, bench mode_code7 |  | 0.580 |  |
+| Largest tank node swing from ground, odd mode, code 0 (V) | ≤ 0.5 at fast | transistors, bench swing |  |  | **0.539**, and **0.503** at ff, 1.14 V, 125 °C |
 | Largest voltage across an oscillator device, odd mode, code 0 (V) | ≤ 1.32 | transistors, bench swing |  |  | 1.30, and 1.03 at ff, 1.14 V, 125 °C |
 
 The supply-ripple rows and the tank swing rows are not met (bold) and stand in `signoff/pending`.
-At slow the pump and PFD's net charge under the ripple gives 0.68 / 1.07 ps of the 0.75 / 1.16 ps, the dividers
-0.048 / 0.061 ps, the oscillator's pushing from vdd10 0.013 / 0.011 ps and its pushing from vdd12 0.007 / 0.021 ps.
+At slow the pump and PFD's net charge under the ripple gives 0.68 / 1.06 ps of the 0.75 / 1.15 ps, the dividers
+0.047 / 0.060 ps, the oscillator's pushing from vdd10 0.014 / 0.011 ps and its pushing from vdd12 0.011 / 0.021 ps.
 Nine attempts and the analysis that shows the rows out of reach with this pump are in
 `doc/design_review.rst` (Unmet rows): the nmos switches of the pump need a quiet gate drive at the level
 of vdd12 or above, which no supply of the macro gives. The OpenROAD flow rows are not built yet. Random
 jitter and phase noise are estimates: ngspice has no periodic noise analysis and its devices are silent in
 transient, so they come from impulse-sensitivity runs, .noise at the cycle's bias points and the loop
 model, which includes the bias's tail-current noise through the tail pushing (it takes the odd FoM at
-typical from 184.7 to 182.3 dB). The reference is assumed at
+typical from 184.4 to 182.6 dB). The reference is assumed at
 -140 dBc/Hz at 10 kHz falling to a -155 dBc/Hz floor. `doc/noise.md` describes the estimate.
+
+The band search picks codes 4 / 4 at typical, 1 / 4 at slow and 6 / 5 at fast (odd / even), the same
+after an enable from cold as with the bias settled, and every count window reads the same count both
+ways. The loop locks there at 0.588 / 0.497 V with 504 / 1328 MHz/V at typical.
 
 The settling run lasts 0.65 µs, the length at which the model, with the oscillator gain at 0.9 of its fit,
 keeps its last 20 cycles and the run's static offset at least 4 ps inside the row at every corner. The
-loop bench prints that margin for each run: 8.3 / 9.3, 18.0 / 17.1 and 5.4 / 7.6 ps (odd / even at typical,
+loop bench prints that margin for each run: 7.2 / 9.4, 17.8 / 18.2 and 6.2 / 7.3 ps (odd / even at typical,
 slow and fast).
 
 The ten-cycle run starts once. Its pump is on from the operating point, the reference meets the first
 three feedback edges, the oscillator is timed over 12 whole cycles before the third, and three lead cycles
 run at N times that period before the reference steps 200 ps ahead. The reference therefore runs up to
-1907 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 2.8 ps,
-the model's correction is 11 to 23 mV with the step's sign, no edge slipped, and the largest difference of
-one cycle's phase error from the model is 5.2 to 9.3 ps.
+373 ppm from 240 MHz (`reference_offset_ppm`). The lead cycles' largest phase error is 2.6 ps,
+the correction is 14 to 32 mV with the step's sign, no edge slipped, and the largest difference of
+one cycle's phase error from the model is 1.4 to 5.5 ps.
 
 ### Oscillator
 
@@ -97,7 +103,7 @@ dominates the tail current up to a few MHz, reaches the output through the tail 
 carries it as the tail term (`doc/noise.md`). The damping switches that are
 on get about 0.7 V of gate drive at ss, 1.14 V and -40 °C, because their drivers run on a rail filtered
 from vdd12 (2 MΩ and 50 pF, a 1.6 kHz pole), and the damping bias at 0.45 V sits behind its own 47 kHz
-filter. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode, in hand runs on the
+filter, which a switch shorts while the oscillator is off. Both nodes retune the tanks (about -200 MHz/V for the rail in even mode, in hand runs on the
 schematic tank switch), so neither vdd12 ripple
 nor the regulator's output ripple reaches them at the loop's frequencies. A PMOS bypass holds the rail at
 vdd12 while the oscillator is disabled, so the rail is charged when `vco_en` rises and needs no settling
@@ -112,15 +118,15 @@ search bench (`make sim BENCH=search CORNER=tt`) runs the start on transistors a
 logic's count windows from the state the start leaves, and its rows hold the code to the one picked with
 the bias settled.
 
-In the fresh-clone run above, a tank node swings 0.540 V from ground at fast and 0.504 V at ff, 1.14 V,
+In the fresh-clone run above, a tank node swings 0.539 V from ground at fast and 0.503 V at ff, 1.14 V,
 125 °C (odd mode, code 0, extracted tank switch), over the plan's 0.5 V, because the tail currents that
 give Gm over GL of 1.5 at slow give that swing at fast. The largest voltage across any oscillator device
 there is 1.30 V, against the 1.32 V that no lv device may see. At ff, 1.26 V, 125 °C the oscillator fails
 both limits: a tank node swings more than 0.5 V below ground and a pmos sees more than 1.32 V from source to
 drain (odd mode, code 0, vctrl 0.30 V, cores fed by the bias block). The swing bench does not run that
 crossing. Both swing rows stand in `signoff/pending`. The pushing from vdd10 above the filtered
-nodes' corner is 17 / 22 MHz/V at slow and 1.8 / -32 MHz/V at typical (the model bench's pushing deck in
-that run), against 15 MHz/V.
+nodes' corner is 18.5 / 21.8 MHz/V at slow and 3.2 / -32.1 MHz/V at typical (the model bench's pushing
+deck in that run, at the searched codes), against 15 MHz/V.
 
 ### Tank switch layout
 
@@ -149,11 +155,12 @@ moved.
 These are the plan's targets for the blocks, not rows of the specification. Each comes from every block
 bench run whole at that corner on the circuits of 974283f, as `make blocks` runs them (schematic blocks
 around the extracted tank switch), except the pushing, which comes from the model bench's pushing deck in
-the fresh-clone CI run of e796b8f at typical and slow and from the same deck on 85c7691 at fast. The
-oscillator's rows come from its core with a 24 kHz tail filter, which was not kept. Its DC tail current is
-within 0.6% of today's core, and its rows agree with those of `make blocks` on 85c7691, today's core,
-within 1%. A missed target is in bold and stands
-in `signoff/pending`.
+the fresh-clone CI run of f548e90 at typical and slow and from the same deck on 85c7691 at fast, and the
+filter, the band codes and Kvco, which come from the fresh-clone CI run of f548e90. The other
+oscillator rows come from a core before the varactor bias bypass and its 30 kohm isolating resistors, and
+with a 24 kHz tail filter, which was not kept. Its DC tail current is within 0.6% of today's core, and its
+rows agree with those of `make blocks` on 85c7691 within 1%. `make blocks` was not run on today's core.
+A missed target is in bold and stands in `signoff/pending`.
 
 | Figure | Plan | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -164,12 +171,12 @@ in `signoff/pending`.
 | Pump up/down mismatch over the window, worst (%) | ≤ 3 | 0.11 | 0.40 | 0.16 |
 | Pump replica loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 28.6 | **17.1** | 31.0 |
 | Pump dump loop gain at 1 MHz, worst over the window (dB) | ≥ 20 | 26.3 | 21.8 | 28.1 |
-| Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) |  | 1.88, 200, 2.51, 102 | 2.10, 220, 2.76, 110 | 1.68, 180, 2.26, 94 |
+| Filter R1, C1, C2, R3 (kΩ, pF, pF, Ω) |  | 2.22, 200, 2.51, 102 | 2.48, 220, 2.76, 110 | 1.98, 180, 2.26, 94 |
 | Oscillator load on vctrl at 0.55 V (pF) |  | 5.47 | 5.83 | 5.20 |
-| Band code at the target, odd / even | 3 or 4 at typical, 1 to 6 | 3 / 4 | 1 / 4 | 6 / 4 |
-| Kvco window mean, odd / even (MHz/V) |  | 512 / 1278 | 494 / 1232 | 524 / 1291 |
-| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.60 to 1.20 | 0.56 to 1.23 | 0.62 to 1.18 |
-| Oscillator pushing from vdd10 above the filtered nodes' corner, odd / even (MHz/V) | ≤ 15 | 1.8 / **-32** | **17 / 22** | -11 / **-48** |
+| Band code that the search picks from cold, odd / even | 3 or 4 at typical, 1 to 6 | 4 / 4 | 1 / 4 | 6 / 5 |
+| Kvco window mean at that code, odd / even (MHz/V) |  | 470 / 1207 | 451 / 1148 | 494 / 1186 |
+| Kvco over its window mean, least and most | 0.5 to 1.7 | 0.60 to 1.18 | 0.66 to 1.16 | 0.63 to 1.16 |
+| Oscillator pushing from vdd10 above the filtered nodes' corner, odd / even (MHz/V) | ≤ 15 | 3.2 / **-32.1** | **18.5 / 21.8** | -11 / **-48** |
 | Highest frequency at vctrl 1.0 V, even mode, code 0 (GHz) | below the dividers' range | 8.97 | 9.00 | 8.88 |
 | Divider sweep to 9.6 GHz at 0.3 V a side, failed points | 0 | 0 of 12 | 0 of 12 | 0 of 12 |
 | Largest tank node swing in the window (V) | ≤ 0.5 at fast | 0.46 | 0.41 | **0.51** |
@@ -200,7 +207,7 @@ the way in `doc/failures/`, the control logic's guide in `doc/logic.md` and the 
 On a fresh machine of this image, from the root of a clone, the first command installs what the project
 imports, runs the loop and model benches at typical and draws the plots into `doc/plots/` (1258 s on 8
 cores in a fresh clone of 991c518 with an empty HOME), and the second runs what CI runs, the unit tests,
-the logic's lint and synthesis and both sign-offs (2462 s, see CI time):
+the logic's lint and synthesis and both sign-offs (1423 s, see CI time):
 
     bash .ci/install && make lock
     bash .ci/run
@@ -242,36 +249,37 @@ alone) and `signoff/spremo.toml` (kind models, the whole PLL). Only a run whose 
 
 ### CI time
 
-CI is planned for 30 minutes and must never pass 60. The fresh-clone run of e796b8f on 8 cores, with
-nothing else running beside it, took 2462 s (41.0 minutes), 11.0 minutes over the plan. The unit tests took
-67 s, the build, lint and the tank switch's sign-off 48 s together, and `signoff run signoff/spremo.toml`
-2338 s: 1785 s for its benches, which run side by side, and 552 s for the three planted faults after them.
-The loop and model benches have 40 minutes each, the mode, divider-chain and logic benches 20, and the
-damping, mode_code7 and swing benches 10.
+CI is planned for 30 minutes and must never pass 60. The fresh-clone run of f548e90 on 8 cores, with
+nothing else running beside it, took 1423 s (23.7 minutes). The unit tests took 37 s, the build, lint and
+the tank switch's sign-off 25 s together, and `signoff run signoff/spremo.toml` 1356 s: 977 s for its
+benches, which run side by side, and 378 s for the three planted faults after them. The loop and model
+benches have 40 minutes each, the search, mode, divider-chain and logic benches 20, and the damping,
+mode_code7 and swing benches 10. Every bench finished within half of its limit.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| loop (fits, both settling runs, both ten-cycle runs) | 1492 s | 1303 s | 1372 s |
-| model (the decks that the corner's rows read) | 1733 s | 1778 s | 1587 s |
-| mode, nominal | 170 s | 158 s | 170 s |
-| mode, ten mismatch samples at typical | 109 to 216 s | | |
-| mode at ss, 1.14 V, -40 °C | | 87 s | |
-| divchain at ss, 1.14 V, -40 °C | | 58 s | |
-| damping at ss, 1.14 V, -40 °C | | 14 s | |
-| mode_code7 | | 41 s | |
-| swing, and at ff, 1.14 V, 125 °C | | | 15 s, 14 s |
-| logic (no corner) | 170 s | | |
-| filter fault, model at typical | 549 s | | |
-| switch-port fault, mode at three corners | 208 s | | |
-| logic fault | 143 s | | |
+| loop (search, fits, both settling runs, both ten-cycle runs) | 652 s | 648 s | 689 s |
+| model (search and the decks that the corner's rows read) | 967 s | 973 s | 908 s |
+| search (start runs and both modes' searches, cold and settled) | 39 s | 41 s | 43 s |
+| mode, nominal | 67 s | 57 s | 75 s |
+| mode, ten mismatch samples at typical | 60 to 112 s | | |
+| mode at ss, 1.14 V, -40 °C | | 49 s | |
+| divchain at ss, 1.14 V, -40 °C | | 32 s | |
+| damping at ss, 1.14 V, -40 °C | | 13 s | |
+| mode_code7 | | 25 s | |
+| swing, and at ff, 1.14 V, 125 °C | | | 9 s, 9 s |
+| logic (no corner) | 87 s | | |
+| filter fault, model at typical | 374 s | | |
+| switch-port fault, mode at three corners | 47 to 48 s | | |
+| logic fault | 75 s | | |
 
-The model bench runs below the loop bench's priority, so it waits while the loop benches run, and it took
-more than half of its 40 minutes at every corner. The loop bench took more than half of its 40 minutes at
-every corner. At typical its even-mode ten-cycle run found no operating point at its first three start
-voltages and converged at the fourth (`doc/failures/loop-tencycle-operating-point-retries.md`). Every
-other bench finished within half of its limit. The benches use about 11,000 s of processor time in all, so
-on 8 cores they cannot end much before 1,400 s however they are ordered. Expect about 40 minutes on 8
-cores and about three times as long on 2. This stands in `signoff/pending` as `ci_time`.
+The search bench's times are those of its run folder, since it prints none. At typical the even-mode
+ten-cycle run found no operating point at its first start voltage and converged at the second
+(`doc/failures/loop-tencycle-operating-point-retries.md`). The fresh-clone run of e796b8f, the design before
+the cold-start search, took 2462 s on 8 cores, with the loop bench at 1303 to 1492 s and the model bench at
+1587 to 1778 s. How much of that difference is the machine was not measured, and run times differ about
+twofold between machines of one kind, so on a machine half as fast this run would take about 48 minutes.
+Expect about three times as long on 2 cores.
 
 ## Repository
 

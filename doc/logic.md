@@ -163,19 +163,19 @@ that the loop does not correct, stop the oscillator and set the temperature.
 
 ### Cases
 
-The counts below come from the logic bench of the sign-off run of 85c7691 and include one check in each case
+The counts below come from the logic bench of the fresh-clone CI run of f548e90 and include one check in each case
 that the case ran to the end.
 
 | Case | What it does | Checks |
 |---|---|---|
-| search_odd and search_even at tt, slow and fast | start-up timing, the width of each window and its settling, the search path against the model's counts, a nearest band, lock within 20 µs of en, the mode outputs, STATUS and the last count read back | 24 each |
+| search_odd and search_even at tt, slow and fast | start-up timing, the width of each window and its settling, the search path against the model's counts, a nearest band, lock within 20 µs of en, the mode outputs, STATUS and the last count read back | 25 each |
 | cal_fail_fast_odd, cal_fail_slow_even | oscillator 1.5 steps beyond code 7 or code 0, giving cal_fail, no lock and vctrl_hold high, then (odd case) a request with a good oscillator locks | 17, 6 |
 | cal_fail_dead | fb_cal never toggles, giving cal_fail, then a request with a running oscillator locks | 17 |
 | cal_fail_top_edge, cal_fail_bottom_edge | even mode with code 7 missing by 0.9 of a step (cal_fail) and code 0 missing by 0.25 of a step (locks at code 0) | 6, 12 |
 | mode_change | odd to even by the pin while locked, then back to odd by the register, with the enables held high | 39 |
 | loss_recal | oscillator stepped down by 3%, so locked falls, a new search moves the band and the loop locks | 25 |
 | slip_recal_off | AUTO_RECAL clear and a sustained 0.1% slip, so locked falls within 17 µs and stays low for 150 µs and after the slip ends, LOST reads back, then a request locks | 29 |
-| ramp_stress_up, ramp_stress_down | -40 to 125 °C and back at -300 ppm/K from a calibration 0.45 of a step off on the worse side, so the band must follow, locked is never high more than 0.2% off frequency, and the ramp ends locked inside the window or, past the extreme code, in cal_fail | 15 each |
+| ramp_stress_up, ramp_stress_down | -40 to 125 °C and back at -300 ppm/K from a calibration 0.45 of a step off on the worse side, so the band must follow, locked is never high more than 0.2% off frequency, and the ramp ends locked inside the window or, past the extreme code, in cal_fail | 14, 15 |
 | ramp_stress_recal_off | the rising ramp with AUTO_RECAL clear, so locked falls and stays low | 14 |
 | ramp_measured_slow, ramp_measured_fast | the rising ramp with the measured drift of the slow and fast tables | 15 each |
 | spi_phase | start of sclk swept over 12 phases of clk_120 at 20 MHz, SCRATCH written and every register read back, sdo steady for 5 ns before each sampling edge | 85 |
@@ -186,30 +186,30 @@ The temperature ramps last 800 µs, which is far faster than any real ramp. The 
 builds up before locked falls grows with the square root of the ramp rate, so the 0.2% allowed here
 covers the compressed ramp and a real ramp leaves far less. The stress drift of -300 ppm/K moves the
 frequency by 4.95% over the range. The model's odd-mode steps at 0.55 V on the tt table listed under
-Results are 2.6 to 3.1 counts (2.87 counts, or 1.2%, on average), so the ramp moves odd mode by about
-4.1 bank steps, forces new searches in both directions and carries the target past code 0 at 0.55 V on
+Results are 2.5 to 3.0 counts (2.80 counts, or 1.2%, on average), so the ramp moves odd mode by about
+4.2 bank steps, forces new searches in both directions and carries the target past code 0 at 0.55 V on
 the way up. The stress drift is a stimulus of the bench, not a measured figure.
 
 A ramp must end locked with the lock voltage inside the window. The bench accepts cal_fail at the end
 instead only at the extreme code in the direction of the drift, and only when the target lay more than
-half a step less one count past that code at the temperature where cal_fail rose. In the run of
-the sign-off run of 85c7691, the rising ramp moved the band from code 3 to code 0 in two searches and
-stayed locked at code 0 up to 125 °C, ending at 0.799 V. The falling ramp moved the band from code 4 to
-code 6 in one search and ended at 0.346 V.
+half a step less one count past that code at the temperature where cal_fail rose. In the fresh-clone CI
+run of f548e90, the rising ramp moved the band from code 3 to code 0 in three searches and ended in
+cal_fail at 125 °C, where the target lay 4.63 counts past code 0, whose step is 2.83 counts. The falling
+ramp moved the band from code 4 to code 6 in one search and ended locked at 0.332 V.
 
 ### Results
 
-These results come from the logic bench of the sign-off run of 85c7691 (`signoff run`, the same
+These results come from the logic bench of the fresh-clone CI run of f548e90 (`signoff run`, the same
 `tests/logic/run.py` that `make logic` runs), with Icarus 13 and cocotb 2.1 running one simulation at a
 time beside the analog benches. It is a logic simulation around the oscillator model, with the tables that
-one run of `make -j2 tuning-tables` made from the schematic tuning bench with the extracted tank switch,
-on the circuits of commit 85c7691. The row with the planted fault comes from the same sign-off's fault
+one run of `make -j2 tuning-tables` made from the schematic tuning bench with the extracted tank switch
+and the cores fed by the bias block, on the circuits of commit c3e7d35, whose oscillator is today's. The row with the planted fault comes from the same sign-off's fault
 run, which applies the patch to a copy.
 
 | Logic | failures | checks | unknown_outputs | Run time |
 |---|---|---|---|---|
-| as in `rtl/` | 0 | 498 | 0 | 159 s |
-| with the planted fault below | 4 | 498 | 0 | 138 s |
+| as in `rtl/` | 0 | 503 | 0 | 87 s |
+| with the planted fault below | 4 | 503 | 0 | 75 s |
 
 The tables of that tuning run are listed below. The drift of the slow and fast tables comes from the same
 corner at the other end of the temperature range, so each pair differs in temperature alone. The tt
@@ -218,13 +218,13 @@ ranges over the grid are as recorded for that run in Test cases.
 
 | Table | Run | Target code, odd / even | Odd mode drift (ppm/K) | Even mode drift (ppm/K) |
 |---|---|---|---|---|
-| tt | tt, 27 °C | 3 / 4 | | |
-| slow | slow, 125 °C, against -40 °C | 1 / 4 | -45.3 (-71.5 to -20.8 over the grid) | -90.5 (-128.5 to -36.0) |
-| fast | fast, -40 °C, against 125 °C | 6 / 4 | -37.9 (-55.3 to -11.6) | -69.0 (-97.0 to -12.6) |
+| tt | tt, 27 °C | 4 / 4 | | |
+| slow | slow, 125 °C, against -40 °C | 2 / 4 | -42.7 (-72.1 to -2.5 over the grid) | -94.0 (-174.9 to -1.9) |
+| fast | fast, -40 °C, against 125 °C | 6 / 5 | -39.9 (-75.1 to -0.6) | -85.8 (-152.3 to -21.2) |
 
 The drift depends strongly on vctrl and the model takes its mean. With that mean, in the run of
-the sign-off run of 85c7691, an odd-mode band calibrated at -40 °C held the loop up to 125 °C without a
-new search, and the lock voltage of the first band ended at 0.693 V on the slow table and 0.664 V on the
+the fresh-clone CI run of f548e90, an odd-mode band calibrated at -40 °C held the loop up to 125 °C without
+a new search, and the lock voltage of the first band ended at 0.714 V on the slow table and 0.678 V on the
 fast table.
 
 ### Planted fault
@@ -236,7 +236,7 @@ Apply it to a copy of the project, never to the work tree, and run the bench the
     patch -p1 < tests/faults/logic_lock_after_slip.patch
     python3 tests/logic/run.py
 
-In the fault run of the sign-off of 85c7691, the slip case fails three checks (locked rises nine times
+In the fault run of the fresh-clone CI run of f548e90, the slip case fails three checks (locked rises nine times
 during the slip, STATUS never reads LOST, and locked is high after the slip ends), and the ramp with
 AUTO_RECAL clear finds locked high 0.83% off frequency.
 
