@@ -54,7 +54,7 @@ class Window:
 
 # Start run
 
-def start_times(hold_cycles=sequence.HOLD_EN):
+def start_times():
     """The start run's enable times and window middles, from the sequencer's cycle counts."""
     clock = sequence.CLOCK_S
 
@@ -64,7 +64,7 @@ def start_times(hold_cycles=sequence.HOLD_EN):
     step = (sequence.WINDOW_SETTLE + sequence.WINDOW_COUNT + sequence.WINDOW_DRAIN) * clock
     first_mid = at(sequence.CP_EN + sequence.WINDOW_SETTLE + sequence.WINDOW_COUNT / 2)
     return {"bias_at": at(0), "ldo_at": at(sequence.LDO_EN), "vco_at": at(sequence.VCO_EN),
-            "cp_at": at(sequence.CP_EN), "hold_at": at(hold_cycles), "edge": EDGE_S,
+            "cp_at": at(sequence.CP_EN), "hold_at": at(sequence.HOLD_EN), "edge": EDGE_S,
             "first_mid": first_mid, "window_step": step, "tstop": first_mid + (WINDOWS - 1) * step + 100e-9}
 
 
